@@ -20,11 +20,11 @@ cload_n tank_n 0 40f
 .control
 set wr_singlescale
 foreach r 0 1
-  foreach t 0.1 0.3 0.5
+  foreach t 0.12 0.35 0.57
     alterparam rangev=$r
     alterparam tunev=$t
     reset
-    tran 2p 25n 0 2p uic
+    tran 2p 25n 0 2p
     let vd = v(tank_p)-v(tank_n)
     meas tran t1 when vd=0 rise=100
     meas tran t2 when vd=0 rise=150

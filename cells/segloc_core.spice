@@ -13,12 +13,12 @@ xm2 tank_n tank_p tail vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=2
 * varactors
 * Gate on the tank, channel and well on tune. The accumulation edge of this device
 * sits at tune 0.1 to 0.6 V with the gate at vdd, inside an NMOS follower's range.
-xv1 tune tank_p tune tune sg13_lv_pmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u $ sized for 15% of f0 over the follower span
-xv2 tune tank_n tune tune sg13_lv_pmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xv1 tune tank_p tune tune sg13_lv_pmos w=60u l=0.5u ng=30 as=12p ad=11.4p ps=76u pd=71.4u $ about 14% of f0 over tune 0.12 to 0.57 V in the 8.5 GHz range
+xv2 tune tank_n tune tune sg13_lv_pmos w=60u l=0.5u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
 
 * range bank, on when range is high
-xcb1 tank_p bank_p cap_cmim w=12u l=12u $ 216 fF moves 10.5 GHz to 8.5 GHz
-xcb2 tank_n bank_n cap_cmim w=12u l=12u
+xcb1 tank_p bank_p cap_cmim w=12.5u l=12.5u $ 234 fF, C ratio 1.53 between the ranges
+xcb2 tank_n bank_n cap_cmim w=12.5u l=12.5u
 xms bank_p range bank_n vss sg13_lv_nmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u $ 6 ohm on, bank Q about 30
 xrb1 bank_p range_b vss rppd w=0.5u l=38u b=0 m=1 $ 20 kohm, holds the off switch's junctions at vdd
 xrb2 bank_n range_b vss rppd w=0.5u l=38u b=0 m=1

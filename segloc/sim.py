@@ -1,0 +1,80 @@
+"""ngspice runs for the lane's command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|failed!|no such vector|"
+                    r"unable to open|undefined parameter|is not available|can't evaluate|invalid", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def folder():
+    path = Path(setting("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def deck_body(path):
+    """A bench deck without its title line, with its own includes made absolute."""
+    path = ROOT / path
+    lines = path.read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        match = re.match(r"""(?i)\.include\s+['"]?([^'"\s]+)""", line)
+        if match and not Path(match[1]).is_absolute():
+            line = f".include {(path.parent / match[1]).resolve()}"
+        body.append(line)
+    return "\n".join(line for line in body if line.strip().lower() != ".end")
+
+
+def run(name, body, minutes=30):
+    """Run one deck with the corner's header and the cells, and return its log. Any error raises."""
+    where = folder()
+    deck = where / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include {setting('SIGNOFF_HEADER')}\n.include {setting('SIGNOFF_NETLIST')}\n{body}\n.end\n")
+    log = where / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name} ran past {minutes} minutes") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or (found := ERRORS.search(text)):
+        what = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice reports '{what}'; see {log}")
+    return text
+
+
+def values(text):
+    """{name: last number} of the lines 'name = number' in a log."""
+    found = {}
+    for name, number in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", text):
+        found[name.lower()] = float(number)
+    return found
+
+
+def points(text, tag):
+    """The number columns of every line that starts with the tag, as lists of floats."""
+    rows = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError as error:
+                raise SimulationError(f"unreadable {tag} line: {line!r}") from error
+    return rows
