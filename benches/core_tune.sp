@@ -1,37 +1,57 @@
-* Segloc core free-running f0 against tune, both ranges
+* Segloc core free-running f0 against tune, both ranges, injection off
 .param tunev=0.3 rangev=0
+
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-vtune tune_src 0 {tunev}
-rtune tune_src tune 1k
-vrange range 0 {rangev*vdd}
+xbias vdd 0 iref ib_inbuf ib_inj ib_core nc_dac ib_outbuf segloc_bias
+vnc nc_dac 0 0.6
 
-xbias vdd 0 iref nc_inbuf nc_inj ib_core nc_dac nc_outbuf segloc_bias
-vnc1 nc_inbuf 0 0.6
-vnc2 nc_inj 0 0.6
-vnc3 nc_dac 0 0.6
-vnc4 nc_outbuf 0 0.6
+* reference held at DC behind its 100 ohm source
+vrefp srcp 0 0.9
+vrefn srcn 0 0.9
+rsp srcp refp 50
+rsn srcn refn 50
+xinbuf vdd 0 refp refn inj_p inj_n ib_inbuf segloc_inbuf
+xinj vdd 0 inj_p inj_n tank_p tank_n ib_inj segloc_inj
+
+* core with its coil, output buffer and the lane's wire loads
 xcoil tank_p tank_n vdd segloc_coil
 xcore vdd 0 tank_p tank_n tune range ib_core segloc_core
-cload_p tank_p 0 40f
-cload_n tank_n 0 40f
+xoutbuf vdd 0 tank_p tank_n outp outn ib_outbuf segloc_outbuf
+xcw_p tank_p 0 cparasitic c=12f
+xcw_n tank_n 0 cparasitic c=12f
+clatch_p outp 0 30f
+clatch_n outn 0 30f
 
-.ic v(tank_p)=1.201 v(tank_n)=1.199
+* static tune and range through the DAC's output resistance
+vtune tune_src 0 {tunev}
+rtune tune_src tune 1k
+vrange range_src 0 {rangev*vdd}
+rrange range_src range 1k
+
+* 1 mV kick: 25 uA for 10 ps into about 250 fF of differential tank capacitance
+ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
+
 .control
-set wr_singlescale
+let lowest = 10
 foreach r 0 1
-  foreach t 0.12 0.35 0.57
+  foreach t 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
     alterparam rangev=$r
     alterparam tunev=$t
     reset
-    tran 2p 25n 0 2p
-    let vd = v(tank_p)-v(tank_n)
-    meas tran t1 when vd=0 rise=100
-    meas tran t2 when vd=0 rise=150
-    meas tran amp max vd from=20n to=25n
-    let f = 50/(t2-t1)/1e9
-    echo "range $r tune $t f0 $&f GHz amp $&amp"
+    tran 2p 20n 0 2p
+    let vd = v(tank_p) - v(tank_n)
+    meas tran first when vd=0 rise=60
+    meas tran last when vd=0 rise=100
+    meas tran amp max vd from=17n to=20n
+    let f0 = 40/(last - first)
+    echo "f0_point $r $t $&f0 $&amp"
+    if amp < lowest
+      let lowest = amp
+    end
   end
 end
+let amplitude_min_v = lowest
+print amplitude_min_v
 .endc
 .end

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Whole lane on transistors, locked at the stand-in's -60, 0, +30 and +60 deg codes."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from segloc import phase, sim, standin  # noqa: E402
+
+TARGETS = (-60.0, 0.0, 30.0, 60.0)
+SEGMENTS = (12e-9, 12e-9, 20e-9, 12e-9)
+EDGE = 50e-12
+STEP = 1e-12
+REFERENCE_AMPLITUDE = 0.15  # per side, open circuit: 300 mV peak-to-peak differential at the pins
+
+
+def code_sources(codes):
+    """One PWL source a code pin, stepping through the codes with 50 ps edges."""
+    lines = []
+    for bit in range(6):
+        points, start = [], 0.0
+        for code, length in zip(codes, SEGMENTS):
+            level = f"{{vdd*{(code >> bit) & 1}}}"
+            if points:
+                points.append(f"{start + 1e-12:.6g} {points[-1].split()[1]}")
+                points.append(f"{start + EDGE:.6g} {level}")
+            else:
+                points.append(f"0 {level}")
+            start += length
+        points.append(f"{start:.6g} {points[-1].split()[1]}")
+        lines.append(f"vcode{bit} code_src{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rcode{bit} code_src{bit} code{bit} 1k")
+    return "\n".join(lines)
+
+
+def deck(range_pin, fref, codes, data):
+    period = 1 / fref
+    stop = sum(SEGMENTS)
+    return f"""
+.include {sim.ROOT / 'cells/segloc_lane.spice'}
+vdd vdd 0 {{vdd}}
+iref vdd iref 100u
+
+* forwarded clock, 100 ohm differential source, 20 ps edges
+vrefp srcp 0 pulse({0.9 - REFERENCE_AMPLITUDE} {0.9 + REFERENCE_AMPLITUDE} 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
+vrefn srcn 0 pulse({0.9 + REFERENCE_AMPLITUDE} {0.9 - REFERENCE_AMPLITUDE} 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
+rsp srcp refp 50
+rsn srcn refn 50
+
+{code_sources(codes)}
+vrange range_src 0 {{vdd*{range_pin}}}
+rrange range_src range 1k
+
+xlane vdd 0 refp refn outp outn code5 code4 code3 code2 code1 code0 range iref segloc_lane
+clatch_p outp 0 30f
+clatch_n outn 0 30f
+ikick xlane.tank_n xlane.tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
+
+.control
+save v(refp) v(refn) v(outp) v(outn) i(vdd)
+tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}
+let reference = v(refp) - v(refn)
+let output = v(outp) - v(outn)
+let supply = -i(vdd)
+set wr_singlescale
+wrdata {data} reference output supply
+.endc
+"""
+
+
+def run_range(tag, figures):
+    found = figures.phases()
+    codes = [found.codes[target] for target in TARGETS]
+    if None in codes:
+        raise sim.SimulationError(f"{tag}: the stand-in locks no code, so it places no code")
+    data = sim.folder() / f"lane_{tag}.txt"
+    sim.run(f"lane_{tag}", deck(figures.range_pin, figures.fref, codes, data))
+    time, waves = phase.read_wrdata(data, ["reference", "output", "supply"])
+    record = phase.cycle_phase(time, waves["reference"], waves["output"])
+
+    edges = np.cumsum((0.0,) + SEGMENTS)
+    results = {}
+    for target, start, stop in zip(TARGETS, edges[:-1], edges[1:]):
+        results[target] = phase.lock_test(record, stop=stop)
+
+    window = (time >= edges[2] - phase.LOCK_WINDOW) & (time <= edges[2])
+    swing = float(np.ptp(waves["output"][window]) * 1e3)
+    vdd = float(sim.setting("SIGNOFF_VDD"))
+    power = float(np.trapezoid(waves["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd * 1e3)
+    try:
+        relock = phase.relock_time(record, edges[2] + EDGE / 2, stop=edges[3]) * 1e9
+    except phase.MeasurementError as error:
+        print(f"{tag}: no re-lock time: {error}")
+        relock = np.nan
+    return codes, found, results, swing, power, relock
+
+
+def main():
+    try:
+        figures = standin.measure()
+        outcome = {tag: run_range(tag, range_figures) for tag, range_figures in figures.items()}
+    except (sim.SimulationError, phase.MeasurementError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+
+    locked_zero = 0
+    errors = []
+    for tag, (codes, found, results, swing, power, relock) in outcome.items():
+        locked_zero += results[0.0].locked
+        for target, code in zip(TARGETS, codes):
+            result = results[target]
+            name = {-60.0: "m60", 0.0: "0", 30.0: "p30", 60.0: "p60"}[target]
+            print(f"code_{name}_{tag} = {code}")
+            print(f"phase_{name}_{tag}_deg = {result.phase:.3f}")
+            print(f"drift_{name}_{tag}_deg = {result.drift:.3f}")
+            if target != 0.0 and result.locked and results[0.0].locked:
+                lane = phase.wrap_deg(result.phase - results[0.0].phase)
+                estimate = found.phase[code] - found.phase[codes[1]]
+                errors.append(abs(phase.wrap_deg(lane - estimate)))
+        print(f"swing_{tag}_mvppd = {swing:.1f}")
+        print(f"power_{tag}_mw = {power:.3f}")
+        print(f"relock_{tag}_ns = {relock:.3f}")
+
+    codes, found, results, _, _, _ = outcome["10g5"]
+    print(f"locked_zero = {locked_zero}")
+    print(f"swing_mvppd = {min(item[3] for item in outcome.values()):.1f}")
+    print(f"power_mw = {max(item[4] for item in outcome.values()):.3f}")
+    print(f"locked_pm60_est = {int(results[-60.0].locked) + int(results[60.0].locked)}")
+    apart = phase.wrap_deg(results[60.0].phase - results[-60.0].phase)
+    print(f"apart_pm60_est_deg = {apart:.3f}")
+    print(f"relock_est_ns = {max(item[5] for item in outcome.values()):.3f}")
+    print(f"standin_error_est_deg = {max(errors) if errors else float('nan'):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""Steady state of the injection-locked tank, used to choose codes before the model lands.
+
+The locked state follows equation 2.15 of Ebrahimiseraji, "Enabling
+Millimeter-wave Circuit Techniques for High Data Rate Communication",
+section 2.2, written here for the tank's phase psi against the injected
+current (the thesis's theta_inj - theta is -psi):
+
+    f0 - fref = f0 / (2 Q) * K sin(psi) / (1 + K cos(psi)),    K = Iinj / Iosc
+
+so a tank tuned above the reference leads it, and a higher code (higher f0)
+gives a positive phase. Phases are in degrees and frequencies in Hz.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from segloc.phase import nearest_code
+
+TARGETS_DEG = (-60.0, 0.0, 30.0, 60.0)
+
+
+def effective_injection(k, q, cp_ratio=0.0):
+    # The injector capacitance takes f0 / 2 * Cp / C off the locking range.
+    # We fold it into K, in the denominator too, so that the weak-injection
+    # limit gives exactly fL = f0 / (2 Q) * K - f0 / 2 * Cp / C.
+    return k - q * cp_ratio
+
+
+def locking_range(f0, q, k, cp_ratio=0.0):
+    """Weak-injection locking range fL."""
+    return np.asarray(f0, dtype=float) / (2 * q) * effective_injection(k, q, cp_ratio)
+
+
+def lock_edge(f0, q, k, cp_ratio=0.0):
+    """Largest |f0 - fref| that locks, reached at cos(psi) = -K."""
+    strength = effective_injection(k, q, cp_ratio)
+    if strength >= 1:
+        raise ValueError(f"effective Iinj/Iosc {strength:.3g} must stay below 1")
+    if strength <= 0:
+        return np.zeros_like(np.asarray(f0, dtype=float))[()]
+    return (np.asarray(f0, dtype=float) / (2 * q) * strength / np.sqrt(1 - strength**2))[()]
+
+
+def phase_for_detuning(detuning, f0, q, k, cp_ratio=0.0):
+    """Locked phase psi for detuning = f0 - fref, on the stable branch.
+
+    Returns NaN where the tank does not lock. The stable branch is
+    cos(psi) > -K, where the phase rises with detuning.
+    """
+    strength = effective_injection(k, q, cp_ratio)
+    if strength >= 1:
+        raise ValueError(f"effective Iinj/Iosc {strength:.3g} must stay below 1")
+    if strength <= 0:
+        return np.full(np.shape(detuning), np.nan)[()]
+    x = np.asarray(detuning, dtype=float) * 2 * q / (np.asarray(f0, dtype=float) * strength)
+
+    # sin(psi) - x K cos(psi) = x, solved as one sine of psi - atan(x K)
+    argument = x / np.sqrt(1 + (x * strength) ** 2)
+    with np.errstate(invalid="ignore"):
+        psi = np.arctan(x * strength) + np.arcsin(argument)
+    psi = np.where(np.abs(argument) <= 1, psi, np.nan)
+    return np.degrees(psi)[()]
+
+
+def detuning_for_phase(phase, f0, q, k, cp_ratio=0.0):
+    """Detuning f0 - fref that holds phase psi, NaN off the stable branch."""
+    strength = effective_injection(k, q, cp_ratio)
+    if strength >= 1:
+        raise ValueError(f"effective Iinj/Iosc {strength:.3g} must stay below 1")
+    if strength <= 0:
+        return np.full(np.shape(phase), np.nan)[()]
+    psi = np.radians(np.asarray(phase, dtype=float))
+    stable = np.cos(psi) > -strength
+    detuning = np.asarray(f0, dtype=float) / (2 * q) * strength * np.sin(psi) / (1 + strength * np.cos(psi))
+    return np.where(stable, detuning, np.nan)[()]
+
+
+def zero_detuning_code(f0, fref):
+    """Fractional code at which f0 = fref, interpolated linearly, NaN if f0 never meets fref."""
+    detuning = np.asarray(f0, dtype=float) - fref
+    codes = list(np.flatnonzero(detuning == 0).astype(float))
+    for i in np.flatnonzero(detuning[:-1] * detuning[1:] < 0):
+        codes.append(i + detuning[i] / (detuning[i] - detuning[i + 1]))
+    if not codes:
+        return np.nan
+    if len(codes) > 1:
+        raise ValueError(f"f0 meets fref at codes {sorted(codes)}, not once")
+    return float(codes[0])
+
+
+@dataclass
+class CodePhases:
+    """Stand-in phase per code.
+
+    phase is the tank against the injected current, so it is 0 at zero
+    detuning and compares with phases at the pins only after their own
+    zero-detuning phase is taken off. It is NaN where a code does not lock.
+    codes maps each target phase to the nearest locked code, or to None
+    when no code locks.
+    """
+
+    phase: np.ndarray
+    locked: np.ndarray
+    zero_code: float
+    codes: dict
+
+
+def code_phases(f0, fref, q, k, cp_ratio=0.0, targets=TARGETS_DEG):
+    """Phase, lock flag, zero-detuning code and target codes from f0 per code."""
+    f0 = np.asarray(f0, dtype=float)
+    phase = np.atleast_1d(phase_for_detuning(f0 - fref, f0, q, k, cp_ratio))
+    locked = np.isfinite(phase)
+    codes = {target: (nearest_code(phase, target, locked) if locked.any() else None)
+             for target in targets}
+    return CodePhases(phase, locked, zero_detuning_code(f0, fref), codes)

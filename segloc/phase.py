@@ -1,0 +1,332 @@
+"""Clock phase, lock and re-lock measurements from transient waveforms."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+LOCK_WINDOW = 5e-9
+LOCK_DRIFT_DEG = 1.0
+SETTLE_DELAY = 10e-9
+SETTLE_BAND_DEG = 2.0
+STEP_WINDOW_DEG = 45.0
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class WaveformError(MeasurementError):
+    pass
+
+
+@dataclass
+class CyclePhase:
+    """Per-cycle phase of the output against the reference.
+
+    time holds the reference rising edges, period the local reference period
+    and phase the unwrapped 360 * (t_ref - t_out) / T in degrees, positive
+    when the output leads. The first cycle lies within half a period and the
+    rest follow it without wrapping, so phases of two records compare only
+    through wrapped differences. output_time is the output edge paired with
+    each cycle. start and stop bound the run that the edges came from.
+    """
+
+    time: np.ndarray
+    period: np.ndarray
+    phase: np.ndarray
+    output_time: np.ndarray
+    reference_edges: np.ndarray
+    output_edges: np.ndarray
+    start: float
+    stop: float
+
+
+@dataclass
+class LockResult:
+    locked: bool
+    drift: float
+    phase: float
+    reference_cycles: int
+    output_cycles: int
+    start: float
+    stop: float
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale set.
+
+    names lists the vectors in the order of the wrdata command. Returns the
+    time array and a dict of one array per name.
+    """
+    path = Path(path)
+    names = list(names)
+    columns = len(names) + 1
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+
+    rows = []
+    with path.open() as stream:
+        for number, line in enumerate(stream, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise WaveformError(
+                    f"{path}:{number}: {len(fields)} fields, expected {columns} "
+                    "(time and one column a vector, wr_singlescale set)")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise WaveformError(f"{path}:{number}: garbled line {line.strip()!r}") from None
+            if not all(np.isfinite(values)):
+                raise WaveformError(f"{path}:{number}: NaN or infinite value")
+            rows.append(values)
+
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: empty waveform file ({len(rows)} samples)")
+    data = np.array(rows)
+    time = data[:, 0]
+    backwards = np.flatnonzero(np.diff(time) <= 0)
+    if backwards.size:
+        raise WaveformError(f"{path}: time does not increase after sample {backwards[0] + 1}")
+    return time, {name: data[:, i + 1] for i, name in enumerate(names)}
+
+
+def wrap_deg(angle):
+    """Wrap an angle difference into (-180, 180]."""
+    angle = np.asarray(angle, dtype=float)
+    return angle - 360.0 * np.ceil((angle - 180.0) / 360.0)
+
+
+def relative_phase(phase, zero_phase):
+    """Phase less the zero-detuning phase, as a wrapped difference."""
+    return wrap_deg(np.asarray(phase, dtype=float) - zero_phase)
+
+
+def phase_at_code(phase, code):
+    """Phase at a fractional code, interpolated across the wrap."""
+    phase = np.asarray(phase, dtype=float)
+    if not 0 <= code <= phase.size - 1:
+        raise MeasurementError(f"code {code} outside 0 to {phase.size - 1}")
+    low = min(int(np.floor(code)), phase.size - 2)
+    fraction = code - low
+    return float(phase[low] + fraction * wrap_deg(phase[low + 1] - phase[low]))
+
+
+def rising_crossings(time, plus, minus=0.0, hysteresis=0.0):
+    """Times at which plus - minus rises through zero, interpolated linearly.
+
+    With hysteresis above zero, a crossing counts only once the signal has
+    gone below -hysteresis since the last counted one.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float)
+    if signal.shape != time.shape:
+        raise MeasurementError("signal and time differ in length")
+
+    index = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
+    if hysteresis > 0 and index.size:
+        kept = []
+        last = -1
+        for i in index:
+            if np.min(signal[last + 1:i + 1]) < -hysteresis:
+                kept.append(i)
+                last = i
+        index = np.array(kept, dtype=int)
+
+    before = signal[index]
+    after = signal[index + 1]
+    fraction = -before / (after - before)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_phase_from_edges(reference_edges, output_edges, start=None, stop=None):
+    """Pair reference and output rising edges cycle by cycle and take their phase.
+
+    The first reference edge after the first output edge is paired with its
+    nearest output edge, and every later pair keeps that index offset. The
+    sequence is therefore unwrapped by construction.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    output = np.asarray(output_edges, dtype=float)
+    if reference.size < 2:
+        raise MeasurementError(f"reference has {reference.size} rising edges, needs at least 2")
+    first_edge = min(reference[0], output[0]) if output.size else reference[0]
+    last_edge = max(reference[-1], output[-1]) if output.size else reference[-1]
+    start = float(first_edge if start is None else start)
+    stop = float(last_edge if stop is None else stop)
+
+    empty = np.empty(0)
+    first = int(np.searchsorted(reference, output[0])) if output.size else reference.size
+    if first >= reference.size:
+        return CyclePhase(empty, empty, empty, empty, reference, output, start, stop)
+    after = int(np.searchsorted(output, reference[first]))
+    nearest = after
+    if after == output.size or (after > 0 and
+                                reference[first] - output[after - 1] <= output[after] - reference[first]):
+        nearest = after - 1
+
+    # Pairing by index, not by nearest edge each cycle, because a nearest
+    # pair that changes while the output is off frequency moves the phase by
+    # 360 * (T - Tout) / T, a few degrees during a re-lock.
+    count = min(reference.size - first, output.size - nearest)
+    times = reference[first:first + count]
+    paired = output[nearest:nearest + count]
+    period = np.gradient(reference)[first:first + count]
+    phase = 360.0 * (times - paired) / period
+    return CyclePhase(times, period, phase, paired, reference, output, start, stop)
+
+
+def cycle_phase(time, reference, output, hysteresis=0.0):
+    """Per-cycle phase of output against reference, both differential (p - n)."""
+    time = np.asarray(time, dtype=float)
+    return cycle_phase_from_edges(
+        rising_crossings(time, reference, hysteresis=hysteresis),
+        rising_crossings(time, output, hysteresis=hysteresis),
+        start=time[0], stop=time[-1])
+
+
+def window_phase(record, start, stop):
+    """Mean of the unwrapped per-cycle phase over start <= t <= stop."""
+    inside = (record.time >= start) & (record.time <= stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no cycle between {start:.4g} s and {stop:.4g} s")
+    return float(np.mean(record.phase[inside]))
+
+
+def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG):
+    """Lock test over the window that ends at stop (the end of the run by default)."""
+    stop = record.stop if stop is None else float(stop)
+    start = stop - window
+    if start < record.start:
+        raise MeasurementError(
+            f"run from {record.start:.4g} s to {stop:.4g} s is shorter than the "
+            f"{window:.4g} s lock window")
+
+    edges = record.reference_edges
+    inside = np.flatnonzero((edges >= start) & (edges <= stop))
+    if inside.size < 2:
+        raise MeasurementError(f"reference has {inside.size} rising edges in the lock window")
+    first = edges[inside[0]]
+    last = edges[inside[-1]]
+    reference_cycles = int(inside.size - 1)
+
+    # Count output edges in a window of the same length placed half a period
+    # before the output edge paired with the first reference edge, so that a
+    # locked output at any phase has no edge near either boundary.
+    match = np.flatnonzero(record.time == first)
+    if match.size == 0:
+        return LockResult(False, np.nan, np.nan, reference_cycles, 0, start, stop)
+    origin = record.output_time[match[0]] - record.period[match[0]] / 2
+    output = record.output_edges
+    output_cycles = int(np.count_nonzero((output >= origin) & (output < origin + last - first)))
+
+    cycles = (record.time >= first) & (record.time <= last)
+    phase = record.phase[cycles]
+    drift = float(np.max(phase) - np.min(phase))
+    locked = output_cycles == reference_cycles and drift < tolerance
+    return LockResult(locked, drift, float(np.mean(phase)), reference_cycles, output_cycles,
+                      start, stop)
+
+
+def _locked_run(locked, zero_code):
+    locked = np.asarray(locked, dtype=bool)
+    if not np.isfinite(zero_code) or not 0 <= zero_code <= locked.size - 1:
+        raise MeasurementError(f"zero-detuning code {zero_code} outside 0 to {locked.size - 1}")
+    centre = int(round(zero_code))
+    if not locked[centre]:
+        return None
+    low = centre
+    while low > 0 and locked[low - 1]:
+        low -= 1
+    high = centre
+    while high < locked.size - 1 and locked[high + 1]:
+        high += 1
+    return low, high
+
+
+def span(phase, locked, zero_code):
+    """Phase from the lowest to the highest code of the locked run around zero detuning.
+
+    phase is per code and relative to the zero-detuning phase. The result is
+    signed, positive when phase rises with code, and 0 when the code nearest
+    zero detuning is not locked.
+    """
+    phase = np.asarray(phase, dtype=float)
+    run = _locked_run(locked, zero_code)
+    if run is None:
+        return 0.0
+    low, high = run
+    return float(phase[high] - phase[low])
+
+
+def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
+    """Largest phase step between adjacent codes of which either is locked
+    and within window degrees of zero detuning.
+
+    phase is per code and relative to the zero-detuning phase. A pair whose
+    other code is unlocked gives an infinite step.
+    """
+    phase = np.asarray(phase, dtype=float)
+    locked = np.ones(phase.size, dtype=bool) if locked is None else np.asarray(locked, dtype=bool)
+    central = locked & (np.abs(wrap_deg(phase)) <= window)
+
+    worst = 0.0
+    for i in range(phase.size - 1):
+        if not (central[i] or central[i + 1]):
+            continue
+        if not (locked[i] and locked[i + 1]):
+            return np.inf
+        worst = max(worst, float(abs(wrap_deg(phase[i + 1] - phase[i]))))
+    return worst
+
+
+def nearest_code(phase, target, locked=None):
+    """Code whose phase is nearest target, among the locked codes if flags are given."""
+    phase = np.asarray(phase, dtype=float)
+    distance = np.abs(wrap_deg(phase - target))
+    if locked is not None:
+        distance = np.where(np.asarray(locked, dtype=bool), distance, np.inf)
+    if not np.any(np.isfinite(distance)):
+        raise MeasurementError("no locked code to choose from")
+    return int(np.argmin(distance))
+
+
+def relock_time(record, edge, stop=None, final=None, settle=SETTLE_DELAY, window=LOCK_WINDOW,
+                band=SETTLE_BAND_DEG):
+    """Time from the code edge to the last cycle outside band degrees of the final phase.
+
+    Only cycles from edge to stop count (stop is the next code edge, or the
+    end of the run by default). Without final, the final phase is the mean
+    over the window that ends at stop, which must start at least settle
+    after the edge and pass the lock test. With final (from a settled run),
+    the last cycle must lie within band of it. Either failure raises
+    MeasurementError.
+    """
+    stop = record.stop if stop is None else float(stop)
+    if final is None:
+        if stop - window < edge + settle:
+            raise MeasurementError(
+                f"segment ends {stop - edge:.4g} s after the edge, needs "
+                f"{settle + window:.4g} s for a settled lock window")
+        result = lock_test(record, stop=stop, window=window)
+        if not result.locked:
+            raise MeasurementError(
+                f"no lock after the step ({result.drift:.3g} deg drift, "
+                f"{result.reference_cycles} reference and {result.output_cycles} output cycles)")
+        final = result.phase
+
+    segment = (record.time >= edge) & (record.time <= stop)
+    if not np.any(segment):
+        raise MeasurementError("no cycle after the code edge")
+    times = record.time[segment]
+    deviation = np.abs(wrap_deg(record.phase[segment] - final))
+    if deviation[-1] > band:
+        raise MeasurementError(
+            f"segment ends {deviation[-1]:.3g} deg from the final phase {final:.4g} deg")
+
+    outside = np.flatnonzero(deviation > band)
+    if outside.size == 0:
+        return 0.0
+    return float(times[outside[-1]] - edge)

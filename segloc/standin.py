@@ -1,0 +1,121 @@
+"""Block figures of one corner, and the codes that equation 2.15 gives from them."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from segloc import locking, phase, sim
+
+RANGES = {"8g5": (1, 8.5e9), "10g5": (0, 10.5e9)}
+CODES = 64
+
+
+@dataclass
+class RangeFigures:
+    tag: str
+    range_pin: int
+    fref: float
+    tune: np.ndarray          # tune per code, volts
+    f0: np.ndarray            # free-running f0 per code, Hz
+    fl: float                 # locking range, Hz, measured locked
+    injection_ratio: float    # Iinj / Iosc at the tank
+
+    @property
+    def q(self):
+        # Effective loaded Q that gives the measured fL at the measured K, so the
+        # injector capacitance term is folded in.
+        return self.injection_ratio * self.fref / (2 * self.fl)
+
+    @property
+    def steps(self):
+        return np.diff(self.f0)
+
+    @property
+    def steepness(self):
+        mean = (self.f0[-1] - self.f0[0]) / (CODES - 1)
+        return float(np.max(self.steps) / mean)
+
+    @property
+    def cover_low_pct(self):
+        return float((self.fref - self.fl - np.max(self.steps) - self.f0[0]) / self.fref * 100)
+
+    @property
+    def cover_high_pct(self):
+        return float((self.f0[-1] - self.fref - self.fl - np.max(self.steps)) / self.fref * 100)
+
+    def phases(self):
+        return locking.code_phases(self.f0, self.fref, self.q, self.injection_ratio)
+
+    def estimates(self):
+        """Stand-in span, step and the gap between codes around -60 and +60 deg."""
+        found = self.phases()
+        figures = {"span": np.nan, "step": np.nan, "gap60": np.nan}
+        if not np.isfinite(found.zero_code):
+            return found, figures
+        relative = np.where(found.locked, found.phase, 0.0)
+        figures["span"] = phase.span(relative, found.locked, found.zero_code)
+        figures["step"] = phase.largest_step(relative, found.locked)
+        gaps = []
+        for target in (-60.0, 60.0):
+            for code in range(CODES - 1):
+                low, high = sorted(found.phase[code:code + 2])
+                if found.locked[code] and found.locked[code + 1] and low <= target <= high:
+                    gaps.append(high - low)
+        figures["gap60"] = max(gaps) if gaps else np.nan
+        return found, figures
+
+
+def dac_tune():
+    """{range pin: tune per code} from the DAC bench."""
+    text = sim.run("dac_codes", sim.deck_body("benches/dac_codes.sp"))
+    table = {}
+    for pin, code, volts in sim.points(text, "dac_point"):
+        table.setdefault(int(pin), {})[int(code)] = volts
+    for pin in (0, 1):
+        if sorted(table.get(pin, {})) != list(range(CODES)):
+            raise sim.SimulationError(f"dac_codes gave {len(table.get(pin, {}))} of 64 codes in range {pin}")
+    return {pin: np.array([table[pin][code] for code in range(CODES)]) for pin in (0, 1)}
+
+
+def core_f0():
+    """{range pin: (tune points, f0 points)} from the core's free-running bench."""
+    text = sim.run("core_tune", sim.deck_body("benches/core_tune.sp"))
+    curves = {}
+    for pin, tune, f0, amplitude in sim.points(text, "f0_point"):
+        if not np.isfinite(f0) or f0 <= 0 or amplitude < 0.1:
+            raise sim.SimulationError(f"the core did not oscillate at range {int(pin)}, tune {tune} V")
+        curves.setdefault(int(pin), []).append((tune, f0))
+    for pin in (0, 1):
+        if len(curves.get(pin, [])) < 4:
+            raise sim.SimulationError(f"core_tune gave too few points in range {pin}")
+    return {pin: tuple(map(np.array, zip(*sorted(points)))) for pin, points in curves.items()}
+
+
+def locked_figures():
+    text = sim.run("locked", sim.deck_body("benches/locked.sp"))
+    values = sim.values(text)
+    found = {}
+    for tag in RANGES:
+        names = (f"fl_pct_{tag}", f"iinj_ratio_{tag}")
+        if any(name not in values or not np.isfinite(values[name]) for name in names):
+            raise sim.SimulationError(f"the locked bench printed no {' or '.join(names)}")
+        found[tag] = (values[names[0]] / 100, values[names[1]])
+    return found
+
+
+def measure():
+    """RangeFigures for both ranges at the bench's corner."""
+    tune = dac_tune()
+    curves = core_f0()
+    locked = locked_figures()
+    figures = {}
+    for tag, (pin, fref) in RANGES.items():
+        points, frequencies = curves[pin]
+        if tune[pin].min() < points.min() - 1e-6 or tune[pin].max() > points.max() + 1e-6:
+            raise sim.SimulationError(f"range {pin}: tune {tune[pin].min():.3f} to {tune[pin].max():.3f} V "
+                                      f"runs outside the core's sampled {points.min():.3f} to {points.max():.3f} V")
+        f0 = PchipInterpolator(points, frequencies)(tune[pin])
+        fl_ratio, injection_ratio = locked[tag]
+        figures[tag] = RangeFigures(tag, pin, fref, tune[pin], f0, fl_ratio * fref, injection_ratio)
+    return figures
