@@ -1,0 +1,23 @@
+* Segloc output buffer: NMOS CML pair on the tank into the latch
+
+.subckt segloc_outbuf vdd vss inp inn outp outn ibias
+
+* tail mirror
+xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA reference diode
+xmt tail ibias vss vss sg13_lv_nmos w=88u l=0.5u ng=44 as=17.32p ad=16.72p ps=109.32u pd=104.72u $ 44x, 2.0 mA with the tail at a higher Vds than the diode
+
+* differential pair
+xm1 outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ narrow for little tank loading, the tank swing steers the whole tail
+xm2 outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* loads
+xr1 vdd outn vss rppd w=2u l=1.65u b=0 m=1 $ 250 ohm, 1 Vppd fully switched, pole near 13 GHz with the latch
+xr2 vdd outp vss rppd w=2u l=1.65u b=0 m=1
+
+* wire loads
+xcw1 inp vss cparasitic c=5f
+xcw2 inn vss cparasitic c=5f
+xcw3 outp vss cparasitic c=10f
+xcw4 outn vss cparasitic c=10f
+xcw5 tail vss cparasitic c=5f
+.ends segloc_outbuf
