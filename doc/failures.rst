@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry is a failure met while building the lane, with its cause and the fix, or the reason it is still open.
+
+Core did not start in the 8.5 GHz range
+---------------------------------------
+
+The first core bench started its transient with ``uic``. The bias mirrors then began at 0 V, and at tune 0.1 V in the 8.5 GHz range the tank had not reached its amplitude after 25 ns. The cause was the bench, not the core. Every bench now starts from the operating point and kicks the tank with a stated 25 uA, 10 ps current pulse (about 1 mV of differential imbalance).
+
+Low tank swing in the 8.5 GHz range
+-----------------------------------
+
+With a 60 um bank switch the bank's Q was about 30, the loaded tank Q in the 8.5 GHz range fell to about 8, and the free-running swing was 0.52 V peak differential. The switch was widened to 100 um (about 4 ohm on), which raised the swing to about 0.6 V and lowered the 10.5 GHz range by 1.3%. The varactors were trimmed from 65 to 62 um to put the range centre back.
+
+Range centres too high
+----------------------
+
+The first varactor and bank sizes put the 10.5 GHz range centre at 12 GHz and the 8.5 GHz range centre at 9.3 GHz, because the injector and output buffer add about 30 fF a side that the first estimate left out. The varactors went from 40 to 62 um and the bank from 216 to 234 fF a side, so that both range centres sit near tune 0.35 V at tt.
+
+Injection too weak (open)
+-------------------------
+
+The locked block bench at tt measures Iinj/Iosc of 0.26 in both ranges and a locking range fL/f0 of 1.03% (10.5 GHz) and 1.17% (8.5 GHz), against 0.65 and 2.5 to 3.5%. The input buffer's gain-bandwidth limits it: the buffer gives only about 0.21 V of differential swing on the PMOS gates at 10.5 GHz, so the common-source pair switches about half of its tail, and about 74% of that current survives the fold. Smaller buffer and PMOS devices, a larger buffer current, a tail-less PMOS pair and a two-stage buffer each gave at most 10% more injected current into an AC-grounded tank (0.55 to 0.6 mA). The core tail was lowered instead, to 1.0 mA in the 10.5 GHz range and 1.4 mA in the 8.5 GHz range, where the bank costs Q, which took fL/f0 from 0.87 and 1.07% to the figures above. The rows locking_range_* and injection_ratio_* stay pending. Candidate fixes are a larger coil inductance with a lower core current, and an input buffer with peaking.
+
+DAC settles in 8 ns (open)
+--------------------------
+
+The dac bench at tt settles to 0.2 LSB in 8.1 ns after a full-scale step, against 3 ns. The follower's gate charges through six transmission gates in series, which conduct poorly at the 0.5 to 1.0 V taps, and the charge that the tree dumps on the string recovers through about 1.6 kohm. A 300 uA follower sink, 8 um string units and tapered or wider transmission gates each moved the worst step by less than 1 ns, and wider gates raised the overshoot. The row dac_settling stays pending.
