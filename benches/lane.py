@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from segloc import phase, sim, standin  # noqa: E402
 
 TARGETS = (-60.0, 0.0, 30.0, 60.0)
-SEGMENTS = (12e-9, 12e-9, 20e-9, 12e-9)
+# The DAC takes about 8 ns to settle, so each code gets 16 ns and the re-lock step 20 ns.
+SEGMENTS = (16e-9, 16e-9, 20e-9, 16e-9)
 EDGE = 50e-12
 STEP = 1e-12
 REFERENCE_AMPLITUDE = 0.15  # per side, open circuit: 300 mV peak-to-peak differential at the pins
@@ -114,7 +115,7 @@ def main():
             result = results[target]
             name = {-60.0: "m60", 0.0: "0", 30.0: "p30", 60.0: "p60"}[target]
             print(f"code_{name}_{tag} = {code}")
-            print(f"phase_{name}_{tag}_deg = {result.phase:.3f}")
+            print(f"phase_{name}_{tag}_deg = {phase.wrap_deg(result.phase):.3f}")
             print(f"drift_{name}_{tag}_deg = {result.drift:.3f}")
             if target != 0.0 and result.locked and results[0.0].locked:
                 lane = phase.wrap_deg(result.phase - results[0.0].phase)
@@ -131,7 +132,8 @@ def main():
     print(f"locked_pm60_est = {int(results[-60.0].locked) + int(results[60.0].locked)}")
     apart = phase.wrap_deg(results[60.0].phase - results[-60.0].phase)
     print(f"apart_pm60_est_deg = {apart:.3f}")
-    print(f"relock_est_ns = {max(item[5] for item in outcome.values()):.3f}")
+    relocks = [item[5] for item in outcome.values()]
+    print(f"relock_est_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
     print(f"standin_error_est_deg = {max(errors) if errors else float('nan'):.3f}")
     return 0
 
