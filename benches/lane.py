@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole lane on transistors, locked at the stand-in's -60, 0, +30 and +60 deg codes."""
+"""Whole lane on transistors, locked at the stand-in's 0, +30, +60 and -60 deg codes."""
 
 import sys
 from pathlib import Path
@@ -10,9 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from segloc import phase, sim, standin  # noqa: E402
 
-TARGETS = (-60.0, 0.0, 30.0, 60.0)
-# The DAC takes about 8 ns to settle, so each code gets 16 ns and the re-lock step 20 ns.
-SEGMENTS = (16e-9, 16e-9, 20e-9, 16e-9)
+# The lane starts at the 0 deg code, so that its lock there does not wait on the DAC, whose
+# slowest steps take about 10 ns. The +30 deg segment holds the re-lock step, and the last
+# segment follows the longest code step.
+TARGETS = (0.0, 30.0, 60.0, -60.0)
+SEGMENTS = (16e-9, 20e-9, 16e-9, 20e-9)
 EDGE = 50e-12
 STEP = 1e-12
 REFERENCE_AMPLITUDE = 0.15  # per side, open circuit: 300 mV peak-to-peak differential at the pins
@@ -87,12 +89,12 @@ def run_range(tag, figures):
     for target, start, stop in zip(TARGETS, edges[:-1], edges[1:]):
         results[target] = phase.lock_test(record, stop=stop)
 
-    window = (time >= edges[2] - phase.LOCK_WINDOW) & (time <= edges[2])
+    window = (time >= edges[1] - phase.LOCK_WINDOW) & (time <= edges[1])
     swing = float(np.ptp(waves["output"][window]) * 1e3)
     vdd = float(sim.setting("SIGNOFF_VDD"))
     power = float(np.trapezoid(waves["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd * 1e3)
     try:
-        relock = phase.relock_time(record, edges[2] + EDGE / 2, stop=edges[3]) * 1e9
+        relock = phase.relock_time(record, edges[1] + EDGE / 2, stop=edges[2]) * 1e9
     except phase.MeasurementError as error:
         print(f"{tag}: no re-lock time: {error}")
         relock = np.nan
@@ -117,10 +119,12 @@ def main():
             print(f"code_{name}_{tag} = {code}")
             print(f"phase_{name}_{tag}_deg = {phase.wrap_deg(result.phase):.3f}")
             print(f"drift_{name}_{tag}_deg = {result.drift:.3f}")
-            if target != 0.0 and result.locked and results[0.0].locked:
+            if target != 0.0:
+                # An unlocked code has no phase to compare, so its error stays unknown.
                 lane = phase.wrap_deg(result.phase - results[0.0].phase)
-                estimate = found.phase[code] - found.phase[codes[1]]
-                errors.append(abs(phase.wrap_deg(lane - estimate)))
+                estimate = found.phase[code] - found.phase[codes[0]]
+                locked = result.locked and results[0.0].locked
+                errors.append(abs(phase.wrap_deg(lane - estimate)) if locked else np.nan)
         print(f"swing_{tag}_mvppd = {swing:.1f}")
         print(f"power_{tag}_mw = {power:.3f}")
         print(f"relock_{tag}_ns = {relock:.3f}")
@@ -134,7 +138,7 @@ def main():
     print(f"apart_pm60_est_deg = {apart:.3f}")
     relocks = [item[5] for item in outcome.values()]
     print(f"relock_est_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
-    print(f"standin_error_est_deg = {max(errors) if errors else float('nan'):.3f}")
+    print(f"standin_error_est_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
     return 0
 
 

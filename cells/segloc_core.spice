@@ -6,12 +6,12 @@
 * The core runs at the lowest tail current that keeps 0.4 V of free-running swing,
 * because the locking range rises as Iosc falls against a fixed injector.
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA reference diode
-xmt tail ibias vss vss sg13_lv_nmos w=42u l=0.5u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u $ 21x, 1.0 mA in the 10.5 GHz range, where the tank Q is 11
-xmt2 tail ibias tail_sw vss sg13_lv_nmos w=18u l=0.5u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u $ 9x more, 1.4 mA in the 8.5 GHz range, whose bank costs Q
-xsw tail_sw range vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 40 ohm, 17 mV off the added mirror's drain
+xmt tail ibias vss vss sg13_lv_nmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u $ 24x, 1.15 mA in the 10.5 GHz range, 0.41 V of swing at ss_hot
+xmt2 tail ibias tail_sw vss sg13_lv_nmos w=36u l=0.5u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u $ 18x more, 2.0 mA in the 8.5 GHz range, whose bank and varactors cost Q at ss_hot
+xsw tail_sw range vss vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 20 ohm, 17 mV off the added mirror's drain
 
 * cross-coupled pair
-xm1 tank_p tank_n tail vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ gm x Rp about 3 at 0.8 mA, 2 um fingers
+xm1 tank_p tank_n tail vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ gm x Rp about 3 at the 10.5 GHz tail, 2 um fingers
 xm2 tank_n tank_p tail vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * varactors
@@ -23,7 +23,7 @@ xv2 tune tank_n tune tune sg13_lv_pmos w=62u l=0.5u ng=31 as=12.08p ad=12.08p ps
 * range bank, on when range is high
 xcb1 tank_p bank_p cap_cmim w=12.5u l=12.5u $ 234 fF, C ratio 1.53 between the ranges
 xcb2 tank_n bank_n cap_cmim w=12.5u l=12.5u
-xms bank_p range bank_n vss sg13_lv_nmos w=100u l=0.13u ng=50 as=19.6p ad=19p ps=123.6u pd=119u $ 4 ohm on, bank Q about 45, keeps 8.5 GHz swing near 0.6 V
+xms bank_p range bank_n vss sg13_lv_nmos w=140u l=0.13u ng=70 as=27.2p ad=26.6p ps=171.2u pd=166.6u $ 3 ohm on, bank Q about 60 at tt
 xrb1 bank_p range_b vss rppd w=0.5u l=38u b=0 m=1 $ 20 kohm, holds the off switch's junctions at vdd
 xrb2 bank_n range_b vss rppd w=0.5u l=38u b=0 m=1
 xip range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
