@@ -1,16 +1,21 @@
 # Segloc lane: design runs and the checks that CI makes
 
-PYTHON ?= python3
 CONFIG = signoff/segloc.toml
 CORNER ?= tt
+VENV = build/venv
 
-.PHONY: deps lane bench test pytest signoff pending clean
+# The command benches call python3, so the project's environment goes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-build/deps.stamp: requirements.txt
-	$(PYTHON) -m pip install --quiet -r requirements.txt
-	mkdir -p build && touch $@
+.PHONY: deps lane bench test pytest signoff pending dac clean
 
-deps: build/deps.stamp
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+deps: $(VENV)/installed
 
 # main job: the lane on transistors at one corner, with its phase at the chosen codes
 lane: deps
@@ -21,7 +26,7 @@ bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	python3 -m pytest -q tests
 
 signoff: deps
 	signoff run $(CONFIG)
@@ -31,6 +36,10 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# the DAC netlist is written by its generator
+dac:
+	python3 tools/make_dac.py
 
 clean:
 	rm -rf build
