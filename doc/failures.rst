@@ -21,9 +21,19 @@ The first varactor and bank sizes put the 10.5 GHz range centre at 12 GHz and th
 Injection too weak (open)
 -------------------------
 
-The locked block bench at tt measures Iinj/Iosc of 0.26 in both ranges and a locking range fL/f0 of 1.03% (10.5 GHz) and 1.17% (8.5 GHz), against 0.65 and 2.5 to 3.5%. The input buffer's gain-bandwidth limits it: the buffer gives only about 0.21 V of differential swing on the PMOS gates at 10.5 GHz, so the common-source pair switches about half of its tail, and about 74% of that current survives the fold. Smaller buffer and PMOS devices, a larger buffer current, a tail-less PMOS pair and a two-stage buffer each gave at most 10% more injected current into an AC-grounded tank (0.55 to 0.6 mA). The core tail was lowered instead, to 1.0 mA in the 10.5 GHz range and 1.4 mA in the 8.5 GHz range, where the bank costs Q, which took fL/f0 from 0.87 and 1.07% to the figures above. The rows locking_range_* and injection_ratio_* stay pending. Candidate fixes are a larger coil inductance with a lower core current, and an input buffer with peaking.
+The locked block bench at tt measures Iinj/Iosc of 0.26 in both ranges and a locking range fL/f0 of 1.03% (10.5 GHz) and 1.17% (8.5 GHz), against 0.65 and 2.5 to 3.5%. The input buffer's gain-bandwidth limits it: the buffer gives only about 0.21 V of differential swing on the PMOS gates at 10.5 GHz, so the common-source pair switches about half of its tail, and about 74% of that current survives the fold. Smaller buffer and PMOS devices, a larger buffer current, a tail-less PMOS pair and a two-stage buffer each gave at most 10% more injected current into an AC-grounded tank (0.55 to 0.6 mA). The core tail was lowered instead, to 1.0 mA in the 10.5 GHz range and 1.4 mA in the 8.5 GHz range, which took fL/f0 from 0.87 and 1.07% to the figures above, until start-up at ss_hot needed more current (next entry). Over the four corners the locked bench now measures 0.89 to 1.22% (10.5 GHz) and 0.81 to 0.93% (8.5 GHz). The rows locking_range_* and injection_ratio_* stay pending. Candidate fixes are a larger coil inductance with a lower core current, and an input buffer with peaking.
 
 DAC settles in 8 ns (open)
 --------------------------
 
 The dac bench at tt settles to 0.2 LSB in 8.1 ns after a full-scale step, against 3 ns. The follower's gate charges through six transmission gates in series, which conduct poorly at the 0.5 to 1.0 V taps, and the charge that the tree dumps on the string recovers through about 1.6 kohm. A 300 uA follower sink, 8 um string units and tapered or wider transmission gates each moved the worst step by less than 1 ns, and wider gates raised the overshoot. The row dac_settling stays pending.
+
+Start-up swing at ss_hot
+------------------------
+
+With the core tail at 1.0 and 1.4 mA, the start-up bench at ss_hot settled at 298 mV of peak differential tank swing in the 8.5 GHz range, against at least 400 mV, and at 411 mV in the 10.5 GHz range. The slow, hot corner loses transconductance and Q together. The tail went to 1.15 mA and 2.0 mA and the bank switch to 140 um, which gives 488 mV at ss_hot. The cost is injection: Iinj/Iosc in the 8.5 GHz range fell from 0.26 to about 0.17.
+
+Lane not locked at the 0 deg code at ss_cold and ss_hot
+-------------------------------------------------------
+
+The lane bench first stepped from the -60 deg code to the 0 deg code, and at ss_cold and ss_hot one range still drifted 1.5 to 3.6 deg over the last 5 ns of the 16 ns segment, because the DAC had not settled. The bench now starts at the 0 deg code, which locks from start-up within its segment at every corner. The slow DAC is still open (above), and it shows in the stand-in re-lock times of 5.5 to 10.9 ns.
