@@ -6,7 +6,7 @@
 * The core runs at the lowest tail current that keeps 0.4 V of free-running swing,
 * because the locking range rises as Iosc falls against a fixed injector.
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA reference diode
-xmt tail ibias vss vss sg13_lv_nmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u $ 24x, 1.15 mA in the 10.5 GHz range, 0.41 V of swing at ss_hot
+xmt tail ibias vss vss sg13_lv_nmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u $ 24x, 1.15 mA in the 10.5 GHz range, 0.49 V of free-running swing at ss_hot
 xmt2 tail ibias tail_sw vss sg13_lv_nmos w=36u l=0.5u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u $ 18x more, 2.0 mA in the 8.5 GHz range, whose bank and varactors cost Q at ss_hot
 xsw tail_sw range vss vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 20 ohm, 17 mV off the added mirror's drain
 
