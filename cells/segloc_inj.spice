@@ -23,7 +23,7 @@ xrb1 inp gbias vss rppd w=0.5u l=20u b=0 m=1 $ 10 kohm, far below the coupling c
 xrb2 inn gbias vss rppd w=0.5u l=20u b=0 m=1
 
 * fold sinks
-xms1 fold_a ibias vss vss sg13_lv_nmos w=70u l=0.3u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 35x, 1.64 mA, above the 1.4 mA PMOS tail at every corner
+xms1 fold_a ibias vss vss sg13_lv_nmos w=70u l=0.3u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 35x, 1.64 mA, above the 1.4 mA PMOS tail at tt
 xms2 fold_b ibias vss vss sg13_lv_nmos w=70u l=0.3u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u
 
 * common-gate devices into the tank
