@@ -114,7 +114,7 @@ The output buffer is an 8 um NMOS CML pair on a 2 mA tail with 250 ohm loads, wh
 
 | Bench | Kind | What it runs | Corners |
 |---|---|---|---|
-| lane | command, benches/lane.py | block benches for the stand-in's codes, then the whole lane locked at the stand-in's -60, 0, +30 and +60 deg codes, one 68 ns transient a range at a 1 ps step | all four |
+| lane | command, benches/lane.py | block benches for the stand-in's codes, then the whole lane locked at the stand-in's 0, +30, +60 and -60 deg codes in that order, one 72 ns transient a range at a 1 ps step | all four |
 | startup | deck | the whole lane free-running with the reference at DC, codes 0 and 63, both ranges, from a 1 mV kick | all four |
 | dac | deck | full-scale code steps both ways onto the core's varactors | all four |
 | offset | command, benches/offset.py | two lanes' DAC outputs, free-running f0 and injection strength, through equation 2.15, both ranges | tt, 30 samples at three temperatures |
@@ -139,4 +139,4 @@ Until the Verilog-A model exists, the lane bench places its codes with a stand-i
 | offset | 90 | 0.46 |
 | inbuf, outbuf | 4 each | 0.1 |
 
-The lane bench spends about 6 minutes of each run on the block benches that place its codes, and the rest on two 68 ns transients at a 1 ps step with about 400 devices. The lane's phase has not yet been checked at half the time step (pending).
+The lane bench spends about 6 minutes of each run on the block benches that place its codes, and the rest on two 72 ns transients at a 1 ps step with about 400 devices. The lane's phase has not yet been checked at half the time step (pending).
