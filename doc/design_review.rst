@@ -80,8 +80,8 @@ The lane plan was reviewed against the specification before design work, and aga
    * - R14
      - Trapezoidal integration at a few ps shifts f0 by (w h)^2 / 12.
      - minor
-     - Gear integration and a 1 ps step in the lane bench. A run at half the step is still to be recorded.
-     - Open, on the pending list.
+     - A 1 ps step in the lane bench, and a run at half the step.
+     - The half-step run at tt moved the lane's phase by up to 9.5 deg (gear), so the item is open and on the pending list.
    * - S1
      - At power-up with no forwarded clock, the latch output never toggles, every code reads locked and calibration picks about code 31 with fail low.
      - serious

@@ -37,3 +37,8 @@ Lane not locked at the 0 deg code at ss_cold and ss_hot
 -------------------------------------------------------
 
 The lane bench first stepped from the -60 deg code to the 0 deg code, and at ss_cold and ss_hot one range still drifted 1.5 to 3.6 deg over the last 5 ns of the 16 ns segment, because the DAC had not settled. The bench now starts at the 0 deg code, which locks from start-up within its segment at every corner. The slow DAC is still open (above), and it shows in the stand-in re-lock times of 5.5 to 10.9 ns.
+
+Lane phase not converged in the time step (open)
+------------------------------------------------
+
+The lane bench integrates with gear at a 1 ps step. Run again at 0.5 ps (tt, 10.5 GHz range, the same codes), the locked phase at the pins moved by 6.0 deg at the 0 deg code, 8.8 deg at +30, 9.5 deg at +60 and 4.8 deg at -60, and the phases relative to the 0 deg code moved by 2.8, 3.6 and 1.2 deg. The limit is 0.5 deg. The integration error shifts the simulated oscillator's f0 against the ideal reference by about 0.1%, which is a tenth of the locking range. The step must shrink, or trapezoidal integration must be shown to hold the phase, before the lane's phases can be compared with the model.
