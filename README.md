@@ -139,4 +139,4 @@ Until the Verilog-A model exists, the lane bench places its codes with a stand-i
 | offset | 90 | 0.46 |
 | inbuf, outbuf | 4 each | 0.1 |
 
-The lane bench spends about 6 minutes of each run on the block benches that place its codes, and the rest on two 72 ns transients at a 1 ps step with about 400 devices. The lane's phase has not yet been checked at half the time step (pending).
+The lane bench spends about 6 minutes of each run on the block benches that place its codes, and the rest on two 72 ns transients at a 1 ps step with about 400 devices. A run at half the step (0.5 ps, tt, 10.5 GHz range) moved the lane's phase at the pins by up to 9.5 deg and its phase relative to the 0 deg code by up to 3.6 deg, so the lane's phases are not yet converged in the time step (pending, and in doc/failures.rst).
