@@ -14,8 +14,8 @@ from segloc import locking, phase, sim  # noqa: E402
 # Typical-corner figures from the tuning and locked benches. They place the operating
 # point on the locking curve; the offset itself comes from the two lanes' differences.
 NOMINAL = {
-    "8g5": {"range_pin": 1, "fref": 8.5e9, "code": 30, "code_step": 0.0027, "fl": 0.0117, "injection_ratio": 0.26},
-    "10g5": {"range_pin": 0, "fref": 10.5e9, "code": 36, "code_step": 0.0029, "fl": 0.0103, "injection_ratio": 0.26},
+    "8g5": {"range_pin": 1, "fref": 8.5e9, "code": 29, "code_step": 0.0021, "fl": 0.0090, "injection_ratio": 0.18},
+    "10g5": {"range_pin": 0, "fref": 10.5e9, "code": 42, "code_step": 0.0024, "fl": 0.0100, "injection_ratio": 0.24},
 }
 LANES = (1, 2)
 RUN = 10e-9

@@ -19,7 +19,7 @@ This is the first cut of the whole lane. Every block is transistors and the lane
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with estimated wire loads), from one `signoff run signoff/segloc.toml` of the whole configuration on the bench named in the table, at tt, ss_cold, ss_hot and ff_hot. None comes from the model or from an extracted layout, since neither exists yet.
+Every figure below comes from the schematic (SPICE netlists with estimated wire loads), from one `signoff run signoff/segloc.toml` of the whole configuration on the bench named in the table, at tt, ss_cold, ss_hot and ff_hot. None comes from the model or from an extracted layout, since neither exists yet. The offset figures come from a later `signoff sim signoff/segloc.toml offset` of all 90 samples, after the offset bench took the locking range and code step of that run's typical corner. In those samples one lane's tune varies by about 1.5 mV sigma and its f0 by 10 to 13 MHz.
 
 | Row | Limit | Worst figure (where) | Over the corners | Bench | Status |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from the schematic (SPICE netlists with estimated wire 
 | Start-up time, injection off | at most 20 ns | 5.86 ns (ss_hot) | 3.57 to 5.86 ns | startup | met |
 | Start-up amplitude, injection off | at least 400 mV | 488 mV (ss_hot) | 488 to 588 mV | startup | met |
 | DAC overshoot, full-scale steps | at most 10% | 2.26% (ss_cold) | 0.59 to 2.26% | dac | met |
-| Lane-to-lane offset sigma, 30 samples | at most 4 deg | 11.1 deg (-20 C) | 10.5 to 11.1 deg | offset | missed, pending |
+| Lane-to-lane offset sigma, 30 samples | at most 4 deg | 12.2 deg (-20 C) | 11.1 to 12.2 deg | offset | missed, pending |
 | Span, step (model rows) | 120 deg, 15 deg | | | model | not built, pending |
 | Codes at +-60 deg locked, apart, re-lock, model error | | | | lane at the model's codes | waits for the model, pending |
 | Calibration and its flow | | | | calbench, flow | not built, pending |
@@ -49,7 +49,7 @@ The design budgets that the block benches hold at every corner:
 | Codes around +-60 deg, 10.5 GHz | at most 9 deg apart | 22 to 34 deg | tuning | missed, pending |
 | DAC settling to 0.2 LSB | at most 3 ns | 6.6 ns (tt) to over 10 ns (ss_cold) | dac | missed, pending |
 | Output buffer swing into 30 fF | at least 600 mV | 792 to 914 mV | outbuf | met |
-| Offset sigma in each range | at most 4 deg | 7.0 deg (8.5 GHz), 11.1 deg (10.5 GHz) | offset | missed, pending |
+| Offset sigma in each range | at most 4 deg | 8.5 deg (8.5 GHz), 12.2 deg (10.5 GHz) | offset | missed, pending |
 
 ## Using it
 
