@@ -29,7 +29,11 @@ def pins(lane, code, range_pin):
 
 
 def dac_deck(code, range_pin):
-    """DC tune of both lanes' DACs. Bias comes first in both decks, so that its draws match."""
+    """DC tune of both lanes' DACs.
+
+    This deck and the core deck draw their mismatch apart, so a lane's shared bias mirror
+    is drawn once for its DAC and again for its core.
+    """
     lanes = []
     for lane in LANES:
         codes = " ".join(f"code{lane}_{bit}" for bit in range(5, -1, -1))
@@ -52,7 +56,7 @@ print v(tune1) v(tune2)
 
 def core_deck(tune, range_pin, data):
     """Both lanes free-running with the reference at DC, tune set to each lane's DAC output through
-    the follower's output resistance."""
+    500 ohm, which stands in for the follower's output resistance."""
     lanes = []
     for lane in LANES:
         lanes.append(f"""iref{lane} vdd iref{lane} 100u
