@@ -51,7 +51,7 @@ The lane plan was reviewed against the specification before design work, and aga
      - The CPU time of the lane bench, the offset samples and four faults came to about 213 CPU minutes.
      - serious
      - One transient a range stepping through the codes, an offset bench of two lanes from a short free-running run, and faults aimed at short benches. CI must stay under 180 CPU minutes.
-     - Wall time of .ci/run and CPU per bench in the README. The first clean-clone run took 244 CPU minutes, so the budget is not met yet.
+     - Wall time of .ci/run and CPU per bench in the README. The last clean-clone run took about 202 CPU minutes, so the budget is not met yet.
    * - R9
      - A lock test on end-to-end drift reads a 200 MHz beat as locked, and re-lock measured against the last cycle of a short run can never read long.
      - minor

@@ -19,7 +19,7 @@ This is the first cut of the whole lane. Every block is transistors and the lane
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with estimated wire loads), from one `signoff run signoff/segloc.toml` of the whole configuration on the bench named in the table, at tt, ss_cold, ss_hot and ff_hot. None comes from the model or from an extracted layout, since neither exists yet. The offset figures come from a later `signoff sim signoff/segloc.toml offset` of all 90 samples, after the offset bench took the locking range and code step of that run's typical corner. In those samples one lane's tune varies by about 1.5 mV sigma and its f0 by 10 to 13 MHz.
+Every figure below comes from the schematic (SPICE netlists with estimated wire loads), from one `signoff run signoff/segloc.toml` of the whole configuration on the bench named in the table, at tt, ss_cold, ss_hot and ff_hot. None comes from the model or from an extracted layout, since neither exists yet. In the offset samples one lane's tune varies by about 1.5 mV sigma and its f0 by 10 to 13 MHz.
 
 | Row | Limit | Worst figure (where) | Over the corners | Bench | Status |
 |---|---|---|---|---|---|
@@ -127,7 +127,7 @@ Until the Verilog-A model exists, the lane bench places its codes with a stand-i
 
 ### Run time
 
-`.ci/run` on a clean clone took 32 minutes of wall time on 8 cores, of which the test command took 1925 s and 244 CPU minutes, against 180 CPU minutes budgeted for CI. On 2 cores the same run would take about two hours, so the offset and lane benches must get cheaper before CI can move to a smaller machine. The figures in the results above are those of that run.
+`.ci/run` on a clean clone took 26 minutes of wall time on 8 cores, of which the test command took 1570 s and about 202 CPU minutes, against 180 CPU minutes budgeted for CI. On 2 cores the same run would take about two hours, so the offset and lane benches must get cheaper before CI can move to a smaller machine. The figures in the results above are those of that run.
 
 | Bench | Runs | CPU minutes a run |
 |---|---|---|
