@@ -127,7 +127,7 @@ Until the Verilog-A model exists, the lane bench places its codes with a stand-i
 
 ### Run time
 
-`.ci/run` on a clean clone took 26 minutes of wall time on 8 cores, of which the test command took 1570 s and about 202 CPU minutes, against 180 CPU minutes budgeted for CI. On 2 cores the same run would take about two hours, so the offset and lane benches must get cheaper before CI can move to a smaller machine. The figures in the results above are those of that run.
+`.ci/run` on a clean clone took 26 minutes of wall time on 8 cores, of which the test command took 1570 s and about 202 CPU minutes, against 180 CPU minutes budgeted for CI. On 2 cores the same run would take about 100 minutes, close to the 120 minutes that CI allows, so the offset and lane benches must get cheaper before CI can move to a smaller machine. The figures in the results above are those of that run.
 
 | Bench | Runs | CPU minutes a run |
 |---|---|---|
