@@ -7,6 +7,8 @@ import numpy as np
 
 LOCK_WINDOW = 5e-9
 LOCK_DRIFT_DEG = 1.0
+LOCK_SWING = 0.2  # V peak-to-peak differential, half the swing that the latch needs
+TIME_TOLERANCE = 1e-15
 SETTLE_DELAY = 10e-9
 SETTLE_BAND_DEG = 2.0
 STEP_WINDOW_DEG = 45.0
@@ -30,6 +32,8 @@ class CyclePhase:
     rest follow it without wrapping, so phases of two records compare only
     through wrapped differences. output_time is the output edge paired with
     each cycle. start and stop bound the run that the edges came from.
+    swing is the output's peak-to-peak over each reference cycle that starts
+    at the edge in time, or None for a record made from edges alone.
     """
 
     time: np.ndarray
@@ -40,6 +44,7 @@ class CyclePhase:
     output_edges: np.ndarray
     start: float
     stop: float
+    swing: np.ndarray = None
 
 
 @dataclass
@@ -51,6 +56,7 @@ class LockResult:
     output_cycles: int
     start: float
     stop: float
+    swing: float = np.nan
 
 
 def read_wrdata(path, names):
@@ -179,12 +185,24 @@ def cycle_phase_from_edges(reference_edges, output_edges, start=None, stop=None)
 
 
 def cycle_phase(time, reference, output, hysteresis=0.0):
-    """Per-cycle phase of output against reference, both differential (p - n)."""
+    """Per-cycle phase of output against reference, both differential (p - n),
+    with the output's peak-to-peak over each reference cycle."""
     time = np.asarray(time, dtype=float)
-    return cycle_phase_from_edges(
+    output = np.asarray(output, dtype=float)
+    record = cycle_phase_from_edges(
         rising_crossings(time, reference, hysteresis=hysteresis),
         rising_crossings(time, output, hysteresis=hysteresis),
         start=time[0], stop=time[-1])
+
+    edges = record.reference_edges
+    swing = np.full(edges.size, np.nan)
+    bounds = np.searchsorted(time, edges)
+    for i in range(edges.size - 1):
+        cycle = output[bounds[i]:bounds[i + 1] + 1]
+        if cycle.size:
+            swing[i] = np.ptp(cycle)
+    record.swing = swing
+    return record
 
 
 def window_phase(record, start, stop):
@@ -195,11 +213,19 @@ def window_phase(record, start, stop):
     return float(np.mean(record.phase[inside]))
 
 
-def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG):
-    """Lock test over the window that ends at stop (the end of the run by default)."""
+def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG, min_swing=LOCK_SWING):
+    """Lock test over the window that ends at stop (the end of the run by default).
+
+    A run is locked when both signals have the same number of cycles in the
+    window, the unwrapped phase moves by less than tolerance from its lowest
+    to its highest value over the window's cycles and the cycle just before
+    it, and the output swings at least min_swing (peak-to-peak) in every
+    cycle of the window. min_swing=None leaves the swing out, for records
+    made from edges alone.
+    """
     stop = record.stop if stop is None else float(stop)
     start = stop - window
-    if start < record.start:
+    if start < record.start - TIME_TOLERANCE:
         raise MeasurementError(
             f"run from {record.start:.4g} s to {stop:.4g} s is shorter than the "
             f"{window:.4g} s lock window")
@@ -210,24 +236,42 @@ def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG):
         raise MeasurementError(f"reference has {inside.size} rising edges in the lock window")
     first = edges[inside[0]]
     last = edges[inside[-1]]
-    reference_cycles = int(inside.size - 1)
 
-    # Count output edges in a window of the same length placed half a period
-    # before the output edge paired with the first reference edge, so that a
-    # locked output at any phase has no edge near either boundary.
-    match = np.flatnonzero(record.time == first)
-    if match.size == 0:
-        return LockResult(False, np.nan, np.nan, reference_cycles, 0, start, stop)
-    origin = record.output_time[match[0]] - record.period[match[0]] / 2
+    swing = np.nan
+    if min_swing is not None:
+        if record.swing is None:
+            raise MeasurementError("the record holds no output swing to test")
+        swing = float(np.min(record.swing[inside[:-1]]))
+
+    paired = np.flatnonzero((record.time >= first) & (record.time <= last))
+    if paired.size < 2:
+        return LockResult(False, np.nan, np.nan, int(inside.size - 1), 0, start, stop, swing)
+
+    # Each reference edge in the window must have exactly one output edge
+    # within half a period of where the first pair puts it. Edges whose output
+    # would fall past the end of the run are left out, since a lagging output's
+    # last edge can lie beyond the data.
+    mean = float(np.mean(record.phase[paired]))
+    period = float(np.median(record.period[paired]))
+    expected = record.output_time[paired[0]] + edges[inside] - first
+    kept = inside[expected + period / 2 <= record.stop + TIME_TOLERANCE]
+    if kept.size < 2:
+        raise MeasurementError("the lock window holds fewer than two whole output cycles")
+    reference_cycles = int(kept.size - 1)
     output = record.output_edges
-    output_cycles = int(np.count_nonzero((output >= origin) & (output < origin + last - first)))
+    origin = expected[0] - period / 2
+    found = np.count_nonzero((output >= origin) & (output < expected[kept.size - 1] + period / 2))
+    output_cycles = int(found - 1)
 
-    cycles = (record.time >= first) & (record.time <= last)
+    # The cycle before the window shows an output edge lost or gained at its start,
+    # which moves the pairing, and so the phase, by a whole cycle.
+    cycles = np.arange(max(paired[0] - 1, 0), paired[-1] + 1)
     phase = record.phase[cycles]
     drift = float(np.max(phase) - np.min(phase))
-    locked = output_cycles == reference_cycles and drift < tolerance
-    return LockResult(locked, drift, float(np.mean(phase)), reference_cycles, output_cycles,
-                      start, stop)
+    locked = output_cycles == reference_cycles and paired.size >= kept.size and drift < tolerance
+    if min_swing is not None:
+        locked = locked and bool(np.isfinite(swing)) and swing >= min_swing
+    return LockResult(locked, drift, mean, reference_cycles, output_cycles, start, stop, swing)
 
 
 def _locked_run(locked, zero_code):
@@ -266,11 +310,16 @@ def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
     and within window degrees of zero detuning.
 
     phase is per code and relative to the zero-detuning phase. A pair whose
-    other code is unlocked gives an infinite step.
+    other code is unlocked gives an infinite step. No locked code within the
+    window raises, since there is then no step to judge.
     """
     phase = np.asarray(phase, dtype=float)
     locked = np.ones(phase.size, dtype=bool) if locked is None else np.asarray(locked, dtype=bool)
+    if locked.size != phase.size:
+        raise MeasurementError(f"{phase.size} phases against {locked.size} lock flags")
     central = locked & (np.abs(wrap_deg(phase)) <= window)
+    if not np.any(central):
+        raise MeasurementError(f"no locked code within {window:g} deg of zero detuning")
 
     worst = 0.0
     for i in range(phase.size - 1):
@@ -294,7 +343,7 @@ def nearest_code(phase, target, locked=None):
 
 
 def relock_time(record, edge, stop=None, final=None, settle=SETTLE_DELAY, window=LOCK_WINDOW,
-                band=SETTLE_BAND_DEG):
+                band=SETTLE_BAND_DEG, min_swing=LOCK_SWING):
     """Time from the code edge to the last cycle outside band degrees of the final phase.
 
     Only cycles from edge to stop count (stop is the next code edge, or the
@@ -306,11 +355,11 @@ def relock_time(record, edge, stop=None, final=None, settle=SETTLE_DELAY, window
     """
     stop = record.stop if stop is None else float(stop)
     if final is None:
-        if stop - window < edge + settle:
+        if stop - window < edge + settle - TIME_TOLERANCE:
             raise MeasurementError(
                 f"segment ends {stop - edge:.4g} s after the edge, needs "
                 f"{settle + window:.4g} s for a settled lock window")
-        result = lock_test(record, stop=stop, window=window)
+        result = lock_test(record, stop=stop, window=window, min_swing=min_swing)
         if not result.locked:
             raise MeasurementError(
                 f"no lock after the step ({result.drift:.3g} deg drift, "

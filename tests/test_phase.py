@@ -184,7 +184,7 @@ def test_locked_at_180_keeps_its_sign():
 
     reference, output = edges_with_phase(10.5e9, 12e-9, jitter)
     record = cycle_phase_from_edges(reference, output, 0.0, 12e-9)
-    result = lock_test(record)
+    result = lock_test(record, min_swing=None)
 
     assert result.locked
     assert result.drift == pytest.approx(0.2, abs=0.01)
@@ -221,7 +221,7 @@ def test_wobble_is_read_max_minus_min(depth_deg, locked):
     reference, output = edges_with_phase(
         10e9, 15e-9, lambda t: 60 + depth_deg * np.sin(2 * np.pi * t / 5e-9) ** 2, offset=0.0)
     record = cycle_phase_from_edges(reference, output, 0.0, reference[-1])
-    result = lock_test(record)
+    result = lock_test(record, min_swing=None)
 
     assert record.phase[-1] == pytest.approx(record.phase[-51], abs=1e-6)
     assert result.locked is locked
@@ -244,6 +244,35 @@ def test_output_that_stops_is_unlocked(dies):
     result = lock_test(cycle_phase(time, np.sin(angle), output))
     assert not result.locked
     assert result.output_cycles < result.reference_cycles
+
+
+@pytest.mark.parametrize("amplitude, locked", [(0.15, True), (0.01, False)])
+def test_lock_needs_output_swing(amplitude, locked):
+    # a tank that died leaves only a small copy of the reference at the output
+    time = uneven_time(8e-9)
+    angle = 2 * np.pi * 10.5e9 * time
+    result = lock_test(cycle_phase(time, np.sin(angle), amplitude * np.sin(angle + 0.5)))
+    assert result.locked is locked
+    assert result.swing == pytest.approx(2 * amplitude, rel=0.02)
+
+
+def test_lock_swing_needs_waveform():
+    reference, output = edges_with_phase(10e9, 10e-9, lambda t: 30.0 + 0 * t)
+    record = cycle_phase_from_edges(reference, output, 0.0, reference[-1])
+    with pytest.raises(MeasurementError, match="swing"):
+        lock_test(record)
+    assert lock_test(record, min_swing=None).locked
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_output_cycle_missing_at_window_end(end):
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + 0 * t, offset=0.25)
+    inside = np.flatnonzero(reference >= stop - 5e-9)
+    missing = inside[0] if end == "first" else inside[-1]
+    output = np.delete(output, missing)
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    assert not result.locked
 
 
 def test_window_phase_is_mean():
@@ -313,6 +342,15 @@ def test_step_worst_in_either_order(phase, expected):
     assert largest_step(phase) == pytest.approx(expected)
 
 
+def test_step_with_no_central_code_raises():
+    # locked codes only beyond 45 deg either side: no step can be judged
+    phase = np.array([-120.0, -100.0, -80.0, 80.0, 100.0, 120.0])
+    with pytest.raises(MeasurementError, match="45"):
+        largest_step(phase)
+    with pytest.raises(MeasurementError):
+        largest_step([0.0, 10.0], [True])
+
+
 def test_step_next_to_unlocked_code():
     locked = [False, True, True, True, True]
     assert largest_step([-90, -50, 0, 30, 60], locked) == pytest.approx(50.0)
@@ -371,23 +409,23 @@ def relock_record(bumps=(), stop=25e-9, next_edge=np.inf):
 
 def test_relock_of_exponential_settling():
     # 30 deg settling with 1 ns leaves the 2 deg band at ln(15) ns
-    assert relock_time(relock_record(), EDGE) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
+    assert relock_time(relock_record(), EDGE, min_swing=None) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
 
 
 @pytest.mark.parametrize("bumps", [((4e-9, 8.0), (6e-9, 3.0)), ((4e-9, 3.0), (6e-9, 8.0))],
                          ids=["worst first", "worst last"])
 def test_relock_takes_last_excursion(bumps):
-    assert relock_time(relock_record(bumps), EDGE) == pytest.approx(6e-9, abs=0.1e-9)
+    assert relock_time(relock_record(bumps), EDGE, min_swing=None) == pytest.approx(6e-9, abs=0.1e-9)
 
 
 def test_relock_needs_settled_window():
     with pytest.raises(MeasurementError, match="settled"):
-        relock_time(relock_record(stop=19e-9), EDGE)
+        relock_time(relock_record(stop=19e-9), EDGE, min_swing=None)
 
 
 def test_relock_needs_lock_after_step():
     with pytest.raises(MeasurementError, match="no lock"):
-        relock_time(relock_record(bumps=((17e-9, 3.0),)), EDGE)
+        relock_time(relock_record(bumps=((17e-9, 3.0),)), EDGE, min_swing=None)
 
 
 def test_relock_against_settled_run():
@@ -400,7 +438,17 @@ def test_relock_against_settled_run():
 def test_relock_segment_ends_at_next_edge():
     next_edge = EDGE + 20e-9
     record = relock_record(stop=40e-9, next_edge=next_edge)
-    assert relock_time(record, EDGE, stop=next_edge) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
-    assert relock_time(record, next_edge) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
+    assert relock_time(record, EDGE, stop=next_edge, min_swing=None) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
+    assert relock_time(record, next_edge, min_swing=None) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
     with pytest.raises(MeasurementError, match="settled"):
-        relock_time(record, EDGE, stop=EDGE + 14e-9)
+        relock_time(record, EDGE, stop=EDGE + 14e-9, min_swing=None)
+
+
+def test_relock_window_exactly_settle_after_edge():
+    # edge and stop built so that stop - window falls a rounding error short of edge + settle
+    edge = 0.1e-9 * 3
+    stop = edge + 15e-9
+    assert stop - 5e-9 < edge + 10e-9
+    reference, output = edges_with_phase(FREQUENCY, stop + 1e-9, lambda t: 0 * t + 30.0, offset=0.5)
+    record = cycle_phase_from_edges(reference, output, 0.0, stop + 1e-9)
+    assert relock_time(record, edge, stop=stop, min_swing=None) == 0.0
