@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench test pytest signoff pending dac clean
+.PHONY: deps lane bench halving test pytest signoff pending dac clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -24,6 +24,10 @@ lane: deps
 # any one bench at one corner, as in make bench BENCH=startup CORNER=ss_hot
 bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# lane and core f0 at the lane's time step and at half of it, tt, 10.5 GHz range
+halving: deps
+	signoff sim $(CONFIG) halving --corner tt
 
 pytest: deps
 	python3 -m pytest -q tests

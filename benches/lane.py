@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Whole lane on transistors, locked at the stand-in's 0, +30, +60 and -60 deg codes."""
+"""Whole lane on transistors, locked at the stand-in's 0, +30, +60 and -60 deg codes, with the
+tuning and locking budgets of its own block benches."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,14 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from segloc import phase, sim, standin  # noqa: E402
 
-# The lane starts at the 0 deg code, so that its lock there does not wait on the DAC, whose
-# slowest steps take about 10 ns. The +30 deg segment holds the re-lock step, and the last
-# segment follows the longest code step.
+# The lane starts at the 0 deg code from its operating point, so that its first lock does not
+# wait on the DAC. The +30 deg segment holds the re-lock step and a settled window 10 ns after
+# it, and the last segment follows the longest code step.
 TARGETS = (0.0, 30.0, 60.0, -60.0)
-SEGMENTS = (16e-9, 20e-9, 16e-9, 20e-9)
+SEGMENTS = (8e-9, 15e-9, 9e-9, 10e-9)
 EDGE = 50e-12
-STEP = 1e-12
+STEP = 0.5e-12
 REFERENCE_AMPLITUDE = 0.15  # per side, open circuit: 300 mV peak-to-peak differential at the pins
+START_SWING = 0.3  # V a side on the tank at the start, near the locked swing
 
 
 def code_sources(codes):
@@ -39,11 +42,13 @@ def code_sources(codes):
     return "\n".join(lines)
 
 
-def deck(range_pin, fref, codes, data):
+def deck(range_pin, fref, codes, data, step):
     period = 1 / fref
     stop = sum(SEGMENTS)
+    vdd = float(sim.setting("SIGNOFF_VDD"))
     return f"""
 .include {sim.ROOT / 'cells/segloc_lane.spice'}
+.option method=trap
 vdd vdd 0 {{vdd}}
 iref vdd iref 100u
 
@@ -60,11 +65,13 @@ rrange range_src range 1k
 xlane vdd 0 refp refn outp outn code5 code4 code3 code2 code1 code0 range iref segloc_lane
 clatch_p outp 0 30f
 clatch_n outn 0 30f
-ikick xlane.tank_n xlane.tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
+
+* tank started near its locked swing, released after the operating point
+.ic v(xlane.tank_p)={vdd + START_SWING:.4f} v(xlane.tank_n)={vdd - START_SWING:.4f}
 
 .control
 save v(refp) v(refn) v(outp) v(outn) i(vdd)
-tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
 let reference = v(refp) - v(refn)
 let output = v(outp) - v(outn)
 let supply = -i(vdd)
@@ -74,19 +81,20 @@ wrdata {data} reference output supply
 """
 
 
-def run_range(tag, figures):
+def run_range(tag, figures, step):
     found = figures.phases()
     codes = [found.codes[target] for target in TARGETS]
     if None in codes:
         raise sim.SimulationError(f"{tag}: the stand-in locks no code, so it places no code")
-    data = sim.folder() / f"lane_{tag}.txt"
-    sim.run(f"lane_{tag}", deck(figures.range_pin, figures.fref, codes, data))
+    name = f"lane_{tag}"
+    data = sim.folder(name) / f"{name}.txt"
+    sim.run(name, deck(figures.range_pin, figures.fref, codes, data, step), minutes=40)
     time, waves = phase.read_wrdata(data, ["reference", "output", "supply"])
     record = phase.cycle_phase(time, waves["reference"], waves["output"])
 
     edges = np.cumsum((0.0,) + SEGMENTS)
     results = {}
-    for target, start, stop in zip(TARGETS, edges[:-1], edges[1:]):
+    for target, stop in zip(TARGETS, edges[1:]):
         results[target] = phase.lock_test(record, stop=stop)
 
     window = (time >= edges[1] - phase.LOCK_WINDOW) & (time <= edges[1])
@@ -94,17 +102,43 @@ def run_range(tag, figures):
     vdd = float(sim.setting("SIGNOFF_VDD"))
     power = float(np.trapezoid(waves["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd * 1e3)
     try:
-        relock = phase.relock_time(record, edges[1] + EDGE / 2, stop=edges[2]) * 1e9
+        relock = phase.relock_time(record, edges[1], stop=edges[2]) * 1e9
     except phase.MeasurementError as error:
         print(f"{tag}: no re-lock time: {error}")
         relock = np.nan
     return codes, found, results, swing, power, relock
 
 
+def print_budgets(figures):
+    """Tuning and locking budgets of each range from the block benches."""
+    for tag, range_figures in figures.items():
+        found, estimates = range_figures.estimates()
+        print(f"f0_code0_{tag}_ghz = {range_figures.f0[0] / 1e9:.5f}")
+        print(f"f0_code63_{tag}_ghz = {range_figures.f0[-1] / 1e9:.5f}")
+        print(f"tune_code0_{tag}_v = {range_figures.tune[0]:.4f}")
+        print(f"tune_code63_{tag}_v = {range_figures.tune[-1]:.4f}")
+        print(f"fl_pct_{tag} = {range_figures.fl / range_figures.fref * 100:.4f}")
+        print(f"iinj_ratio_{tag} = {range_figures.injection_ratio:.4f}")
+        print(f"cover_low_{tag}_pct = {range_figures.cover_low_pct:.4f}")
+        print(f"cover_high_{tag}_pct = {range_figures.cover_high_pct:.4f}")
+        print(f"k_{tag} = {range_figures.steepness:.4f}")
+        print(f"step_fl_{tag} = {max(range_figures.steps) / range_figures.fl:.4f}")
+        print(f"zero_code_{tag} = {found.zero_code:.3f}")
+        for name, value in estimates.items():
+            print(f"{name}_standin_{tag}_deg = {value:.3f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step of the lane transients, s")
+    step = parser.parse_args().step
+
     try:
         figures = standin.measure()
-        outcome = {tag: run_range(tag, range_figures) for tag, range_figures in figures.items()}
+        print_budgets(figures)
+        tags = list(figures)
+        runs = sim.run_all([lambda tag=tag: run_range(tag, figures[tag], step) for tag in tags])
+        outcome = dict(zip(tags, runs))
     except (sim.SimulationError, phase.MeasurementError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
@@ -119,6 +153,7 @@ def main():
             print(f"code_{name}_{tag} = {code}")
             print(f"phase_{name}_{tag}_deg = {phase.wrap_deg(result.phase):.3f}")
             print(f"drift_{name}_{tag}_deg = {result.drift:.3f}")
+            print(f"locked_{name}_{tag} = {int(result.locked)}")
             if target != 0.0:
                 # An unlocked code has no phase to compare, so its error stays unknown.
                 lane = phase.wrap_deg(result.phase - results[0.0].phase)

@@ -379,3 +379,28 @@ def relock_time(record, edge, stop=None, final=None, settle=SETTLE_DELAY, window
     if outside.size == 0:
         return 0.0
     return float(times[outside[-1]] - edge)
+
+
+def fundamental(time, signal, frequency, start, stop):
+    """Complex amplitude of signal at frequency over start <= t <= stop, a whole number of periods.
+
+    The window is cut to the whole periods that fit in it, and the samples
+    are integrated with the trapezoidal rule, so uneven time steps are fine.
+    A sine of amplitude A and phase p gives A exp(j p) in the sense of
+    A cos(w t + p).
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise MeasurementError("signal and time differ in length")
+    if not frequency > 0:
+        raise MeasurementError(f"frequency {frequency} is not positive")
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < 1:
+        raise MeasurementError(f"window of {stop - start:.4g} s holds no whole period at {frequency:.4g} Hz")
+    if start < time[0] or start + periods / frequency > time[-1] + TIME_TOLERANCE:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s runs outside the waveform")
+    end = start + periods / frequency
+    grid = np.linspace(start, end, 64 * periods + 1)
+    values = np.interp(grid, time, signal) * np.exp(-2j * np.pi * frequency * grid)
+    return complex(2 * np.trapezoid(values, grid) / (end - start))

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,8 +23,11 @@ def setting(name):
     return value
 
 
-def folder():
+def folder(name=None):
+    """The bench's folder, or the folder of one of its runs."""
     path = Path(setting("SIGNOFF_DIR"))
+    if name:
+        path = path / name
     path.mkdir(parents=True, exist_ok=True)
     return path
 
@@ -42,8 +46,9 @@ def deck_body(path):
 
 
 def run(name, body, minutes=30):
-    """Run one deck with the corner's header and the cells, and return its log. Any error raises."""
-    where = folder()
+    """Run one deck in a folder of its own, with the corner's header and the cells, and return its log.
+    Any error raises."""
+    where = folder(name)
     deck = where / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {setting('SIGNOFF_HEADER')}\n.include {setting('SIGNOFF_NETLIST')}\n{body}\n.end\n")
     log = where / f"{name}.log"
@@ -78,3 +83,43 @@ def points(text, tag):
             except ValueError as error:
                 raise SimulationError(f"unreadable {tag} line: {line!r}") from error
     return rows
+
+
+def run_all(calls, workers=2):
+    """Call each function of calls side by side, one ngspice run each, and return their results in order.
+
+    The first error raises once every call has ended.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(word):
+    """A SPICE number with an optional scale letter (2p, 0.5n, 1e-12)."""
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)s?", word.strip().lower())
+    if not match:
+        raise SimulationError(f"unreadable SPICE number {word!r}")
+    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+
+
+def scaled_steps(body, scale):
+    """A deck body whose tran lines step scale times as far (the print step and the largest step)."""
+    lines = []
+    found = 0
+    for line in body.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == "tran":
+            if len(words) < 5:
+                raise SimulationError(f"tran line without a largest step: {line.strip()!r}")
+            words[1] = f"{spice_number(words[1]) * scale:.4g}"
+            words[4] = f"{spice_number(words[4]) * scale:.4g}"
+            line = " ".join(words)
+            found += 1
+        lines.append(line)
+    if not found:
+        raise SimulationError("the deck has no tran line to scale")
+    return "\n".join(lines)

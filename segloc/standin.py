@@ -55,7 +55,11 @@ class RangeFigures:
             return found, figures
         relative = np.where(found.locked, found.phase, 0.0)
         figures["span"] = phase.span(relative, found.locked, found.zero_code)
-        figures["step"] = phase.largest_step(relative, found.locked)
+        try:
+            figures["step"] = phase.largest_step(relative, found.locked)
+        except phase.MeasurementError as error:
+            # no step to judge: the figure stays NaN, which its row reads as no value
+            print(f"{self.tag}: no code step: {error}")
         gaps = []
         for target in (-60.0, 60.0):
             for code in range(CODES - 1):
@@ -78,9 +82,15 @@ def dac_tune():
     return {pin: np.array([table[pin][code] for code in range(CODES)]) for pin in (0, 1)}
 
 
-def core_f0():
-    """{range pin: (tune points, f0 points)} from the core's free-running bench."""
-    text = sim.run("core_tune", sim.deck_body("benches/core_tune.sp"))
+def core_f0(step_scale=1.0):
+    """{range pin: (tune points, f0 points)} from the core's free-running bench, with its time
+    steps scaled by step_scale for a halving check."""
+    body = sim.deck_body("benches/core_tune.sp")
+    name = "core_tune"
+    if step_scale != 1.0:
+        body = sim.scaled_steps(body, step_scale)
+        name = f"core_tune_{step_scale:g}"
+    text = sim.run(name, body)
     curves = {}
     for pin, tune, f0, amplitude in sim.points(text, "f0_point"):
         if not np.isfinite(f0) or f0 <= 0 or amplitude < 0.1:
@@ -105,10 +115,8 @@ def locked_figures():
 
 
 def measure():
-    """RangeFigures for both ranges at the bench's corner."""
-    tune = dac_tune()
-    curves = core_f0()
-    locked = locked_figures()
+    """RangeFigures for both ranges at the bench's corner, from the three block benches run side by side."""
+    tune, curves, locked = sim.run_all([dac_tune, core_f0, locked_figures], workers=3)
     figures = {}
     for tag, (pin, fref) in RANGES.items():
         points, frequencies = curves[pin]

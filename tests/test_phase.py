@@ -6,6 +6,7 @@ from segloc.phase import (
     WaveformError,
     cycle_phase,
     cycle_phase_from_edges,
+    fundamental,
     largest_step,
     lock_test,
     nearest_code,
@@ -452,3 +453,30 @@ def test_relock_window_exactly_settle_after_edge():
     reference, output = edges_with_phase(FREQUENCY, stop + 1e-9, lambda t: 0 * t + 30.0, offset=0.5)
     record = cycle_phase_from_edges(reference, output, 0.0, stop + 1e-9)
     assert relock_time(record, edge, stop=stop, min_swing=None) == 0.0
+
+
+# fundamentals
+
+def test_fundamental_of_shifted_sine():
+    time = uneven_time(3e-9, 0.5e-12, 2e-12)
+    signal = 0.2 + 1.5e-3 * np.cos(2 * np.pi * 10.5e9 * time + np.radians(-63))
+    found = fundamental(time, signal, 10.5e9, 0.5e-9, 2.9e-9)
+    assert abs(found) == pytest.approx(1.5e-3, rel=2e-3)
+    assert np.degrees(np.angle(found)) == pytest.approx(-63.0, abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.4), (0.4, 1.0)])
+def test_fundamental_ratio_in_both_orders(first, second):
+    time = uneven_time(2e-9, 0.5e-12, 2e-12)
+    angle = 2 * np.pi * 8.5e9 * time
+    ratio = abs(fundamental(time, first * np.sin(angle), 8.5e9, 0.1e-9, 1.9e-9)) / \
+        abs(fundamental(time, second * np.sin(angle) + 0.3 * np.sin(3 * angle), 8.5e9, 0.1e-9, 1.9e-9))
+    assert ratio == pytest.approx(first / second, rel=3e-3)
+
+
+@pytest.mark.parametrize("start, stop, frequency", [(0.5e-9, 0.55e-9, 10e9), (1.5e-9, 3e-9, 10e9),
+                                                     (0.5e-9, 1e-9, 0.0)])
+def test_fundamental_bad_window_raises(start, stop, frequency):
+    time = uneven_time(2e-9)
+    with pytest.raises(MeasurementError):
+        fundamental(time, np.sin(time), frequency, start, stop)

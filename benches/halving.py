@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Time-step halving of the lane and of the block benches' free-running f0, typical corner."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import lane  # noqa: E402
+from segloc import phase, sim, standin  # noqa: E402
+
+TAG = "10g5"
+PHASE_LIMIT_DEG = 0.5
+F0_LIMIT_FL = 0.02
+
+
+def relative_phases(outcome):
+    _, _, results, _, _, _ = outcome
+    if not all(result.locked for result in results.values()):
+        raise sim.SimulationError("a code of the lane is not locked, so its phase cannot be compared")
+    zero = results[0.0].phase
+    return {target: phase.wrap_deg(result.phase - zero) for target, result in results.items()}
+
+
+def main():
+    try:
+        figures = standin.measure()
+        range_figures = figures[TAG]
+        coarse, fine = sim.run_all([lambda: lane.run_range(TAG, range_figures, lane.STEP),
+                                    lambda: lane.run_range(f"{TAG}_half", range_figures, lane.STEP / 2)])
+        f0_coarse, f0_fine = sim.run_all([lambda: standin.core_f0(), lambda: standin.core_f0(step_scale=0.5)])
+    except (sim.SimulationError, phase.MeasurementError) as error:
+        print(f"halving failed: {error}", file=sys.stderr)
+        return 1
+
+    worst = 0.0
+    first, second = relative_phases(coarse), relative_phases(fine)
+    for target in lane.TARGETS[1:]:
+        moved = abs(phase.wrap_deg(second[target] - first[target]))
+        worst = max(worst, moved)
+        print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 1e12:g}ps = {first[target]:.3f}")
+        print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 0.5e12:g}ps = {second[target]:.3f}")
+    print(f"lane_phase_moved_deg = {worst:.3f}")
+    print(f"lane_phase_within_limit = {int(worst < PHASE_LIMIT_DEG)}")
+
+    worst = 0.0
+    for pin, tag in ((1, "8g5"), (0, "10g5")):
+        tune, coarse_f0 = f0_coarse[pin]
+        _, fine_f0 = f0_fine[pin]
+        moved = np.max(np.abs(fine_f0 - coarse_f0)) / figures[tag].fl
+        worst = max(worst, moved)
+        print(f"core_f0_moved_{tag}_fl = {moved:.4f}")
+    print(f"core_f0_within_limit = {int(worst < F0_LIMIT_FL)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
