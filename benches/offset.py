@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from segloc import locking, phase, sim  # noqa: E402
+from segloc import locking, phase, probes, sim  # noqa: E402
 
 
 @dataclass
@@ -54,8 +54,12 @@ def deck(nominal, code, data):
                      f"rcode{bit} code_src{bit} code{bit} 1k" for bit in range(6))
     high = f"pulse(0 {amplitude} {start:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
     low = f"pulse(0 {-amplitude} {start + period / 2:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
-    currents = ("@n.xlane.xinj.xm3.nsg13_lv_nmos[ids] @n.xlane.xinj.xm4.nsg13_lv_nmos[ids] "
-                "@n.xlane.xcore.xm1.nsg13_lv_nmos[ids] @n.xlane.xcore.xm2.nsg13_lv_nmos[ids]")
+    netlist = Path(sim.setting("SIGNOFF_NETLIST")).read_text()
+    injected = {node: probes.branch_current(netlist, "segloc_inj", "xlane.xinj", "cas", node) for node in ("tank_p", "tank_n")}
+    core = {node: probes.branch_current(netlist, "segloc_core", "xlane.xcore", gate, node)
+            for node, gate in (("tank_p", "tank_n"), ("tank_n", "tank_p"))}
+    currents = " ".join(probe for expression in (*injected.values(), *core.values())
+                        for probe in probes.probes_of(expression))
     return f"""
 .include {sim.ROOT / 'cells/segloc_lane.spice'}
 .option method=trap
@@ -82,12 +86,13 @@ clatch_n outn 0 30f
 
 .control
 op
-print v(xlane.tune)
+let tune_op = v(xlane.tune)
+print tune_op
 save v(xlane.tank_p) v(xlane.tank_n) {currents}
 tran {STEP:.3g} {LOCKED[1]:.4g} 0 {STEP:.3g}
 let tank = v(xlane.tank_p) - v(xlane.tank_n)
-let injected = @n.xlane.xinj.xm4.nsg13_lv_nmos[ids] - @n.xlane.xinj.xm3.nsg13_lv_nmos[ids]
-let core = @n.xlane.xcore.xm1.nsg13_lv_nmos[ids] - @n.xlane.xcore.xm2.nsg13_lv_nmos[ids]
+let injected = ({injected["tank_p"]}) - ({injected["tank_n"]})
+let core = ({core["tank_p"]}) - ({core["tank_n"]})
 set wr_singlescale
 wrdata {data} tank injected core
 .endc
@@ -99,7 +104,7 @@ def one_range(tag, nominal, temperature):
     name = f"offset_{tag}"
     data = sim.folder(name) / f"{name}.txt"
     text = sim.run(name, deck(nominal, code, data), minutes=10)
-    tune = sim.values(text).get("v(xlane.tune)")
+    tune = sim.values(text).get("tune_op")
     if tune is None:
         raise sim.SimulationError(f"{name}: no operating point of tune in the log")
 
