@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench test pytest signoff pending dac clean
+.PHONY: deps lane bench test pytest signoff pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -36,10 +36,6 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
-
-# the DAC netlist is written by its generator
-dac:
-	python3 tools/make_dac.py
 
 clean:
 	rm -rf build
