@@ -63,7 +63,11 @@ foreach r 0 1
       set void = 1
     end
     let vt = v(tune)
-    echo "dac_point $r $k $&vt"
+    if $k = 0
+      set points = ( $&vt )
+    else
+      set points = ( $points $&vt )
+    end
     let idac = i(vdac)*1000
     if idac > $imax
       set imax = "$&idac"
@@ -87,11 +91,13 @@ foreach r 0 1
   let ktune = $maxstep/mean
   let stepmin = $minstep*1000
   if $r = 1
+    set points_8 = ( $points )
     set t0_8 = $first
     set t63_8 = $prev
     set k_8 = "$&ktune"
     set smin_8 = "$&stepmin"
   else
+    set points_10 = ( $points )
     set t0_10 = $first
     set t63_10 = $prev
     set k_10 = "$&ktune"
@@ -99,7 +105,21 @@ foreach r 0 1
   end
 end
 
+* The codes are printed only once every operating point has converged, and a failure
+* prints an error line, which fails the run and any reader of its log.
 if $void = 0
+  set k = 0
+  foreach point $points_10
+    echo "dac_point 0 $k $point"
+    let nextk = $k + 1
+    set k = "$&nextk"
+  end
+  set k = 0
+  foreach point $points_8
+    echo "dac_point 1 $k $point"
+    let nextk = $k + 1
+    set k = "$&nextk"
+  end
   echo "tune_0_8g5 = $t0_8"
   echo "tune_63_8g5 = $t63_8"
   echo "tune_0_10g5 = $t0_10"
@@ -109,7 +129,7 @@ if $void = 0
   echo "dac_ma = $imax"
   echo "smallest step, mV: 8.5 GHz range $smin_8, 10.5 GHz range $smin_10"
 else
-  echo "an operating point failed, no figures printed"
+  echo "error: an operating point failed, no codes or figures printed"
 end
 .endc
 .end

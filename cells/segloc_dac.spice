@@ -253,10 +253,10 @@ xmf vdd gate tune vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u p
 * The string's ends sit at ratios of vdd set by the four parts below, counted in string
 * units (51.3 ohm, 65 ohm/um at 4 um width plus 17.5 ohm of heads). To move a set point,
 * change one part's length.
-xrt1 top_mid top vss rppd w=8u l=12.63u b=0 m=1 $ top part in both ranges
-xrtx vdd top_mid vss rppd w=8u l=21.71u b=0 m=1 $ added top part in range 0
-xrb1 t0 bot_mid vss rppd w=8u l=35.13u b=0 m=1 $ bottom part in both ranges
-xrbx bot_mid vss vss rppd w=8u l=23.84u b=0 m=1 $ added bottom part in range 0
+xrt1 top_mid top vss rppd w=8u l=5.41u b=0 m=1 $ 7.20 units, top part in both ranges
+xrtx vdd top_mid vss rppd w=8u l=20.29u b=0 m=1 $ 26.05 units, added top part in range 0
+xrb1 t0 bot_mid vss rppd w=8u l=37.35u b=0 m=1 $ 47.67 units, bottom part in both ranges
+xrbx bot_mid vss vss rppd w=8u l=25.72u b=0 m=1 $ 32.93 units, added bottom part in range 0
 xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ shorts the added top part in range 1, 15 ohm against 0.8 kohm
 xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ shorts the added bottom part in range 1, 15 ohm against 2.3 kohm
 xir range_b range vdd vss segloc_dac_inv
