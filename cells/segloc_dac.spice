@@ -2,32 +2,21 @@
 
 * two-way switches
 * Each passes in0 while sel is low and in1 while sel is high. The taps sit at tune plus
-* the follower's Vgs, 0.4 to 1.0 V. NMOS switches serve the lower taps and PMOS switches
-* the upper ones, each where it has overdrive, and transmission gates the taps near
-* mid-supply, where neither device conducts well alone.
-.subckt segloc_dac_swn out in0 in1 sel sel_b vss w=1u
-xm0 out sel_b in0 vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6} $ about 1 kohm at the 0.4 V taps
-xm1 out sel in1 vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
-.ends segloc_dac_swn
-
+* the follower's Vgs, 0.45 to 1.1 V. The upper half of the tree (taps 32 to 63) has PMOS
+* switches alone, which conduct well above 0.75 V. The lower half keeps transmission gates,
+* because after a step down its nodes start from the old taps near mid-supply, where an
+* NMOS switch alone turned on too slowly (5.5 against 4.5 ns at tt).
 .subckt segloc_dac_swp out in0 in1 sel sel_b vdd w=1u
-xm0 out sel in0 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6} $ about 1.3 kohm at the 1.0 V taps
+xm0 out sel in0 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6} $ about 1.3 kohm at the 1.0 V taps, width set by the level
 xm1 out sel_b in1 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
 .ends segloc_dac_swp
 
 .subckt segloc_dac_swt out in0 in1 sel sel_b vdd vss w=1u
-xn0 out sel_b in0 vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6} $ same as the single switches, both conduct weakly here
+xn0 out sel_b in0 vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6} $ both devices conduct weakly at 0.5 to 0.7 V
 xp0 out sel in0 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
 xn1 out sel in1 vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
 xp1 out sel_b in1 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
 .ends segloc_dac_swt
-
-* NMOS on in0, transmission gate on in1
-.subckt segloc_dac_swnt out in0 in1 sel sel_b vdd vss w=1u
-xn0 out sel_b in0 vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
-xn1 out sel in1 vss sg13_lv_nmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
-xp1 out sel_b in1 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
-.ends segloc_dac_swnt
 
 * transmission gate on in0, PMOS on in1
 .subckt segloc_dac_swtp out in0 in1 sel sel_b vdd vss w=1u
@@ -38,12 +27,12 @@ xp1 out sel_b in1 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e
 
 * bit inverters
 .subckt segloc_dac_inv out in vdd vss
-xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ upper bits, 12 tree gates or fewer
+xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ upper bits, 14 tree gates or fewer each way
 xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends segloc_dac_inv
 
 .subckt segloc_dac_invx out in vdd vss
-xmp out in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ lower bits, up to 40 tree gates each way, 0.1 ns edges
+xmp out in vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ lower bits, 12 to 48 tree gates each way
 xmn out in vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends segloc_dac_invx
 
@@ -54,7 +43,7 @@ xmn out in vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + top vss
-xr0 t1 t0 vss rppd w=8u l=0.52u b=0 m=1 $ 9 mV a step at the taps in range 1, 4 um wide for matching
+xr0 t1 t0 vss rppd w=8u l=0.52u b=0 m=1 $ 9.6 mV a step at the taps in range 1, 8 um wide for matching and a quick recovery after a step
 xr1 t2 t1 vss rppd w=8u l=0.52u b=0 m=1
 xr2 t3 t2 vss rppd w=8u l=0.52u b=0 m=1
 xr3 t4 t3 vss rppd w=8u l=0.52u b=0 m=1
@@ -129,16 +118,15 @@ xr63 top t63 vss rppd w=8u l=0.52u b=0 m=1
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15
 + a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31
 + sel sel_b vdd vss w=1u
-* taps 0 to 15, NMOS
-x0 a0 t0 t1 sel sel_b vss segloc_dac_swn w={w}
-x1 a1 t2 t3 sel sel_b vss segloc_dac_swn w={w}
-x2 a2 t4 t5 sel sel_b vss segloc_dac_swn w={w}
-x3 a3 t6 t7 sel sel_b vss segloc_dac_swn w={w}
-x4 a4 t8 t9 sel sel_b vss segloc_dac_swn w={w}
-x5 a5 t10 t11 sel sel_b vss segloc_dac_swn w={w}
-x6 a6 t12 t13 sel sel_b vss segloc_dac_swn w={w}
-x7 a7 t14 t15 sel sel_b vss segloc_dac_swn w={w}
-* taps 16 to 31, transmission gates
+* taps 0 to 31, transmission gates
+x0 a0 t0 t1 sel sel_b vdd vss segloc_dac_swt w={w}
+x1 a1 t2 t3 sel sel_b vdd vss segloc_dac_swt w={w}
+x2 a2 t4 t5 sel sel_b vdd vss segloc_dac_swt w={w}
+x3 a3 t6 t7 sel sel_b vdd vss segloc_dac_swt w={w}
+x4 a4 t8 t9 sel sel_b vdd vss segloc_dac_swt w={w}
+x5 a5 t10 t11 sel sel_b vdd vss segloc_dac_swt w={w}
+x6 a6 t12 t13 sel sel_b vdd vss segloc_dac_swt w={w}
+x7 a7 t14 t15 sel sel_b vdd vss segloc_dac_swt w={w}
 x8 a8 t16 t17 sel sel_b vdd vss segloc_dac_swt w={w}
 x9 a9 t18 t19 sel sel_b vdd vss segloc_dac_swt w={w}
 x10 a10 t20 t21 sel sel_b vdd vss segloc_dac_swt w={w}
@@ -171,12 +159,11 @@ x31 a31 t62 t63 sel sel_b vdd segloc_dac_swp w={w}
 + a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
 + sel sel_b vdd vss w=1u
-* taps 0 to 15, NMOS
-x0 b0 a0 a1 sel sel_b vss segloc_dac_swn w={w}
-x1 b1 a2 a3 sel sel_b vss segloc_dac_swn w={w}
-x2 b2 a4 a5 sel sel_b vss segloc_dac_swn w={w}
-x3 b3 a6 a7 sel sel_b vss segloc_dac_swn w={w}
-* taps 16 to 31, transmission gates
+* taps 0 to 31, transmission gates
+x0 b0 a0 a1 sel sel_b vdd vss segloc_dac_swt w={w}
+x1 b1 a2 a3 sel sel_b vdd vss segloc_dac_swt w={w}
+x2 b2 a4 a5 sel sel_b vdd vss segloc_dac_swt w={w}
+x3 b3 a6 a7 sel sel_b vdd vss segloc_dac_swt w={w}
 x4 b4 a8 a9 sel sel_b vdd vss segloc_dac_swt w={w}
 x5 b5 a10 a11 sel sel_b vdd vss segloc_dac_swt w={w}
 x6 b6 a12 a13 sel sel_b vdd vss segloc_dac_swt w={w}
@@ -196,10 +183,9 @@ x15 b15 a30 a31 sel sel_b vdd segloc_dac_swp w={w}
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
 + c0 c1 c2 c3 c4 c5 c6 c7
 + sel sel_b vdd vss w=1u
-* taps 0 to 15, NMOS
-x0 c0 b0 b1 sel sel_b vss segloc_dac_swn w={w}
-x1 c1 b2 b3 sel sel_b vss segloc_dac_swn w={w}
-* taps 16 to 31, transmission gates
+* taps 0 to 31, transmission gates
+x0 c0 b0 b1 sel sel_b vdd vss segloc_dac_swt w={w}
+x1 c1 b2 b3 sel sel_b vdd vss segloc_dac_swt w={w}
 x2 c2 b4 b5 sel sel_b vdd vss segloc_dac_swt w={w}
 x3 c3 b6 b7 sel sel_b vdd vss segloc_dac_swt w={w}
 * taps 32 to 63, PMOS
@@ -213,9 +199,8 @@ x7 c7 b14 b15 sel sel_b vdd segloc_dac_swp w={w}
 + c0 c1 c2 c3 c4 c5 c6 c7
 + d0 d1 d2 d3
 + sel sel_b vdd vss w=1u
-* taps 0 to 15, NMOS
-x0 d0 c0 c1 sel sel_b vss segloc_dac_swn w={w}
-* taps 16 to 31, transmission gates
+* taps 0 to 31, transmission gates
+x0 d0 c0 c1 sel sel_b vdd vss segloc_dac_swt w={w}
 x1 d1 c2 c3 sel sel_b vdd vss segloc_dac_swt w={w}
 * taps 32 to 63, PMOS
 x2 d2 c4 c5 sel sel_b vdd segloc_dac_swp w={w}
@@ -226,8 +211,8 @@ x3 d3 c6 c7 sel sel_b vdd segloc_dac_swp w={w}
 + d0 d1 d2 d3
 + e0 e1
 + sel sel_b vdd vss w=1u
-* taps 0 to 31
-x0 e0 d0 d1 sel sel_b vdd vss segloc_dac_swnt w={w}
+* taps 0 to 31, transmission gates
+x0 e0 d0 d1 sel sel_b vdd vss segloc_dac_swt w={w}
 * taps 32 to 63, PMOS
 x1 e1 d2 d3 sel sel_b vdd segloc_dac_swp w={w}
 .ends segloc_dac_level5
@@ -241,24 +226,30 @@ x0 gate e0 e1 sel sel_b vdd vss segloc_dac_swtp w={w}
 .subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range tune ibias
 
 * follower sink
-xmd ibias ibias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 50 uA diode
-xmk1 tune ibias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ three copies, 150 uA
+* A resistor carries part of the sink current. It pulls hardest at the top of tune, where a
+* step down starts, it adds no mismatch from the bias chain, and it has no gate for the tune
+* step to kick (a 300 uA mirror alone settled more slowly, 8.3 ns).
+xmd ibias ibias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 50 uA diode, 60 um2 for matching
+xmk1 tune ibias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ two copies, 100 uA
 xmk2 tune ibias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xmk3 tune ibias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xrk tune vss vss rppd w=2u l=27.4u b=0 m=1 $ 3.6 kohm, 30 to 170 uA over the tune window
 
 * source follower
-xmf vdd gate tune vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmf vdd gate tune vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 10 um2, small because its gate capacitance is charged through the tree (a 30 um2 follower settled in 8.6 ns)
 
 * range set points
 * The string's ends sit at ratios of vdd set by the four parts below, counted in string
-* units (51.3 ohm, 65 ohm/um at 4 um width plus 17.5 ohm of heads). To move a set point,
-* change one part's length.
-xrt1 top_mid top vss rppd w=8u l=5.41u b=0 m=1 $ 7.20 units, top part in both ranges
-xrtx vdd top_mid vss rppd w=8u l=20.29u b=0 m=1 $ 26.05 units, added top part in range 0
-xrb1 t0 bot_mid vss rppd w=8u l=37.35u b=0 m=1 $ 47.67 units, bottom part in both ranges
-xrbx bot_mid vss vss rppd w=8u l=25.72u b=0 m=1 $ 32.93 units, added bottom part in range 0
-xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ shorts the added top part in range 1, 15 ohm against 0.8 kohm
-xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ shorts the added bottom part in range 1, 15 ohm against 2.3 kohm
+* units (25.65 ohm, 32.5 ohm/um at 8 um width plus 8.75 ohm of heads). The follower's Vgs
+* comes off each tap, so the tune window at tt is 0.10 to 0.60 V in range 1 and 0.15 to
+* 0.50 V in range 0. To move a set point, change one part's length: one unit (0.79 um)
+* moves that end of the window by about 9 mV. Lengthen xrb1 or xrb1 plus xrbx to raise the
+* bottom of range 1 or range 0, and shorten xrt1 or xrt1 plus xrtx to raise its top.
+xrt1 top_mid top vss rppd w=8u l=0.79u b=0 m=1 $ 1.34 units, top part in both ranges
+xrtx vdd top_mid vss rppd w=8u l=18.15u b=0 m=1 $ 23.34 units, added top part in range 0
+xrb1 t0 bot_mid vss rppd w=8u l=33.49u b=0 m=1 $ 42.78 units, bottom part in both ranges
+xrbx bot_mid vss vss rppd w=8u l=24.39u b=0 m=1 $ 31.24 units, added bottom part in range 0
+xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ shorts the added top part in range 1, 15 ohm against 0.67 kohm
+xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ shorts the added bottom part in range 1, 15 ohm against 0.84 kohm
 xir range_b range vdd vss segloc_dac_inv
 
 * string and tree
@@ -294,8 +285,8 @@ xib0 bit0_b code0 vdd vss segloc_dac_invx
 xit0 bit0 bit0_b vdd vss segloc_dac_invx
 xib1 bit1_b code1 vdd vss segloc_dac_invx
 xit1 bit1 bit1_b vdd vss segloc_dac_invx
-xib2 bit2_b code2 vdd vss segloc_dac_inv
-xit2 bit2 bit2_b vdd vss segloc_dac_inv
+xib2 bit2_b code2 vdd vss segloc_dac_invx
+xit2 bit2 bit2_b vdd vss segloc_dac_invx
 xib3 bit3_b code3 vdd vss segloc_dac_inv
 xit3 bit3 bit3_b vdd vss segloc_dac_inv
 xib4 bit4_b code4 vdd vss segloc_dac_inv
