@@ -3,6 +3,7 @@
 .subckt segloc_bias vdd vss iref ib_inbuf ib_inj ib_core ib_dac ib_outbuf
 
 * reference diode and fold to PMOS
+* tt DC: iref 0.49 V, pref 0.54 V
 * The NMOS devices have four times their first-cut area at the same W/L. The PMOS devices
 * run at three times the first-cut W/L, because at that W/L the diode took 0.93 V of Vsg at
 * ss_hot and left xmn1 in triode. This also gives every output more headroom.

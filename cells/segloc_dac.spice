@@ -226,6 +226,7 @@ x0 gate e0 e1 sel sel_b vdd vss segloc_dac_swtp w={w}
 .subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range tune ibias
 
 * follower sink
+* tt DC: ibias 0.28 V
 * A resistor carries part of the sink current. It pulls hardest at the top of tune, where a
 * step down starts, it adds no mismatch from the bias chain, and it has no gate for the tune
 * step to kick (a 300 uA mirror alone settled more slowly, 8.3 ns).
@@ -235,6 +236,7 @@ xmk2 tune ibias vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16
 xrk tune vss vss rppd w=2u l=27.4u b=0 m=1 $ 3.6 kohm, 30 to 170 uA over the tune window
 
 * source follower
+* tt DC, range 1: gate 0.478 V and tune 0.100 V at code 0, gate 1.142 V and tune 0.600 V at code 63
 xmf vdd gate tune vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 10 um2, small because its gate capacitance is charged through the tree (a 30 um2 follower settled in 8.6 ns)
 
 * range set points
@@ -243,11 +245,14 @@ xmf vdd gate tune vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u p
 * comes off each tap, so the tune window at tt is 0.10 to 0.60 V in range 1 and 0.15 to
 * 0.50 V in range 0. To move a set point, change one part's length: one unit (0.79 um)
 * moves that end of the window by about 9 mV. Lengthen xrb1 or xrb1 plus xrbx to raise the
-* bottom of range 1 or range 0, and shorten xrt1 or xrt1 plus xrtx to raise its top.
-xrt1 top_mid top vss rppd w=8u l=0.79u b=0 m=1 $ 1.34 units, top part in both ranges
-xrtx vdd top_mid vss rppd w=8u l=18.15u b=0 m=1 $ 23.34 units, added top part in range 0
-xrb1 t0 bot_mid vss rppd w=8u l=33.49u b=0 m=1 $ 42.78 units, bottom part in both ranges
-xrbx bot_mid vss vss rppd w=8u l=24.39u b=0 m=1 $ 31.24 units, added bottom part in range 0
+* bottom of range 1 or range 0, and shorten xrt1 or xrt1 plus xrtx to raise its top. Note
+* that xrt1 is near its shortest: tap 63 of range 1 sits 58 mV under vdd at tt, so a higher
+* top of range 1 needs a follower with less Vgs (wider, or less current from xrk).
+* tt DC: top 1.152 V and t0 0.478 V in range 1
+xrt1 top_mid top vss rppd w=8u l=0.59u b=0 m=1 $ 1.09 units, top part in both ranges
+xrtx vdd top_mid vss rppd w=8u l=18.08u b=0 m=1 $ 23.25 units, added top part in range 0
+xrb1 t0 bot_mid vss rppd w=8u l=33.80u b=0 m=1 $ 43.17 units, bottom part in both ranges
+xrbx bot_mid vss vss rppd w=8u l=24.54u b=0 m=1 $ 31.43 units, added bottom part in range 0
 xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ shorts the added top part in range 1, 15 ohm against 0.67 kohm
 xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ shorts the added bottom part in range 1, 15 ohm against 0.84 kohm
 xir range_b range vdd vss segloc_dac_inv

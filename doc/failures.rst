@@ -42,22 +42,3 @@ Lane phase not converged in the time step (open)
 ------------------------------------------------
 
 The lane bench integrates with gear at a 1 ps step. Run again at 0.5 ps (tt, 10.5 GHz range, the same codes), the locked phase at the pins moved by 6.0 deg at the 0 deg code, 8.8 deg at +30, 9.5 deg at +60 and 4.8 deg at -60, and the phases relative to the 0 deg code moved by 2.8, 3.6 and 1.2 deg. The limit is 0.5 deg. The integration error shifts the simulated oscillator's f0 against the ideal reference by about 0.1%, which is a tenth of the locking range. The same run with trapezoidal integration gave, at 1 ps, nearly the gear figures at 0.5 ps, and at 0.5 ps it moved the locked phase by a further 1.3 to 2.4 deg and the relative phases by 0.3 to 0.8 deg. Trapezoidal integration at 0.5 ps or less is the likely fix, at twice the lane's CPU time or more, and it must still pass the halving test before the lane's phases are compared with the model.
-
-Tuning DAC tree loads its own string (open)
--------------------------------------------
-
-The hand-written DAC replaces the transmission-gate tree with single-device switches, NMOS under taps 0 to 15, PMOS over taps 32 to 63 and transmission gates between, where the taps sit near mid-supply and neither device conducts well alone. The tree went from 252 to 158 MOS devices, and the DAC from 283 to 191. The dac bench now drives the DAC onto the core's varactors and the lane's 15 fF on tune, and segloc/settling.py measures the waveform that the deck writes.
-
-The row dac_settling is still missed. Each attempt below was run with full-scale steps at tt, in the 10.5 GHz range unless stated:
-
-1. Single switches 2 um wide, a 30 um2 follower, the 4 um string: 6.5 ns up and 8.6 ns down.
-2. Switches 4 um (NMOS) and 6 um (PMOS): 7.1 and 7.9 ns with the follower at 20 um2, 7.0 and 7.8 ns at 12 um2, and 6.7 and 7.6 ns with an ideal 150 uA sink in place of the mirror. Wider switches did not help because the slow part is the string. An AC run at code 63 shows 1.7 kohm at tap 63 falling off from about 60 MHz, which is about 1.5 pF of tree capacitance on the string (gate and junction capacitance of every switch, not only of the selected path). A full-scale step moves every tree node at once, the whole string sags by up to 35 mV, and it recovers with a time constant of about 2.5 ns.
-3. A string of 8 um units (half the resistance, twice the current) with switches tapered from 0.5 um at the taps to 4 um at the follower: not settled within 10 ns, because the follower's gate capacitance is no longer bootstrapped while tune slews and the narrow switches charge it slowly.
-4. The 8 um string, 2 um switches and a 10 um2 follower: 3.4 ns up and 5.5 ns down, before the set points were moved to the tune windows. Doubling the sink to 300 uA made it worse (8.0 and 8.3 ns), because tune then reaches the sink's triode region at code 0 and the larger sink couples the tune step into its own gate node, which recovers slowly.
-
-The design is left at attempt 4 with the set points moved. The dac bench gives 7.6 ns at tt (the 8.5 GHz range, whose span is larger, is the worst), and tune is not settled within 10 ns at ss_cold, which the post script reports as a failure. At ss_cold the taps near mid-supply (0.5 to 0.7 V) leave both switch types under 0.1 V of overdrive at 1.14 V, so mid-scale steps there are slower still. The remaining levers are a string of lower resistance, a buffer with a small, bootstrapped input in place of the plain follower, and a tree whose unselected branches do not switch.
-
-Tune mismatch budget not met (open)
------------------------------------
-
-The follower that settles fastest is small, and its own Vt sigma alone (3.9 mV um over the square root of 10 um2, 1.2 mV) is above the 0.5 mV budget for tune. The bias chain was given four times its area at the same W/L, and the DAC's mirror is 60 um2 a device. The seeded mismatch run is in the next paragraph.
