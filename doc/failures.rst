@@ -42,3 +42,59 @@ Lane phase not converged in the time step (open)
 ------------------------------------------------
 
 The lane bench integrates with gear at a 1 ps step. Run again at 0.5 ps (tt, 10.5 GHz range, the same codes), the locked phase at the pins moved by 6.0 deg at the 0 deg code, 8.8 deg at +30, 9.5 deg at +60 and 4.8 deg at -60, and the phases relative to the 0 deg code moved by 2.8, 3.6 and 1.2 deg. The limit is 0.5 deg. The integration error shifts the simulated oscillator's f0 against the ideal reference by about 0.1%, which is a tenth of the locking range. The same run with trapezoidal integration gave, at 1 ps, nearly the gear figures at 0.5 ps, and at 0.5 ps it moved the locked phase by a further 1.3 to 2.4 deg and the relative phases by 0.3 to 0.8 deg. Trapezoidal integration at 0.5 ps or less is the likely fix, at twice the lane's CPU time or more, and it must still pass the halving test before the lane's phases are compared with the model.
+
+DAC bench read 0% overshoot for a DAC that did not move
+-------------------------------------------------------
+
+The first dac bench measured overshoot and settling inside its own control loop, and it printed 0% overshoot for a DAC that ran backwards or did not move at all, because it clipped a negative overshoot to zero and never checked the direction of the step. The dac_codes bench printed every code before its own check for a failed operating point, so a reader of its log could take stale points. The dac bench now writes the tune waveform, and segloc/settling.py measures it. It raises on a step in the wrong direction, on a span under 50 mV, on a record that has not settled in its last nanosecond, and on a missing or garbled file, and the post script then exits with an error, so the rows fail. The dac_codes bench keeps its points until every operating point has converged, and otherwise prints an error line and no points.
+
+Tuning DAC settles in 4 to 9 ns, and over 10 ns at ss_cold (open)
+-----------------------------------------------------------------
+
+The DAC netlist is now hand-written, with PMOS switches alone on the upper half of the tree and transmission gates on the lower half. The tree holds 189 MOS devices against 252, and the DAC 221 against 283. The total switch width (378 um) is the same as before, so the tree's capacitance did not halve. The dac bench drives the DAC onto the core's varactors and the lane's 15 fF on tune, with 50 ps code edges through 1 kohm.
+
+The row dac_settling is still missed. The attempts, each with full-scale steps in the 10.5 GHz range at tt unless stated:
+
+1. Single switches 2 um wide (NMOS under tap 16, transmission gates from 16 to 31, PMOS above), a 30 um2 follower and the first-cut string of 4 um units: 6.5 ns up and 8.6 ns down.
+2. Wider switches (4 um NMOS, 6 um PMOS): 7.1 and 7.9 ns with a 20 um2 follower, 7.0 and 7.8 ns with 12 um2, and 6.7 and 7.6 ns in a diagnostic run with an ideal 150 uA sink. An AC run at code 63 shows 1.7 kohm at tap 63 rolling off from about 60 MHz, which is about 1.5 pF of tree capacitance on the string. A full-scale step moves every tree node at once, and the whole string sagged by up to 35 mV and recovered with a time constant of about 2.5 ns.
+3. String units 8 um wide (half the resistance, twice the current), with switches tapered from 0.5 um at the taps to 4 um at the follower: not settled within 10 ns. Switches of 2 um everywhere and a 10 um2 follower gave 3.4 ns up and 5.5 ns down. A 300 uA mirror sink made it worse (8.0 and 8.3 ns), because its large gate node takes a kick from every tune step through the drain overlap, and the 50 uA diode restores it slowly (about 3 ns, from its gate capacitance and the diode's gm).
+4. A sink of 100 uA from the mirror and a 3.6 kohm resistor, and transmission gates on the whole lower half (an NMOS switch alone turned on too slowly from the old taps near mid-supply, 5.5 against 4.5 ns down in the 8.5 GHz range). This is the present design.
+
+Settling and overshoot of the present design from the dac bench:
+
+========  =================================  =================================  ==============
+Corner    8.5 GHz range, up / down (ns)      10.5 GHz range, up / down (ns)     Overshoot (%)
+========  =================================  =================================  ==============
+tt        2.30 / 4.26                        2.83 / 5.32                        0.75
+ss_cold   2.74 / 8.87                        not settled in 10 ns               (no figure)
+ss_hot    3.12 / 7.46                        3.11 / 8.96                        0.48
+ff_hot    3.05 / 3.28                        2.46 / 3.23                        1.46 
+========  =================================  =================================  ==============
+
+A scratch run of the same deck with 30 ns segments at ss_cold measured 2.9 ns up and 21.3 ns down in the 10.5 GHz range.
+
+Every step up meets 3 ns at tt and ff_hot, because the PMOS switches at the upper taps have 0.6 to 0.7 V of overdrive. The steps down are limited by the lower half of the tree. The lower taps sit at 0.45 to 0.55 V, tune plus the follower's Vgs, where an NMOS switch with its gate at vdd has about 0.25 V of overdrive at tt and far less at ss_cold, and the PMOS half of each gate almost none. Six such switches in series charge the tree's own nodes and the follower's gate, and the time constant grows with the square of the number of levels. Wider switches add as much capacitance as they remove resistance (attempt 2), and narrower ones lose more than they gain (attempt 3). At ss_cold (1.14 V) both switch types are nearly off between 0.5 and 0.7 V, and the bottom of the 10.5 GHz range (tap 0 at about 0.52 V) lies inside that band.
+
+The fix needs a change of architecture, not of sizing. Two candidates are a decode of the upper three bits, which leaves four switches in series instead of six, and an output stage that puts the lower taps below 0.45 V at ss_cold. The longer string costs current, and the DAC now draws 0.70 mA at tt against 0.4 mA in the plan.
+
+Tune mismatch over its budget (open)
+------------------------------------
+
+The budget allows a tune sigma of 0.5 mV, counting the whole chain from iref to the follower. Seeded mismatch runs (30 samples, seeds 1 to 30, typical corner, 27 C, the code bench's load) at code 32 give these figures:
+
+=================================  ==================  ===================
+Mismatch in                        10.5 GHz range      8.5 GHz range
+=================================  ==================  ===================
+everything                         1.12 mV             1.22 mV
+follower (xmf)                     1.03 mV             1.04 mV
+DAC mirror (xmd, xmk1, xmk2)       0.51 mV             0.51 mV
+bias chain (segloc_bias)           0.42 mV             0.41 mV
+string and set points (rppd)       0.23 mV             0.24 mV
+=================================  ==================  ===================
+
+Each group's share comes from the same 30 seeds with mismatch switched off everywhere else (mm_ok=0 on every other instance). The follower dominates. It is 10 um2 because its gate capacitance is charged through the tree, and a 30 um2 follower settled 3 ns more slowly (attempt 1 above), so the budget and the settling row pull against each other until the tree is faster. The bias chain has four times its first-cut area for the NMOS devices and 48 um2 PMOS devices, the DAC's mirror devices have 60 um2 each, and a resistor now carries part of the follower's current, so that part has no mismatch from the chain.
+
+Follower sink in triode at the lowest codes at slow corners (open)
+-----------------------------------------------------------------
+
+The set points are ratios of vdd, and the follower's Vgs is about 55 mV larger at ss_cold than at tt, so the bottom of the 8.5 GHz range falls from 0.10 V at tt to 0.045 V at ss_cold and 0.081 V at ss_hot. The mirror part of the sink (xmk1, xmk2) then has Vds - Vdsat of -63 mV at ss_cold and -68 mV at ss_hot, against at least 50 mV. Its current falls at those codes and the resistor keeps sinking, so the codes stay monotonic, but the headroom budget is missed. At ss_cold it is met from about code 16 up (tune of 0.16 V or more). A sink saturated at 0.045 V is not possible, so the fix is a tune window whose bottom stays higher at the slow corners. Every other mirror output in the DAC and the bias block keeps at least 0.14 V at ss_cold and ss_hot (xmn1 0.22 and 0.14 V, xmp3 0.28 and 0.22 V, xmd 0.24 and 0.14 V), with the other blocks' bias inputs held at 0.6 V in the test deck.
