@@ -59,6 +59,7 @@ The row dac_settling is still missed. The attempts, each with full-scale steps i
 2. Wider switches (4 um NMOS, 6 um PMOS): 7.1 and 7.9 ns with a 20 um2 follower, 7.0 and 7.8 ns with 12 um2, and 6.7 and 7.6 ns in a diagnostic run with an ideal 150 uA sink. An AC run at code 63 shows 1.7 kohm at tap 63 rolling off from about 60 MHz, which is about 1.5 pF of tree capacitance on the string. A full-scale step moves every tree node at once, and the whole string sagged by up to 35 mV and recovered with a time constant of about 2.5 ns.
 3. String units 8 um wide (half the resistance, twice the current), with switches tapered from 0.5 um at the taps to 4 um at the follower: not settled within 10 ns. Switches of 2 um everywhere and a 10 um2 follower gave 3.4 ns up and 5.5 ns down. A 300 uA mirror sink made it worse (8.0 and 8.3 ns), because its large gate node takes a kick from every tune step through the drain overlap, and the 50 uA diode restores it slowly (about 3 ns, from its gate capacitance and the diode's gm).
 4. A sink of 100 uA from the mirror and a 3.6 kohm resistor, and transmission gates on the whole lower half (an NMOS switch alone turned on too slowly from the old taps near mid-supply, 5.5 against 4.5 ns down in the 8.5 GHz range). This is the present design.
+5. The three upper bits decoded into eight group selects (NAND3 gates), so that four switches stand between a tap and the follower: 2.0 ns up and 4.3 ns down, and 2.7 and 3.8 ns in the 8.5 GHz range, and 7.9 ns down at ss_hot. The steps down then wait for tap 0 itself, which the charge of the tree and the follower's gate lifts by 80 mV and which recovers through about 1 kohm of string. The decode adds 47 devices for 20%, so it was not kept.
 
 Settling and overshoot of the present design from the dac bench:
 
@@ -75,7 +76,7 @@ A scratch run of the same deck with 30 ns segments at ss_cold measured 2.9 ns up
 
 Every step up meets 3 ns at tt and ff_hot, because the PMOS switches at the upper taps have 0.6 to 0.7 V of overdrive. The steps down are limited by the lower half of the tree. The lower taps sit at 0.45 to 0.55 V, tune plus the follower's Vgs, where an NMOS switch with its gate at vdd has about 0.25 V of overdrive at tt and far less at ss_cold, and the PMOS half of each gate almost none. Six such switches in series charge the tree's own nodes and the follower's gate, and the time constant grows with the square of the number of levels. Wider switches add as much capacitance as they remove resistance (attempt 2), and narrower ones lose more than they gain (attempt 3). At ss_cold (1.14 V) both switch types are nearly off between 0.5 and 0.7 V, and the bottom of the 10.5 GHz range (tap 0 at about 0.52 V) lies inside that band.
 
-The fix needs a change of architecture, not of sizing. Two candidates are a decode of the upper three bits, which leaves four switches in series instead of six, and an output stage that puts the lower taps below 0.45 V at ss_cold. The longer string costs current, and the DAC now draws 0.70 mA at tt against 0.4 mA in the plan.
+The fix needs a change of architecture, not of sizing. The candidate is an output stage that puts the lower taps below 0.45 V at every corner, for example a PMOS follower ahead of the NMOS follower for the lower half of the codes, with a PMOS diode in the string between taps 31 and 32 to track its Vsg. Its current source then needs headroom at code 31, which is not yet solved. The longer string costs current, and the DAC now draws 0.70 mA at tt against 0.4 mA in the plan.
 
 Tune mismatch over its budget (open)
 ------------------------------------
