@@ -27,7 +27,7 @@ xp1 out sel_b in1 vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e
 
 * bit inverters
 .subckt segloc_dac_inv out in vdd vss
-xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ upper bits, 14 tree gates or fewer each way
+xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ upper bits, 6 tree gates or fewer each way
 xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends segloc_dac_inv
 
@@ -43,7 +43,7 @@ xmn out in vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + top vss
-xr0 t1 t0 vss rppd w=8u l=0.52u b=0 m=1 $ 9.6 mV a step at the taps in range 1, 8 um wide for matching and a quick recovery after a step
+xr0 t1 t0 vss rppd w=8u l=0.52u b=0 m=1 $ 10.5 mV a step at the taps in range 1, 8 um wide for matching and a quick recovery after a step
 xr1 t2 t1 vss rppd w=8u l=0.52u b=0 m=1
 xr2 t3 t2 vss rppd w=8u l=0.52u b=0 m=1
 xr3 t4 t3 vss rppd w=8u l=0.52u b=0 m=1
@@ -244,7 +244,7 @@ xmf vdd gate tune vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u p
 * units (25.65 ohm, 32.5 ohm/um at 8 um width plus 8.75 ohm of heads). The follower's Vgs
 * comes off each tap, so the tune window at tt is 0.10 to 0.60 V in range 1 and 0.15 to
 * 0.50 V in range 0. To move a set point, change one part's length: one unit (0.79 um)
-* moves that end of the window by about 9 mV. Lengthen xrb1 or xrb1 plus xrbx to raise the
+* moves that end of the window by 7 to 11 mV. Lengthen xrb1 or xrb1 plus xrbx to raise the
 * bottom of range 1 or range 0, and shorten xrt1 or xrt1 plus xrtx to raise its top. Note
 * that xrt1 is near its shortest: tap 63 of range 1 sits 58 mV under vdd at tt, so a higher
 * top of range 1 needs a follower with less Vgs (wider, or less current from xrk).
@@ -253,8 +253,8 @@ xrt1 top_mid top vss rppd w=8u l=0.59u b=0 m=1 $ 1.09 units, top part in both ra
 xrtx vdd top_mid vss rppd w=8u l=18.08u b=0 m=1 $ 23.25 units, added top part in range 0
 xrb1 t0 bot_mid vss rppd w=8u l=33.80u b=0 m=1 $ 43.17 units, bottom part in both ranges
 xrbx bot_mid vss vss rppd w=8u l=24.54u b=0 m=1 $ 31.43 units, added bottom part in range 0
-xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ shorts the added top part in range 1, 15 ohm against 0.67 kohm
-xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ shorts the added bottom part in range 1, 15 ohm against 0.84 kohm
+xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ shorts the added top part in range 1, 15 ohm against 0.6 kohm
+xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ shorts the added bottom part in range 1, 15 ohm against 0.8 kohm
 xir range_b range vdd vss segloc_dac_inv
 
 * string and tree
