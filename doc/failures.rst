@@ -60,7 +60,7 @@ The row dac_settling is still missed. The attempts, each with full-scale steps i
 3. String units 8 um wide (half the resistance, twice the current), with switches tapered from 0.5 um at the taps to 4 um at the follower: not settled within 10 ns. Switches of 2 um everywhere and a 10 um2 follower gave 3.4 ns up and 5.5 ns down. A 300 uA mirror sink made it worse (8.0 and 8.3 ns), because its large gate node takes a kick from every tune step through the drain overlap, and the 50 uA diode restores it slowly (about 3 ns, from its gate capacitance and the diode's gm).
 4. A sink of 100 uA from the mirror and a 3.6 kohm resistor, and transmission gates on the whole lower half (an NMOS switch alone turned on too slowly from the old taps near mid-supply, 5.5 against 4.5 ns down in the 8.5 GHz range). This is the present design.
 5. The three upper bits decoded into eight group selects (NAND3 gates), so that four switches stand between a tap and the follower: 2.0 ns up and 4.3 ns down, and 2.7 and 3.8 ns in the 8.5 GHz range, and 7.9 ns down at ss_hot. The steps down then wait for tap 0 itself, which the charge of the tree and the follower's gate lifts by 80 mV and which recovers through about 1 kohm of string. The decode adds 47 devices for 20%, so it was not kept.
-6. A follower of minimum length (20/0.13 um, a quarter of the gate capacitance): 5.1 ns down, and 4.5 ns in the 8.5 GHz range, so the follower's gate no longer sets the time. A string of 12 um units gave 4.3 against 4.5 ns (8.5 GHz range), so neither does the string's resistance alone.
+6. A follower of minimum length (20/0.13 um, a quarter of the gate capacitance): 5.1 ns down, and 4.5 ns in the 8.5 GHz range, so the follower's gate no longer sets the time. In the first form of attempt 4 (2.4 kohm sink resistor), a string of 12 um units gave 4.3 against 4.5 ns in the 8.5 GHz range, so neither does the string's resistance alone.
 
 Settling and overshoot of the present design from the dac bench:
 
