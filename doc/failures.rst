@@ -57,7 +57,7 @@ The row dac_settling is still missed. The attempts, each with full-scale steps i
 
 1. Single switches 2 um wide (NMOS under tap 16, transmission gates from 16 to 31, PMOS above), a 30 um2 follower and the first-cut string of 4 um units: 6.5 ns up and 8.6 ns down.
 2. Wider switches (4 um NMOS, 6 um PMOS): 7.1 and 7.9 ns with a 20 um2 follower, 7.0 and 7.8 ns with 12 um2, and 6.7 and 7.6 ns in a diagnostic run with an ideal 150 uA sink. An AC run at code 63 shows 1.7 kohm at tap 63 rolling off from about 60 MHz, which is about 1.5 pF of tree capacitance on the string. A full-scale step moves every tree node at once, and the whole string sagged by up to 35 mV and recovered with a time constant of about 2.5 ns.
-3. String units 8 um wide (half the resistance, twice the current), with switches tapered from 0.5 um at the taps to 4 um at the follower: not settled within 10 ns. Switches of 2 um everywhere and a 10 um2 follower gave 3.4 ns up and 5.5 ns down. A 300 uA mirror sink made it worse (8.0 and 8.3 ns), because its large gate node takes a kick from every tune step through the drain overlap, and the 50 uA diode restores it slowly (about 3 ns, from its gate capacitance and the diode's gm).
+3. String units 8 um wide (half the resistance, twice the current), with switches tapered from 0.5 um at the taps to 4 um at the follower: not settled within 10 ns. Switches of 2 um everywhere gave 5.4 ns up and 7.6 ns down with a 30 um2 follower, and 3.4 and 5.5 ns with a 10 um2 follower. A 300 uA mirror sink made it worse (8.0 and 8.3 ns), because its large gate node takes a kick from every tune step through the drain overlap, and the 50 uA diode restores it slowly (about 3 ns, from its gate capacitance and the diode's gm).
 4. A sink of 100 uA from the mirror and a 3.6 kohm resistor, and transmission gates on the whole lower half (an NMOS switch alone turned on too slowly from the old taps near mid-supply, 5.5 against 4.5 ns down in the 8.5 GHz range). This is the present design.
 5. The three upper bits decoded into eight group selects (NAND3 gates), so that four switches stand between a tap and the follower: 2.0 ns up and 4.3 ns down, and 2.7 and 3.8 ns in the 8.5 GHz range, and 7.9 ns down at ss_hot. The steps down then wait for tap 0 itself, which the charge of the tree and the follower's gate lifts by 80 mV and which recovers through about 1 kohm of string. The decode adds 47 devices for 20%, so it was not kept.
 6. A follower of minimum length (20/0.13 um, a quarter of the gate capacitance): 5.1 ns down, and 4.5 ns in the 8.5 GHz range, so the follower's gate no longer sets the time. In the first form of attempt 4 (2.4 kohm sink resistor), a string of 12 um units gave 4.3 against 4.5 ns in the 8.5 GHz range, so neither does the string's resistance alone.
@@ -70,12 +70,12 @@ Corner    8.5 GHz range, up / down (ns)      10.5 GHz range, up / down (ns)     
 tt        2.30 / 4.26                        2.83 / 5.32                        0.75
 ss_cold   2.74 / 8.87                        not settled in 10 ns               (no figure)
 ss_hot    3.12 / 7.46                        3.11 / 8.96                        0.48
-ff_hot    3.05 / 3.28                        2.46 / 3.23                        1.46 
+ff_hot    3.05 / 3.28                        2.46 / 3.23                        1.46
 ========  =================================  =================================  ==============
 
 A scratch run of the same deck with 30 ns segments at ss_cold measured 2.9 ns up and 21.3 ns down in the 10.5 GHz range.
 
-Every step up meets 3 ns at tt and ff_hot, because the PMOS switches at the upper taps have 0.6 to 0.7 V of overdrive. The steps down are limited by the lower half of the tree. The lower taps sit at 0.45 to 0.55 V, tune plus the follower's Vgs, where an NMOS switch with its gate at vdd has about 0.25 V of overdrive at tt and far less at ss_cold, and the PMOS half of each gate almost none. Six such switches in series charge the tree's own nodes and the follower's gate, and the time constant grows with the square of the number of levels. Wider switches add as much capacitance as they remove resistance (attempt 2), and narrower ones lose more than they gain (attempt 3). At ss_cold (1.14 V) both switch types are nearly off between 0.5 and 0.7 V, and the bottom of the 10.5 GHz range (tap 0 at about 0.52 V) lies inside that band.
+The steps up take 2.3 to 3.1 ns at every corner, because the PMOS switches at the upper taps have 0.6 to 0.7 V of overdrive. The steps down are limited by the lower half of the tree. The lower taps sit at 0.45 to 0.55 V, tune plus the follower's Vgs, where an NMOS switch with its gate at vdd has about 0.25 V of overdrive at tt and far less at ss_cold, and the PMOS half of each gate almost none. Six such switches in series charge the tree's own nodes and the follower's gate, and the time constant grows with the square of the number of levels. Wider switches add as much capacitance as they remove resistance (attempt 2), and narrower ones lose more than they gain (attempt 3). At ss_cold (1.14 V) both switch types are nearly off between 0.5 and 0.7 V, and the bottom of the 10.5 GHz range (tap 0 at about 0.52 V) lies inside that band.
 
 The fix needs a change of architecture, not of sizing. The candidate is an output stage that puts the lower taps below 0.45 V at every corner, for example a PMOS follower ahead of the NMOS follower for the lower half of the codes, with a PMOS diode in the string between taps 31 and 32 to track its Vsg. Its current source then needs headroom at code 31, which is not yet solved. The longer string costs current, and the DAC now draws 0.70 mA at tt against 0.4 mA in the plan.
 
@@ -94,7 +94,7 @@ bias chain (segloc_bias)           0.42 mV             0.41 mV
 string and set points (rppd)       0.23 mV             0.24 mV
 =================================  ==================  ===================
 
-Each group's share comes from the same 30 seeds with mismatch switched off everywhere else (mm_ok=0 on every other instance). The follower dominates. It is 10 um2 because its gate capacitance is charged through the tree, and a 30 um2 follower settled 3 ns more slowly (attempt 1 above), so the budget and the settling row pull against each other until the tree is faster. The bias chain has four times its first-cut area for the NMOS devices and 48 um2 PMOS devices, the DAC's mirror devices have 60 um2 each, and a resistor now carries part of the follower's current, so that part has no mismatch from the chain.
+Each group's share comes from the same 30 seeds with mismatch switched off everywhere else (mm_ok=0 on every other instance). The follower dominates. It is 10 um2 because its gate capacitance is charged through the tree, and a 30 um2 follower settled 2 ns more slowly (attempt 3 above), so the budget and the settling row pull against each other until the tree is faster. The bias chain has four times its first-cut area for the NMOS devices and 48 um2 PMOS devices, the DAC's mirror devices have 60 um2 each, and a resistor now carries part of the follower's current, so that part has no mismatch from the chain.
 
 Follower sink in triode at the lowest codes at slow corners (open)
 -----------------------------------------------------------------
