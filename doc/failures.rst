@@ -97,6 +97,6 @@ string and set points (rppd)       0.23 mV             0.24 mV
 Each group's share comes from the same 30 seeds with mismatch switched off everywhere else (mm_ok=0 on every other instance). The follower dominates. It is 10 um2 because its gate capacitance is charged through the tree, and a 30 um2 follower settled 2 ns more slowly (attempt 3 above), so the budget and the settling row pull against each other until the tree is faster. The bias chain has four times its first-cut area for the NMOS devices and 48 um2 PMOS devices, the DAC's mirror devices have 60 um2 each, and a resistor now carries part of the follower's current, so that part has no mismatch from the chain.
 
 Follower sink in triode at the lowest codes at slow corners (open)
------------------------------------------------------------------
+------------------------------------------------------------------
 
 The set points are ratios of vdd, and the follower's Vgs is about 55 mV larger at ss_cold than at tt, so the bottom of the 8.5 GHz range falls from 0.10 V at tt to 0.045 V at ss_cold and 0.081 V at ss_hot. The mirror part of the sink (xmk1, xmk2) then has Vds - Vdsat of -63 mV at ss_cold and -68 mV at ss_hot, against at least 50 mV. Its current falls at those codes and the resistor keeps sinking, so the codes stay monotonic, but the headroom budget is missed. At ss_cold it is met from about code 16 up (tune of 0.16 V or more). A sink saturated at 0.045 V is not possible, so the fix is a tune window whose bottom stays higher at the slow corners. Every other mirror output in the DAC and the bias block keeps at least 0.14 V at ss_cold and ss_hot (xmn1 0.22 and 0.14 V, xmp3 0.28 and 0.22 V, xmd 0.24 and 0.14 V), with the other blocks' bias inputs held at 0.6 V in the test deck.
