@@ -37,10 +37,12 @@ NOMINAL = {
     "8g5": Nominal(1, 8.5e9, {-20: 29, 27: 29, 85: 29}, 0.0021 * 8.5e9, 0.0090 * 8.5e9, 0.18, 2.2e9),
     "10g5": Nominal(0, 10.5e9, {-20: 42, 27: 42, 85: 42}, 0.0024 * 10.5e9, 0.0100 * 10.5e9, 0.24, 4.5e9),
 }
-STEP = 1e-12
+# Only differences between samples matter here, so the step is coarser than the lane's: the
+# integration error moves every sample's f0 alike.
+STEP = 2e-12
 START_SWING = 0.3       # V a side on the tank at the start
-FREE_RUN = (1.5e-9, 3.5e-9)  # window of the free-running f0; the reference starts at its end
-LOCKED = (5.5e-9, 6.5e-9)    # window of the injected and core currents, locked
+FREE_RUN = (1.0e-9, 2.5e-9)  # window of the free-running f0; the reference starts at its end
+LOCKED = (4.0e-9, 4.6e-9)    # window of the injected and core currents, locked
 REFERENCE_AMPLITUDE = 0.15   # per side, open circuit, as the lane bench
 
 
