@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench test pytest signoff pending dac clean
+.PHONY: deps lane bench test pytest signoff layout pending dac clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -28,14 +28,22 @@ bench: deps
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps
+# the drawn core, built from its script under build/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/segloc_core.py
+
+signoff: deps layout
 	signoff run $(CONFIG)
+	signoff run signoff/segloc_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 # the DAC netlist is written by its generator
 dac:

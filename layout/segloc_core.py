@@ -1,0 +1,369 @@
+# Drawn Segloc core, placed from the kit's PCells with klayout.db
+
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes, by schematic instance (um)
+PAIR = dict(w=20, l=0.13, ng=10)             # xm1, xm2
+VARACTOR = dict(w=62, l=0.5, ng=31)          # xv1, xv2
+TAIL = dict(w=48, l=0.5, ng=24)              # xmt
+TAIL_ADDED = dict(w=36, l=0.5, ng=18)        # xmt2
+TAIL_REFERENCE = dict(w=2, l=0.5, ng=1)      # xmd
+TAIL_SWITCH = dict(w=20, l=0.13, ng=10)      # xsw
+BANK_SWITCH = dict(w=140, l=0.13, ng=70)     # xms
+BANK_CAP = dict(w=12.5, l=12.5)              # xcb1, xcb2
+BANK_RESISTOR = dict(w=0.5, l=38)            # xrb1, xrb2
+INVERTER_P = dict(w=1, l=0.13, ng=1)         # xip
+INVERTER_N = dict(w=0.5, l=0.13, ng=1)       # xin
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+class Drawing:
+    """A cell with plain shapes in um, and the kit's PCells placed one at a time."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def label(self, layer, text, x, y, half=0.1):
+        number, _ = LAYERS[layer]
+        self.box(layer, x - half, y - half, x + half, y + half)
+        self.cell.shapes(self.layout.layer(number, 2)).insert(db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
+        self.cell.shapes(self.layout.layer(number, 25)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
+
+    def pcell(self, kind, params, x, y, mirror=False):
+        text = {key: (f"{value:g}u" if isinstance(value, (int, float)) else value) for key, value in params.items()}
+        cell = self.layout.create_cell(kind, "SG13_dev", text)
+        if cell is None:
+            sys.exit(f"no PCell {kind} in SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
+        transform = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
+        self.cell.insert(db.CellInstArray(cell.cell_index(), transform))
+        return cell
+
+    def via(self, lower, upper, x, y, pad=0.29):
+        """A stack of single vias from one metal to another, with square pads."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last):
+            self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for level in range(first, last + 1):
+            half = pad / 2 if level in (first, last) else max(pad, 0.4) / 2
+            self.box(METALS[level], x - half, y - half, x + half, y + half)
+
+    def wire(self, layer, points, width):
+        """Manhattan path of rectangles with square ends half a width long."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def shapes(cell, layer):
+    index = cell.layout().layer(*LAYERS[layer])
+    return sorted({(s.box.left, s.box.bottom, s.box.right, s.box.top) for s in cell.shapes(index).each() if s.is_box()})
+
+
+class Mos:
+    """One nmos or pmos PCell, its finger stripes and gates, drawn at (x, y), the lower left of its Activ."""
+
+    def __init__(self, drawing, kind, w, l, ng, x, y):
+        self.drawing, self.x, self.y = drawing, x, y
+        cell = drawing.pcell(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
+        self.finger = w / ng
+        self.width = max(box[2] for box in shapes(cell, "Activ")) / 1000
+        self.top = y + self.finger
+        self.stripes = [x + (box[0] + box[2]) / 2000 for box in shapes(cell, "Metal1") if box[1] == 0]
+        self.gates = [(x + box[0] / 1000, x + box[2] / 1000) for box in shapes(cell, "GatPoly")]
+        self.left, self.right = x, x + self.width
+
+    @staticmethod
+    def width_of(size):
+        pitch = size["l"] + 0.38
+        return round(size["ng"] * pitch + 0.3 - 0.0, 3)
+
+    def strap(self, side="top"):
+        """Poly bar over every gate with a contact on each, and a Metal1 bar; returns the bar's centre line."""
+        d = self.drawing
+        centres = [(a + b) / 2 for a, b in self.gates]
+        left, right = min(self.gates[0][0], centres[0] - 0.15), max(self.gates[-1][1], centres[-1] + 0.15)
+        if side == "top":
+            low = self.top + 0.18
+            centre = low + 0.18
+        else:
+            low = self.y - 0.54
+            centre = low + 0.18
+        d.box("GatPoly", left, low, right, low + 0.36)
+        for c in centres:
+            d.box("Cont", c - 0.08, centre - 0.08, c + 0.08, centre + 0.08)
+        d.box("Metal1", centres[0] - 0.13, centre - 0.13, centres[-1] + 0.13, centre + 0.13)
+        return centre
+
+    def bar(self, which, centre, height=0.36, left=None, right=None):
+        """Metal2 bar across the device at height centre, with a Via1 on each selected stripe."""
+        d = self.drawing
+        picked = [s for i, s in enumerate(self.stripes) if which == "all" or (i % 2 == 0) == (which == "s")]
+        for s in picked:
+            d.box("Via1", s - 0.095, centre - 0.095, s + 0.095, centre + 0.095)
+            d.box("Metal1", s - 0.105, centre - 0.145, s + 0.105, centre + 0.145)
+        x1 = min(picked[0] - 0.145, left if left is not None else picked[0])
+        x2 = max(picked[-1] + 0.145, right if right is not None else picked[-1])
+        d.box("Metal2", x1, centre - height / 2, x2, centre + height / 2)
+        return picked
+
+
+def split(size, fingers):
+    finger = size["w"] / size["ng"]
+    return dict(w=finger * fingers, l=size["l"], ng=fingers)
+
+
+def tap(drawing, kind, x, y, length, width=1.0):
+    """A substrate or well tie of the kit, its Metal1 returned as a box."""
+    drawing.pcell(kind, {"w": width, "l": length}, x, y)
+    return (x + 0.14, y + 0.21, x + width - 0.14, y + length - 0.21)
+
+
+def draw_core(layout):
+    d = Drawing(layout, "segloc_core")
+    spine = 19.5
+    slots = (0.35, 1.0, 1.65)
+
+    # cross-coupled pair, a cross-quad of half devices
+    half = split(PAIR, PAIR["ng"] // 2)
+    width = Mos.width_of(half)
+    low, high = 0.0, 3.0
+    bl = Mos(d, "nmos", **half, x=-1.0 - width, y=low)    # xm2
+    br = Mos(d, "nmos", **half, x=1.0, y=low)             # xm1
+    tl = Mos(d, "nmos", **half, x=-1.0 - width, y=high)   # xm1
+    tr = Mos(d, "nmos", **half, x=1.0, y=high)            # xm2
+
+    # pair sources to tail, drains to the spines
+    for row in (low, high):
+        left, right = (bl, br) if row == low else (tl, tr)
+        left.bar("s", row + slots[0], right=0.0)
+        right.bar("s", row + slots[0], left=0.0)
+    tl.bar("d", high + slots[2], left=-spine)
+    tr.bar("d", high + slots[2], right=spine)
+    bl.bar("d", low + slots[1], right=spine)
+    br.bar("d", low + slots[2], left=-spine)
+
+    # pair gates: the bottom row's go to the near spine, the top row's cross over
+    for device, end in ((bl, -spine), (br, spine)):
+        y = device.strap("bottom")
+        x = (device.left + device.right) / 2
+        d.via("Metal1", "Metal2", x, y)
+        d.wire("Metal2", [(x, y), (end, y)], 0.36)
+    y = tl.strap("top")
+    x = (tl.left + tl.right) / 2
+    d.via("Metal1", "Metal2", x, y)
+    d.wire("Metal2", [(x, y), (spine, y)], 0.36)
+    y = tr.strap("top")
+    x = (tr.left + tr.right) / 2
+    d.wire("Metal1", [(x, y), (x, y + 0.7)], 0.26)
+    d.via("Metal1", "Metal2", x, y + 0.7)
+    d.wire("Metal2", [(x, y + 0.7), (-spine, y + 0.7)], 0.36)
+    pair_gate_top = y + 0.7
+
+    # pair substrate ties
+    for x in (-5.38, 4.6):
+        box = tap(d, "ptap1", x, -1.6, 6.6, width=0.78)
+        d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, -1.2)
+
+    # varactors, a cross-quad of 16 and 15 fingers a side, gates on the tank and channel on tune
+    top_fingers = (VARACTOR["ng"] + 1) // 2
+    upper, lower = split(VARACTOR, top_fingers), split(VARACTOR, VARACTOR["ng"] - top_fingers)
+    vlow, vhigh = 8.5, 11.2
+    vbl = Mos(d, "pmos", **lower, x=-1.0 - Mos.width_of(lower), y=vlow)   # xv2
+    vbr = Mos(d, "pmos", **lower, x=1.0, y=vlow)                          # xv1
+    vtl = Mos(d, "pmos", **upper, x=-1.0 - Mos.width_of(upper), y=vhigh)  # xv1
+    vtr = Mos(d, "pmos", **upper, x=1.0, y=vhigh)                         # xv2
+    well = 17.6
+    d.box("NWell", -well, vlow - 1.6, well, vhigh + upper["w"] / upper["ng"] + 1.2)
+    d.box("pSD", vtl.left - 0.18, vlow - 0.3, vtr.right + 0.18, vhigh + upper["w"] / upper["ng"] + 0.3)
+    for x in (-17.2, 16.2):
+        tap(d, "ntap1", x, vlow, vhigh + 2.0 - vlow, width=1.0)
+    for row, (left, right) in ((vlow, (vbl, vbr)), (vhigh, (vtl, vtr))):
+        for slot in (slots[0], slots[2]):
+            left.bar("all", row + slot, left=-16.7, right=0.0)
+            right.bar("all", row + slot, left=0.0, right=16.7)
+            for x in (-16.7, 16.7):
+                d.via("Metal1", "Metal2", x, row + slot)
+            d.via("Metal2", "Metal3", 0.0, row + slot)
+    d.wire("Metal3", [(0.0, vlow + slots[0]), (0.0, vhigh + slots[2])], 0.5)
+    d.label("Metal3", "tune", 0.0, (vlow + vhigh) / 2 + 1.0)
+
+    # varactor gates: the top row's go to the near spine, the bottom row's cross over
+    for device, end in ((vtl, -spine), (vtr, spine)):
+        y = device.strap("top")
+        x = (device.left + device.right) / 2
+        d.via("Metal1", "Metal2", x, y)
+        d.wire("Metal2", [(x, y), (end, y)], 0.36)
+    y = vbl.strap("bottom")
+    x = (vbl.left + vbl.right) / 2
+    d.via("Metal1", "Metal2", x, y)
+    d.wire("Metal2", [(x, y), (spine, y)], 0.36)
+    y = vbr.strap("bottom")
+    x = (vbr.left + vbr.right) / 2
+    d.wire("Metal1", [(x, y), (x, y - 0.7)], 0.26)
+    d.via("Metal1", "Metal2", x, y - 0.7)
+    d.wire("Metal2", [(x, y - 0.7), (-spine, y - 0.7)], 0.36)
+    assert y - 0.7 - 0.18 - (pair_gate_top + 0.18) >= 0.3
+
+    # tail mirror row: added-tail switch, added tail, reference, tail
+    row = -6.0
+    reference_width = Mos.width_of(TAIL_REFERENCE)
+    xmd = Mos(d, "nmos", **TAIL_REFERENCE, x=-reference_width / 2, y=row)
+    xmt = Mos(d, "nmos", **TAIL, x=xmd.right + 0.5, y=row)
+    xmt2 = Mos(d, "nmos", **TAIL_ADDED, x=xmd.left - 0.5 - Mos.width_of(TAIL_ADDED), y=row)
+    xsw = Mos(d, "nmos", **TAIL_SWITCH, x=xmt2.left - 0.5 - Mos.width_of(TAIL_SWITCH), y=row)
+    for device in (xsw, xmd, xmt):
+        device.bar("s", row + slots[0], left=-24.0, right=23.4)
+    xsw.bar("d", row + slots[1], right=xmt2.right)
+    xmt2.bar("s", row + slots[1], left=xsw.left)
+    xmt2.bar("d", row + slots[2], right=xmt.right)
+    xmt.bar("d", row + slots[2], left=xmt2.left)
+    bias = xmt2.strap("top")
+    xmd.strap("top")
+    xmt.strap("top")
+    d.box("Metal1", xmt2.gates[0][0], bias - 0.13, xmt.gates[-1][1], bias + 0.13)
+    drain = xmd.stripes[1]
+    d.box("Metal1", drain - 0.08, row + xmd.finger - 0.01, drain + 0.08, bias)
+    d.label("Metal1", "ibias", (xmd.left + xmd.right) / 2, bias)
+    switch_gate = xsw.strap("top")
+
+    # tail to the pair sources
+    d.via("Metal2", "Metal3", 0.0, row + slots[2])
+    d.via("Metal2", "Metal3", 0.0, low + slots[0])
+    d.via("Metal2", "Metal3", 0.0, high + slots[0])
+    d.wire("Metal3", [(0.0, row + slots[2]), (0.0, high + slots[0])], 0.5)
+
+    # ground: tail row ties and the line under the pair
+    for x in (-24.4, 23.0):
+        box = tap(d, "ptap1", x, row, 5.0, width=0.78)
+        centre = (box[0] + box[2]) / 2
+        d.via("Metal1", "Metal2", centre, row + slots[0])
+        d.via("Metal1", "Metal2", centre, -1.2)
+    d.wire("Metal2", [(-24.0, -1.2), (23.4, -1.2)], 0.4)
+    d.label("Metal2", "vss", 10.0, -1.2)
+
+    # bank switch under the bank capacitors
+    bank = 16.0
+    xms = Mos(d, "nmos", **BANK_SWITCH, x=-Mos.width_of(BANK_SWITCH) / 2, y=bank)
+    bank_n = bank + slots[0]
+    bank_p = bank + slots[2]
+    xms.bar("s", bank_n, right=25.5)
+    xms.bar("d", bank_p, left=-25.5)
+    bank_gate = xms.strap("top")
+    for x in (-18.4 - 0.78, 18.4):
+        box = tap(d, "ptap1", x, bank, 2.0, width=0.78)
+
+    # bank capacitors, mirrored about the tank's axis; the top plate is the tank side
+    gap = 3.0
+    cap_low = 16.9
+    side = BANK_CAP["w"]
+    d.pcell("cmim", BANK_CAP, -gap - side, cap_low)
+    d.pcell("cmim", BANK_CAP, gap, cap_low)
+    for k in range(12):
+        x = gap + 0.8 + k * 0.95
+        d.via("Metal2", "Metal5", -x, bank_p)
+        d.via("Metal2", "Metal5", x, bank_n)
+    middle = cap_low + side / 2
+    for sign in (-1, 1):
+        d.box("TopMetal1", sign * (gap + side - 1.0), middle - 1.0, sign * (spine + 1.0), middle + 1.0)
+        d.box("TopVia1", sign * spine - 0.21, middle - 0.21, sign * spine + 0.21, middle + 0.21)
+        d.box("Metal5", sign * spine - 0.5, middle - 0.6, sign * spine + 0.5, middle + 0.6)
+        for dy in (-0.3, 0.3):
+            d.box("Via4", sign * spine - 0.095, middle + dy - 0.095, sign * spine + 0.095, middle + dy + 0.095)
+            d.box("Via3", sign * spine - 0.095, middle + dy - 0.095, sign * spine + 0.095, middle + dy + 0.095)
+        d.box("Metal4", sign * spine - 0.3, middle - 0.5, sign * spine + 0.3, middle + 0.5)
+
+    # tank spines
+    ends = {-1: (low + slots[2], high + slots[2], -0.36, pair_gate_top, vhigh + 2.36, vlow - 1.06),
+            1: (low + slots[1], high + slots[2], -0.36, high + 2.36, vhigh + 2.36, vlow - 0.36)}
+    for sign, name in ((-1, "tank_p"), (1, "tank_n")):
+        for y in ends[sign]:
+            d.via("Metal2", "Metal3", sign * spine, y)
+        d.wire("Metal3", [(sign * spine, -0.36), (sign * spine, middle + 0.5)], 0.6)
+        d.label("Metal3", name, sign * spine, 4.0)
+
+    # bias resistors from each bank node to range_b
+    length = BANK_RESISTOR["l"]
+    for x, y in ((-25.75, bank_p), (25.25, bank_n)):
+        d.pcell("rppd", {"w": BANK_RESISTOR["w"], "l": length, "b": "0"}, x, y - length - 0.28)
+        d.via("Metal1", "Metal2", x + 0.25, y)
+
+    # inverter for range_b
+    inverter = -14.0
+    xin = Mos(d, "nmos", **INVERTER_N, x=-2.0, y=inverter)
+    xip = Mos(d, "pmos", **INVERTER_P, x=1.0, y=inverter)
+    d.box("NWell", 0.5, inverter - 1.0, 4.6, inverter + 1.8)
+    tap(d, "ntap1", 3.0, inverter - 0.5, 2.0, width=1.0)
+    tap(d, "ptap1", -3.5, inverter - 0.5, 2.0, width=0.78)
+    gate_n, gate_p = xin.strap("bottom"), xip.strap("bottom")
+    d.box("Metal1", xin.gates[0][0], gate_n - 0.13, xip.gates[-1][1], gate_n + 0.13)
+    out_y = inverter + 0.25
+    xin.bar("d", out_y, right=xip.stripes[1])
+    xip.bar("d", out_y, left=xin.stripes[1])
+    source = xin.stripes[0]
+    d.box("Metal1", source - 0.08, inverter + 0.4, source + 0.08, inverter + 0.8)
+    d.box("Metal1", -3.36, inverter + 0.5, source + 0.08, inverter + 0.8)
+    source = xip.stripes[0]
+    d.box("Metal1", source - 0.08, inverter + 0.9, source + 0.08, inverter + 1.6)
+    d.box("Metal1", source - 0.08, inverter + 1.3, 3.86, inverter + 1.6)
+    d.label("Metal1", "vdd", 3.5, inverter + 1.45)
+    d.via("Metal1", "Metal3", -3.11, inverter + 0.5)
+    d.wire("Metal3", [(-3.11, inverter + 0.5), (-3.11, -1.2)], 0.4)
+    d.via("Metal2", "Metal3", -3.11, -1.2)
+
+    # range to the three gates, on Metal4 down the left side
+    track = -21.0
+    d.wire("Metal4", [(0.0, gate_n), (track, gate_n), (track, bank_gate), (xms.gates[0][0] + 0.065, bank_gate)], 0.4)
+    d.via("Metal1", "Metal4", 0.0, gate_n)
+    d.via("Metal1", "Metal4", track, switch_gate)
+    d.via("Metal1", "Metal4", xms.gates[0][0] + 0.065, bank_gate)
+    d.label("Metal4", "range", track, 0.0)
+
+    # range_b to the bottom ends of the bias resistors
+    line = -21.5
+    d.via("Metal2", "Metal3", 1.4, out_y)
+    d.wire("Metal3", [(1.4, out_y), (1.4, line)], 0.4)
+    d.via("Metal2", "Metal3", 1.4, line)
+    d.wire("Metal2", [(-25.5, line), (25.5, line)], 0.36)
+    for x, y in ((-25.5, bank_p), (25.5, bank_n)):
+        end = y - length - 0.28 - 0.28
+        d.wire("Metal2", [(x, line), (x, end)], 0.36)
+        d.via("Metal1", "Metal2", x, end)
+    return d
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    folder = os.environ.get("GDS_DIR", "build/gds")
+    os.makedirs(folder, exist_ok=True)
+    for name, draw in [("segloc_core", draw_core)]:
+        drawing = draw(layout)
+        path = os.path.join(folder, f"{name}.gds")
+        options = db.SaveLayoutOptions()
+        options.select_all_layers()
+        options.add_cell(drawing.cell.cell_index())
+        layout.write(path, options)
+        print(f"wrote {path}")
+
+
+main()
