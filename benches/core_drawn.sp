@@ -1,6 +1,6 @@
 * Segloc drawn core free-running with its coil, both ranges
 .include ../cells/segloc_coil.spice
-.param rangev=0
+.param rangev=1
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
@@ -19,27 +19,34 @@ rrange range_src range 1k
 ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 
 .control
-set wr_singlescale
-let lowest = 10
-foreach r 1 0
-  alterparam rangev=$r
-  reset
-  tran 1p 12n 0 1p
-  let vd = v(tank_p) - v(tank_n)
-  meas tran first when vd=0 rise=40
-  meas tran last when vd=0 rise=80
-  meas tran amp max vd from=10n to=12n
-  let f0 = 40/(last - first)
-  if $r = 1
-    let f0_8g5_ghz = f0/1e9
-  else
-    let f0_10g5_ghz = f0/1e9
-  end
-  if amp < lowest
-    let lowest = amp
-  end
+save tank_p tank_n
+
+* 8.5 GHz range, bank on
+tran 1p 8n 0 1p
+let vd = v(tank_p) - v(tank_n)
+meas tran first when vd=0 rise=30
+meas tran last when vd=0 rise=60
+meas tran amp max vd from=7n to=8n
+let f0 = 30/(last - first)/1e9
+set f0_8g5 = "$&f0"
+set amp_8g5 = "$&amp"
+
+* 10.5 GHz range, bank off
+alterparam rangev=0
+reset
+tran 1p 8n 0 1p
+let vd = v(tank_p) - v(tank_n)
+meas tran first when vd=0 rise=30
+meas tran last when vd=0 rise=60
+meas tran amp max vd from=7n to=8n
+let f0 = 30/(last - first)/1e9
+let lowest = amp
+if $amp_8g5 < amp
+  let lowest = $amp_8g5
 end
-let amplitude_mv = lowest*1e3
-print amplitude_mv f0_8g5_ghz f0_10g5_ghz
+let amplitude_mv = 1e3*lowest
+echo "f0_8g5_ghz = $f0_8g5"
+echo "f0_10g5_ghz = $&f0"
+print amplitude_mv
 .endc
 .end

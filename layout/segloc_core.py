@@ -97,6 +97,15 @@ class Mos:
         pitch = size["l"] + 0.38
         return round(size["ng"] * pitch + 0.3 - 0.0, 3)
 
+    def inner(self):
+        """The gate contact nearest the axis x = 0."""
+        centres = [(a + b) / 2 for a, b in self.gates]
+        return min(centres, key=abs)
+
+    def outer(self):
+        centres = [(a + b) / 2 for a, b in self.gates]
+        return max(centres, key=abs)
+
     def strap(self, side="top"):
         """Poly bar over every gate with a contact on each, and a Metal1 bar; returns the bar's centre line."""
         d = self.drawing
@@ -140,7 +149,7 @@ def tap(drawing, kind, x, y, length, width=1.0):
 
 def draw_core(layout):
     d = Drawing(layout, "segloc_core")
-    spine = 19.5
+    spine = 4.3
     slots = (0.35, 1.0, 1.65)
 
     # cross-coupled pair, a cross-quad of half devices
@@ -161,22 +170,26 @@ def draw_core(layout):
     tr.bar("d", high + slots[2], right=spine)
     bl.bar("d", low + slots[1], right=spine)
     br.bar("d", low + slots[2], left=-spine)
+    tank = {-1: [low + slots[2], high + slots[2]], 1: [low + slots[1], high + slots[2]]}
 
     # pair gates: the bottom row's go to the near spine, the top row's cross over
-    for device, end in ((bl, -spine), (br, spine)):
+    for device, sign in ((bl, -1), (br, 1)):
         y = device.strap("bottom")
-        x = (device.left + device.right) / 2
+        x = device.outer()
         d.via("Metal1", "Metal2", x, y)
-        d.wire("Metal2", [(x, y), (end, y)], 0.36)
+        d.wire("Metal2", [(x, y), (sign * spine, y)], 0.36)
+        tank[sign].append(y)
     y = tl.strap("top")
-    x = (tl.left + tl.right) / 2
+    x = tl.inner()
     d.via("Metal1", "Metal2", x, y)
     d.wire("Metal2", [(x, y), (spine, y)], 0.36)
+    tank[1].append(y)
     y = tr.strap("top")
-    x = (tr.left + tr.right) / 2
+    x = tr.inner()
     d.wire("Metal1", [(x, y), (x, y + 0.7)], 0.26)
     d.via("Metal1", "Metal2", x, y + 0.7)
     d.wire("Metal2", [(x, y + 0.7), (-spine, y + 0.7)], 0.36)
+    tank[-1].append(y + 0.7)
     pair_gate_top = y + 0.7
 
     # pair substrate ties
@@ -207,21 +220,23 @@ def draw_core(layout):
     d.wire("Metal3", [(0.0, vlow + slots[0]), (0.0, vhigh + slots[2])], 0.5)
     d.label("Metal3", "tune", 0.0, (vlow + vhigh) / 2 + 1.0)
 
-    # varactor gates: the top row's go to the near spine, the bottom row's cross over
-    for device, end in ((vtl, -spine), (vtr, spine)):
+    # varactor gates: the top row's drop onto the spines, the bottom row's cross over
+    for device, sign in ((vtl, -1), (vtr, 1)):
         y = device.strap("top")
-        x = (device.left + device.right) / 2
-        d.via("Metal1", "Metal2", x, y)
-        d.wire("Metal2", [(x, y), (end, y)], 0.36)
+        d.via("Metal1", "Metal2", sign * spine, y)
+        d.box("Metal2", sign * spine - 0.2, y - 0.2, sign * spine + 0.2, y + 0.2)
+        tank[sign].append(y)
     y = vbl.strap("bottom")
-    x = (vbl.left + vbl.right) / 2
+    x = vbl.inner()
     d.via("Metal1", "Metal2", x, y)
     d.wire("Metal2", [(x, y), (spine, y)], 0.36)
+    tank[1].append(y)
     y = vbr.strap("bottom")
-    x = (vbr.left + vbr.right) / 2
+    x = vbr.inner()
     d.wire("Metal1", [(x, y), (x, y - 0.7)], 0.26)
     d.via("Metal1", "Metal2", x, y - 0.7)
     d.wire("Metal2", [(x, y - 0.7), (-spine, y - 0.7)], 0.36)
+    tank[-1].append(y - 0.7)
     assert y - 0.7 - 0.18 - (pair_gate_top + 0.18) >= 0.3
 
     # tail mirror row: added-tail switch, added tail, reference, tail
@@ -282,24 +297,25 @@ def draw_core(layout):
         x = gap + 0.8 + k * 0.95
         d.via("Metal2", "Metal5", -x, bank_p)
         d.via("Metal2", "Metal5", x, bank_n)
-    middle = cap_low + side / 2
+    # top plates down to the spines in TopMetal1, beside the bank switch
+    drop = vhigh + 3.4
     for sign in (-1, 1):
-        d.box("TopMetal1", sign * (gap + side - 1.0), middle - 1.0, sign * (spine + 1.0), middle + 1.0)
-        d.box("TopVia1", sign * spine - 0.21, middle - 0.21, sign * spine + 0.21, middle + 0.21)
-        d.box("Metal5", sign * spine - 0.5, middle - 0.6, sign * spine + 0.5, middle + 0.6)
-        for dy in (-0.3, 0.3):
-            d.box("Via4", sign * spine - 0.095, middle + dy - 0.095, sign * spine + 0.095, middle + dy + 0.095)
-            d.box("Via3", sign * spine - 0.095, middle + dy - 0.095, sign * spine + 0.095, middle + dy + 0.095)
-        d.box("Metal4", sign * spine - 0.3, middle - 0.5, sign * spine + 0.3, middle + 0.5)
+        x = sign * spine
+        d.box("TopMetal1", x - 0.82, drop - 0.7, x + 0.82, cap_low + 0.5)
+        d.box("TopVia1", x - 0.21, drop - 0.21, x + 0.21, drop + 0.21)
+        for layer in ("Metal5", "Metal4"):
+            d.box(layer, x - 0.55, drop - 0.4, x + 0.55, drop + 0.4)
+        for dx in (-0.21, 0.21):
+            for layer in ("Via4", "Via3"):
+                d.box(layer, x + dx - 0.095, drop - 0.095, x + dx + 0.095, drop + 0.095)
+        d.box("Metal3", x - 0.55, drop - 0.4, x + 0.55, drop + 0.4)
 
     # tank spines
-    ends = {-1: (low + slots[2], high + slots[2], -0.36, pair_gate_top, vhigh + 2.36, vlow - 1.06),
-            1: (low + slots[1], high + slots[2], -0.36, high + 2.36, vhigh + 2.36, vlow - 0.36)}
     for sign, name in ((-1, "tank_p"), (1, "tank_n")):
-        for y in ends[sign]:
+        for y in tank[sign]:
             d.via("Metal2", "Metal3", sign * spine, y)
-        d.wire("Metal3", [(sign * spine, -0.36), (sign * spine, middle + 0.5)], 0.6)
-        d.label("Metal3", name, sign * spine, 4.0)
+        d.wire("Metal3", [(sign * spine, min(tank[sign])), (sign * spine, drop)], 0.6)
+        d.label("Metal3", name, sign * spine, 2.3)
 
     # bias resistors from each bank node to range_b
     length = BANK_RESISTOR["l"]
