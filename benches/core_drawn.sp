@@ -22,31 +22,38 @@ ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 save tank_p tank_n
 
 * 8.5 GHz range, bank on
-tran 1p 8n 0 1p
+tran 1p 6.5n 0 1p
 let vd = v(tank_p) - v(tank_n)
-meas tran first when vd=0 rise=30
-meas tran last when vd=0 rise=60
-meas tran amp max vd from=7n to=8n
-let f0 = 30/(last - first)/1e9
-set f0_8g5 = "$&f0"
+let first = 0
+let last = 0
+meas tran first when vd=0 rise=25
+meas tran last when vd=0 rise=50
+meas tran amp max vd from=5.5n to=6.5n
+if last > first
+  let f0 = 25/(last - first)/1e9
+  echo "f0_8g5_ghz = $&f0"
+end
 set amp_8g5 = "$&amp"
 
 * 10.5 GHz range, bank off
 alterparam rangev=0
 reset
-tran 1p 8n 0 1p
+tran 1p 6.5n 0 1p
 let vd = v(tank_p) - v(tank_n)
-meas tran first when vd=0 rise=30
-meas tran last when vd=0 rise=60
-meas tran amp max vd from=7n to=8n
-let f0 = 30/(last - first)/1e9
+let first = 0
+let last = 0
+meas tran first when vd=0 rise=25
+meas tran last when vd=0 rise=50
+meas tran amp max vd from=5.5n to=6.5n
+if last > first
+  let f0 = 25/(last - first)/1e9
+  echo "f0_10g5_ghz = $&f0"
+end
 let lowest = amp
 if $amp_8g5 < amp
   let lowest = $amp_8g5
 end
 let amplitude_mv = 1e3*lowest
-echo "f0_8g5_ghz = $f0_8g5"
-echo "f0_10g5_ghz = $&f0"
 print amplitude_mv
 .endc
 .end
