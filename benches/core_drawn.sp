@@ -26,11 +26,11 @@ tran 1p 6.5n 0 1p
 let vd = v(tank_p) - v(tank_n)
 let first = 0
 let last = 0
-meas tran first when vd=0 rise=25
-meas tran last when vd=0 rise=50
+meas tran first when vd=0 rise=1 td=4n
+meas tran last when vd=0 rise=16 td=4n
 meas tran amp max vd from=5.5n to=6.5n
 if last > first
-  let f0 = 25/(last - first)/1e9
+  let f0 = 15/(last - first)/1e9
   echo "f0_8g5_ghz = $&f0"
 end
 set amp_8g5 = "$&amp"
@@ -42,11 +42,11 @@ tran 1p 6.5n 0 1p
 let vd = v(tank_p) - v(tank_n)
 let first = 0
 let last = 0
-meas tran first when vd=0 rise=25
-meas tran last when vd=0 rise=50
+meas tran first when vd=0 rise=1 td=4n
+meas tran last when vd=0 rise=16 td=4n
 meas tran amp max vd from=5.5n to=6.5n
 if last > first
-  let f0 = 25/(last - first)/1e9
+  let f0 = 15/(last - first)/1e9
   echo "f0_10g5_ghz = $&f0"
 end
 let lowest = amp

@@ -42,3 +42,49 @@ Lane phase not converged in the time step (open)
 ------------------------------------------------
 
 The lane bench integrates with gear at a 1 ps step. Run again at 0.5 ps (tt, 10.5 GHz range, the same codes), the locked phase at the pins moved by 6.0 deg at the 0 deg code, 8.8 deg at +30, 9.5 deg at +60 and 4.8 deg at -60, and the phases relative to the 0 deg code moved by 2.8, 3.6 and 1.2 deg. The limit is 0.5 deg. The integration error shifts the simulated oscillator's f0 against the ideal reference by about 0.1%, which is a tenth of the locking range. The same run with trapezoidal integration gave, at 1 ps, nearly the gear figures at 0.5 ps, and at 0.5 ps it moved the locked phase by a further 1.3 to 2.4 deg and the relative phases by 0.3 to 0.8 deg. Trapezoidal integration at 0.5 ps or less is the likely fix, at twice the lane's CPU time or more, and it must still pass the halving test before the lane's phases are compared with the model.
+
+Drawn core: LVS stops at the schematic's wire loads (open)
+-----------------------------------------------------------
+
+LVS of the drawn core does not reach the comparison: signoff refuses the schematic because its three cparasitic wire loads (xcw1 to xcw3 in segloc_core) are ideal elements that no layout can hold. The extracted core carries its own wiring capacitance, so the schematic must drop its estimated loads once the drawn core replaces it, and segloc_inj's six loads go the same way when it is drawn. Run against a copy of the schematic without those three lines, the layout matches. Until the schematic changes, the drawn core's configuration fails LVS and its fault is caught by the core's own row, not by LVS.
+
+Drawn core: first DRC and LVS errors
+------------------------------------
+
+The first drawing of the core had five kinds of DRC error and two LVS shorts or opens, each from the script rather than from a PCell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Check
+     - Cause
+     - Fix
+   * - Cnt.g (16)
+     - The gate straps' poly ended at the edges of the outer 0.13 um gates, so the 0.16 um contacts over them stuck out of the poly.
+     - Each strap runs 0.15 um past its outer contact centres.
+   * - pSD.b (2)
+     - The two varactor rows left a 0.1 um gap between their pSD layers.
+     - One pSD shape covers the whole varactor array.
+   * - M5.d, M5.b (12 each)
+     - The bank_n via stacks stopped 0.1 um short of the capacitor's bottom plate, so each stack left a small Metal5 island.
+     - The bank capacitors moved down 0.3 um, so every stack lands in its plate.
+   * - M2.d (6)
+     - Via pads on the tank spines where no line arrived.
+     - Each spine gets vias only at its own lines.
+   * - LVS, range and range_b shorted
+     - The range stack onto the inverter's gates and the range_b riser overlapped in Metal3.
+     - The range_b riser moved 1.2 um to the right.
+   * - LVS, inverter source
+     - The inverter's NMOS source reached ground only through its substrate tie.
+     - A Metal3 riser ties the tie to the vss line.
+
+Drawn core: tank wiring capacitance above the estimate (open)
+--------------------------------------------------------------
+
+The schematic estimates 10 fF of wire on each tank node. With the tank spines placed outside the varactor array, 19.5 um from the axis, the extracted core added 36 fF to tank_p and 38 fF to tank_n, because every pair line ran 16 um out to its spine. The spines now run 4.3 um from the axis, beside the pair, and the capacitor top plates come down to them in TopMetal1. The extracted core (capacitance only) now adds 26.7 fF to tank_p and 27.9 fF to tank_n, of which 12.1 and 12.7 fF are to tune (the varactors' gate straps and lines lie over their own n-well, which is tune) and 4.7 fF from one tank node to the other. That is still about 17 fF a side more than the estimate. From the tank capacitance that each range needs with the 1.2 nH coil, it should lower f0 by about 1.5% in the 8.5 GHz range and 2% in the 10.5 GHz range, so the range centres must be set again once the extracted core replaces the schematic in the lane.
+
+Drawn core bench: f0 moved with the time step
+---------------------------------------------
+
+The core_drawn bench first took f0 from its 25th to its 50th rising crossing. Halving the 1 ps step (tt, trapezoidal) moved the 8.5 GHz figure from 8.847 to 8.864 GHz, 0.2%, because that window lay partly in the start-up, whose timing after the 1 mV kick shifted by 0.7 ns with the step. The bench now counts 15 cycles from 4 ns, after the amplitude has settled. At tt, 1 ps and 0.5 ps then give 8.836 and 8.838 GHz (8.5 GHz range) and 10.428 and 10.431 GHz (10.5 GHz range), and the amplitude moves by 0.02%.
