@@ -1,4 +1,4 @@
-# Drawn Segloc core, placed from the kit's PCells with klayout.db
+# Drawn Segloc core and injector, placed from the kit's PCells with klayout.db
 
 import os
 import sys
@@ -17,6 +17,22 @@ BANK_CAP = dict(w=12.5, l=12.5)              # xcb1, xcb2
 BANK_RESISTOR = dict(w=0.5, l=38)            # xrb1, xrb2
 INVERTER_P = dict(w=1, l=0.13, ng=1)         # xip
 INVERTER_N = dict(w=0.5, l=0.13, ng=1)       # xin
+
+# injector sizes, by schematic instance (um)
+INJ_REFERENCE = dict(w=2, l=0.3, ng=1)       # xmd
+INJ_MIRROR = dict(w=1, l=0.3, ng=1)          # xmr
+PMOS_REFERENCE = dict(w=4, l=0.5, ng=2)      # xmpd
+CASCODE_MIRROR = dict(w=4, l=0.5, ng=2)      # xmpb
+GATE_RESISTOR = dict(w=0.5, l=15.5)          # xrg1
+CASCODE_RESISTOR = dict(w=0.5, l=28.4)       # xrg2
+REPLICA = dict(w=0.5, l=0.13, ng=1)          # xmc
+CASCODE_CAP = dict(w=16, l=16)               # xcc
+GATE_CAP = dict(w=10, l=10)                  # xcg
+SOURCE_TAIL = dict(w=240, l=0.5, ng=120)     # xmt
+INPUT_PAIR = dict(w=20, l=0.13, ng=10)       # xm1, xm2
+INPUT_RESISTOR = dict(w=0.5, l=20)           # xrb1, xrb2
+FOLD_SINK = dict(w=70, l=0.3, ng=35)         # xms1, xms2
+CASCODE = dict(w=12, l=0.13, ng=3)           # xm3, xm4
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
@@ -367,12 +383,239 @@ def draw_core(layout):
     return d
 
 
+def draw_inj(layout):
+    d = Drawing(layout, "segloc_inj")
+    slots = (0.35, 1.0, 1.65)
+    fold = 4.3
+    track = 5.5
+
+    # fold sinks, mirrored about the axis, with the bias reference and mirror at the left end
+    sink_width = Mos.width_of(FOLD_SINK)
+    xms1 = Mos(d, "nmos", **FOLD_SINK, x=-1.0 - sink_width, y=0.0)
+    xms2 = Mos(d, "nmos", **FOLD_SINK, x=1.0, y=0.0)
+    edge = 1.0 + sink_width
+    xmd = Mos(d, "nmos", **INJ_REFERENCE, x=-edge - 1.9 - Mos.width_of(INJ_REFERENCE), y=0.0)
+    xmr = Mos(d, "nmos", **INJ_MIRROR, x=xmd.left - 0.6 - Mos.width_of(INJ_MIRROR), y=0.0)
+    ties = [tap(d, "ptap1", -0.39, 0.0, 2.0, width=0.78)]
+    for x in (-edge - 1.28, edge + 0.5):
+        ties.append(tap(d, "ptap1", x, -1.8, 3.8, width=0.78))
+    for device in (xmr, xmd, xms1, xms2):
+        device.bar("s", slots[0], left=xmr.left, right=edge + 0.89)
+    for box in ties:
+        d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, slots[0])
+    for box in ties[1:]:
+        d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, -1.4)
+    d.wire("Metal2", [(xmr.left - 1.0, -1.4), (30.6, -1.4)], 0.4)
+    d.label("Metal2", "vss", 12.0, -1.4)
+    xms1.bar("d", slots[2], left=-fold)
+    xms2.bar("d", slots[2], right=fold)
+
+    # sink and mirror gates on ibias
+    ibias = -0.36
+    for device in (xms1, xms2, xmd, xmr):
+        device.strap("bottom")
+    for x in (xms1.outer(), xms1.inner(), xms2.inner(), xms2.outer(), xmd.inner(), xmr.inner()):
+        d.via("Metal1", "Metal2", x, ibias)
+    d.wire("Metal2", [(xmr.inner(), ibias), (xms2.outer(), ibias)], 0.36)
+    drain = xmd.stripes[1]
+    d.box("Metal1", drain - 0.08, ibias - 0.13, drain + 0.08, 0.01)
+    d.box("Metal1", xmd.inner(), ibias - 0.145, drain + 0.08, ibias + 0.145)
+    d.box("Metal1", xmr.inner() - 0.2, ibias - 0.13, xmr.inner() + 0.2, ibias + 0.13)
+    d.label("Metal2", "ibias", -12.0, ibias)
+
+    # pref from the mirror up the left side
+    pref_x = xmr.stripes[1]
+    d.box("Metal1", pref_x - 0.08, 0.9, pref_x + 0.08, 1.6)
+    d.via("Metal1", "Metal3", pref_x, 1.45)
+
+    # common-gate devices into the tank, and the cascode replica beside them
+    cascode_row = 3.0
+    cascode_width = Mos.width_of(CASCODE)
+    xm3 = Mos(d, "nmos", **CASCODE, x=-1.0 - cascode_width, y=cascode_row)
+    xm4 = Mos(d, "nmos", **CASCODE, x=1.0, y=cascode_row)
+    finger = CASCODE["w"] / CASCODE["ng"]
+    source, drain = cascode_row + 0.6, cascode_row + finger - 0.6
+    xm3.bar("s", source, left=-fold)
+    xm4.bar("s", source, right=fold)
+    xm3.bar("d", drain)
+    xm4.bar("d", drain)
+    d.label("Metal2", "tank_n", (xm3.left + xm3.right) / 2, drain)
+    d.label("Metal2", "tank_p", (xm4.left + xm4.right) / 2, drain)
+    top = cascode_row + finger
+    xmc = Mos(d, "nmos", **REPLICA, x=xm3.left - 0.8 - Mos.width_of(REPLICA), y=top - REPLICA["w"])
+    cas = xm3.strap("top")
+    xm4.strap("top")
+    xmc.strap("top")
+    d.box("Metal1", xmc.inner() - 0.13, cas - 0.13, xm4.gates[-1][1], cas + 0.13)
+    replica_drain = xmc.stripes[1]
+    d.box("Metal1", replica_drain - 0.08, top - 0.01, replica_drain + 0.08, cas)
+    casr_y = top - REPLICA["w"] / 2
+    casr_x = -7.0
+    d.via("Metal1", "Metal2", xmc.stripes[0], casr_y)
+    d.wire("Metal2", [(xmc.stripes[0], casr_y), (casr_x, casr_y)], 0.29)
+    d.via("Metal2", "Metal3", casr_x, casr_y)
+
+    # PMOS input pair, a cross-quad of half devices
+    half = split(INPUT_PAIR, INPUT_PAIR["ng"] // 2)
+    width = Mos.width_of(half)
+    low, high = 10.0, 13.0
+    bl = Mos(d, "pmos", **half, x=-1.0 - width, y=low)    # xm2
+    br = Mos(d, "pmos", **half, x=1.0, y=low)             # xm1
+    tl = Mos(d, "pmos", **half, x=-1.0 - width, y=high)   # xm1
+    tr = Mos(d, "pmos", **half, x=1.0, y=high)            # xm2
+    for row in (low, high):
+        left, right = (bl, br) if row == low else (tl, tr)
+        left.bar("s", row + slots[0], right=0.0)
+        right.bar("s", row + slots[0], left=0.0)
+    tl.bar("d", high + slots[2], left=-fold)
+    tr.bar("d", high + slots[2], right=fold)
+    bl.bar("d", low + slots[1], right=fold)
+    br.bar("d", low + slots[2], left=-fold)
+    folds = {-1: [slots[2], source, low + slots[2], high + slots[2]], 1: [slots[2], source, low + slots[1], high + slots[2]]}
+    for sign, name in ((-1, "fold_a"), (1, "fold_b")):
+        for y in folds[sign]:
+            d.via("Metal2", "Metal3", sign * fold, y)
+        d.wire("Metal3", [(sign * fold, slots[2]), (sign * fold, high + slots[2])], 0.5)
+
+    # pair gates: the top row's go to the near input track, the bottom row's cross over
+    inputs = {-1: [], 1: []}
+    for device, sign in ((tl, -1), (tr, 1)):
+        y = device.strap("top")
+        x = device.outer()
+        d.via("Metal1", "Metal2", x, y)
+        d.wire("Metal2", [(x, y), (sign * track, y)], 0.36)
+        inputs[sign].append(y)
+    y = bl.strap("bottom")
+    x = bl.inner()
+    d.via("Metal1", "Metal2", x, y)
+    d.wire("Metal2", [(x, y), (track, y)], 0.36)
+    inputs[1].append(y)
+    y = br.strap("bottom")
+    x = br.inner()
+    d.wire("Metal1", [(x, y), (x, y - 0.7)], 0.26)
+    d.via("Metal1", "Metal2", x, y - 0.7)
+    d.wire("Metal2", [(x, y - 0.7), (-track, y - 0.7)], 0.36)
+    inputs[-1].append(y - 0.7)
+    assert y - 0.7 - 0.18 - (cas + 0.2) >= 0.3
+
+    # input bias resistors under the sinks, one on each input track
+    resistor_top = -2.3
+    length = INPUT_RESISTOR["l"]
+    gbias = resistor_top - length - 0.56
+    for sign, name in ((-1, "inp"), (1, "inn")):
+        x = sign * track
+        for y in inputs[sign]:
+            d.via("Metal2", "Metal3", x, y)
+        d.wire("Metal3", [(x, max(inputs[sign])), (x, resistor_top)], 0.4)
+        d.label("Metal3", name, x, 4.0)
+        d.pcell("rppd", {"w": INPUT_RESISTOR["w"], "l": length, "b": "0"}, x - 0.25, resistor_top - length - 0.28)
+        d.via("Metal1", "Metal3", x, resistor_top)
+        d.via("Metal1", "Metal2", x, gbias)
+
+    # pair well ties
+    for x in (-7.3, 6.3):
+        box = tap(d, "ntap1", x, low, high + 2.0 - low, width=1.0)
+
+    # PMOS tail in two rows sharing one gate strap, the PMOS reference and cascode mirror at the right end
+    tail = split(SOURCE_TAIL, SOURCE_TAIL["ng"] // 4)
+    tail_width = Mos.width_of(tail)
+    row1, row2 = 17.0, 19.72
+    parts = [Mos(d, "pmos", **tail, x=x, y=y) for y in (row1, row2) for x in (-1.0 - tail_width, 1.0)]
+    reference = Mos(d, "pmos", **PMOS_REFERENCE, x=1.0 + tail_width + 0.5, y=row1)
+    mirror = Mos(d, "pmos", **CASCODE_MIRROR, x=reference.left, y=row2)
+    pref = parts[0].strap("top")
+    for part in parts[:2]:
+        part.strap("top")
+    for part in parts[2:]:
+        part.strap("bottom")
+    reference.strap("top")
+    mirror.strap("bottom")
+    d.box("Metal1", pref_x - 0.145, pref - 0.13, reference.gates[-1][1], pref + 0.13)
+    d.box("Metal1", reference.stripes[1] - 0.08, row1 + 1.99, reference.stripes[1] + 0.08, pref)
+    d.via("Metal1", "Metal3", pref_x, pref)
+    d.wire("Metal3", [(pref_x, 1.45), (pref_x, pref)], 0.4)
+    d.box("pSD", parts[0].left - 0.18, row1 - 0.3, reference.right + 0.18, row2 + 2.3)
+
+    # tail sources on vdd, drains on src
+    right_tie = reference.right + 0.55
+    for part in (parts[0], parts[1], reference):
+        part.bar("s", row1 + slots[0], left=-30.1, right=right_tie + 0.5)
+    for part in (parts[2], parts[3], mirror):
+        part.bar("s", row2 + slots[2], left=-30.1, right=right_tie + 0.5)
+    for part in parts[:2]:
+        part.bar("d", row1 + slots[2], left=0.0, right=0.0)
+    for part in parts[2:]:
+        part.bar("d", row2 + slots[0], left=0.0, right=0.0)
+    for x in (-30.6, right_tie):
+        box = tap(d, "ntap1", x, row1, row2 + 2.0 - row1, width=1.0)
+        for y in (row1 + slots[0], row2 + slots[2]):
+            d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, y)
+    d.label("Metal2", "vdd", 12.0, row1 + slots[0])
+    d.box("NWell", -31.1, low - 1.1, right_tie + 1.5, row2 + 2.6)
+
+    # src from the pair sources up to the tail drains
+    for y in (low + slots[0], high + slots[0], row1 + slots[2], row2 + slots[0]):
+        d.via("Metal2", "Metal3", 0.0, y)
+    d.wire("Metal3", [(0.0, low + slots[0]), (0.0, row2 + slots[0])], 0.5)
+
+    # cas from the mirror down the right side to the common-gate gates and the decoupling capacitor
+    cas_x = right_tie + 0.5 + 1.0
+    d.via("Metal1", "Metal2", mirror.stripes[1], row2 + slots[1])
+    d.wire("Metal2", [(mirror.stripes[1], row2 + slots[1]), (cas_x, row2 + slots[1])], 0.29)
+    d.via("Metal2", "Metal3", cas_x, row2 + slots[1])
+    d.via("Metal1", "Metal2", xm4.inner(), cas)
+    d.wire("Metal2", [(xm4.inner(), cas), (cas_x, cas)], 0.36)
+    d.via("Metal2", "Metal3", cas_x, cas)
+
+    # gate bias resistor to ground and cascode resistor, left of the input resistors
+    for x, size, top_net in ((-9.0, GATE_RESISTOR, "vss"), (casr_x, CASCODE_RESISTOR, "casr")):
+        d.pcell("rppd", {"w": size["w"], "l": size["l"], "b": "0"}, x - 0.25, resistor_top - size["l"] - 0.28)
+        bottom = resistor_top - size["l"] - 0.56
+        if top_net == "vss":
+            d.via("Metal1", "Metal2", x, resistor_top)
+            d.wire("Metal2", [(x, resistor_top), (x, -1.4)], 0.29)
+        else:
+            d.via("Metal1", "Metal3", x, resistor_top)
+            d.wire("Metal3", [(x, casr_y), (x, resistor_top)], 0.4)
+        d.via("Metal1", "Metal2", x, bottom)
+        d.wire("Metal2", [(x, bottom), (x, gbias)], 0.29)
+
+    # decoupling capacitors, bottom plates on ground
+    gate_cap = (-23.0, -14.0)
+    cascode_cap = (12.0, -20.5)
+    d.pcell("cmim", GATE_CAP, *gate_cap)
+    d.pcell("cmim", CASCODE_CAP, *cascode_cap)
+    for (x, y), size in ((gate_cap, GATE_CAP), (cascode_cap, CASCODE_CAP)):
+        centre = x + size["w"] / 2
+        d.box("Metal5", centre - 1.0, y + size["l"], centre + 1.0, -1.2)
+        d.via("Metal2", "Metal5", centre, -1.4)
+    gate_x = gate_cap[0] + GATE_CAP["w"] / 2
+    plate(d, gate_x, gate_cap[1] - 2.6, gate_cap[1])
+    d.via("Metal2", "Metal5", gate_x, gate_cap[1] - 2.6 - 0.6)
+    d.wire("Metal2", [(gate_x, gate_cap[1] - 2.6 - 0.6), (gate_x, gbias), (track, gbias)], 0.36)
+    cas_y = cascode_cap[1] + CASCODE_CAP["l"] / 2
+    d.box("TopMetal1", cascode_cap[0] + CASCODE_CAP["w"] - 1.0, cas_y - 1.0, cas_x + 0.82, cas_y + 1.0)
+    plate(d, cas_x, None, None, cas_y)
+    d.via("Metal3", "Metal5", cas_x, cas_y - 0.6)
+    d.wire("Metal3", [(cas_x, row2 + slots[1]), (cas_x, cas_y - 0.6)], 0.4)
+    return d
+
+
+def plate(d, x, low=None, high=None, y=None):
+    """A TopVia1 from a top plate down onto a Metal5 island, with a TopMetal1 strip from the plate when low is given."""
+    if low is not None:
+        d.box("TopMetal1", x - 0.82, low - 0.7, x + 0.82, high + 0.5)
+        y = low
+    d.box("TopVia1", x - 0.21, y - 0.21 + 0.3, x + 0.21, y + 0.21 + 0.3)
+    d.box("Metal5", x - 0.4, y - 0.9, x + 0.4, y + 0.7)
+
+
 def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
     folder = os.environ.get("GDS_DIR", "build/gds")
     os.makedirs(folder, exist_ok=True)
-    for name, draw in [("segloc_core", draw_core)]:
+    for name, draw in [("segloc_core", draw_core), ("segloc_inj", draw_inj)]:
+        layout = db.Layout()
+        layout.dbu = 0.001
         drawing = draw(layout)
         path = os.path.join(folder, f"{name}.gds")
         options = db.SaveLayoutOptions()
