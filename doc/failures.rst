@@ -88,3 +88,13 @@ Drawn core bench: f0 moved with the time step
 ---------------------------------------------
 
 The core_drawn bench first took f0 from its 25th to its 50th rising crossing. Halving the 1 ps step (tt, trapezoidal) moved the 8.5 GHz figure from 8.847 to 8.864 GHz, 0.2%, because that window lay partly in the start-up, whose timing after the 1 mV kick shifted by 0.7 ns with the step. The bench now counts 15 cycles from 4 ns, after the amplitude has settled. At tt, 1 ps and 0.5 ps then give 8.836 and 8.838 GHz (8.5 GHz range) and 10.428 and 10.431 GHz (10.5 GHz range), and the amplitude moves by 0.02%.
+
+Drawn injector: pref shorted to vdd
+-----------------------------------
+
+In the first drawing of the injector, LVS found pref joined to vdd. The pref riser from the bias mirror climbs the left side to the PMOS tail's gate strap, and its via stack at the top landed on the Metal1 of the tail's left well tie. The tie moved 1.4 um further out. The same drawing had a pSD notch between the PMOS tail and the PMOS reference beside it (one pSD shape now covers both rows) and a Metal1 notch and a small Metal1 area at the bias devices' gate straps (wider Metal1 at both).
+
+Drawn injector: fold nodes heavier than the estimate (open)
+------------------------------------------------------------
+
+The schematic estimates 5 fF of wire on each fold node. The extracted injector (capacitance only) adds 17.8 fF to fold_a and 18.4 fF to fold_b, about 8 fF of it to ground, because each fold node spans a 24 um sink's drain bar and a Metal3 spine up to the PMOS pair. The fold pole falls accordingly, which matters for the injected current at the tank, so the locked block bench must be run on the extracted injector before its figures are trusted. The tank nodes see 1.8 fF (tank_p) and 1.7 fF (tank_n) of the injector's wire, close to the 1 fF estimate.
