@@ -82,7 +82,7 @@ The first drawing of the core had five kinds of DRC error and two LVS shorts or 
 Drawn core: tank wiring capacitance above the estimate (open)
 --------------------------------------------------------------
 
-The schematic estimates 10 fF of wire on each tank node. With the tank spines placed outside the varactor array, 19.5 um from the axis, the extracted core added 36 fF to tank_p and 38 fF to tank_n, because every pair line ran 16 um out to its spine. The spines now run 4.3 um from the axis, beside the pair, and the capacitor top plates come down to them in TopMetal1. The extracted core (capacitance only) now adds 26.7 fF to tank_p and 27.9 fF to tank_n, of which 12.1 and 12.7 fF are to tune (the varactors' gate straps and lines lie over their own n-well, which is tune) and 4.7 fF from one tank node to the other. That is still about 17 fF a side more than the estimate. From the tank capacitance that each range needs with the 1.2 nH coil, it should lower f0 by about 1.5% in the 8.5 GHz range and 2% in the 10.5 GHz range, so the range centres must be set again once the extracted core replaces the schematic in the lane.
+The schematic estimates 10 fF of wire on each tank node. With the tank spines placed outside the varactor array, 19.5 um from the axis, the extracted core added 36 fF to tank_p and 38 fF to tank_n, because every pair line ran 16 um out to its spine. The spines now run 4.3 um from the axis, beside the pair, and the capacitor top plates come down to them in TopMetal1. With the pair's tail bar moved between the two crossing drain bars of the lower row, the extracted core (capacitance only) now adds 26.7 fF to tank_p and 27.1 fF to tank_n, of which 12.1 and 12.7 fF are to tune (the varactors' gate straps and lines lie over their own n-well, which is tune) and 3.7 fF from one tank node to the other. That is still about 17 fF a side more than the estimate. From the tank capacitance that each range needs with the 1.2 nH coil, it should lower f0 by about 1.5% in the 8.5 GHz range and 2% in the 10.5 GHz range, so the range centres must be set again once the extracted core replaces the schematic in the lane.
 
 Drawn core bench: f0 moved with the time step
 ---------------------------------------------
@@ -97,4 +97,4 @@ In the first drawing of the injector, LVS found pref joined to vdd. The pref ris
 Drawn injector: fold nodes heavier than the estimate (open)
 ------------------------------------------------------------
 
-The schematic estimates 5 fF of wire on each fold node. The extracted injector (capacitance only) adds 17.8 fF to fold_a and 18.4 fF to fold_b, about 8 fF of it to ground, because each fold node spans a 24 um sink's drain bar and a Metal3 spine up to the PMOS pair. The fold pole falls accordingly, which matters for the injected current at the tank, so the locked block bench must be run on the extracted injector before its figures are trusted. The tank nodes see 1.8 fF (tank_p) and 1.7 fF (tank_n) of the injector's wire, close to the 1 fF estimate.
+The schematic estimates 5 fF of wire on each fold node. The extracted injector (capacitance only) adds 17.8 fF to fold_a and 18.1 fF to fold_b, about 8 fF of it to ground, because each fold node spans a 24 um sink's drain bar and a Metal3 spine up to the PMOS pair. The fold pole falls accordingly, which matters for the injected current at the tank, so the locked block bench must be run on the extracted injector before its figures are trusted. The tank nodes see 1.8 fF (tank_p) and 1.7 fF (tank_n) of the injector's wire, close to the 1 fF estimate.

@@ -178,15 +178,15 @@ def draw_core(layout):
     tr = Mos(d, "nmos", **half, x=1.0, y=high)            # xm2
 
     # pair sources to tail, drains to the spines
-    for row in (low, high):
+    for row, slot in ((low, slots[1]), (high, slots[0])):
         left, right = (bl, br) if row == low else (tl, tr)
-        left.bar("s", row + slots[0], right=0.0)
-        right.bar("s", row + slots[0], left=0.0)
+        left.bar("s", row + slot, right=0.0)
+        right.bar("s", row + slot, left=0.0)
     tl.bar("d", high + slots[2], left=-spine)
     tr.bar("d", high + slots[2], right=spine)
-    bl.bar("d", low + slots[1], right=spine)
+    bl.bar("d", low + slots[0], right=spine)
     br.bar("d", low + slots[2], left=-spine)
-    tank = {-1: [low + slots[2], high + slots[2]], 1: [low + slots[1], high + slots[2]]}
+    tank = {-1: [low + slots[2], high + slots[2]], 1: [low + slots[0], high + slots[2]]}
 
     # pair gates: the bottom row's go to the near spine, the top row's cross over
     for device, sign in ((bl, -1), (br, 1)):
@@ -279,7 +279,7 @@ def draw_core(layout):
 
     # tail to the pair sources
     d.via("Metal2", "Metal3", 0.0, row + slots[2])
-    d.via("Metal2", "Metal3", 0.0, low + slots[0])
+    d.via("Metal2", "Metal3", 0.0, low + slots[1])
     d.via("Metal2", "Metal3", 0.0, high + slots[0])
     d.wire("Metal3", [(0.0, row + slots[2]), (0.0, high + slots[0])], 0.5)
 
@@ -463,15 +463,15 @@ def draw_inj(layout):
     br = Mos(d, "pmos", **half, x=1.0, y=low)             # xm1
     tl = Mos(d, "pmos", **half, x=-1.0 - width, y=high)   # xm1
     tr = Mos(d, "pmos", **half, x=1.0, y=high)            # xm2
-    for row in (low, high):
+    for row, slot in ((low, slots[1]), (high, slots[0])):
         left, right = (bl, br) if row == low else (tl, tr)
-        left.bar("s", row + slots[0], right=0.0)
-        right.bar("s", row + slots[0], left=0.0)
+        left.bar("s", row + slot, right=0.0)
+        right.bar("s", row + slot, left=0.0)
     tl.bar("d", high + slots[2], left=-fold)
     tr.bar("d", high + slots[2], right=fold)
-    bl.bar("d", low + slots[1], right=fold)
+    bl.bar("d", low + slots[0], right=fold)
     br.bar("d", low + slots[2], left=-fold)
-    folds = {-1: [slots[2], source, low + slots[2], high + slots[2]], 1: [slots[2], source, low + slots[1], high + slots[2]]}
+    folds = {-1: [slots[2], source, low + slots[2], high + slots[2]], 1: [slots[2], source, low + slots[0], high + slots[2]]}
     for sign, name in ((-1, "fold_a"), (1, "fold_b")):
         for y in folds[sign]:
             d.via("Metal2", "Metal3", sign * fold, y)
@@ -554,9 +554,9 @@ def draw_inj(layout):
     d.box("NWell", -31.1, low - 1.1, right_tie + 1.5, row2 + 2.6)
 
     # src from the pair sources up to the tail drains
-    for y in (low + slots[0], high + slots[0], row1 + slots[2], row2 + slots[0]):
+    for y in (low + slots[1], high + slots[0], row1 + slots[2], row2 + slots[0]):
         d.via("Metal2", "Metal3", 0.0, y)
-    d.wire("Metal3", [(0.0, low + slots[0]), (0.0, row2 + slots[0])], 0.5)
+    d.wire("Metal3", [(0.0, low + slots[1]), (0.0, row2 + slots[0])], 0.5)
 
     # cas from the mirror down the right side to the common-gate gates and the decoupling capacitor
     cas_x = right_tie + 0.5 + 1.0
