@@ -22,13 +22,13 @@ ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 save tank_p tank_n
 
 * 8.5 GHz range, bank on
-tran 1p 6.5n 0 1p
+tran 1p 5.5n 0 1p
 let vd = v(tank_p) - v(tank_n)
 let first = 0
 let last = 0
-meas tran first when vd=0 rise=1 td=4n
-meas tran last when vd=0 rise=16 td=4n
-meas tran amp max vd from=5.5n to=6.5n
+meas tran first when vd=0 rise=1 td=3.5n
+meas tran last when vd=0 rise=16 td=3.5n
+meas tran amp max vd from=4.5n to=5.5n
 if last > first
   let f0 = 15/(last - first)/1e9
   echo "f0_8g5_ghz = $&f0"
@@ -38,13 +38,13 @@ set amp_8g5 = "$&amp"
 * 10.5 GHz range, bank off
 alterparam rangev=0
 reset
-tran 1p 6.5n 0 1p
+tran 1p 5.5n 0 1p
 let vd = v(tank_p) - v(tank_n)
 let first = 0
 let last = 0
-meas tran first when vd=0 rise=1 td=4n
-meas tran last when vd=0 rise=16 td=4n
-meas tran amp max vd from=5.5n to=6.5n
+meas tran first when vd=0 rise=1 td=3.5n
+meas tran last when vd=0 rise=16 td=3.5n
+meas tran amp max vd from=4.5n to=5.5n
 if last > first
   let f0 = 15/(last - first)/1e9
   echo "f0_10g5_ghz = $&f0"

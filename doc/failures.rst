@@ -87,7 +87,7 @@ The schematic estimates 10 fF of wire on each tank node. With the tank spines pl
 Drawn core bench: f0 moved with the time step
 ---------------------------------------------
 
-The core_drawn bench first took f0 from its 25th to its 50th rising crossing. Halving the 1 ps step (tt, trapezoidal) moved the 8.5 GHz figure from 8.847 to 8.864 GHz, 0.2%, because that window lay partly in the start-up, whose timing after the 1 mV kick shifted by 0.7 ns with the step. The bench now counts 15 cycles from 4 ns, after the amplitude has settled. At tt, 1 ps and 0.5 ps then give 8.836 and 8.838 GHz (8.5 GHz range) and 10.428 and 10.431 GHz (10.5 GHz range), and the amplitude moves by 0.02%.
+The core_drawn bench first took f0 from its 25th to its 50th rising crossing. Halving the 1 ps step (tt, trapezoidal) moved the 8.5 GHz figure from 8.847 to 8.864 GHz, 0.2%, because that window lay partly in the start-up, whose timing after the 1 mV kick shifted by 0.7 ns with the step. The bench now counts 15 cycles from 3.5 ns, after the amplitude has settled, and stops at 5.5 ns. At tt, 1 ps and 0.5 ps then give 8.851 and 8.853 GHz (8.5 GHz range) and 10.451 and 10.454 GHz (10.5 GHz range), and the amplitude moves by less than 0.01%.
 
 Drawn injector: pref shorted to vdd
 -----------------------------------

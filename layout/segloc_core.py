@@ -65,13 +65,12 @@ class Drawing:
         self.cell.shapes(self.layout.layer(number, 2)).insert(db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
         self.cell.shapes(self.layout.layer(number, 25)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
 
-    def pcell(self, kind, params, x, y, mirror=False):
+    def pcell(self, kind, params, x, y):
         text = {key: (f"{value:g}u" if isinstance(value, (int, float)) else value) for key, value in params.items()}
         cell = self.layout.create_cell(kind, "SG13_dev", text)
         if cell is None:
             sys.exit(f"no PCell {kind} in SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
-        transform = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
-        self.cell.insert(db.CellInstArray(cell.cell_index(), transform))
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
         return cell
 
     def via(self, lower, upper, x, y, pad=0.29):
@@ -110,8 +109,8 @@ class Mos:
 
     @staticmethod
     def width_of(size):
-        pitch = size["l"] + 0.38
-        return round(size["ng"] * pitch + 0.3 - 0.0, 3)
+        """Activ width of the kit's PCell, whose finger pitch is l + 0.38 um."""
+        return round(size["ng"] * (size["l"] + 0.38) + 0.3, 3)
 
     def inner(self):
         """The gate contact nearest the axis x = 0."""
