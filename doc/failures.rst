@@ -98,3 +98,8 @@ Drawn injector: fold nodes heavier than the estimate (open)
 ------------------------------------------------------------
 
 The schematic estimates 5 fF of wire on each fold node. The extracted injector (capacitance only) adds 17.8 fF to fold_a and 18.1 fF to fold_b, about 8 fF of it to ground, because each fold node spans a 24 um sink's drain bar and a Metal3 spine up to the PMOS pair. The fold pole falls accordingly, which matters for the injected current at the tank, so the locked block bench must be run on the extracted injector before its figures are trusted. The tank nodes see 1.8 fF (tank_p) and 1.7 fF (tank_n) of the injector's wire, close to the 1 fF estimate.
+
+Drawn core: f0 below the schematic's, most in the 10.5 GHz range (open)
+-------------------------------------------------------------------------
+
+The core_drawn bench (core and coil alone, tune 0.35 V, tt) gives 8.926 and 10.991 GHz on the schematic with its estimated wire loads, and 8.851 and 10.451 GHz on the extracted core, 0.8% and 4.9% lower. In the 10.5 GHz range the bank switch is off and the bank capacitors hang in series with whatever joins bank_p to bank_n. The extraction finds 18.5 fF between them, which the schematic does not hold: the bank switch's 71 Metal1 finger stripes alternate between the two nets over its 36 um, and its two Metal2 bars cross the other net's stripes. With that one capacitor taken out of the extracted netlist, the same run gives 10.684 GHz, so it accounts for about 2.2% of the drop, and the tank wiring (previous entries) for the rest. The varactor and bank sizes must be set again from the extracted core, or the bank switch must be drawn with less coupling across it.
