@@ -46,7 +46,7 @@ The lane bench integrates with gear at a 1 ps step. Run again at 0.5 ps (tt, 10.
 Drawn core: LVS stops at the schematic's wire loads (open)
 -----------------------------------------------------------
 
-LVS of the drawn core does not reach the comparison: signoff refuses the schematic because its three cparasitic wire loads (xcw1 to xcw3 in segloc_core) are ideal elements that no layout can hold. The extracted core carries its own wiring capacitance, so the schematic must drop its estimated loads once the drawn core replaces it, and segloc_inj's six loads go the same way when it is drawn. Run against a copy of the schematic without those three lines, the layout matches. Until the schematic changes, the drawn core's configuration fails LVS and its fault is caught by the core's own row, not by LVS.
+LVS of the drawn core does not reach the comparison: signoff refuses the schematic because its three cparasitic wire loads (xcw1 to xcw3 in segloc_core) are ideal elements that no layout can hold. The extracted core carries its own wiring capacitance, so the schematic must drop its estimated loads once the drawn core replaces it, and segloc_inj's six loads (xcw1 to xcw6) likewise, since the injector is drawn too. Run against copies of the two schematics without those lines, both layouts match. Until the schematic changes, the drawn core's configuration fails LVS and its fault is caught by the core's own row, not by LVS.
 
 Drawn core: first DRC and LVS errors
 ------------------------------------
@@ -82,7 +82,7 @@ The first drawing of the core had five kinds of DRC error and two LVS shorts or 
 Drawn core: tank wiring capacitance above the estimate (open)
 --------------------------------------------------------------
 
-The schematic estimates 10 fF of wire on each tank node. With the tank spines placed outside the varactor array, 19.5 um from the axis, the extracted core added 36 fF to tank_p and 38 fF to tank_n, because every pair line ran 16 um out to its spine. The spines now run 4.3 um from the axis, beside the pair, and the capacitor top plates come down to them in TopMetal1. With the pair's tail bar moved between the two crossing drain bars of the lower row, the extracted core (capacitance only) now adds 26.7 fF to tank_p and 27.1 fF to tank_n, of which 12.1 and 12.7 fF are to tune (the varactors' gate straps and lines lie over their own n-well, which is tune) and 3.7 fF from one tank node to the other. That is still about 17 fF a side more than the estimate. From the tank capacitance that each range needs with the 1.2 nH coil, it should lower f0 by about 1.5% in the 8.5 GHz range and 2% in the 10.5 GHz range, so the range centres must be set again once the extracted core replaces the schematic in the lane.
+The schematic estimates 10 fF of wire on each tank node. With the tank spines placed outside the varactor array, 19.5 um from the axis, the extracted core added 36 fF to tank_p and 38 fF to tank_n, because every pair line ran 16 um out to its spine. The spines now run 4.3 um from the axis, beside the pair, and the capacitor top plates come down to them in TopMetal1. With the pair's tail bar moved between the two crossing drain bars of the lower row, the extracted core (capacitance only) now adds 26.7 fF to tank_p and 27.1 fF to tank_n, of which 12.1 and 12.7 fF are to tune (the varactors' gate straps and lines lie over their own n-well, which is tune) and 3.7 fF from one tank node to the other. That is still about 17 fF a side more than the estimate, and the entry on f0 below gives its effect.
 
 Drawn core bench: f0 moved with the time step
 ---------------------------------------------
