@@ -168,6 +168,8 @@ def draw_core(layout):
     slots = (0.35, 1.0, 1.65)
 
     # cross-coupled pair, a cross-quad of half devices
+    # Each half ends in a drain stripe, so a drawn device has six drain stripes where the
+    # schematic's ad counts five. The extracted netlist carries the drawn areas.
     half = split(PAIR, PAIR["ng"] // 2)
     width = Mos.width_of(half)
     low, high = 0.0, 3.0
@@ -212,7 +214,9 @@ def draw_core(layout):
         box = tap(d, "ptap1", x, -1.6, 6.6, width=0.78)
         d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, -1.2)
 
-    # varactors, a cross-quad of 16 and 15 fingers a side, gates on the tank and channel on tune
+    # varactors, a cross-quad with the gates on the tank and the channel on tune
+    # An odd finger count leaves the rows one finger apart, so the two varactors' centroids
+    # sit about one finger pitch apart along the row.
     top_fingers = (VARACTOR["ng"] + 1) // 2
     upper, lower = split(VARACTOR, top_fingers), split(VARACTOR, VARACTOR["ng"] - top_fingers)
     vlow, vhigh = 8.5, 11.2
@@ -302,7 +306,8 @@ def draw_core(layout):
     for x in (-18.4 - 0.78, 18.4):
         box = tap(d, "ptap1", x, bank, 2.0, width=0.78)
 
-    # bank capacitors, mirrored about the tank's axis; the top plate is the tank side
+    # bank capacitors, mirrored about the tank's axis
+    # The schematic names the top plate first, so the tank connects to TopMetal1.
     gap = 3.0
     cap_low = 16.9
     side = BANK_CAP["w"]
