@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench halving test pytest signoff pending clean
+.PHONY: deps lane bench halving test pytest signoff layout pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -32,14 +32,25 @@ halving: deps
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps
-	signoff run $(CONFIG)
+# the drawn core, built from its script under build/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/segloc_core.py
+
+# both configurations run even when the first one fails
+signoff: deps layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/segloc_core.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 clean:
 	rm -rf build

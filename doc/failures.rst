@@ -100,3 +100,64 @@ Follower sink in triode at the lowest codes at slow corners (open)
 ------------------------------------------------------------------
 
 The set points are ratios of vdd, and the follower's Vgs is about 55 mV larger at ss_cold than at tt, so the bottom of the 8.5 GHz range falls from 0.10 V at tt to 0.045 V at ss_cold and 0.081 V at ss_hot. The mirror part of the sink (xmk1, xmk2) then has Vds - Vdsat of -63 mV at ss_cold and -68 mV at ss_hot, against at least 50 mV. Its current falls at those codes and the resistor keeps sinking, so the codes stay monotonic, but the headroom budget is missed. At ss_cold it is met from about code 16 up (tune of 0.16 V or more). A sink saturated at 0.045 V is not possible, so the fix is a tune window whose bottom stays higher at the slow corners. Every other mirror output in the DAC and the bias block keeps at least 0.14 V at ss_cold and ss_hot (xmn1 0.22 and 0.14 V, xmp3 0.28 and 0.22 V, xmd 0.24 and 0.14 V), with the other blocks' bias inputs held at 0.6 V in the test deck.
+
+Drawn core: LVS stops at the schematic's wire loads (open)
+-----------------------------------------------------------
+
+LVS of the drawn core does not reach the comparison: signoff refuses the schematic because its three cparasitic wire loads (xcw1 to xcw3 in segloc_core) are ideal elements that no layout can hold. The extracted core carries its own wiring capacitance, so the schematic must drop its estimated loads once the drawn core replaces it, and segloc_inj's six loads (xcw1 to xcw6) likewise, since the injector is drawn too. Run against copies of the two schematics without those lines, both layouts match. Until the schematic changes, the drawn core's configuration fails LVS and its fault is caught by the core's own row, not by LVS.
+
+Drawn core: first DRC and LVS errors
+------------------------------------
+
+The first drawing of the core had five kinds of DRC error and two LVS shorts or opens, each from the script rather than from a PCell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Check
+     - Cause
+     - Fix
+   * - Cnt.g (16)
+     - The gate straps' poly ended at the edges of the outer 0.13 um gates, so the 0.16 um contacts over them stuck out of the poly.
+     - Each strap runs 0.15 um past its outer contact centres.
+   * - pSD.b (2)
+     - The two varactor rows left a 0.1 um gap between their pSD layers.
+     - One pSD shape covers the whole varactor array.
+   * - M5.d, M5.b (12 each)
+     - The bank_n via stacks stopped 0.1 um short of the capacitor's bottom plate, so each stack left a small Metal5 island.
+     - The bank capacitors moved down 0.3 um, so every stack lands in its plate.
+   * - M2.d (6)
+     - Via pads on the tank spines where no line arrived.
+     - Each spine gets vias only at its own lines.
+   * - LVS, range and range_b shorted
+     - The range stack onto the inverter's gates and the range_b riser overlapped in Metal3.
+     - The range_b riser moved 1.2 um to the right.
+   * - LVS, inverter source
+     - The inverter's NMOS source reached ground only through its substrate tie.
+     - A Metal3 riser ties the tie to the vss line.
+
+Drawn core: tank wiring capacitance above the estimate (open)
+--------------------------------------------------------------
+
+The schematic estimates 10 fF of wire on each tank node. With the tank spines placed outside the varactor array, 19.5 um from the axis, the extracted core added 36 fF to tank_p and 38 fF to tank_n, because every pair line ran 16 um out to its spine. The spines now run 4.3 um from the axis, beside the pair, and the capacitor top plates come down to them in TopMetal1. With the pair's tail bar moved between the two crossing drain bars of the lower row, the extracted core (capacitance only) now adds 26.7 fF to tank_p and 27.1 fF to tank_n, of which 12.1 and 12.7 fF are to tune (the varactors' gate straps and lines lie over their own n-well, which is tune) and 3.7 fF from one tank node to the other. That is still about 17 fF a side more than the estimate, and the entry on f0 below gives its effect.
+
+Drawn core bench: f0 moved with the time step
+---------------------------------------------
+
+The core_drawn bench first took f0 from its 25th to its 50th rising crossing. Halving the 1 ps step (tt, trapezoidal) moved the 8.5 GHz figure from 8.847 to 8.864 GHz, 0.2%, because that window lay partly in the start-up, whose timing after the 1 mV kick shifted by 0.7 ns with the step. The bench now counts 15 cycles from 3.5 ns, after the amplitude has settled, and stops at 5.5 ns. At tt, 1 ps and 0.5 ps then give 8.851 and 8.853 GHz (8.5 GHz range) and 10.451 and 10.454 GHz (10.5 GHz range), and the amplitude moves by less than 0.01%.
+
+Drawn injector: pref shorted to vdd
+-----------------------------------
+
+In the first drawing of the injector, LVS found pref joined to vdd. The pref riser from the bias mirror climbs the left side to the PMOS tail's gate strap, and its via stack at the top landed on the Metal1 of the tail's left well tie. The tie moved 1.4 um further out. The same drawing had a pSD notch between the PMOS tail and the PMOS reference beside it (one pSD shape now covers both rows) and a Metal1 notch and a small Metal1 area at the bias devices' gate straps (wider Metal1 at both).
+
+Drawn injector: fold nodes heavier than the estimate (open)
+------------------------------------------------------------
+
+The schematic estimates 5 fF of wire on each fold node. The extracted injector (capacitance only) adds 17.8 fF to fold_a and 18.1 fF to fold_b, about 8 fF of it to ground, because each fold node spans a 24 um sink's drain bar and a Metal3 spine up to the PMOS pair. The fold pole falls accordingly, which matters for the injected current at the tank, so the locked block bench must be run on the extracted injector before its figures are trusted. The tank nodes see 1.8 fF (tank_p) and 1.7 fF (tank_n) of the injector's wire, close to the 1 fF estimate.
+
+Drawn core: f0 below the schematic's, most in the 10.5 GHz range (open)
+-------------------------------------------------------------------------
+
+The core_drawn bench (core and coil alone, tune 0.35 V, tt) gives 8.926 and 10.991 GHz on the schematic with its estimated wire loads, and 8.851 and 10.451 GHz on the extracted core, 0.8% and 4.9% lower. In the 10.5 GHz range the bank switch is off and the bank capacitors hang in series with whatever joins bank_p to bank_n. The extraction finds 18.5 fF between them, which the schematic does not hold: the bank switch's 71 Metal1 finger stripes alternate between the two nets over its 36 um, and its two Metal2 bars cross the other net's stripes. With that one capacitor taken out of the extracted netlist, the same run gives 10.684 GHz, so it accounts for about 2.2% of the drop, and the tank wiring (previous entries) for the rest. The varactor and bank sizes must be set again from the extracted core, or the bank switch must be drawn with less coupling across it.
