@@ -11,8 +11,10 @@ vnc3 nc_core 0 0.6
 vnc4 nc_outbuf 0 0.6
 xcw_bias ib_dac 0 cparasitic c=5f
 
-* code 0 to 63 at 1 ns, back to 0 at 11 ns, 50 ps edges through 1 kohm
-vcode code_src 0 pwl(0 0 1n 0 1.05n {vdd} 11n {vdd} 11.05n 0)
+* code 0 to 63 at 1 ns, back to 0 at 21 ns, 50 ps edges through 1 kohm
+* Each segment lasts 20 ns, so that a slow DAC still settles inside its segment and
+* reads as a slow figure rather than none.
+vcode code_src 0 pwl(0 0 1n 0 1.05n {vdd} 21n {vdd} 21.05n 0)
 rc5 code_src code5 1k
 rc4 code_src code4 1k
 rc3 code_src code3 1k
@@ -40,7 +42,7 @@ set wr_vecnames
 foreach r 1 0
   alterparam rangev=$r
   reset
-  tran 5p 21n 0 10p
+  tran 5p 41n 0 10p
   if $r = 1
     wrdata dac_range1.txt v(tune) v(code_src)
   else
