@@ -119,100 +119,99 @@ xp7 bus l7 t7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + bot vss
-xr0 t0 bot vss rppd w=6u l=0.8u b=0 m=1 $ 46 ohm, about 11 mV a code at the taps; 6 um wide for matching and a stiff tap 0
-xr1 t1 t0 vss rppd w=6u l=0.8u b=0 m=1
-xr2 t2 t1 vss rppd w=6u l=0.8u b=0 m=1
-xr3 t3 t2 vss rppd w=6u l=0.8u b=0 m=1
-xr4 t4 t3 vss rppd w=6u l=0.8u b=0 m=1
-xr5 t5 t4 vss rppd w=6u l=0.8u b=0 m=1
-xr6 t6 t5 vss rppd w=6u l=0.8u b=0 m=1
-xr7 t7 t6 vss rppd w=6u l=0.8u b=0 m=1
-xr8 t8 t7 vss rppd w=6u l=0.8u b=0 m=1
-xr9 t9 t8 vss rppd w=6u l=0.8u b=0 m=1
-xr10 t10 t9 vss rppd w=6u l=0.8u b=0 m=1
-xr11 t11 t10 vss rppd w=6u l=0.8u b=0 m=1
-xr12 t12 t11 vss rppd w=6u l=0.8u b=0 m=1
-xr13 t13 t12 vss rppd w=6u l=0.8u b=0 m=1
-xr14 t14 t13 vss rppd w=6u l=0.8u b=0 m=1
-xr15 t15 t14 vss rppd w=6u l=0.8u b=0 m=1
-xr16 t16 t15 vss rppd w=6u l=0.8u b=0 m=1
-xr17 t17 t16 vss rppd w=6u l=0.8u b=0 m=1
-xr18 t18 t17 vss rppd w=6u l=0.8u b=0 m=1
-xr19 t19 t18 vss rppd w=6u l=0.8u b=0 m=1
-xr20 t20 t19 vss rppd w=6u l=0.8u b=0 m=1
-xr21 t21 t20 vss rppd w=6u l=0.8u b=0 m=1
-xr22 t22 t21 vss rppd w=6u l=0.8u b=0 m=1
-xr23 t23 t22 vss rppd w=6u l=0.8u b=0 m=1
-xr24 t24 t23 vss rppd w=6u l=0.8u b=0 m=1
-xr25 t25 t24 vss rppd w=6u l=0.8u b=0 m=1
-xr26 t26 t25 vss rppd w=6u l=0.8u b=0 m=1
-xr27 t27 t26 vss rppd w=6u l=0.8u b=0 m=1
-xr28 t28 t27 vss rppd w=6u l=0.8u b=0 m=1
-xr29 t29 t28 vss rppd w=6u l=0.8u b=0 m=1
-xr30 t30 t29 vss rppd w=6u l=0.8u b=0 m=1
-xr31 t31 t30 vss rppd w=6u l=0.8u b=0 m=1
-xr32 t32 t31 vss rppd w=6u l=0.8u b=0 m=1
-xr33 t33 t32 vss rppd w=6u l=0.8u b=0 m=1
-xr34 t34 t33 vss rppd w=6u l=0.8u b=0 m=1
-xr35 t35 t34 vss rppd w=6u l=0.8u b=0 m=1
-xr36 t36 t35 vss rppd w=6u l=0.8u b=0 m=1
-xr37 t37 t36 vss rppd w=6u l=0.8u b=0 m=1
-xr38 t38 t37 vss rppd w=6u l=0.8u b=0 m=1
-xr39 t39 t38 vss rppd w=6u l=0.8u b=0 m=1
-xr40 t40 t39 vss rppd w=6u l=0.8u b=0 m=1
-xr41 t41 t40 vss rppd w=6u l=0.8u b=0 m=1
-xr42 t42 t41 vss rppd w=6u l=0.8u b=0 m=1
-xr43 t43 t42 vss rppd w=6u l=0.8u b=0 m=1
-xr44 t44 t43 vss rppd w=6u l=0.8u b=0 m=1
-xr45 t45 t44 vss rppd w=6u l=0.8u b=0 m=1
-xr46 t46 t45 vss rppd w=6u l=0.8u b=0 m=1
-xr47 t47 t46 vss rppd w=6u l=0.8u b=0 m=1
-xr48 t48 t47 vss rppd w=6u l=0.8u b=0 m=1
-xr49 t49 t48 vss rppd w=6u l=0.8u b=0 m=1
-xr50 t50 t49 vss rppd w=6u l=0.8u b=0 m=1
-xr51 t51 t50 vss rppd w=6u l=0.8u b=0 m=1
-xr52 t52 t51 vss rppd w=6u l=0.8u b=0 m=1
-xr53 t53 t52 vss rppd w=6u l=0.8u b=0 m=1
-xr54 t54 t53 vss rppd w=6u l=0.8u b=0 m=1
-xr55 t55 t54 vss rppd w=6u l=0.8u b=0 m=1
-xr56 t56 t55 vss rppd w=6u l=0.8u b=0 m=1
-xr57 t57 t56 vss rppd w=6u l=0.8u b=0 m=1
-xr58 t58 t57 vss rppd w=6u l=0.8u b=0 m=1
-xr59 t59 t58 vss rppd w=6u l=0.8u b=0 m=1
-xr60 t60 t59 vss rppd w=6u l=0.8u b=0 m=1
-xr61 t61 t60 vss rppd w=6u l=0.8u b=0 m=1
-xr62 t62 t61 vss rppd w=6u l=0.8u b=0 m=1
-xr63 t63 t62 vss rppd w=6u l=0.8u b=0 m=1
+xr0 t0 bot vss rppd w=6u l=0.6u b=0 m=1 $ 37 ohm, 13.3 mV a code at the taps; 0.3 mA through the string keeps tap 0 near 0.7 kohm
+xr1 t1 t0 vss rppd w=6u l=0.6u b=0 m=1
+xr2 t2 t1 vss rppd w=6u l=0.6u b=0 m=1
+xr3 t3 t2 vss rppd w=6u l=0.6u b=0 m=1
+xr4 t4 t3 vss rppd w=6u l=0.6u b=0 m=1
+xr5 t5 t4 vss rppd w=6u l=0.6u b=0 m=1
+xr6 t6 t5 vss rppd w=6u l=0.6u b=0 m=1
+xr7 t7 t6 vss rppd w=6u l=0.6u b=0 m=1
+xr8 t8 t7 vss rppd w=6u l=0.6u b=0 m=1
+xr9 t9 t8 vss rppd w=6u l=0.6u b=0 m=1
+xr10 t10 t9 vss rppd w=6u l=0.6u b=0 m=1
+xr11 t11 t10 vss rppd w=6u l=0.6u b=0 m=1
+xr12 t12 t11 vss rppd w=6u l=0.6u b=0 m=1
+xr13 t13 t12 vss rppd w=6u l=0.6u b=0 m=1
+xr14 t14 t13 vss rppd w=6u l=0.6u b=0 m=1
+xr15 t15 t14 vss rppd w=6u l=0.6u b=0 m=1
+xr16 t16 t15 vss rppd w=6u l=0.6u b=0 m=1
+xr17 t17 t16 vss rppd w=6u l=0.6u b=0 m=1
+xr18 t18 t17 vss rppd w=6u l=0.6u b=0 m=1
+xr19 t19 t18 vss rppd w=6u l=0.6u b=0 m=1
+xr20 t20 t19 vss rppd w=6u l=0.6u b=0 m=1
+xr21 t21 t20 vss rppd w=6u l=0.6u b=0 m=1
+xr22 t22 t21 vss rppd w=6u l=0.6u b=0 m=1
+xr23 t23 t22 vss rppd w=6u l=0.6u b=0 m=1
+xr24 t24 t23 vss rppd w=6u l=0.6u b=0 m=1
+xr25 t25 t24 vss rppd w=6u l=0.6u b=0 m=1
+xr26 t26 t25 vss rppd w=6u l=0.6u b=0 m=1
+xr27 t27 t26 vss rppd w=6u l=0.6u b=0 m=1
+xr28 t28 t27 vss rppd w=6u l=0.6u b=0 m=1
+xr29 t29 t28 vss rppd w=6u l=0.6u b=0 m=1
+xr30 t30 t29 vss rppd w=6u l=0.6u b=0 m=1
+xr31 t31 t30 vss rppd w=6u l=0.6u b=0 m=1
+xr32 t32 t31 vss rppd w=6u l=0.6u b=0 m=1
+xr33 t33 t32 vss rppd w=6u l=0.6u b=0 m=1
+xr34 t34 t33 vss rppd w=6u l=0.6u b=0 m=1
+xr35 t35 t34 vss rppd w=6u l=0.6u b=0 m=1
+xr36 t36 t35 vss rppd w=6u l=0.6u b=0 m=1
+xr37 t37 t36 vss rppd w=6u l=0.6u b=0 m=1
+xr38 t38 t37 vss rppd w=6u l=0.6u b=0 m=1
+xr39 t39 t38 vss rppd w=6u l=0.6u b=0 m=1
+xr40 t40 t39 vss rppd w=6u l=0.6u b=0 m=1
+xr41 t41 t40 vss rppd w=6u l=0.6u b=0 m=1
+xr42 t42 t41 vss rppd w=6u l=0.6u b=0 m=1
+xr43 t43 t42 vss rppd w=6u l=0.6u b=0 m=1
+xr44 t44 t43 vss rppd w=6u l=0.6u b=0 m=1
+xr45 t45 t44 vss rppd w=6u l=0.6u b=0 m=1
+xr46 t46 t45 vss rppd w=6u l=0.6u b=0 m=1
+xr47 t47 t46 vss rppd w=6u l=0.6u b=0 m=1
+xr48 t48 t47 vss rppd w=6u l=0.6u b=0 m=1
+xr49 t49 t48 vss rppd w=6u l=0.6u b=0 m=1
+xr50 t50 t49 vss rppd w=6u l=0.6u b=0 m=1
+xr51 t51 t50 vss rppd w=6u l=0.6u b=0 m=1
+xr52 t52 t51 vss rppd w=6u l=0.6u b=0 m=1
+xr53 t53 t52 vss rppd w=6u l=0.6u b=0 m=1
+xr54 t54 t53 vss rppd w=6u l=0.6u b=0 m=1
+xr55 t55 t54 vss rppd w=6u l=0.6u b=0 m=1
+xr56 t56 t55 vss rppd w=6u l=0.6u b=0 m=1
+xr57 t57 t56 vss rppd w=6u l=0.6u b=0 m=1
+xr58 t58 t57 vss rppd w=6u l=0.6u b=0 m=1
+xr59 t59 t58 vss rppd w=6u l=0.6u b=0 m=1
+xr60 t60 t59 vss rppd w=6u l=0.6u b=0 m=1
+xr61 t61 t60 vss rppd w=6u l=0.6u b=0 m=1
+xr62 t62 t61 vss rppd w=6u l=0.6u b=0 m=1
+xr63 t63 t62 vss rppd w=6u l=0.6u b=0 m=1
 .ends segloc_dac_string
 
 .subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range tune ibias
 
 * follower sink
-* tt DC: ibias 0.45 V
+* tt DC: ibias 0.41 V
 xmd ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ 50 uA diode
-xmk1 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ five separate copies of the diode, 250 uA
+xmk1 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ four separate copies of the diode, 200 uA
 xmk2 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xmk3 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xmk4 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-xmk5 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xcd ibias vss cap_cmim w=63.2u l=63.2u $ 6 pF holds the sink gates against the tune step
 
 * source follower
-* tt DC, 8.5 GHz range: gate 0.332 V and tune 0.080 V at code 0, gate 1.172 V and tune 0.800 V at code 63
+* tt DC, 8.5 GHz range: gate 0.323 V and tune 0.080 V at code 0, gate 1.161 V and tune 0.800 V at code 63
 xmf vdd gate tune vss sg13_lv_nmos w=200u l=0.4u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ 80 um2 for Vt matching, W/L 500 keeps Vgs near 0.37 V at tune 0.8 V
 
 * range set points
 * The string's ends sit at ratios of vdd set by four parts, one a window edge. At tt
-* one micrometre of part (43 ohm) moves its edge by about 10 mV. Lengthen xrb1 to raise
+* one micrometre of part (43 ohm) moves its edge by 9 to 11 mV. Lengthen xrb1 to raise
 * the bottom of both ranges and xrbx to raise the bottom of the 10.5 GHz range alone.
 * Lengthen xrt1 to lower the top of both ranges and xrtx to lower the top of the
 * 10.5 GHz range alone. xrt1 is near its shortest, because tap 63 of the 8.5 GHz range
-* sits only 28 mV under vdd at tt, so a higher top needs a follower with less Vgs.
-* tt DC: t63 1.172 V and t0 0.332 V in the 8.5 GHz range, 1.114 and 0.331 V in the 10.5 GHz range
-xrt1 top_mid t63 vss rppd w=6u l=0.25u b=0 m=1 $ top of the 8.5 GHz range
-xrtx vdd top_mid vss rppd w=6u l=6.6u b=0 m=1 $ top of the 10.5 GHz range
-xrb1 bot bot_mid vss rppd w=6u l=24.3u b=0 m=1 $ bottom of the 8.5 GHz range
-xrbx bot_mid vss vss rppd w=6u l=2.6u b=0 m=1 $ bottom of the 10.5 GHz range
+* sits only 39 mV under vdd at tt, so a higher top needs a follower with less Vgs.
+* tt DC: t63 1.161 V and t0 0.323 V in the 8.5 GHz range, 1.104 and 0.323 V in the 10.5 GHz range
+xrt1 top_mid t63 vss rppd w=6u l=0.57u b=0 m=1 $ top of the 8.5 GHz range
+xrtx vdd top_mid vss rppd w=6u l=5.66u b=0 m=1 $ top of the 10.5 GHz range
+xrb1 bot bot_mid vss rppd w=6u l=19.05u b=0 m=1 $ bottom of the 8.5 GHz range
+xrbx bot_mid vss vss rppd w=6u l=2.2u b=0 m=1 $ bottom of the 10.5 GHz range
 xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u $ shorts xrtx in the 8.5 GHz range, about 15 ohm
 xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ shorts xrbx in the 8.5 GHz range, about 15 ohm
 xir range_b range vdd vss segloc_dac_inv
