@@ -7,12 +7,12 @@
 
 * static CMOS gates
 .subckt segloc_dac_inv out in vdd vss
-xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives eight switch gates or three NAND3 inputs
+xmp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four or five switch gates, or four NAND3 inputs
 xmn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends segloc_dac_inv
 
 .subckt segloc_dac_nand3 out a b c vdd vss
-xmpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one inverter's load
+xmpa out a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five switch gates and an inverter
 xmpb out b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpc out c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmna out a n1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three in series, twice the inverter's width
@@ -69,8 +69,8 @@ xh3 high3 low3 vdd vss segloc_dac_inv
 
 * one row: eight taps onto the row bus
 .subckt segloc_dac_row_n bus t0 t1 t2 t3 t4 t5 t6 t7 h0 h1 h2 h3 h4 h5 h6 h7 vss
-* rows at 0.25 to 0.6 V, where an NMOS switch has 0.3 V of overdrive or more at tt
-xm0 bus h0 t0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 kohm, a quarter of the row switch
+* rows 0 to 2, taps at 0.32 to 0.63 V at tt, where an NMOS switch conducts well
+xm0 bus h0 t0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um saturated on the gate's charge after a step down
 xm1 bus h1 t1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm2 bus h2 t2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm3 bus h3 t3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -81,8 +81,8 @@ xm7 bus h7 t7 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 .ends segloc_dac_row_n
 
 .subckt segloc_dac_row_p bus t0 t1 t2 t3 t4 t5 t6 t7 l0 l1 l2 l3 l4 l5 l6 l7 vdd
-* rows above 0.7 V
-xm0 bus l0 t0 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ about 1 kohm at 0.7 V, wider for the PMOS's mobility
+* rows 4 to 7, taps at 0.75 to 1.16 V at tt
+xm0 bus l0 t0 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 0.75 V or more of Vsg
 xm1 bus l1 t1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm2 bus l2 t2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm3 bus l3 t3 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -93,8 +93,8 @@ xm7 bus l7 t7 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 .ends segloc_dac_row_p
 
 .subckt segloc_dac_row_t bus t0 t1 t2 t3 t4 t5 t6 t7 h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7 vdd vss
-* row at 0.6 to 0.7 V, where neither device conducts well alone
-xn0 bus h0 t0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ transmission gate
+* row 3, taps at 0.64 to 0.73 V at tt, where neither device conducts well alone at ss_cold
+xn0 bus h0 t0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS as on rows 0 to 2
 xp0 bus l0 t0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn1 bus h1 t1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xp1 bus l1 t1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -119,7 +119,7 @@ xp7 bus l7 t7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + bot vss
-xr0 t0 bot vss rppd w=6u l=0.6u b=0 m=1 $ 37 ohm, 13.3 mV a code at the taps; 0.3 mA through the string keeps tap 0 near 0.7 kohm
+xr0 t0 bot vss rppd w=6u l=0.6u b=0 m=1 $ 37 ohm, 13.3 mV a code at the taps; 0.35 mA through the string keeps tap 0 near 0.7 kohm
 xr1 t1 t0 vss rppd w=6u l=0.6u b=0 m=1
 xr2 t2 t1 vss rppd w=6u l=0.6u b=0 m=1
 xr3 t3 t2 vss rppd w=6u l=0.6u b=0 m=1
@@ -189,7 +189,7 @@ xr63 t63 t62 vss rppd w=6u l=0.6u b=0 m=1
 
 * follower sink
 * tt DC: ibias 0.41 V
-xmd ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ 50 uA diode
+xmd ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ 50 uA diode, 10 um2
 xmk1 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ four separate copies of the diode, 200 uA
 xmk2 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 xmk3 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -198,15 +198,17 @@ xcd ibias vss cap_cmim w=63.2u l=63.2u $ 6 pF holds the sink gates against the t
 
 * source follower
 * tt DC, 8.5 GHz range: gate 0.323 V and tune 0.080 V at code 0, gate 1.161 V and tune 0.800 V at code 63
-xmf vdd gate tune vss sg13_lv_nmos w=200u l=0.4u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ 80 um2 for Vt matching, W/L 500 keeps Vgs near 0.37 V at tune 0.8 V
+xmf vdd gate tune vss sg13_lv_nmos w=200u l=0.4u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ 80 um2 for Vt matching, W/L 500 keeps Vgs at 0.36 V at tune 0.8 V
 
 * range set points
 * The string's ends sit at ratios of vdd set by four parts, one a window edge. At tt
-* one micrometre of part (43 ohm) moves its edge by 9 to 11 mV. Lengthen xrb1 to raise
+* one micrometre of part (43 ohm) moves its edge by about 10 mV. Lengthen xrb1 to raise
 * the bottom of both ranges and xrbx to raise the bottom of the 10.5 GHz range alone.
 * Lengthen xrt1 to lower the top of both ranges and xrtx to lower the top of the
 * 10.5 GHz range alone. xrt1 is near its shortest, because tap 63 of the 8.5 GHz range
-* sits only 39 mV under vdd at tt, so a higher top needs a follower with less Vgs.
+* sits only 39 mV under vdd at tt, so a higher top needs a follower with less Vgs. The
+* other edge of the same range moves by up to half as much, so run the code bench again
+* after each change.
 * tt DC: t63 1.161 V and t0 0.323 V in the 8.5 GHz range, 1.104 and 0.323 V in the 10.5 GHz range
 xrt1 top_mid t63 vss rppd w=6u l=0.57u b=0 m=1 $ top of the 8.5 GHz range
 xrtx vdd top_mid vss rppd w=6u l=5.66u b=0 m=1 $ top of the 10.5 GHz range
@@ -239,8 +241,11 @@ xrow6 bus6 t48 t49 t50 t51 t52 t53 t54 t55 col_b0 col_b1 col_b2 col_b3 col_b4 co
 xrow7 bus7 t56 t57 t58 t59 t60 t61 t62 t63 col_b0 col_b1 col_b2 col_b3 col_b4 col_b5 col_b6 col_b7 vdd segloc_dac_row_p
 
 * buses onto the follower's gate
-xnb0 gate row0 bus0 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xpb0 gate row_b0 bus0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Rows 0 to 3 get transmission gates, because on a step down the gate's charge lifts the
+* bus, and an NMOS switch alone ran out of overdrive. Wider switches load the gate with
+* their junctions and settled more slowly.
+xnb0 gate row0 bus0 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half the junction of a 6 um switch
+xpb0 gate row_b0 bus0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the charge while the gate is high
 xnb1 gate row1 bus1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpb1 gate row_b1 bus1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnb2 gate row2 bus2 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
