@@ -106,7 +106,7 @@ The set points are ratios of vdd, and the follower's Vgs is about 55 mV larger a
 The present DAC makes this worse, because the tune windows now reach down to 0.08 V at tt and the follower's Vgs still grows at the slow corners. At code 0 the sink devices (xmk1 to xmk4) see a Vds of 19 mV at ss_cold and 78 mV at ss_hot, against a Vdsat of 159 and 215 mV, so Vds - Vdsat is -140 and -137 mV in both ranges. Each sink device then carries 10.8 uA at ss_cold and 28 uA at ss_hot instead of 50 uA. The codes stay monotonic (next sections). No current source can be saturated at a tune of 20 mV, so the budget can only be met by a sink without a saturation voltage (a resistor), which the settling row does not allow today (attempt 2 of the next section).
 
 Tuning DAC with two switches in series, still over 3 ns at the slow corners (open)
---------------------------------------------------------------------------------
+----------------------------------------------------------------------------------
 
 The binary tree is replaced by a row and column selection. The 64 taps form eight rows of eight. A one-hot decode of the three lower bits closes one switch in every row onto that row's bus, and a one-hot decode of the three upper bits closes one bus onto the follower's gate, so two switches lie between any tap and the gate. The decoders are static CMOS (NAND3 gates and inverters). The tap switches are NMOS on rows 0 to 2, transmission gates on row 3 and PMOS on rows 4 to 7, and the bus switches are transmission gates on rows 0 to 3 and PMOS above. The DAC holds 226 MOS devices against 221.
 
@@ -133,14 +133,16 @@ The row dac_settling is met at tt only, and dac_overshoot is met at every corner
 
 The tune at codes 0 and 63 from the dac_codes bench, with 64 monotonic codes in each range at every corner:
 
-========  ==========================  ==========================  =====================  ========
-Corner    8.5 GHz range, code 0 / 63  10.5 GHz range, code 0 / 63  Smallest step (mV)     DAC (mA)
-========  ==========================  ==========================  =====================  ========
-tt        0.080 / 0.800 V             0.080 / 0.750 V             9.4 / 8.8              0.58
-ss_cold   0.019 / 0.678 V             0.019 / 0.631 V             5.4 / 5.0              0.52
-ss_hot    0.078 / 0.737 V             0.078 / 0.692 V             8.2 / 7.6              0.53
-ff_hot    0.165 / 0.929 V             0.164 / 0.875 V             11.5 / 10.7            0.65
-========  ==========================  ==========================  =====================  ========
+========  ===========================  ============================  ==================  ========
+Corner    8.5 GHz range, code 0 / 63   10.5 GHz range, code 0 / 63   Smallest step (mV)  DAC (mA)
+========  ===========================  ============================  ==================  ========
+tt        0.080 / 0.800 V              0.080 / 0.750 V               9.4 / 8.8           0.58
+ss_cold   0.019 / 0.678 V              0.019 / 0.631 V               5.4 / 5.0           0.52
+ss_hot    0.078 / 0.737 V              0.078 / 0.692 V               8.2 / 7.6           0.53
+ff_hot    0.165 / 0.929 V              0.164 / 0.875 V               11.5 / 10.7         0.65
+========  ===========================  ============================  ==================  ========
+
+The smallest step is given for the 8.5 and 10.5 GHz ranges, and the DAC's current is the largest over the codes of both ranges.
 
 Tune mismatch with the 80 um2 follower (open)
 ---------------------------------------------
