@@ -188,12 +188,12 @@ xr63 t63 t62 vss rppd w=6u l=0.6u b=0 m=1
 .subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range tune ibias
 
 * follower sink
-* tt DC: ibias 0.41 V
-xmd ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ 50 uA diode, 10 um2
-xmk1 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ four separate copies of the diode, 200 uA
-xmk2 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-xmk3 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-xmk4 tune ibias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+* tt DC: ibias 0.38 V
+xmd ibias ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u $ 50 uA diode, 20 um2 for matching
+xmk1 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u $ four separate copies of the diode, 200 uA
+xmk2 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u
+xmk3 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u
+xmk4 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u
 xcd ibias vss cap_cmim w=63.2u l=63.2u $ 6 pF holds the sink gates against the tune step
 
 * source follower
@@ -212,7 +212,7 @@ xmf vdd gate tune vss sg13_lv_nmos w=200u l=0.4u ng=20 as=37.4p ad=34p ps=227.5u
 * tt DC: t63 1.161 V and t0 0.323 V in the 8.5 GHz range, 1.104 and 0.323 V in the 10.5 GHz range
 xrt1 top_mid t63 vss rppd w=6u l=0.57u b=0 m=1 $ top of the 8.5 GHz range
 xrtx vdd top_mid vss rppd w=6u l=5.66u b=0 m=1 $ top of the 10.5 GHz range
-xrb1 bot bot_mid vss rppd w=6u l=19.05u b=0 m=1 $ bottom of the 8.5 GHz range
+xrb1 bot bot_mid vss rppd w=6u l=19.1u b=0 m=1 $ bottom of the 8.5 GHz range
 xrbx bot_mid vss vss rppd w=6u l=2.2u b=0 m=1 $ bottom of the 10.5 GHz range
 xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u $ shorts xrtx in the 8.5 GHz range, about 15 ohm
 xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ shorts xrbx in the 8.5 GHz range, about 15 ohm
