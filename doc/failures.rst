@@ -103,33 +103,33 @@ Follower sink in triode at the lowest codes at slow corners (open)
 
 The set points are ratios of vdd, and the follower's Vgs is about 55 mV larger at ss_cold than at tt, so the bottom of the 8.5 GHz range falls from 0.10 V at tt to 0.045 V at ss_cold and 0.081 V at ss_hot. The mirror part of the sink (xmk1, xmk2) then has Vds - Vdsat of -63 mV at ss_cold and -68 mV at ss_hot, against at least 50 mV. Its current falls at those codes and the resistor keeps sinking, so the codes stay monotonic, but the headroom budget is missed. At ss_cold it is met from about code 16 up (tune of 0.16 V or more). A sink saturated at 0.045 V is not possible, so the fix is a tune window whose bottom stays higher at the slow corners. Every other mirror output in the DAC and the bias block keeps at least 0.14 V at ss_cold and ss_hot (xmn1 0.22 and 0.14 V, xmp3 0.28 and 0.22 V, xmd 0.24 and 0.14 V), with the other blocks' bias inputs held at 0.6 V in the test deck.
 
-The present DAC makes this worse, because the tune windows now reach down to 0.08 V at tt and the follower's Vgs still grows at the slow corners. At code 0 the sink devices (xmk1 to xmk4) see a Vds of 19 mV at ss_cold and 78 mV at ss_hot, against a Vdsat of 159 and 215 mV, so Vds - Vdsat is -140 and -137 mV in both ranges. Each sink device then carries 10.8 uA at ss_cold and 28 uA at ss_hot instead of 50 uA. The codes stay monotonic (next sections). No current source can be saturated at a tune of 20 mV, so the budget can only be met by a sink without a saturation voltage (a resistor), which the settling row does not allow today (attempt 2 of the next section).
+The present DAC makes this worse, because the tune windows now reach down to 0.08 V at tt and the follower's Vgs still grows at the slow corners. At code 0 the sink devices (xmk1 to xmk4) see a Vds of 19 mV at ss_cold and 78 mV at ss_hot, against a Vdsat of 157 and 214 mV, so Vds - Vdsat is -138 and -136 mV in both ranges. Each sink device then carries 11 uA at ss_cold and 29 uA at ss_hot instead of 50 uA. The codes stay monotonic (next sections). No current source can be saturated at a tune of 20 mV, so the budget can only be met by a sink without a saturation voltage (a resistor), which the settling row does not allow today (attempt 2 of the next section).
 
 Tuning DAC with two switches in series, still over 3 ns at the slow corners (open)
 ----------------------------------------------------------------------------------
 
 The binary tree is replaced by a row and column selection. The 64 taps form eight rows of eight. A one-hot decode of the three lower bits closes one switch in every row onto that row's bus, and a one-hot decode of the three upper bits closes one bus onto the follower's gate, so two switches lie between any tap and the gate. The decoders are static CMOS (NAND3 gates and inverters). The tap switches are NMOS on rows 0 to 2, transmission gates on row 3 and PMOS on rows 4 to 7, and the bus switches are transmission gates on rows 0 to 3 and PMOS above. The DAC holds 226 MOS devices against 221.
 
-The follower is now 200/0.4 um (80 um2) for matching, and its sink is a 200 uA mirror (four copies of a 50 uA diode) with a 6 pF MIM capacitor on the mirror's gate. The string carries 0.35 mA and its units are 38 ohm. The dac bench's segments are now 20 ns long, so that a slow DAC gives a slow figure instead of no figure.
+The follower is now 200/0.4 um (80 um2) for matching, and its sink is a 200 uA mirror (four copies of a 50 uA diode, 20 um2 each) with a 6 pF MIM capacitor on the mirror's gate. The string carries 0.35 mA and its units are 38 ohm. The dac bench's segments are now 20 ns long, so that a slow DAC gives a slow figure instead of no figure.
 
 The attempts of this pass, each at tt:
 
 1. Bus switches NMOS alone on rows 0 to 2, a 96 um2 follower and a 2 kohm rppd sink: 2.5 and 2.8 ns up and 5.3 ns down in the two ranges. On a step down the charge from the follower's gate lifts the row bus to 0.55 V, the NMOS bus switch's source, so the switch runs out of overdrive and passes about 140 uA. Transmission gates on the lower buses let the PMOS half take the charge while the gate is still high.
 2. A sink that is a resistor alone, as the headroom budget would like. The follower carries the sink's current at the top of the window, and at a tune of 0.80 V an 80 um2 follower needs its gate at 1.17 V for 300 uA, so the resistor can be no less than about 2.7 kohm. That resistor passes only 30 uA at a tune of 0.08 V, where the varactors are largest (0.25 pF on tune at 0.8 V and 0.70 pF at 0.05 V). A step down then took 5.6 ns with 2.7 kohm and 5.0 ns with 1.8 kohm (8.5 GHz range). A 250 uA mirror sink discharges the same varactors in about 1.3 ns, but its gate took a kick through the drain overlap of the sink devices on every step and recovered through the diode over about 8 ns (4.5 ns up). The 6 pF capacitor on the mirror's gate cut that to 1.6 ns up.
-3. Narrower bus switches (3 um NMOS, 4 um PMOS, half the gate node's junction capacitance) and a string current of 0.35 mA instead of 0.29 mA (tap 0 at about 0.7 kohm instead of 0.8 kohm): 2.9 ns at tt, the present design. A 48 um2 follower settled about 15% faster than the 80 um2 one in the same runs, a 150 uA sink was slower than 200 uA (3.2 against 2.8 ns), and sink devices of four times the area (for matching) cost 0.15 ns.
+3. Narrower bus switches (3 um NMOS, 4 um PMOS, half the gate node's junction capacitance) and a string current of 0.35 mA instead of 0.29 mA (tap 0 at about 0.7 kohm instead of 0.8 kohm): 2.9 ns at tt, the present design. A 48 um2 follower settled about 15% faster than the 80 um2 one in the same runs, a 150 uA sink was slower than 200 uA (3.2 against 2.8 ns), and sink devices of four times the area (for matching) cost 0.15 ns. The sink devices then went from 10 to 20 um2 each, the least area that the design review allows for the follower's mirror, which cost 0.07 ns (2.91 to 2.98 ns at tt).
 
 Settling and overshoot of the present design from the dac bench:
 
 ========  ================================  ================================  ==============
 Corner    8.5 GHz range, up / down (ns)     10.5 GHz range, up / down (ns)    Overshoot (%)
 ========  ================================  ================================  ==============
-tt        1.92 / 2.85                       2.51 / 2.91                       0.04
-ss_cold   2.63 / 4.15                       3.39 / 4.25                       0.01
-ss_hot    2.64 / 3.87                       3.32 / 3.98                       0.01
-ff_hot    1.35 / 3.21                       1.81 / 3.10                       0.49
+tt        1.97 / 2.92                       2.62 / 2.98                       0.02
+ss_cold   2.96 / 4.26                       3.80 / 4.36                       0.01
+ss_hot    2.71 / 3.94                       3.44 / 4.04                       0.01
+ff_hot    1.34 / 3.24                       1.82 / 3.14                       0.48
 ========  ================================  ================================  ==============
 
-The row dac_settling is met at tt only, and dac_overshoot is met at every corner. The steps down are the slow ones. On a step down the gate's charge (about 0.3 pF of effective gate capacitance over 0.85 V) flows into tap 0 and lifts it by 0.13 to 0.15 V, and tune cannot fall faster than the 200 uA sink discharges the varactors. At ss_cold the bottom of the window falls to 19 mV, where the sink is in deep triode (previous section), so the last part of the step is slow as well. The time grows with the follower's area and falls with the string's current, so the settling row pulls against both the tune mismatch budget (next section) and the DAC's current (0.58 mA at tt). After three attempts the row is out of reach with this architecture at the present budgets, and the best figure is 4.25 ns (ss_cold, 10.5 GHz range).
+The row dac_settling is met at tt only, and dac_overshoot is met at every corner. The steps down are the slow ones. On a step down the gate's charge (about 0.3 pF of effective gate capacitance over 0.85 V) flows into tap 0 and lifts it by 0.13 to 0.15 V, and tune cannot fall faster than the 200 uA sink discharges the varactors. At ss_cold the bottom of the window falls to 19 mV, where the sink is in deep triode (previous section), so the last part of the step is slow as well. The time grows with the follower's area and falls with the string's current, so the settling row pulls against both the tune mismatch budget (next section) and the DAC's current (0.58 mA at tt). After three attempts the row is out of reach with this architecture at the present budgets, and the worst step of the present design takes 4.36 ns (ss_cold, 10.5 GHz range).
 
 The tune at codes 0 and 63 from the dac_codes bench, with 64 monotonic codes in each range at every corner:
 
@@ -138,8 +138,8 @@ Corner    8.5 GHz range, code 0 / 63   10.5 GHz range, code 0 / 63   Smallest st
 ========  ===========================  ============================  ==================  ========
 tt        0.080 / 0.800 V              0.080 / 0.750 V               9.4 / 8.8           0.58
 ss_cold   0.019 / 0.678 V              0.019 / 0.631 V               5.4 / 5.0           0.52
-ss_hot    0.078 / 0.737 V              0.078 / 0.692 V               8.2 / 7.6           0.53
-ff_hot    0.165 / 0.929 V              0.164 / 0.875 V               11.5 / 10.7         0.65
+ss_hot    0.078 / 0.737 V              0.077 / 0.692 V               8.2 / 7.6           0.53
+ff_hot    0.165 / 0.929 V              0.164 / 0.876 V               11.5 / 10.7         0.65
 ========  ===========================  ============================  ==================  ========
 
 The smallest step is given for the 8.5 and 10.5 GHz ranges, and the DAC's current is the largest over the codes of both ranges.
@@ -152,11 +152,11 @@ The same seeded runs as before (30 samples, seeds 1 to 30, tt, 27 C, code 32, th
 =================================  ==================  ===================
 Mismatch in                        10.5 GHz range      8.5 GHz range
 =================================  ==================  ===================
-everything                         0.88 mV             1.00 mV
+everything                         0.77 mV             0.89 mV
 follower (xmf)                     0.48 mV             0.48 mV
-sink mirror (xmd, xmk1 to xmk4)    0.57 mV             0.57 mV
-bias chain (segloc_bias)           0.39 mV             0.39 mV
+sink mirror (xmd, xmk1 to xmk4)    0.41 mV             0.41 mV
+bias chain (segloc_bias)           0.40 mV             0.40 mV
 string and set points (rppd)       0.35 mV             0.35 mV
 =================================  ==================  ===================
 
-The follower's share halved, but the budget of 0.5 mV is still missed. The mirror sink now adds more than the follower, because at 200 uA the 80 um2 follower is in moderate inversion, so that each 1% of sink current moves tune by about 0.25 mV, and the bias chain's share comes through the same sink. A resistor sink would remove both shares, and it is what attempt 2 of the previous section could not make fast enough. The string's share rose with its shorter units (3.6 um2 against 4.2 um2).
+The follower's share halved, but the budget of 0.5 mV is still missed, while the limit of 1 mV in the design review (R5) is met. With 10 um2 sink devices the sink's share was 0.57 mV and the whole 0.88 and 1.00 mV. The sink and the bias chain add nearly as much as the follower, because at 200 uA the 80 um2 follower is in moderate inversion, so that each 1% of sink current moves tune by about 0.25 mV, and the bias chain's share comes through the same sink. A resistor sink would remove both shares, and it is what attempt 2 of the previous section could not make fast enough. The string's share rose with its shorter units (3.6 um2 against 4.2 um2).
