@@ -119,7 +119,7 @@ xp7 bus l7 t7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + bot vss
-xr0 t0 bot vss rppd w=6u l=0.6u b=0 m=1 $ 37 ohm, 13.3 mV a code at the taps; 0.35 mA through the string keeps tap 0 near 0.7 kohm
+xr0 t0 bot vss rppd w=6u l=0.6u b=0 m=1 $ 38 ohm, 13.3 mV a code at the taps; 0.35 mA through the string keeps tap 0 near 0.7 kohm
 xr1 t1 t0 vss rppd w=6u l=0.6u b=0 m=1
 xr2 t2 t1 vss rppd w=6u l=0.6u b=0 m=1
 xr3 t3 t2 vss rppd w=6u l=0.6u b=0 m=1
