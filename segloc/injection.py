@@ -1,0 +1,195 @@
+"""Locked core and injector: free-running f0, locked phases, Iinj/Iosc and the locking range.
+
+The locked block bench writes one waveform file a run: the free-running tank
+with the reference at DC, then the tank locked at fref = f0 (1 - d) and
+f0 (1 + d). The locking range is the fL of equation 2.15 of Ebrahimiseraji,
+"Enabling Millimeter-wave Circuit Techniques for High Data Rate
+Communication", section 2.2,
+
+    f0 - fref = fL sin(psi) / (1 + K cos(psi)),    K = Iinj / Iosc,
+
+solved from the two locked phases. The buffers' delay adds the same offset to
+both phases, so it is solved for together with fL and drops out.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from segloc import phase, sim
+
+RANGES = {"8g5": 1, "10g5": 0}
+VECTORS = ("refp", "refn", "tank_p", "tank_n", "iinj", "iosc")
+FREE_WINDOW = 5e-9
+MIN_FREE_CYCLES = 20
+
+# A locked tank must swing at least this much (peak differential) over the lock
+# window, so that a dead tank that only carries the reference's leak-through
+# never passes the lock test.
+MIN_LOCKED_SWING = 0.3
+
+
+@dataclass
+class LockedPoint:
+    fref: float
+    phase: float          # tank against the reference at the pins, deg, positive when the tank leads
+    drift: float          # deg over the lock window
+    locked: bool
+    injected: complex     # fundamental of Iinj over whole reference cycles, A
+    core: complex         # fundamental of Iosc, A
+    amplitude: float      # peak differential tank swing, V
+
+    @property
+    def ratio(self):
+        return abs(self.injected) / abs(self.core)
+
+
+@dataclass
+class RangeResult:
+    f0: float             # free-running, Hz
+    fl: float             # locking range of equation 2.15, Hz, NaN when not locked
+    k: float              # Iinj / Iosc, mean of the two locked runs
+    amplitude: float      # locked swing, V peak differential, mean of the two runs
+    phases: tuple         # locked phases at f0 (1 - d) and f0 (1 + d), deg
+    locked: bool
+
+    @property
+    def fl_pct(self):
+        return 100 * self.fl / self.f0
+
+
+def fundamental(time, signal, frequency, start, stop):
+    """Complex amplitude of the component at frequency over start <= t <= stop.
+
+    The window should hold whole periods. Samples may be unevenly spaced, as
+    ngspice writes them, so the product is integrated by the trapezoidal rule
+    on the samples after adding both window ends by interpolation.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise phase.MeasurementError(
+            f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    x = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    rotation = np.exp(-2j * np.pi * frequency * t)
+    return complex(2 * np.trapezoid(x * rotation, t) / (stop - start))
+
+
+def free_running_f0(time, tank, window=FREE_WINDOW, min_swing=MIN_LOCKED_SWING):
+    """Frequency of the differential tank voltage over the last window of the run."""
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    start = time[-1] - window
+    late = time >= start
+    swing = (np.max(tank[late]) - np.min(tank[late])) / 2
+    if swing < min_swing:
+        raise phase.MeasurementError(f"the free-running tank swings {swing:.3g} V, so it does not oscillate")
+    edges = phase.rising_crossings(time, tank, hysteresis=min_swing / 4)
+    edges = edges[edges >= start]
+    if edges.size < MIN_FREE_CYCLES + 1:
+        raise phase.MeasurementError(f"{edges.size} tank cycles in the last {window:.3g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def locked_point(time, waves):
+    """Lock test, phase, fundamentals and swing of one locked run."""
+    reference = waves["refp"] - waves["refn"]
+    tank = waves["tank_p"] - waves["tank_n"]
+    record = phase.cycle_phase(time, reference, tank)
+    if record.time.size < 2:
+        raise phase.MeasurementError("no tank cycle paired with the reference")
+    test = phase.lock_test(record)
+
+    # whole reference cycles inside the lock window
+    edges = record.reference_edges
+    inside = edges[(edges >= test.start) & (edges <= test.stop)]
+    start, stop = inside[0], inside[-1]
+    cycles = inside.size - 1
+    fref = cycles / (stop - start)
+
+    window = (time >= start) & (time <= stop)
+    amplitude = (np.max(tank[window]) - np.min(tank[window])) / 2
+    injected = fundamental(time, waves["iinj"], fref, start, stop)
+    core = fundamental(time, waves["iosc"], fref, start, stop)
+    if abs(core) == 0:
+        raise phase.MeasurementError("the core current has no fundamental")
+    locked = bool(test.locked and amplitude >= MIN_LOCKED_SWING)
+    return LockedPoint(fref, test.phase, test.drift, locked, injected, core, amplitude)
+
+
+def solve_locking_range(f0, low, high):
+    """fL of equation 2.15 from two locked points, one on each side of f0.
+
+    Each point gives f0 - fref = fL sin(theta - offset) / (1 + K cos(theta - offset)),
+    with theta its phase at the pins and offset the buffers' delay, the same
+    for both. Returns (fL, psi_low, psi_high), psi the phases less that offset.
+    """
+    points = [low, high]
+    detuning = [f0 - point.fref for point in points]
+    if not detuning[0] > 0 > detuning[1]:
+        raise phase.MeasurementError(
+            f"reference at {low.fref:.6g} and {high.fref:.6g} Hz does not straddle f0 {f0:.6g} Hz")
+
+    # Half the phase difference is psi for a symmetric pair, and the offset
+    # that makes both points give the same fL lies where the lower point's
+    # psi is in (0, pi) and the upper point's in (-pi, 0). Only the wrapped
+    # difference of the two phases is used, since each carries its own turns.
+    half = float(phase.wrap_deg(low.phase - high.phase)) / 2
+    if not 0 < half < 90:
+        raise phase.MeasurementError(f"the locked phases {low.phase:.2f} and {high.phase:.2f} deg run the wrong way")
+    theta = np.radians([low.phase, low.phase - 2 * half])
+
+    def range_of(index, offset):
+        psi = theta[index] - offset
+        k = points[index].ratio
+        return detuning[index] * (1 + k * np.cos(psi)) / np.sin(psi)
+
+    centre = theta[0] - np.radians(half)
+    lowest = max(theta[0] - np.pi, theta[1]) + 1e-9
+    highest = min(theta[0], theta[1] + np.pi) - 1e-9
+    if not lowest < centre < highest:
+        raise phase.MeasurementError("the locked phases leave no offset between them")
+    offset = brentq(lambda o: range_of(0, o) - range_of(1, o), lowest, highest)
+    fl = float(range_of(0, offset))
+    psi = np.degrees([theta[0] - offset, theta[1] - offset])
+    return fl, float(psi[0]), float(psi[1])
+
+
+def range_result(free, low, high):
+    """RangeResult from the free-running run and the locked runs below and above f0.
+
+    Each run is (time, waves) as read_wrdata returns them.
+    """
+    time, waves = free
+    f0 = free_running_f0(time, waves["tank_p"] - waves["tank_n"])
+    points = [locked_point(*run) for run in (low, high)]
+    k = float(np.mean([point.ratio for point in points]))
+    amplitude = float(np.mean([point.amplitude for point in points]))
+    phases = (points[0].phase, points[1].phase)
+    if not all(point.locked for point in points):
+        return RangeResult(f0, np.nan, k, amplitude, phases, False)
+    fl, _, _ = solve_locking_range(f0, *points)
+    if not fl > 0:
+        raise phase.MeasurementError(f"equation 2.15 gives fL {fl:.4g} Hz")
+    return RangeResult(f0, fl, k, amplitude, phases, True)
+
+
+def read_runs(folder, range_pin):
+    folder = Path(folder)
+    runs = [folder / f"free{range_pin}", folder / f"lock{range_pin}0", folder / f"lock{range_pin}1"]
+    return [phase.read_wrdata(path, VECTORS) for path in runs]
+
+
+def results_from(folder):
+    """{range tag: RangeResult} from the waveform files of one locked bench run."""
+    return {tag: range_result(*read_runs(folder, pin)) for tag, pin in RANGES.items()}
+
+
+def measure():
+    """Run the locked block bench at the bench's corner and measure both ranges."""
+    sim.run("locked", sim.deck_body("benches/locked.sp"))
+    return results_from(sim.folder())

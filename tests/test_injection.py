@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from segloc import injection
+from segloc.phase import MeasurementError, WaveformError
+
+F0 = 10.3e9
+STOP = 12e-9
+
+
+def uneven_time(stop=STOP, low=1e-12, high=3e-12, seed=5):
+    steps = np.random.default_rng(seed).uniform(low, high, int(stop / low) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def run(frequency, tank_phase_deg, swing=0.8, injected=0.6e-3, core=1.0e-3, reference=0.15,
+        tank_frequency=None, seed=5):
+    """Waveforms of one run: reference edges, a tank at the given phase, sine currents."""
+    time = uneven_time(seed=seed)
+    angle = 2 * np.pi * frequency * time
+    tank_angle = 2 * np.pi * (tank_frequency or frequency) * time + np.radians(tank_phase_deg)
+    edge = np.clip(4 * np.sin(angle), -1, 1)
+    waves = {
+        "refp": 0.9 + reference * edge / 2,
+        "refn": 0.9 - reference * edge / 2,
+        "tank_p": 1.2 + swing / 2 * np.sin(tank_angle),
+        "tank_n": 1.2 - swing / 2 * np.sin(tank_angle),
+        "iinj": injected * np.sin(angle - 0.4),
+        "iosc": core * np.sin(tank_angle) + 0.1 * core * np.sin(3 * tank_angle),
+    }
+    return time, waves
+
+
+def detuning(psi_deg, fl, k):
+    psi = np.radians(psi_deg)
+    return fl * np.sin(psi) / (1 + k * np.cos(psi))
+
+
+def locked_pair(fl=0.03 * F0, k=0.6, psi=28.0, offset=-131.0):
+    # phases of the same |psi| on both sides put fref symmetric about f0
+    d = detuning(psi, fl, k)
+    low = run(F0 - d, psi + offset, injected=k * 1e-3)
+    high = run(F0 + d, -psi + offset, injected=k * 1e-3)
+    return low, high
+
+
+# fundamentals
+
+def test_fundamental_amplitude_and_phase():
+    time = uneven_time()
+    signal = 0.7e-3 * np.cos(2 * np.pi * F0 * time - 0.5) + 0.2e-3
+    start, stop = 2e-9, 2e-9 + 100 / F0
+    value = injection.fundamental(time, signal, F0, start, stop)
+    assert abs(value) == pytest.approx(0.7e-3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(-0.5, abs=2e-3)
+
+
+def test_fundamental_window_outside_run():
+    time = uneven_time()
+    with pytest.raises(MeasurementError):
+        injection.fundamental(time, np.zeros_like(time), F0, -1e-9, 5e-9)
+
+
+# free-running frequency
+
+def test_free_running_f0():
+    time, waves = run(F0, 0.0)
+    f0 = injection.free_running_f0(time, waves["tank_p"] - waves["tank_n"])
+    assert f0 == pytest.approx(F0, rel=1e-4)
+
+
+def test_dead_tank_has_no_f0():
+    time, waves = run(F0, 0.0, swing=0.01)
+    with pytest.raises(MeasurementError):
+        injection.free_running_f0(time, waves["tank_p"] - waves["tank_n"])
+
+
+# locked runs
+
+def test_locked_point_phase_sign_and_ratio():
+    time, waves = run(10.0e9, 30.0, injected=0.6e-3, core=1.0e-3)
+    point = injection.locked_point(time, waves)
+    assert point.locked
+    # the tank leads the reference by 30 deg
+    assert point.phase == pytest.approx(30.0, abs=0.5)
+    assert point.ratio == pytest.approx(0.6, rel=2e-3)
+    assert point.amplitude == pytest.approx(0.8, rel=1e-3)
+    assert point.fref == pytest.approx(10.0e9, rel=1e-5)
+
+
+def test_beating_tank_is_not_locked():
+    time, waves = run(10.0e9, 0.0, tank_frequency=10.05e9)
+    assert not injection.locked_point(time, waves).locked
+
+
+def test_dead_tank_with_leak_through_is_not_locked():
+    # a tank that only carries a little of the reference, at a steady phase
+    time, waves = run(10.0e9, 80.0, swing=0.05)
+    point = injection.locked_point(time, waves)
+    assert point.drift < 1
+    assert not point.locked
+
+
+# locking range of equation 2.15
+
+@pytest.mark.parametrize("offset", [-131.0, 170.0, 12.0])
+def test_locking_range_known_answer(offset):
+    fl, k, psi = 0.03 * F0, 0.6, 28.0
+    low, high = locked_pair(fl, k, psi, offset)
+    points = [injection.locked_point(*low), injection.locked_point(*high)]
+    found, psi_low, psi_high = injection.solve_locking_range(F0, *points)
+    assert found == pytest.approx(fl, rel=5e-3)
+    assert psi_low == pytest.approx(psi, abs=0.2)
+    assert psi_high == pytest.approx(-psi, abs=0.2)
+
+
+def test_locking_range_is_not_the_weak_injection_form():
+    fl, k, psi = 0.03 * F0, 0.8, 35.0
+    low, high = locked_pair(fl, k, psi)
+    points = [injection.locked_point(*low), injection.locked_point(*high)]
+    found, _, _ = injection.solve_locking_range(F0, *points)
+    weak = detuning(psi, fl, k) / np.sin(np.radians(psi))
+    assert found == pytest.approx(fl, rel=5e-3)
+    assert weak < 0.7 * fl
+
+
+def test_locking_range_points_in_either_order():
+    low, high = locked_pair()
+    points = [injection.locked_point(*low), injection.locked_point(*high)]
+    with pytest.raises(MeasurementError):
+        injection.solve_locking_range(F0, points[1], points[0])
+
+
+def test_range_result_unlocked_gives_no_locking_range():
+    low, high = locked_pair()
+    beating = run(F0 * 1.05, 0.0, tank_frequency=F0)
+    result = injection.range_result(run(F0, 0.0), low, beating)
+    assert not result.locked
+    assert np.isnan(result.fl)
+
+
+def test_range_result_locked():
+    fl, k = 0.028 * F0, 0.7
+    low, high = locked_pair(fl, k, 25.0)
+    result = injection.range_result(run(F0, 0.0), low, high)
+    assert result.locked
+    assert result.fl_pct == pytest.approx(2.8, rel=5e-3)
+    assert result.k == pytest.approx(k, rel=5e-3)
+
+
+# waveform files
+
+def write_wrdata(path, time, waves):
+    columns = [time] + [waves[name] for name in injection.VECTORS]
+    path.write_text("".join(" ".join(f"{value: .10e}" for value in row) + " \n" for row in zip(*columns)))
+
+
+def test_results_from_files(tmp_path):
+    fl, k = 0.03 * F0, 0.6
+    low, high = locked_pair(fl, k)
+    for pin in injection.RANGES.values():
+        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0))
+        write_wrdata(tmp_path / f"lock{pin}0", *low)
+        write_wrdata(tmp_path / f"lock{pin}1", *high)
+    results = injection.results_from(tmp_path)
+    assert set(results) == {"8g5", "10g5"}
+    assert results["10g5"].fl == pytest.approx(fl, rel=5e-3)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(WaveformError):
+        injection.results_from(tmp_path)
+
+
+def test_garbled_file_raises(tmp_path):
+    low, high = locked_pair()
+    for pin in injection.RANGES.values():
+        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0))
+        write_wrdata(tmp_path / f"lock{pin}0", *low)
+        write_wrdata(tmp_path / f"lock{pin}1", *high)
+    path = tmp_path / "lock11"
+    lines = path.read_text().split("\n")
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(WaveformError):
+        injection.results_from(tmp_path)
