@@ -13,6 +13,8 @@ rsp srcp refp 50
 rsn srcn refn 50
 xinbuf vdd 0 refp refn inj_p inj_n ib_inbuf segloc_inbuf
 xinj vdd 0 inj_p inj_n tank_p tank_n ib_inj segloc_inj
+xcw_inj_p inj_p 0 cparasitic c=8f
+xcw_inj_n inj_n 0 cparasitic c=8f
 
 * core with its coil, output buffer and the lane's wire loads
 xcoil tank_p tank_n vdd segloc_coil
@@ -20,6 +22,9 @@ xcore vdd 0 tank_p tank_n tune range ib_core segloc_core
 xoutbuf vdd 0 tank_p tank_n outp outn ib_outbuf segloc_outbuf
 xcw_p tank_p 0 cparasitic c=12f
 xcw_n tank_n 0 cparasitic c=12f
+xcw_tune tune 0 cparasitic c=15f
+xcw_out_p outp 0 cparasitic c=6f
+xcw_out_n outn 0 cparasitic c=6f
 clatch_p outp 0 30f
 clatch_n outn 0 30f
 
@@ -32,6 +37,10 @@ rrange range_src range 1k
 * 1 mV kick: 25 uA for 10 ps into about 250 fF of differential tank capacitance
 ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 
+* Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3.
+.option method=trap
+.save v(tank_p) v(tank_n)
+
 .control
 let lowest = 10
 foreach r 0 1
@@ -39,12 +48,12 @@ foreach r 0 1
     alterparam rangev=$r
     alterparam tunev=$t
     reset
-    tran 2p 20n 0 2p
+    tran 1p 14n 0 1p
     let vd = v(tank_p) - v(tank_n)
-    meas tran first when vd=0 rise=60
+    meas tran first when vd=0 rise=50
     meas tran last when vd=0 rise=100
-    meas tran amp max vd from=17n to=20n
-    let f0 = 40/(last - first)
+    meas tran amp max vd from=12n to=14n
+    let f0 = 50/(last - first)
     echo "f0_point $r $t $&f0 $&amp"
     if amp < lowest
       let lowest = amp

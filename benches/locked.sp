@@ -8,8 +8,8 @@ xbias vdd 0 iref ib_inbuf ib_inj ib_core nc_dac ib_outbuf segloc_bias
 vnc nc_dac 0 0.6
 
 * reference from a 100 ohm differential source, 20 ps edges
-* Each side swings refamp open circuit, so refamp=0.15 gives 300 mV and 0.3 gives
-* 600 mV peak-to-peak differential across the 100 ohm termination. refamp=0 holds it at DC.
+* Each side swings refamp open circuit, so refamp=0.3 gives the pins' 600 mV
+* peak-to-peak differential minimum across the 100 ohm termination. refamp=0 holds it at DC.
 vrefp srcp 0 pulse({0.9-refamp} {0.9+refamp} 0 20p 20p {0.5/fref-20p} {1/fref})
 vrefn srcn 0 pulse({0.9+refamp} {0.9-refamp} 0 20p 20p {0.5/fref-20p} {1/fref})
 rsrcp srcp refp 50
@@ -42,18 +42,20 @@ rtune tune_src tune 1k
 * 1 mV kick: 25 uA for 10 ps into the differential tank capacitance
 ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 
+* Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3.
+.option method=trap
 .save v(tank_p) v(tank_n) v(refp) v(refn)
 .save @n.xinj.xm3.nsg13_lv_nmos[ids] @n.xinj.xm4.nsg13_lv_nmos[ids]
 .save @n.xcore.xm1.nsg13_lv_nmos[ids] @n.xcore.xm2.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
-set detune = 0.008
-set reflevel = 0.15
+set detune = 0.012
+set reflevel = 0.3
 
 * The free-running f0 of each range comes first, then the locked runs at
-* fref = f0 (1 - detune) and f0 (1 + detune). The f0 here only places fref;
-* the figures come from the waveforms.
+* fref = f0 (1 - detune) and f0 (1 + detune), 0.15 to 0.3 fL over the corners.
+* The f0 here only places fref; the figures come from the waveforms.
 foreach r 1 0
   alterparam rangev=$r
   alterparam refamp=0

@@ -12,11 +12,11 @@ vnc3 nc_core 0 0.6
 vnc4 nc_dac 0 0.6
 
 * tank stand-in
-* A differential sine at vdd with 0.35 V peak a side, the low end of the tank's swing. The
-* tank is far stiffer at its own frequency than the buffer's gates, so 50 ohm a side
-* stands for it.
-vinp srcp 0 dc {vdd} sin({vdd} 0.35 {fin} 0 0 0)
-vinn srcn 0 dc {vdd} sin({vdd} 0.35 {fin} 0 0 180)
+* A differential sine at vdd with 0.25 V peak a side, below the lowest free-running
+* swing at ss_hot. The tank is far stiffer at its own frequency than the buffer's gates,
+* so 50 ohm a side stands for it.
+vinp srcp 0 dc {vdd} sin({vdd} 0.25 {fin} 0 0 0)
+vinn srcn 0 dc {vdd} sin({vdd} 0.25 {fin} 0 0 180)
 rsp srcp inp 50
 rsn srcn inn 50
 
@@ -24,6 +24,8 @@ rsn srcn inn 50
 xbuf vdd_buf 0 inp inn outp outn ib_outbuf segloc_outbuf
 clatp outp 0 30f
 clatn outn 0 30f
+xcw_out_p outp 0 cparasitic c=6f
+xcw_out_n outn 0 cparasitic c=6f
 
 .control
 set void = 0

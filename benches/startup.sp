@@ -34,8 +34,11 @@ clatch_n outn 0 30f
 * 1 mV kick: 25 uA for 10 ps into about 250 fF of differential tank capacitance
 ikick xlane.tank_n xlane.tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 
+* Trapezoidal integration, since gear damps the tank.
+.option method=trap
+.save v(xlane.tank_p) v(xlane.tank_n)
+
 .control
-set wr_singlescale
 let worst_time = 0
 let worst_amp = 10
 foreach r 0 1
@@ -43,10 +46,10 @@ foreach r 0 1
     alterparam rangev=$r
     alterparam codev=$c
     reset
-    tran 2p 30n 0 2p
+    tran 2p 15n 0 2p
     let vd = v(xlane.tank_p) - v(xlane.tank_n)
     meas tran kick max vd from=0.1n to=0.2n
-    meas tran afinal max vd from=27n to=30n
+    meas tran afinal max vd from=12n to=15n
     let threshold = 0.9*afinal
     meas tran t90 when vd=$&threshold cross=1
     echo "range $r code $c kick $&kick final $&afinal t90 $&t90"

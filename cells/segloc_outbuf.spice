@@ -4,15 +4,15 @@
 
 * tail mirror
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA reference diode
-xmt tail ibias vss vss sg13_lv_nmos w=88u l=0.5u ng=44 as=17.32p ad=16.72p ps=109.32u pd=104.72u $ 44x, 2.0 mA with the tail at a higher Vds than the diode
+xmt tail ibias vss vss sg13_lv_nmos w=68u l=0.5u ng=34 as=13.6p ad=13.0p ps=85.6u pd=81.0u $ 34x, 1.7 mA, cut from 2.0 mA for the lane's power with the larger injector
 
 * differential pair
 xm1 outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ narrow for little tank loading, the tank swing steers the whole tail
 xm2 outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * loads
-xr1 vdd outn vss rppd w=2u l=1.65u b=0 m=1 $ 250 ohm, 1 Vppd fully switched, pole near 13 GHz with the latch
-xr2 vdd outp vss rppd w=2u l=1.65u b=0 m=1
+xr1 vdd outn vss rppd w=2u l=2.05u b=0 m=1 $ 300 ohm, 1 Vppd fully switched at 1.7 mA, pole near 11 GHz with the latch
+xr2 vdd outp vss rppd w=2u l=2.05u b=0 m=1
 
 * wire loads
 xcw1 inp vss cparasitic c=5f
