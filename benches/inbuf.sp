@@ -1,17 +1,15 @@
 * Segloc input buffer into the injector gates: gain and phase at 8.5 and 10.5 GHz
-.param fref=10.5e9
+.param fref=10.5e9 rangev=0
 
 * supply and bias
 vdd vdd 0 {vdd}
 iref vdd iref 100u
-xbias vdd 0 iref ib_inbuf ib_inj nc_core nc_dac nc_outbuf segloc_bias
-vnc1 nc_core 0 0.6
-vnc2 nc_dac 0 0.6
-vnc3 nc_outbuf 0 0.6
+xbias vdd 0 iref ib_inbuf ib_inj ib_core nc_dac ib_outbuf segloc_bias
+vnc nc_dac 0 0.6
 
-* reference from a 100 ohm differential source, 300 mV peak-to-peak differential at the pins
-vrefp srcp 0 dc 0.9 sin(0.9 0.15 {fref})
-vrefn srcn 0 dc 0.9 sin(0.9 -0.15 {fref})
+* reference from a 100 ohm differential source, 600 mV peak-to-peak differential at the pins, 20 ps edges
+vrefp srcp 0 pulse(0.6 1.2 0 20p 20p {0.5/fref-20p} {1/fref})
+vrefn srcn 0 pulse(1.2 0.6 0 20p 20p {0.5/fref-20p} {1/fref})
 rsrcp srcp refp 50
 rsrcn srcn refn 50
 
@@ -19,12 +17,24 @@ rsrcn srcn refn 50
 xinbuf vdd 0 refp refn injp injn ib_inbuf segloc_inbuf
 xinj vdd 0 injp injn tank_p tank_n ib_inj segloc_inj
 
-* The core is left out so that nothing oscillates. The coil with 380 fF on each side
-* stands in for the tank; the injector gates barely see it, since the common-source
-* drains sit at the low-impedance fold nodes.
+* the tank as in the lane, locked to the reference at the range centre
 xcoil tank_p tank_n vdd segloc_coil
-ctank_p tank_p 0 380f
-ctank_n tank_n 0 380f
+xcore vdd 0 tank_p tank_n tune range ib_core segloc_core
+xoutbuf vdd 0 tank_p tank_n outp outn ib_outbuf segloc_outbuf
+xcw_inj_p injp 0 cparasitic c=8f
+xcw_inj_n injn 0 cparasitic c=8f
+xcw_tank_p tank_p 0 cparasitic c=12f
+xcw_tank_n tank_n 0 cparasitic c=12f
+xcw_out_p outp 0 cparasitic c=6f
+xcw_out_n outn 0 cparasitic c=6f
+clatch_p outp 0 30f
+clatch_n outn 0 30f
+vrange range_src 0 {rangev*vdd}
+rrange range_src range 1k
+vtune tune_src 0 0.35
+rtune tune_src tune 1k
+
+.option method=trap
 
 .save v(refp) v(refn) v(injp) v(injn)
 
@@ -32,6 +42,11 @@ ctank_n tank_n 0 380f
 set wr_singlescale
 foreach f 8.5e9 10.5e9
   alterparam fref=$f
+  if $f = 8.5e9
+    alterparam rangev=1
+  else
+    alterparam rangev=0
+  end
   reset
   tran 1p 6n 0 1p
 

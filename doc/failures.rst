@@ -42,3 +42,34 @@ Lane phase not converged in the time step (open)
 ------------------------------------------------
 
 The lane bench integrates with gear at a 1 ps step. Run again at 0.5 ps (tt, 10.5 GHz range, the same codes), the locked phase at the pins moved by 6.0 deg at the 0 deg code, 8.8 deg at +30, 9.5 deg at +60 and 4.8 deg at -60, and the phases relative to the 0 deg code moved by 2.8, 3.6 and 1.2 deg. The limit is 0.5 deg. The integration error shifts the simulated oscillator's f0 against the ideal reference by about 0.1%, which is a tenth of the locking range. The same run with trapezoidal integration gave, at 1 ps, nearly the gear figures at 0.5 ps, and at 0.5 ps it moved the locked phase by a further 1.3 to 2.4 deg and the relative phases by 0.3 to 0.8 deg. Trapezoidal integration at 0.5 ps or less is the likely fix, at twice the lane's CPU time or more, and it must still pass the halving test before the lane's phases are compared with the model.
+
+Locking range and injection ratio with the larger coil
+------------------------------------------------------
+
+The rows locking_range_* and injection_ratio_* were attacked with the levers of the plan, each attempt run with the locked block bench (trapezoidal integration at 1 ps, real output buffer and latch, the lane's wire loads, a pulse reference with 20 ps edges). The figures of attempts 1 to 3 come from copies of the cells on that bench with the locked runs at f0 -+ 0.8%, and the final design's from the bench itself at f0 -+ 1.2%.
+
+Attempt 1 kept the 300 mV peak-to-peak differential reference. The coil went to 2 x 1.2 nH (Q 12 at both ranges, 5.9 ohm series and 3438 ohm parallel loss). The tank was re-centred (varactors 24 um, bank 130 fF a side with a 70 um switch, core pair 12 um), the core tail fell to 0.7 mA (10.5 GHz) and 1.0 mA (8.5 GHz), and the injector got a 1.6 mA PMOS tail with a 0.1 V gate bias, 2.0 mA sinks of 40 um and 16 um by 0.2 um common-gate devices.
+
+| Corner | Range | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
+|---|---|---|---|---|
+| tt | 8.5 GHz | 2.92% | 0.46 | 1.04 |
+| tt | 10.5 GHz | 3.31% | 0.47 | 1.04 |
+| ss_hot | 8.5 GHz | 2.52% | 0.39 | 0.80 |
+| ss_hot | 10.5 GHz | 2.20% | 0.36 | 0.88 |
+
+The coil and fold levers tripled the locking range, but Iinj/Iosc stayed 1.4 to 1.8 times short of 0.65, and the free-running swing at ss_hot (0.52 and 0.60 V) left no room for a smaller core tail. The PMOS gates still see only about 0.17 V peak differential at 10.5 GHz, because the input buffer is gain-bandwidth bound. So the reference minimum at the pins was raised to 600 mV peak-to-peak differential, the most the plan allows.
+
+Attempt 2 was attempt 1 with the 600 mV reference. It gave Iinj/Iosc of 0.71 and 0.78 at tt and 0.58 in both ranges at ss_hot, with fL/f0 of 4.6 to 5.7% at tt and 3.7% at ss_hot. At ss_hot the PMOS tail gave only 1.17 mA, since the bias block's outputs fall to about 42 uA there, and the fold sinks were in triode (Vds 0.28 V against a saturation voltage of 0.30 V).
+
+Attempt 3 raised the PMOS tail to 2.0 mA (40x) with 2.5 mA sinks of 50 um, cut the output buffer to 1.7 mA to hold the lane's power, and cut the core tail to 0.65 mA. Iinj/Iosc at ss_hot came to 0.64 (8.5 GHz) and 0.65 (10.5 GHz).
+
+The final design has the core tail at 12x (0.6 mA) in the 10.5 GHz range and 18x (0.9 mA) in the 8.5 GHz range, and varactors of 22 um for the range centres. The locked bench gives:
+
+| Corner | Range | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
+|---|---|---|---|---|
+| tt | 8.5 GHz | 5.53% | 0.87 | 1.18 |
+| tt | 10.5 GHz | 6.92% | 0.98 | 1.16 |
+| ss_hot | 8.5 GHz | 4.33% | 0.68 | 0.88 |
+| ss_hot | 10.5 GHz | 4.14% | 0.71 | 0.95 |
+
+Both rows are met at these corners. The price is a locking range that spreads 1.7 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (next entry), and the locked swing is now the cause of the oxide stress below.
