@@ -5,7 +5,7 @@
 * tail mirror
 * The core runs at the lowest tail current that keeps about 0.45 V of free-running
 * swing at ss_hot, because Iinj/Iosc rises as Iosc falls against a fixed injector.
-* tt DC: tail 0.45 V; ss_hot DC: tail 0.42 to 0.45 V
+* ss_cold DC: tail 0.39 to 0.42 V; ss_hot DC: tail 0.47 V
 xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA reference diode
 xmt tail ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.96p ad=4.96p ps=32.96u pd=32.96u $ 12x, 0.6 mA in the 10.5 GHz range, for Iinj/Iosc above 0.65 at ss_hot
 xmt2 tail ibias tail_sw vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.64p ad=2.04p ps=17.64u pd=13.04u $ 6x more, 0.9 mA in the 8.5 GHz range, whose bank costs Q

@@ -73,3 +73,57 @@ The final design has the core tail at 12x (0.6 mA) in the 10.5 GHz range and 18x
 | ss_hot | 10.5 GHz | 4.14% | 0.71 | 0.95 |
 
 Both rows are met at these corners. The price is a locking range that spreads 1.7 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (next entry), and the locked swing is now the cause of the oxide stress below.
+
+Tank peak across the lv gate oxide (open)
+-----------------------------------------
+
+The SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) states the thin-oxide NMOS and PMOS condition as V_GS at most 1.65 V at 125 C. The locked tank swings above vdd, because the coil's centre tap sits at vdd. The locked bench at ff_hot (1.26 V) measures tank peaks of 1.81 to 1.85 V, at tt 1.74 to 1.82 V and at ss_hot 1.52 to 1.59 V. Against the rating this gives, at ff_hot:
+
+| Oxide | Low side | Peak across the oxide | Margin |
+|---|---|---|---|
+| varactor gate to channel and well | tune, 0.2 V at the low end of the window | 1.65 V | 0 V |
+| output buffer gate to source | tail, about 0.25 V | 1.6 V | +0.05 V |
+| core pair gate to source | tail, about 0.4 V | 1.45 V | +0.2 V |
+| off bank switch gate to drain (8.5 GHz bank off) | gate at 0 V, drain at vdd plus the coupled tank swing | up to 1.85 V (estimate, node not simulated) | -0.2 V |
+| common-gate device gate to drain | cascode bias, about 1.0 V | 0.85 V | +0.8 V |
+
+The off bank switch and the varactor at the low end of its window have no margin. The cause is the locked swing of 1.13 to 1.18 V peak differential at tt and ff_hot, which the 600 mV reference and the strong injection add to the core's own swing. The fixes still open are a smaller core tail at the fast corners (a tail that tracks the tank's loss rather than a fixed mirror) or a bank switch whose gate is held at vdd through the off state's drain bias, and a varactor window that starts above 0.2 V.
+
+Mirror headroom at the slow corners (open)
+------------------------------------------
+
+An operating point of the core, injector, both buffers and the bias block (reference at DC, tune 0.35 V, range 0) gives Vds - Vdsat (PSP's vdss) at ss_cold and ss_hot as below. The ratio column compares each output with its mirror ratio times the current of its own reference diode.
+
+| Device | Current ss_cold / ss_hot | Vds - Vdsat ss_cold | Vds - Vdsat ss_hot | Output against its ratio |
+|---|---|---|---|---|
+| injector PMOS tail (xmt) | 1.49 / 1.44 mA | +17 mV | -7 mV | 0.91 / 0.92 |
+| fold sinks (xms1, xms2) | 2.02 / 1.83 mA | +10 mV | -35 mV | 0.92 / 0.88 |
+| cascode bias source (xmpb) | 13 / 13 uA | -120 mV | -142 mV | 0.51 / 0.53 |
+| core tail (xmt) | 0.50 / 0.49 mA | +207 mV | +192 mV | 0.94 / 0.96 |
+| input buffer tail (xmt) | 1.20 / 1.17 mA | -9 mV | -26 mV | 0.84 / 0.86 |
+| output buffer tail (xmt) | 1.33 / 1.28 mA | +48 mV | +14 mV | 0.88 / 0.89 |
+| bias block NMOS output (xbias.xmn1) | 45 / 43 uA | +34 mV | -69 mV | |
+
+Only the core tail meets the 50 mV budget. The injector's PMOS tail and sinks share about 0.9 V between vdd and ground with the PMOS pair, and the cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm) is taller than vdd less one saturation voltage, so its source runs in triode at half its current and the fold nodes sit at 0.25 to 0.26 V. The fold sinks therefore still enter triode, and each locked cycle takes them deeper. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: a cascode bias stack fed from a resistor instead of the PMOS mirror, sinks and tails with a lower saturation voltage (longer and wider), and an input buffer tail with more Vds.
+
+Tuning coverage with the larger locking range (open)
+----------------------------------------------------
+
+The core_tune bench at tt (trapezoidal, 1 ps, injector, output buffer, latch and the lane's wire loads on the tank) gives the free-running f0 against tune below, with the free-running swing of 0.53 to 0.64 V peak differential.
+
+| tune (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 |
+|---|---|---|---|---|---|---|---|---|---|
+| 10.5 GHz range f0 (GHz) | 9.41 | 9.62 | 9.89 | 10.23 | 10.59 | 10.92 | 11.20 | 11.40 | 11.55 |
+| 8.5 GHz range f0 (GHz) | 7.86 | 7.98 | 8.13 | 8.31 | 8.50 | 8.67 | 8.81 | 8.91 | |
+
+With the tt locking range (6.9% and 5.5%) the present windows miss. In the 10.5 GHz range (0.15 to 0.50 V) the low margin is about 0 and the high margin about -3.1%, and a window of 0.05 to 0.75 V would give about +2.2% on both sides at tt. In the 8.5 GHz range (0.10 to 0.60 V) the low margin is +0.4% and the high margin -2.1%, and even 0 to 0.8 V leaves the high side near zero. At ss_cold the 10.5 GHz range's fL of 7.7% and its f0, 4.8% above tt at the same tune, would need f0 below 9.7 GHz at the low code, which lies below the tt curve's value at tune 0. Coverage at the other corners was not run with these cells. The 8.5 GHz range's own varactor section was not built. The root cause is the spread of the locking range over the corners (4.1 to 7.7%), so the next step is an injected current that tracks the core's current over the corners, which would also lower the tank peak.
+
+Output buffer swing at ss_hot
+-----------------------------
+
+With the output buffer cut to 1.7 mA and its bench driven by 0.25 V peak a side (below the free-running swing at ss_hot), the outbuf bench at ss_hot gave 584 mV peak-to-peak differential at 10.5 GHz against 600 mV. The tail went back to 2.0 mA (40x) with the 300 ohm loads, which gives 701 mV (8.5 GHz) and 639 mV (10.5 GHz) at ss_hot. An operating point at tt puts the lane without its DAC at 8.2 to 8.4 mA with the 1.7 mA buffer, so the lane with its DAC and the 2.0 mA buffer comes to about 10.7 to 11 mW at 1.2 V (estimate; the lane bench was not run).
+
+Not run with these cells
+------------------------
+
+The core's f0 mismatch run (30 fixed-seed samples at tt), the step-halving check of the locked bench (0.5 ps at tt, 10.5 GHz), coverage through the tuning bench at every corner, core_tune and startup at the corners other than tt and ss_hot, and the lane bench were not run with these cells.
