@@ -126,4 +126,9 @@ With the output buffer cut to 1.7 mA and its bench driven by 0.25 V peak a side 
 Not run with these cells
 ------------------------
 
-The core's f0 mismatch run (30 fixed-seed samples at tt), the step-halving check of the locked bench (0.5 ps at tt, 10.5 GHz), coverage through the tuning bench at every corner, core_tune and startup at the corners other than tt and ss_hot, and the lane bench were not run with these cells.
+The core's f0 mismatch run (30 fixed-seed samples at tt), coverage through the tuning bench at every corner, core_tune and startup at the corners other than tt and ss_hot, and the lane bench were not run with these cells.
+
+Time step of the locked bench
+-----------------------------
+
+The locked bench was run again at half its step (trapezoidal, 0.5 ps against 1 ps) at tt in the 10.5 GHz range. The free-running f0 moved from 10.3942 to 10.3968 GHz, 2.6 MHz or 0.004 fL, and fL/f0 from 6.919 to 6.921%. Both are well inside 0.02 fL, so 1 ps stays.
