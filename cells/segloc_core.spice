@@ -6,9 +6,9 @@
 * The core runs at the lowest tail current that keeps about 0.45 V of free-running
 * swing at ss_hot, because Iinj/Iosc rises as Iosc falls against a fixed injector.
 * ss_cold DC: tail 0.39 to 0.42 V; ss_hot DC: tail 0.47 V
-xmd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA reference diode
-xmt tail ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.96p ad=4.96p ps=32.96u pd=32.96u $ 12x, 0.6 mA in the 10.5 GHz range, for Iinj/Iosc above 0.65 at ss_hot
-xmt2 tail ibias tail_sw vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.64p ad=2.04p ps=17.64u pd=13.04u $ 6x more, 0.9 mA in the 8.5 GHz range, whose bank costs Q
+xmd ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 50 uA reference diode, 4 um2 because the tail current moves f0 through the swing
+xmt tail ibias vss vss sg13_lv_nmos w=48u l=1u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u $ 12x, 0.6 mA in the 10.5 GHz range, for Iinj/Iosc above 0.65 at ss_hot
+xmt2 tail ibias tail_sw vss sg13_lv_nmos w=24u l=1u ng=12 as=4.96p ad=4.96p ps=32.96u pd=32.96u $ 6x more, 0.9 mA in the 8.5 GHz range, whose bank costs Q
 xsw tail_sw range vss vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 20 ohm, 17 mV off the added mirror's drain
 
 * cross-coupled pair
@@ -25,8 +25,12 @@ xv2 tune tank_n tune tune sg13_lv_pmos w=22u l=0.5u ng=11 as=4.7p ad=4.7p ps=30.
 xcb1 tank_p bank_p cap_cmim w=9.3u l=9.3u $ 130 fF, holds the 8.5 GHz range centre with the 2.4 nH coil
 xcb2 tank_n bank_n cap_cmim w=9.3u l=9.3u
 xms bank_p range bank_n vss sg13_lv_nmos w=70u l=0.13u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 6 ohm on, half the first cut with the bank's own capacitance halved
-xrb1 bank_p range_b vss rppd w=0.5u l=38u b=0 m=1 $ 20 kohm, holds the off switch's junctions at vdd
-xrb2 bank_n range_b vss rppd w=0.5u l=38u b=0 m=1
+* The off bank nodes sit at two thirds of vdd, not at vdd, because they follow the
+* tank's swing through the bank and would put 1.85 V across the off switch's gate oxide.
+xrb1 bank_p range_b vss rppd w=0.5u l=77u b=0 m=1 $ 40 kohm, with xrb3 two thirds of vdd when the bank is off
+xrb2 bank_n range_b vss rppd w=0.5u l=77u b=0 m=1
+xrb3 bank_p vss vss rppd w=0.5u l=154u b=0 m=1 $ 80 kohm, 27 kohm in all to AC ground, less tank loss than the first cut's 20 kohm
+xrb4 bank_n vss vss rppd w=0.5u l=154u b=0 m=1
 xip range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
