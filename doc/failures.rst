@@ -74,20 +74,22 @@ The final design has the core tail at 12x (0.6 mA) in the 10.5 GHz range and 18x
 
 Both rows are met at these corners. The price is a locking range that spreads 1.7 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (next entry), and the locked swing is now the cause of the oxide stress below.
 
-Tank peak across the lv gate oxide (open)
------------------------------------------
+Tank peak across the lv gate oxide
+----------------------------------
 
-The SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) states the thin-oxide NMOS and PMOS condition as V_GS at most 1.65 V at 125 C. The locked tank swings above vdd, because the coil's centre tap sits at vdd. The locked bench at ff_hot (1.26 V) measures tank peaks of 1.81 to 1.85 V, at tt 1.74 to 1.82 V and at ss_hot 1.52 to 1.59 V. Against the rating this gives, at ff_hot:
+The SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) states the thin-oxide NMOS and PMOS condition as V_GS at most 1.65 V at 125 C. The locked tank swings above vdd, because the coil's centre tap sits at vdd. The locked bench at ff_hot (1.26 V) measured tank peaks of 1.81 to 1.85 V, at tt 1.74 to 1.82 V and at ss_hot 1.52 to 1.59 V.
 
-| Oxide | Low side | Peak across the oxide | Margin |
-|---|---|---|---|
-| varactor gate to channel and well | tune, 0.2 V at the low end of the window | 1.65 V | 0 V |
-| output buffer gate to source | tail, about 0.25 V | 1.6 V | +0.05 V |
-| core pair gate to source | tail, about 0.4 V | 1.45 V | +0.2 V |
-| off bank switch gate to drain (8.5 GHz bank off) | gate at 0 V, drain at vdd plus the coupled tank swing | up to 1.85 V (estimate, node not simulated) | -0.2 V |
-| common-gate device gate to drain | cascode bias, about 1.0 V | 0.85 V | +0.8 V |
+In the first version of the enlarged core the off bank nodes were held at vdd through 20 kohm, so in the 10.5 GHz range they followed the tank's swing through the bank up to about 1.85 V with the switch's gate at 0 V, 0.2 V over the rating. The off bank nodes are now held at two thirds of vdd by a 40 kohm and 80 kohm divider. A locked run at ff_hot in the 10.5 GHz range (tune 0.35 V, every node of interest saved) then gives:
 
-The off bank switch and the varactor at the low end of its window have no margin. The cause is the locked swing of 1.13 to 1.18 V peak differential at tt and ff_hot, which the 600 mV reference and the strong injection add to the core's own swing. The fixes still open are a smaller core tail at the fast corners (a tail that tracks the tank's loss rather than a fixed mirror) or a bank switch whose gate is held at vdd through the off state's drain bias, and a varactor window that starts above 0.2 V.
+| Oxide | Peak across the oxide | Margin to 1.65 V |
+|---|---|---|
+| off bank switch, gate to drain | 1.26 V (bank node 0.39 to 1.26 V) | +0.39 V |
+| varactor, gate to channel and well | 1.40 V at tune 0.35 V; about 1.55 V at the window's low end near 0.2 V (estimate) | +0.25 V, +0.1 V |
+| output buffer, gate to source | 1.28 V | +0.37 V |
+| core pair, gate to source | 1.19 V | +0.46 V |
+| common-gate device, gate to drain | 0.77 V | +0.88 V |
+
+The divider cost about 1.4 to 1.8% of f0 in the 10.5 GHz range, because the off switch's junctions now see less reverse bias. The varactor's margin shrinks as the tune window reaches down, and a window starting below 0.1 V (which coverage asks for, below) would leave it near zero.
 
 Mirror headroom at the slow corners (open)
 ------------------------------------------
@@ -126,9 +128,23 @@ With the output buffer cut to 1.7 mA and its bench driven by 0.25 V peak a side 
 Not run with these cells
 ------------------------
 
-The core's f0 mismatch run (30 fixed-seed samples at tt), coverage through the tuning bench at every corner, core_tune and startup at the corners other than tt and ss_hot, and the lane bench were not run with these cells.
+Coverage through the tuning bench at every corner, core_tune and startup at the corners other than tt and ss_hot, and the lane bench were not run with these cells.
 
 Time step of the locked bench
 -----------------------------
 
 The locked bench was run again at half its step (trapezoidal, 0.5 ps against 1 ps) at tt in the 10.5 GHz range. The free-running f0 moved from 10.3942 to 10.3968 GHz, 2.6 MHz or 0.004 fL, and fL/f0 from 6.919 to 6.921%. Both are well inside 0.02 fL, so 1 ps stays.
+
+Core f0 mismatch (open)
+-----------------------
+
+The core's own free-running f0 was run with the kit's mismatch models (MOS, rppd and MIM) for 30 fixed seeds (1 to 30) at tt, tune held at 0.35 V through 1 kohm, the injector, input buffer, output buffer, latch load and the lane's wire loads in place, and each block's 50 uA bias from an ideal source so that the bias chain's share stays out. Trapezoidal integration at 1 ps, f0 over 40 cycles.
+
+| Cells | Samples | sigma of f0, 10.5 GHz range | sigma of f0, 8.5 GHz range |
+|---|---|---|---|
+| core tail mirror at 0.5 um, bank nodes at vdd | 30 | 8.75 MHz | 4.99 MHz |
+| the same with varactors of 11 um by 1 um | 12 | 6.66 MHz | 4.00 MHz |
+| core, input and output buffer diodes of 4 um by 1 um, core tails at 1 um | 7 | 4.19 MHz | 2.36 MHz |
+| final cells (core tail mirror at 1 um, bank divider) | 30 | 8.24 MHz | 5.12 MHz |
+
+The budget is 3.5 MHz a lane. Sample by sample, the 1 um varactors moved f0 almost exactly as the 0.5 um ones did (correlation 0.98), so the varactors' length variation is about 2.8 MHz of the 8.75 MHz and the rest comes from other devices. The third row changed three mirrors at once and had only 7 samples, and the final cells kept only the core's mirror change, which gave little, so the large share lies in the output or input buffer's bias or in the injector, and the split by device group is still to be run.
