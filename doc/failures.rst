@@ -63,16 +63,20 @@ Attempt 2 was attempt 1 with the 600 mV reference. It gave Iinj/Iosc of 0.71 and
 
 Attempt 3 raised the PMOS tail to 2.0 mA (40x) with 2.5 mA sinks of 50 um, cut the output buffer to 1.7 mA to hold the lane's power, and cut the core tail to 0.65 mA. Iinj/Iosc at ss_hot came to 0.64 (8.5 GHz) and 0.65 (10.5 GHz).
 
-The final design has the core tail at 12x (0.6 mA) in the 10.5 GHz range and 18x (0.9 mA) in the 8.5 GHz range, and varactors of 22 um for the range centres. The locked bench gives:
+The final design has the core tail at 12x (0.6 mA) in the 10.5 GHz range and 18x (0.9 mA) in the 8.5 GHz range, varactors of 22 um for the range centres, the core's tail mirror at 1 um and the off bank nodes at two thirds of vdd (see the oxide entry). The locked bench gives:
 
-| Corner | Range | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
-|---|---|---|---|---|
-| tt | 8.5 GHz | 5.53% | 0.87 | 1.18 |
-| tt | 10.5 GHz | 6.92% | 0.98 | 1.16 |
-| ss_hot | 8.5 GHz | 4.33% | 0.68 | 0.88 |
-| ss_hot | 10.5 GHz | 4.14% | 0.71 | 0.95 |
+| Corner | Range | f0 at tune 0.35 V (GHz) | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
+|---|---|---|---|---|---|
+| tt | 8.5 GHz | 8.409 | 5.60% | 0.856 | 1.18 |
+| tt | 10.5 GHz | 10.223 | 7.03% | 0.982 | 1.16 |
+| ss_cold | 8.5 GHz | 8.876 | 5.98% | 0.810 | 1.15 |
+| ss_cold | 10.5 GHz | 10.707 | 7.67% | 0.931 | 1.12 |
+| ss_hot | 8.5 GHz | 8.261 | 4.22% | 0.662 | 0.89 |
+| ss_hot | 10.5 GHz | 10.261 | 4.14% | 0.706 | 0.95 |
+| ff_hot | 8.5 GHz | 7.983 | 5.02% | 0.831 | 1.13 |
+| ff_hot | 10.5 GHz | 9.759 | 5.93% | 0.978 | 1.13 |
 
-Both rows are met at these corners. The price is a locking range that spreads 1.7 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (next entry), and the locked swing is now the cause of the oxide stress below.
+Both rows are met at every corner, with the least margin in the 8.5 GHz range at ss_hot (0.662). The price is a locking range that spreads 1.85 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (see the coverage entry), and the larger locked swing raised the oxide stress (next entry).
 
 Tank peak across the lv gate oxide
 ----------------------------------
