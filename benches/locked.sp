@@ -42,7 +42,8 @@ rtune tune_src tune 1k
 * 1 mV kick: 25 uA for 10 ps into the differential tank capacitance
 ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 
-* Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3.
+* Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3. At 1 ps,
+* halving the step moved f0 by 0.004 fL at tt in the 10.5 GHz range.
 .option method=trap
 .save v(tank_p) v(tank_n) v(refp) v(refn)
 .save @n.xinj.xm3.nsg13_lv_nmos[ids] @n.xinj.xm4.nsg13_lv_nmos[ids]
