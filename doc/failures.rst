@@ -115,14 +115,33 @@ Only the core tail meets the 50 mV budget. The injector's PMOS tail and sinks sh
 Tuning coverage with the larger locking range (open)
 ----------------------------------------------------
 
-The core_tune bench at tt (trapezoidal, 1 ps, injector, output buffer, latch and the lane's wire loads on the tank) gives the free-running f0 against tune below, with the free-running swing of 0.53 to 0.64 V peak differential.
+The core_tune bench (trapezoidal, 1 ps, injector, output buffer, latch and the lane's wire loads on the tank) was run at the four corners with the final cells, and the DAC's dac_codes bench as it stands in this tree. Put through the same margins as the tuning bench (f0 at code 0 below fref - fL - one step, f0 at code 63 above fref + fL + one step, each corner with its own fL from the locked bench), they give:
 
-| tune (V) | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 |
-|---|---|---|---|---|---|---|---|---|---|
-| 10.5 GHz range f0 (GHz) | 9.41 | 9.62 | 9.89 | 10.23 | 10.59 | 10.92 | 11.20 | 11.40 | 11.55 |
-| 8.5 GHz range f0 (GHz) | 7.86 | 7.98 | 8.13 | 8.31 | 8.50 | 8.67 | 8.81 | 8.91 | |
+| Range | Corner | tune, code 0 to 63 (V) | f0, code 0 to 63 (GHz) | Low margin | High margin | k |
+|---|---|---|---|---|---|---|
+| 8.5 GHz | tt | 0.101 to 0.599 | 7.979 to 8.810 | +0.35% | -2.13% | 1.14 |
+| 8.5 GHz | ss_cold | 0.040 to 0.495 | 8.252 to 9.123 | -3.25% | +1.16% | 1.17 |
+| 8.5 GHz | ss_hot | 0.089 to 0.536 | 7.861 to 8.543 | +3.16% | -3.86% | 1.16 |
+| 8.5 GHz | ff_hot | 0.178 to 0.707 | 7.738 to 8.514 | +3.78% | -5.03% | 1.14 |
+| 10.5 GHz | tt | 0.150 to 0.500 | 9.599 to 10.701 | +1.37% | -5.29% | 1.08 |
+| 10.5 GHz | ss_cold | 0.076 to 0.402 | 9.756 to 10.877 | -0.77% | -4.26% | 1.09 |
+| 10.5 GHz | ss_hot | 0.129 to 0.445 | 9.622 to 10.552 | +4.07% | -3.80% | 1.10 |
+| 10.5 GHz | ff_hot | 0.232 to 0.602 | 9.440 to 10.510 | +3.99% | -6.01% | 1.08 |
 
-With the tt locking range (6.9% and 5.5%) the present windows miss. In the 10.5 GHz range (0.15 to 0.50 V) the low margin is about 0 and the high margin about -3.1%, and a window of 0.05 to 0.75 V would give about +2.2% on both sides at tt. In the 8.5 GHz range (0.10 to 0.60 V) the low margin is +0.4% and the high margin -2.1%, and even 0 to 0.8 V leaves the high side near zero. At ss_cold the 10.5 GHz range's fL of 7.7% and its f0, 4.8% above tt at the same tune, would need f0 below 9.7 GHz at the low code, which lies below the tt curve's value at tune 0. Coverage at the other corners was not run with these cells. The 8.5 GHz range's own varactor section was not built. The root cause is the spread of the locking range over the corners (4.1 to 7.7%), so the next step is an injected current that tracks the core's current over the corners, which would also lower the tank peak.
+The steepness k holds at every corner, but coverage misses on at least one side at every corner. Other tune windows do not close it. Over the whole 0 to 0.8 V that core_tune samples, the core's own f0 spans:
+
+| Range | Corner | f0 at tune 0 and 0.8 V (GHz) | tune needed for the low side | tune needed for the high side |
+|---|---|---|---|---|
+| 8.5 GHz | tt | 7.857, 8.983 | at most 0.11 V | none reaches 8.99 GHz |
+| 8.5 GHz | ss_cold | 8.188, 9.371 | none reaches 7.97 GHz | at least 0.44 V |
+| 8.5 GHz | ss_hot | 7.767, 8.754 | at most 0.26 V | none reaches 8.88 GHz |
+| 8.5 GHz | ff_hot | 7.569, 8.599 | at most 0.39 V | none reaches 8.95 GHz |
+| 10.5 GHz | tt | 9.278, 11.290 | at most 0.20 V | at least 0.78 V |
+| 10.5 GHz | ss_cold | 9.555, 11.589 | at most 0.04 V | at least 0.59 V |
+| 10.5 GHz | ss_hot | 9.350, 11.235 | at most 0.28 V | at least 0.61 V |
+| 10.5 GHz | ff_hot | 9.036, 10.935 | at most 0.38 V | none reaches 11.18 GHz |
+
+So the tank itself is short of span. It covers 13 to 14% (8.5 GHz) and 19 to 22% (10.5 GHz) of f0 over 0 to 0.8 V, while each range needs 2 (fL + one step) of 8.5 to 16% at a corner plus the corner spread that the follower does not cancel. Both ranges also sit 1 to 3% low at the hot corners after the bank divider. What is still to be done, in this order: re-centre both ranges about 2% higher (smaller bank and varactor against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.1 to 7.7%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because it reads the locked bench's figures from the old deck's log (see the report on files outside this block).
 
 Output buffer swing at ss_hot
 -----------------------------
@@ -132,7 +151,7 @@ With the output buffer cut to 1.7 mA and its bench driven by 0.25 V peak a side 
 Not run with these cells
 ------------------------
 
-Coverage through the tuning bench at every corner, core_tune and startup at the corners other than tt and ss_hot, and the lane bench were not run with these cells.
+The tuning bench (it reads figures the locked deck no longer prints) and the lane bench were not run with these cells.
 
 Time step of the locked bench
 -----------------------------
