@@ -141,7 +141,7 @@ The steepness k holds at every corner, but coverage misses on at least one side 
 | 10.5 GHz | ss_hot | 9.350, 11.235 | at most 0.28 V | at least 0.61 V |
 | 10.5 GHz | ff_hot | 9.036, 10.935 | at most 0.38 V | none reaches 11.18 GHz |
 
-So the tank itself is short of span. It covers 13 to 14% (8.5 GHz) and 19 to 22% (10.5 GHz) of f0 over 0 to 0.8 V, while each range needs 2 (fL + one step) of 8.5 to 16% at a corner plus the corner spread that the follower does not cancel. Both ranges also sit 1 to 3% low at the hot corners after the bank divider. What is still to be done, in this order: re-centre both ranges about 2% higher (smaller bank and varactor against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.1 to 7.7%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because it reads the locked bench's figures from the old deck's log (see the report on files outside this block).
+So the tank itself is short of span. It covers 13 to 14% (8.5 GHz) and 19 to 22% (10.5 GHz) of f0 over 0 to 0.8 V, while each range needs 2 (fL + one step) of 8.5 to 16% at a corner plus the corner spread that the follower does not cancel. Both ranges also sit 1 to 3% low at the hot corners after the bank divider. What is still to be done, in this order: re-centre both ranges about 2% higher (smaller bank and varactor against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.1 to 7.7%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because segloc/standin.py still reads the locked figures from the log of the old locked deck instead of calling injection.measure().
 
 Output buffer swing at ss_hot
 -----------------------------
