@@ -98,19 +98,22 @@ The divider cost about 1.4 to 1.8% of f0 in the 10.5 GHz range, because the off 
 Mirror headroom at the slow corners (open)
 ------------------------------------------
 
-An operating point of the core, injector, both buffers and the bias block (reference at DC, tune 0.35 V, range 0) gives Vds - Vdsat (PSP's vdss) at ss_cold and ss_hot as below. The ratio column compares each output with its mirror ratio times the current of its own reference diode.
+An operating point of the final core, injector, both buffers and the bias block (reference at DC, tune 0.35 V, range 0 unless stated) gives Vds - Vdsat (PSP's vdss) at ss_cold and ss_hot as below. The ratio column compares each output with its mirror ratio times the current of its own reference diode.
 
 | Device | Current ss_cold / ss_hot | Vds - Vdsat ss_cold | Vds - Vdsat ss_hot | Output against its ratio |
 |---|---|---|---|---|
 | injector PMOS tail (xmt) | 1.49 / 1.44 mA | +17 mV | -7 mV | 0.91 / 0.92 |
 | fold sinks (xms1, xms2) | 2.02 / 1.83 mA | +10 mV | -35 mV | 0.92 / 0.88 |
-| cascode bias source (xmpb) | 13 / 13 uA | -120 mV | -142 mV | 0.51 / 0.53 |
-| core tail (xmt) | 0.50 / 0.49 mA | +207 mV | +192 mV | 0.94 / 0.96 |
+| cascode bias source (xmpb) | 12.7 / 13.1 uA | -120 mV | -142 mV | 0.62 / 0.67 |
+| core tail (xmt) | 0.51 / 0.50 mA | +210 mV | +188 mV | 0.96 / 0.98 |
+| core tail, 8.5 GHz addition (xmt2, range 1) | 0.23 / 0.23 mA | +174 mV | +148 mV | 0.87 / 0.90 |
 | input buffer tail (xmt) | 1.20 / 1.17 mA | -9 mV | -26 mV | 0.84 / 0.86 |
-| output buffer tail (xmt) | 1.33 / 1.28 mA | +48 mV | +14 mV | 0.88 / 0.89 |
+| output buffer tail (xmt) | 1.54 / 1.48 mA | +24 mV | -12 mV | 0.86 / 0.88 |
 | bias block NMOS output (xbias.xmn1) | 45 / 43 uA | +34 mV | -69 mV | |
 
-Only the core tail meets the 50 mV budget. The injector's PMOS tail and sinks share about 0.9 V between vdd and ground with the PMOS pair, and the cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm) is taller than vdd less one saturation voltage, so its source runs in triode at half its current and the fold nodes sit at 0.25 to 0.26 V. The fold sinks therefore still enter triode, and each locked cycle takes them deeper. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: a cascode bias stack fed from a resistor instead of the PMOS mirror, sinks and tails with a lower saturation voltage (longer and wider), and an input buffer tail with more Vds.
+Only the core's tails meet the 50 mV budget. The injector's PMOS tail and sinks share about 0.9 V between vdd and ground with the PMOS pair. The cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm) is taller than vdd less one saturation voltage, so its source runs in triode at about two thirds of its current and the fold nodes sit at 0.25 to 0.26 V, because the common-gate devices need 0.77 V of Vgs there. The fold sinks therefore still enter triode, and each locked cycle takes them deeper. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: wider common-gate devices for less Vgs, so that the fold nodes can rise, a cascode bias stack fed from a resistor instead of the PMOS mirror, sinks and tails with a lower saturation voltage, and input and output buffer tails with more Vds.
+
+The pair's transconductance at the ss_hot operating point is 2.29 mS a device (10.5 GHz range) and 2.92 mS (8.5 GHz range). With Rp taken from the locked bench's effective Q at ss_hot (Q = K f0 / (2 fL), 8.5 and 7.8, so 1.32 and 0.97 kohm differential), gm Rp is 3.0 and 2.8 (estimate).
 
 Tuning coverage with the larger locking range (open)
 ----------------------------------------------------
