@@ -111,7 +111,9 @@ An operating point of the final core, injector, both buffers and the bias block 
 | output buffer tail (xmt) | 1.54 / 1.48 mA | +24 mV | -12 mV | 0.86 / 0.88 |
 | bias block NMOS output (xbias.xmn1) | 45 / 43 uA | +34 mV | -69 mV | |
 
-Only the core's tails meet the 50 mV budget. The injector's PMOS tail and sinks share about 0.9 V between vdd and ground with the PMOS pair. The cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm) is taller than vdd less one saturation voltage, so its source runs in triode at about two thirds of its current and the fold nodes sit at 0.25 to 0.26 V, because the common-gate devices need 0.77 V of Vgs there. The fold sinks therefore still enter triode, and each locked cycle takes them deeper. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: wider common-gate devices for less Vgs, so that the fold nodes can rise, a cascode bias stack fed from a resistor instead of the PMOS mirror, sinks and tails with a lower saturation voltage, and input and output buffer tails with more Vds.
+Only the core's tails meet the 50 mV budget. The injector's PMOS tail and sinks share about 0.9 V between vdd and ground with the PMOS pair. The cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm) is taller than vdd less one saturation voltage, so its source runs in triode at about two thirds of its current and the fold nodes sit at 0.25 to 0.26 V, because the common-gate devices need 0.77 V of Vgs there. The fold sinks therefore still enter triode, and each locked cycle takes them deeper. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: wider common-gate devices for less Vgs, so that the fold nodes can rise (tried once below), a cascode bias stack fed from a resistor instead of the PMOS mirror, sinks and tails with a lower saturation voltage, and input and output buffer tails with more Vds.
+
+A copy of the final cells with common-gate devices of 28 um instead of 16 um (same 0.2 um length) was run on the locked bench and an operating point at ss_hot. The fold nodes rose from 0.26 to 0.33 V, the sinks came out of triode (Vds - Vdsat +36 mV instead of -35 mV) and carried 1.94 mA instead of 1.83 mA, and Iinj/Iosc at ss_hot rose from 0.66 to 0.77 (8.5 GHz) and from 0.71 to 0.84 (10.5 GHz), with fL/f0 of 4.8 and 5.0%. The larger drains lowered f0 by about 1.3%. That copy would put Iinj/Iosc above 1 at tt in the 10.5 GHz range, so it needs a smaller PMOS tail and sinks with it, which also lowers the locked swing and the lane's power. It is the next step for the fold headroom and was not adopted, because the other corners, start-up and coverage were not run with it.
 
 The pair's transconductance at the ss_hot operating point is 2.29 mS a device (10.5 GHz range) and 2.92 mS (8.5 GHz range). With Rp taken from the locked bench's effective Q at ss_hot (Q = K f0 / (2 fL), 8.5 and 7.8, so 1.32 and 0.97 kohm differential), gm Rp is 3.0 and 2.8 (estimate).
 
@@ -173,4 +175,17 @@ The core's own free-running f0 was run with the kit's mismatch models (MOS, rppd
 | core, input and output buffer diodes of 4 um by 1 um, core tails at 1 um | 7 | 4.19 MHz | 2.36 MHz |
 | final cells (core tail mirror at 1 um, bank divider) | 30 | 8.24 MHz | 5.12 MHz |
 
-The budget is 3.5 MHz a lane. Sample by sample, the 1 um varactors moved f0 almost exactly as the 0.5 um ones did (correlation 0.98), so the varactors' length variation is about 2.8 MHz of the 8.75 MHz and the rest comes from other devices. The third row changed three mirrors at once and had only 7 samples, and the final cells kept only the core's mirror change, which gave little, so the large share lies in the output or input buffer's bias or in the injector, and the split by device group is still to be run.
+The budget is 3.5 MHz a lane. Sample by sample, the 1 um varactors moved f0 almost exactly as the 0.5 um ones did (correlation 0.98), so the varactors' length variation is about 2.8 MHz of the 8.75 MHz and the rest comes from other devices. The third row changed three mirrors at once and had only 7 samples, and the final cells kept only the core's mirror change, which gave little.
+
+A split by device group was then run on the final cells, with the kit's mismatch switched off (mm_ok=0) on every MOS device outside the group, 10 seeds each. With 10 samples each sigma is uncertain by about a quarter, which is why the groups add up to more than the whole.
+
+| Group with mismatch | sigma, 10.5 GHz range | sigma, 8.5 GHz range |
+|---|---|---|
+| varactors | 8.3 MHz | 4.7 MHz |
+| core pair | 5.7 MHz | 3.8 MHz |
+| output buffer | 3.2 MHz | 2.0 MHz |
+| core tail mirror, bank switch and its inverter | 2.0 MHz | 1.1 MHz |
+| injector | 0.9 MHz | 1.7 MHz |
+| input buffer | 0.1 MHz | 1.1 MHz |
+
+The varactors and the core pair hold most of it. Since the 1 um varactors moved f0 nearly as the 0.5 um ones did, the varactors' share is not their length but their threshold and mobility draws, which scale with area, and the area is set by the capacitance the tank needs. Larger pair devices, a varactor with less C-V slope at the operating point, and a larger output buffer pair are the candidates, none of them tried yet.
