@@ -7,8 +7,8 @@
 * swing at ss_hot, because Iinj/Iosc rises as Iosc falls against a fixed injector.
 * ss_cold DC: tail 0.39 to 0.42 V; ss_hot DC: tail 0.43 to 0.46 V
 xmd ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 50 uA reference diode, 4 um2 because the tail current moves f0 through the swing
-xmt tail ibias vss vss sg13_lv_nmos w=48u l=1u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u $ 12x, 0.6 mA in the 10.5 GHz range, for Iinj/Iosc above 0.65 at ss_hot
-xmt2 tail ibias tail_sw vss sg13_lv_nmos w=24u l=1u ng=12 as=4.96p ad=4.96p ps=32.96u pd=32.96u $ 6x more, 0.9 mA in the 8.5 GHz range, whose bank costs Q
+xmt tail ibias vss vss sg13_lv_nmos w=52u l=1u ng=26 as=10.5p ad=9.9p ps=66.8u pd=61.9u $ 13x, 0.65 mA in the 10.5 GHz range, Iinj/Iosc 0.75 at ss_hot and below 1 at tt
+xmt2 tail ibias tail_sw vss sg13_lv_nmos w=20u l=1u ng=10 as=4.2p ad=4.2p ps=28.2u pd=28.2u $ 5x more, 0.9 mA in the 8.5 GHz range, whose bank costs Q
 xsw tail_sw range vss vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 20 ohm, 17 mV off the added mirror's drain
 
 * cross-coupled pair

@@ -17,21 +17,21 @@ xcg gbias vss cap_cmim w=10u l=10u
 
 * PMOS common-source pair
 * ss_hot DC: src 0.89 V, gbias 0.06 V, fold 0.26 V, cas 1.03 V; ss_cold DC: src 0.91 V, fold 0.25 V
-xmt src pref vdd vdd sg13_lv_pmos w=320u l=0.5u ng=160 as=61.6p ad=60.8p ps=386.4u pd=380.8u $ 40x, 2.0 mA, above the core tail of either range; 2.5 mA sinks keep the common-gate devices on
+xmt src pref vdd vdd sg13_lv_pmos w=288u l=0.5u ng=144 as=55.4p ad=54.7p ps=347.8u pd=342.7u $ 36x, 1.8 mA, above the core tail of either range; 2.25 mA sinks keep the common-gate devices on
 xm1 fold_a inp src vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ gate capacitance matched to the buffer's own output capacitance
 xm2 fold_b inn src vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 xrb1 inp gbias vss rppd w=0.5u l=20u b=0 m=1 $ 10 kohm, far below the coupling corner
 xrb2 inn gbias vss rppd w=0.5u l=20u b=0 m=1
 
 * fold sinks
-xms1 fold_a ibias vss vss sg13_lv_nmos w=50u l=0.3u ng=25 as=10.2p ad=9.6p ps=64.9u pd=59.6u $ 50x, 2.5 mA, 1.25 times the PMOS tail; 50 um instead of 70 um for less fold capacitance
-xms2 fold_b ibias vss vss sg13_lv_nmos w=50u l=0.3u ng=25 as=10.2p ad=9.6p ps=64.9u pd=59.6u
+xms1 fold_a ibias vss vss sg13_lv_nmos w=45u l=0.3u ng=15 as=9.3p ad=8.6p ps=57.5u pd=52.2u $ 45x, 2.25 mA, 1.25 times the PMOS tail; 45 um instead of 70 um for less fold capacitance
+xms2 fold_b ibias vss vss sg13_lv_nmos w=45u l=0.3u ng=15 as=9.3p ad=8.6p ps=57.5u pd=52.2u
 
 * common-gate devices into the tank
 * The fold node driven from inp feeds tank_n: inp high steers current away from fold_a,
 * so the device on tank_n sinks more and tank_n falls while tank_p rises with inp.
-xm3 tank_n cas fold_a vss sg13_lv_nmos w=16u l=0.2u ng=4 as=3.84p ad=3.84p ps=22.9u pd=22.9u $ 0.2 um for more output resistance, so the fold transfer follows the tank less
-xm4 tank_p cas fold_b vss sg13_lv_nmos w=16u l=0.2u ng=4 as=3.84p ad=3.84p ps=22.9u pd=22.9u
+xm3 tank_n cas fold_a vss sg13_lv_nmos w=28u l=0.2u ng=7 as=6.72p ad=6.72p ps=39.9u pd=39.9u $ 0.2 um for output resistance; 28 um for less Vgs, so the fold nodes sit above the sinks' saturation voltage
+xm4 tank_p cas fold_b vss sg13_lv_nmos w=28u l=0.2u ng=7 as=6.72p ad=6.72p ps=39.9u pd=39.9u
 
 * wire loads
 xcw1 tank_p vss cparasitic c=1f
