@@ -63,27 +63,29 @@ Attempt 2 was attempt 1 with the 600 mV reference. It gave Iinj/Iosc of 0.71 and
 
 Attempt 3 raised the PMOS tail to 2.0 mA (40x) with 2.5 mA sinks of 50 um, cut the output buffer to 1.7 mA to hold the lane's power, and cut the core tail to 0.65 mA. Iinj/Iosc at ss_hot came to 0.64 (8.5 GHz) and 0.65 (10.5 GHz).
 
-The final design has the core tail at 12x (0.6 mA) in the 10.5 GHz range and 18x (0.9 mA) in the 8.5 GHz range, varactors of 22 um for the range centres, the core's tail mirror at 1 um and the off bank nodes at two thirds of vdd (see the oxide entry). The locked bench gives:
+Attempt 4 kept the core tail at 12x and 18x, moved the core's tail mirror to 1 um and held the off bank nodes at two thirds of vdd (see the oxide entry). Iinj/Iosc was 0.86 and 0.98 at tt, 0.81 and 0.93 at ss_cold, 0.66 and 0.71 at ss_hot and 0.83 and 0.98 at ff_hot, with fL/f0 of 4.1 to 7.7%. The fold sinks were still in triode at ss_hot (next entry but one), because the 16 um common-gate devices needed 0.77 V of Vgs and held the fold nodes at 0.26 V.
+
+The final design widens the common-gate devices to 28 um, which lifts the fold nodes to about 0.33 V at ss_hot and takes the sinks out of triode. The fold transfer rose so much that the injector could shrink to a 1.8 mA PMOS tail (36x) with 2.25 mA sinks, and the core tail went to 13x (0.65 mA) in the 10.5 GHz range and 13x + 5x (0.9 mA) in the 8.5 GHz range, so that Iinj/Iosc stays below 1 at tt. The locked bench gives (tt and ss_hot from the same deck on a copy of the final cells, ss_cold and ff_hot from the bench):
 
 | Corner | Range | f0 at tune 0.35 V (GHz) | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
 |---|---|---|---|---|---|
-| tt | 8.5 GHz | 8.409 | 5.60% | 0.856 | 1.18 |
-| tt | 10.5 GHz | 10.223 | 7.03% | 0.982 | 1.16 |
-| ss_cold | 8.5 GHz | 8.876 | 5.98% | 0.810 | 1.15 |
-| ss_cold | 10.5 GHz | 10.707 | 7.67% | 0.931 | 1.12 |
-| ss_hot | 8.5 GHz | 8.261 | 4.22% | 0.662 | 0.89 |
-| ss_hot | 10.5 GHz | 10.261 | 4.14% | 0.706 | 0.95 |
-| ff_hot | 8.5 GHz | 7.983 | 5.02% | 0.831 | 1.13 |
-| ff_hot | 10.5 GHz | 9.759 | 5.93% | 0.978 | 1.13 |
+| tt | 8.5 GHz | 8.301 | 5.70% | 0.870 | 1.19 |
+| tt | 10.5 GHz | 10.033 | 6.97% | 0.921 | 1.19 |
+| ss_cold | 8.5 GHz | 8.747 | 6.43% | 0.862 | 1.18 |
+| ss_cold | 10.5 GHz | 10.482 | 8.09% | 0.920 | 1.17 |
+| ss_hot | 8.5 GHz | 8.154 | 4.58% | 0.738 | 0.94 |
+| ss_hot | 10.5 GHz | 10.064 | 4.63% | 0.740 | 1.02 |
+| ff_hot | 8.5 GHz | 7.892 | 4.91% | 0.818 | 1.12 |
+| ff_hot | 10.5 GHz | 9.596 | 5.58% | 0.889 | 1.15 |
 
-Both rows are met at every corner, with the least margin in the 8.5 GHz range at ss_hot (0.662). The price is a locking range that spreads 1.85 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (see the coverage entry), and the larger locked swing raised the oxide stress (next entry).
+Both rows are met at every corner, with the least margin at ss_hot (0.738). The price is a locking range that spreads 1.8 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (see the coverage entry), and the larger locked swing raised the oxide stress (next entry).
 
 Tank peak across the lv gate oxide
 ----------------------------------
 
-The SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) states the thin-oxide NMOS and PMOS condition as V_GS at most 1.65 V at 125 C. The locked tank swings above vdd, because the coil's centre tap sits at vdd. The locked bench at ff_hot (1.26 V) measured tank peaks of 1.81 to 1.85 V, at tt 1.74 to 1.82 V and at ss_hot 1.52 to 1.59 V.
+The SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) states the thin-oxide NMOS and PMOS condition as V_GS at most 1.65 V at 125 C. The locked tank swings above vdd, because the coil's centre tap sits at vdd. With the final cells the locked bench measures tank peaks of 1.82 to 1.87 V at ff_hot (1.26 V), 1.82 to 1.84 V at tt, 1.76 V at ss_cold and 1.58 to 1.65 V at ss_hot.
 
-In the first version of the enlarged core the off bank nodes were held at vdd through 20 kohm, so in the 10.5 GHz range they followed the tank's swing through the bank up to about 1.85 V with the switch's gate at 0 V, 0.2 V over the rating. The off bank nodes are now held at two thirds of vdd by a 40 kohm and 80 kohm divider. A locked run at ff_hot in the 10.5 GHz range (tune 0.35 V, every node of interest saved) then gives:
+In the first version of the enlarged core the off bank nodes were held at vdd through 20 kohm, so in the 10.5 GHz range they followed the tank's swing through the bank up to about 1.85 V with the switch's gate at 0 V, 0.2 V over the rating. The off bank nodes are now held at two thirds of vdd by a 40 kohm and 80 kohm divider. A locked run at ff_hot in the 10.5 GHz range (tune 0.35 V, every node of interest saved, the cells of attempt 4 with a tank peak of 1.84 V, 0.03 V below the final cells) then gives:
 
 | Oxide | Peak across the oxide | Margin to 1.65 V |
 |---|---|---|
