@@ -115,8 +115,6 @@ An operating point of the final core, injector, both buffers and the bias block 
 
 Only the core's tails meet the 50 mV budget. The injector's PMOS tail and sinks share about 0.9 V between vdd and ground with the PMOS pair. The cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm) is taller than vdd less one saturation voltage, so its source runs in triode at about two thirds of its current and the fold nodes sit at 0.25 to 0.26 V, because the common-gate devices need 0.77 V of Vgs there. The fold sinks therefore still enter triode, and each locked cycle takes them deeper. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: wider common-gate devices for less Vgs, so that the fold nodes can rise (tried once below), a cascode bias stack fed from a resistor instead of the PMOS mirror, sinks and tails with a lower saturation voltage, and input and output buffer tails with more Vds.
 
-A copy of the final cells with common-gate devices of 28 um instead of 16 um (same 0.2 um length) was run on the locked bench and an operating point at ss_hot. The fold nodes rose from 0.26 to 0.33 V, the sinks came out of triode (Vds - Vdsat +36 mV instead of -35 mV) and carried 1.94 mA instead of 1.83 mA, and Iinj/Iosc at ss_hot rose from 0.66 to 0.77 (8.5 GHz) and from 0.71 to 0.84 (10.5 GHz), with fL/f0 of 4.8 and 5.0%. The larger drains lowered f0 by about 1.3%. That copy would put Iinj/Iosc above 1 at tt in the 10.5 GHz range, so it needs a smaller PMOS tail and sinks with it, which also lowers the locked swing and the lane's power. It is the next step for the fold headroom and was not adopted, because the other corners, start-up and coverage were not run with it.
-
 The pair's transconductance at the ss_hot operating point is 2.29 mS a device (10.5 GHz range) and 2.92 mS (8.5 GHz range). With Rp taken from the locked bench's effective Q at ss_hot (Q = K f0 / (2 fL), 8.5 and 7.8, so 1.32 and 0.97 kohm differential), gm Rp is 3.0 and 2.8 (estimate).
 
 Tuning coverage with the larger locking range (open)
@@ -126,29 +124,29 @@ The core_tune bench (trapezoidal, 1 ps, injector, output buffer, latch and the l
 
 | Range | Corner | tune, code 0 to 63 (V) | f0, code 0 to 63 (GHz) | Low margin | High margin | k |
 |---|---|---|---|---|---|---|
-| 8.5 GHz | tt | 0.101 to 0.599 | 7.979 to 8.810 | +0.35% | -2.13% | 1.14 |
-| 8.5 GHz | ss_cold | 0.040 to 0.495 | 8.252 to 9.123 | -3.25% | +1.16% | 1.17 |
-| 8.5 GHz | ss_hot | 0.089 to 0.536 | 7.861 to 8.543 | +3.16% | -3.86% | 1.16 |
-| 8.5 GHz | ff_hot | 0.178 to 0.707 | 7.738 to 8.514 | +3.78% | -5.03% | 1.14 |
-| 10.5 GHz | tt | 0.150 to 0.500 | 9.599 to 10.701 | +1.37% | -5.29% | 1.08 |
-| 10.5 GHz | ss_cold | 0.076 to 0.402 | 9.756 to 10.877 | -0.77% | -4.26% | 1.09 |
-| 10.5 GHz | ss_hot | 0.129 to 0.445 | 9.622 to 10.552 | +4.07% | -3.80% | 1.10 |
-| 10.5 GHz | ff_hot | 0.232 to 0.602 | 9.440 to 10.510 | +3.99% | -6.01% | 1.08 |
+| 8.5 GHz | tt | 0.101 to 0.599 | 7.889 to 8.684 | +1.32% | -3.70% | 1.14 |
+| 8.5 GHz | ss_cold | 0.040 to 0.495 | 8.153 to 8.982 | -2.52% | -0.94% | 1.17 |
+| 8.5 GHz | ss_hot | 0.089 to 0.536 | 7.769 to 8.424 | +3.88% | -5.62% | 1.18 |
+| 8.5 GHz | ff_hot | 0.178 to 0.707 | 7.655 to 8.402 | +4.87% | -6.23% | 1.14 |
+| 10.5 GHz | tt | 0.150 to 0.500 | 9.453 to 10.472 | +2.84% | -7.40% | 1.07 |
+| 10.5 GHz | ss_cold | 0.076 to 0.402 | 9.606 to 10.637 | +0.25% | -6.96% | 1.08 |
+| 10.5 GHz | ss_hot | 0.129 to 0.445 | 9.465 to 10.332 | +5.08% | -6.37% | 1.08 |
+| 10.5 GHz | ff_hot | 0.232 to 0.602 | 9.297 to 10.292 | +5.72% | -7.73% | 1.07 |
 
-The steepness k holds at every corner, but coverage misses on at least one side at every corner. Other tune windows do not close it. Over the whole 0 to 0.8 V that core_tune samples, the core's own f0 spans:
+The steepness k holds at every corner, but coverage misses on the high side at every corner and on the low side at ss_cold in the 8.5 GHz range. Other tune windows do not close it. Over the whole 0 to 0.8 V that core_tune samples, the core's own f0 (one step taken as 0.3% of fref) gives:
 
 | Range | Corner | f0 at tune 0 and 0.8 V (GHz) | tune needed for the low side | tune needed for the high side |
 |---|---|---|---|---|
-| 8.5 GHz | tt | 7.857, 8.983 | at most 0.11 V | none reaches 8.99 GHz |
-| 8.5 GHz | ss_cold | 8.188, 9.371 | none reaches 7.97 GHz | at least 0.44 V |
-| 8.5 GHz | ss_hot | 7.767, 8.754 | at most 0.26 V | none reaches 8.88 GHz |
-| 8.5 GHz | ff_hot | 7.569, 8.599 | at most 0.39 V | none reaches 8.95 GHz |
-| 10.5 GHz | tt | 9.278, 11.290 | at most 0.20 V | at least 0.78 V |
-| 10.5 GHz | ss_cold | 9.555, 11.589 | at most 0.04 V | at least 0.59 V |
-| 10.5 GHz | ss_hot | 9.350, 11.235 | at most 0.28 V | at least 0.61 V |
-| 10.5 GHz | ff_hot | 9.036, 10.935 | at most 0.38 V | none reaches 11.18 GHz |
+| 8.5 GHz | tt | 7.772, 8.850 | at most 0.17 V | none reaches 9.01 GHz |
+| 8.5 GHz | ss_cold | 8.091, 9.218 | none reaches 7.93 GHz | at least 0.57 V |
+| 8.5 GHz | ss_hot | 7.669, 8.625 | at most 0.31 V | none reaches 8.91 GHz |
+| 8.5 GHz | ff_hot | 7.493, 8.483 | at most 0.45 V | none reaches 8.94 GHz |
+| 10.5 GHz | tt | 9.144, 11.024 | at most 0.25 V | none reaches 11.26 GHz |
+| 10.5 GHz | ss_cold | 9.413, 11.307 | at most 0.08 V | none reaches 11.38 GHz |
+| 10.5 GHz | ss_hot | 9.221, 10.971 | at most 0.32 V | none reaches 11.02 GHz |
+| 10.5 GHz | ff_hot | 8.907, 10.688 | at most 0.45 V | none reaches 11.12 GHz |
 
-So the tank itself is short of span. It covers 13 to 14% (8.5 GHz) and 19 to 22% (10.5 GHz) of f0 over 0 to 0.8 V, while each range needs 2 (fL + one step) of 8.5 to 16% at a corner plus the corner spread that the follower does not cancel. Both ranges also sit 1 to 3% low at the hot corners after the bank divider. What is still to be done, in this order: re-centre both ranges about 2% higher (smaller bank and varactor against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.1 to 7.7%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because segloc/standin.py still reads the locked figures from the log of the old locked deck instead of calling injection.measure().
+So the tank itself sits too low and is short of span. It covers 13 to 14% (8.5 GHz) and 18 to 20% (10.5 GHz) of f0 over 0 to 0.8 V, while each range needs 2 (fL + one step) of 9.8 to 16.8% at a corner plus the corner spread that the follower does not cancel, and both ranges sit 2 to 4% low since the bank divider and the 28 um common-gate devices added capacitance. What is still to be done, in this order: re-centre both ranges about 3% higher (smaller bank and varactors against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.6 to 8.1%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because segloc/standin.py still reads the locked figures from the log of the old locked deck instead of calling injection.measure().
 
 Output buffer swing at ss_hot
 -----------------------------
@@ -175,11 +173,11 @@ The core's own free-running f0 was run with the kit's mismatch models (MOS, rppd
 | core tail mirror at 0.5 um, bank nodes at vdd | 30 | 8.75 MHz | 4.99 MHz |
 | the same with varactors of 11 um by 1 um | 12 | 6.66 MHz | 4.00 MHz |
 | core, input and output buffer diodes of 4 um by 1 um, core tails at 1 um | 7 | 4.19 MHz | 2.36 MHz |
-| final cells (core tail mirror at 1 um, bank divider) | 30 | 8.24 MHz | 5.12 MHz |
+| cells of attempt 4 (core tail mirror at 1 um, bank divider) | 30 | 8.24 MHz | 5.12 MHz |
 
 The budget is 3.5 MHz a lane. Sample by sample, the 1 um varactors moved f0 almost exactly as the 0.5 um ones did (correlation 0.98), so the varactors' length variation is about 2.8 MHz of the 8.75 MHz and the rest comes from other devices. The third row changed three mirrors at once and had only 7 samples, and the final cells kept only the core's mirror change, which gave little.
 
-A split by device group was then run on the final cells, with the kit's mismatch switched off (mm_ok=0) on every MOS device outside the group, 10 seeds each. With 10 samples each sigma is uncertain by about a quarter, which is why the groups add up to more than the whole.
+A split by device group was then run on the cells of attempt 4, with the kit's mismatch switched off (mm_ok=0) on every MOS device outside the group, 10 seeds each. With 10 samples each sigma is uncertain by about a quarter, which is why the groups add up to more than the whole.
 
 | Group with mismatch | sigma, 10.5 GHz range | sigma, 8.5 GHz range |
 |---|---|---|
@@ -190,4 +188,4 @@ A split by device group was then run on the final cells, with the kit's mismatch
 | injector | 0.9 MHz | 1.7 MHz |
 | input buffer | 0.1 MHz | 1.1 MHz |
 
-The varactors and the core pair hold most of it. Since the 1 um varactors moved f0 nearly as the 0.5 um ones did, the varactors' share is not their length but their threshold and mobility draws, which scale with area, and the area is set by the capacitance the tank needs. Larger pair devices, a varactor with less C-V slope at the operating point, and a larger output buffer pair are the candidates, none of them tried yet.
+The varactors and the core pair hold most of it. Since the 1 um varactors moved f0 nearly as the 0.5 um ones did, the varactors' share is not their length but their threshold and mobility draws, which scale with area, and the area is set by the capacitance the tank needs. Larger pair devices, a varactor with less C-V slope at the operating point, and a larger output buffer pair are the candidates, none of them tried yet. The final cells differ from attempt 4 only in the injector and the core tail currents, whose groups held 0.9 to 2 MHz, and their mismatch run was not repeated.
