@@ -146,7 +146,7 @@ The steepness k holds at every corner, but coverage misses on the high side at e
 | 10.5 GHz | ss_hot | 9.221, 10.971 | at most 0.32 V | none reaches 11.02 GHz |
 | 10.5 GHz | ff_hot | 8.907, 10.688 | at most 0.45 V | none reaches 11.12 GHz |
 
-So the tank itself sits too low and is short of span. It covers 13 to 14% (8.5 GHz) and 18 to 20% (10.5 GHz) of f0 over 0 to 0.8 V, while each range needs 2 (fL + one step) of 9.8 to 16.8% at a corner plus the corner spread that the follower does not cancel, and both ranges sit 2 to 4% low since the bank divider and the 28 um common-gate devices added capacitance. What is still to be done, in this order: re-centre both ranges about 3% higher (smaller bank and varactors against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.6 to 8.1%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because segloc/standin.py still reads the locked figures from the log of the old locked deck instead of calling injection.measure().
+So the tank itself sits too low and is short of span. It covers 11 to 13% (8.5 GHz) and 17 to 18% (10.5 GHz) of the range centre over 0 to 0.8 V, while each range needs 2 (fL + one step) of 9.8 to 16.8% at a corner plus the corner spread that the follower does not cancel, and at tune 0.35 V both ranges sit 2 to 4.5% low at tt since the bank divider and the 28 um common-gate devices added capacitance. What is still to be done, in this order: re-centre both ranges 2 to 4% higher (smaller bank and varactors against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.6 to 8.1%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because segloc/standin.py still reads the locked figures from the log of the old locked deck instead of calling injection.measure().
 
 Output buffer swing at ss_hot
 -----------------------------
