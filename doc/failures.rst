@@ -156,7 +156,7 @@ With the output buffer cut to 1.7 mA and its bench driven by 0.25 V peak a side 
 Not run with these cells
 ------------------------
 
-The tuning bench (it reads figures the locked deck no longer prints) and the lane bench were not run with these cells.
+The tuning bench (it reads figures the locked deck no longer prints), the lane bench, the core f0 mismatch run and the inbuf bench were not repeated with the final cells; the mismatch figures above are of the cells of attempt 4.
 
 Time step of the locked bench
 -----------------------------
