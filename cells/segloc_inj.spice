@@ -16,7 +16,7 @@ xcc cas vss cap_cmim w=16u l=16u $ AC ground for the common-gate gates
 xcg gbias vss cap_cmim w=10u l=10u
 
 * PMOS common-source pair
-* ss_hot DC: src 0.89 V, gbias 0.06 V, fold 0.26 V, cas 1.03 V; ss_cold DC: src 0.91 V, fold 0.25 V
+* ss_hot DC: src 0.88 V, gbias 0.06 V, fold 0.34 V, cas 1.03 V; ss_cold DC: src 0.90 V, fold 0.32 V
 xmt src pref vdd vdd sg13_lv_pmos w=288u l=0.5u ng=144 as=55.4p ad=54.7p ps=347.8u pd=342.7u $ 36x, 1.8 mA, above the core tail of either range; 2.25 mA sinks keep the common-gate devices on
 xm1 fold_a inp src vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ gate capacitance matched to the buffer's own output capacitance
 xm2 fold_b inn src vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u

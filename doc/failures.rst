@@ -104,18 +104,18 @@ An operating point of the final core, injector, both buffers and the bias block 
 
 | Device | Current ss_cold / ss_hot | Vds - Vdsat ss_cold | Vds - Vdsat ss_hot | Output against its ratio |
 |---|---|---|---|---|
-| injector PMOS tail (xmt) | 1.49 / 1.44 mA | +17 mV | -7 mV | 0.91 / 0.92 |
-| fold sinks (xms1, xms2) | 2.02 / 1.83 mA | +10 mV | -35 mV | 0.92 / 0.88 |
+| injector PMOS tail (xmt) | 1.35 / 1.31 mA | +27 mV | +3 mV | 0.91 / 0.93 |
+| fold sinks (xms1, xms2) | 2.02 / 1.84 mA | +75 mV | +36 mV | 1.02 / 0.99 |
 | cascode bias source (xmpb) | 12.7 / 13.1 uA | -120 mV | -142 mV | 0.62 / 0.67 |
-| core tail (xmt) | 0.51 / 0.50 mA | +210 mV | +188 mV | 0.96 / 0.98 |
-| core tail, 8.5 GHz addition (xmt2, range 1) | 0.23 / 0.23 mA | +174 mV | +148 mV | 0.87 / 0.90 |
+| core tail (xmt) | 0.56 / 0.54 mA | +203 mV | +181 mV | 0.96 / 0.98 |
+| core tail, 8.5 GHz addition (xmt2, range 1) | 0.20 / 0.19 mA | +173 mV | +148 mV | 0.89 / 0.91 |
 | input buffer tail (xmt) | 1.20 / 1.17 mA | -9 mV | -26 mV | 0.84 / 0.86 |
 | output buffer tail (xmt) | 1.54 / 1.48 mA | +24 mV | -12 mV | 0.86 / 0.88 |
 | bias block NMOS output (xbias.xmn1) | 45 / 43 uA | +34 mV | -69 mV | |
 
-Only the core's tails meet the 50 mV budget. The injector's PMOS tail and sinks share about 0.9 V between vdd and ground with the PMOS pair. The cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm) is taller than vdd less one saturation voltage, so its source runs in triode at about two thirds of its current and the fold nodes sit at 0.25 to 0.26 V, because the common-gate devices need 0.77 V of Vgs there. The fold sinks therefore still enter triode, and each locked cycle takes them deeper. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: wider common-gate devices for less Vgs, so that the fold nodes can rise (tried once below), a cascode bias stack fed from a resistor instead of the PMOS mirror, sinks and tails with a lower saturation voltage, and input and output buffer tails with more Vds.
+The 28 um common-gate devices need less Vgs than the first 16 um ones, so the fold nodes sit at 0.32 V (ss_cold) and 0.34 V (ss_hot) instead of 0.25 to 0.26 V, and the sinks now meet the budget at ss_cold and keep +36 mV at ss_hot. The core's tails meet it with room. Still short are the injector's PMOS tail, which shares about 0.9 V between vdd and ground with the PMOS pair and the sinks, the cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm), which is taller than vdd less one saturation voltage, so its source runs in triode at about two thirds of its current, and the input and output buffer tails. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: a cascode bias stack fed from a resistor instead of the PMOS mirror, a PMOS tail with a lower saturation voltage, and input and output buffer tails with more Vds.
 
-The pair's transconductance at the ss_hot operating point is 2.29 mS a device (10.5 GHz range) and 2.92 mS (8.5 GHz range). With Rp taken from the locked bench's effective Q at ss_hot (Q = K f0 / (2 fL), 8.5 and 7.8, so 1.32 and 0.97 kohm differential), gm Rp is 3.0 and 2.8 (estimate).
+The pair's transconductance at the ss_hot operating point is 2.42 mS a device (10.5 GHz range) and 2.94 mS (8.5 GHz range). With Rp taken from the locked bench's effective Q at ss_hot (Q = K f0 / (2 fL), 8.0 in both ranges, so 1.21 and 0.99 kohm differential), gm Rp is 2.9 in both ranges (estimate).
 
 Tuning coverage with the larger locking range (open)
 ----------------------------------------------------
@@ -151,7 +151,7 @@ So the tank itself sits too low and is short of span. It covers 11 to 13% (8.5 G
 Output buffer swing at ss_hot
 -----------------------------
 
-With the output buffer cut to 1.7 mA and its bench driven by 0.25 V peak a side (below the free-running swing at ss_hot), the outbuf bench at ss_hot gave 584 mV peak-to-peak differential at 10.5 GHz against 600 mV. The tail went back to 2.0 mA (40x) with the 300 ohm loads, which gives 701 mV (8.5 GHz) and 639 mV (10.5 GHz) at ss_hot. An operating point at tt puts the lane without its DAC at 8.2 to 8.4 mA with the 1.7 mA buffer, so the lane with its DAC and the 2.0 mA buffer comes to about 10.7 to 11 mW at 1.2 V (estimate; the lane bench was not run).
+With the output buffer cut to 1.7 mA and its bench driven by 0.25 V peak a side (below the free-running swing at ss_hot), the outbuf bench at ss_hot gave 584 mV peak-to-peak differential at 10.5 GHz against 600 mV. The tail went back to 2.0 mA (40x) with the 300 ohm loads, which gives 701 mV (8.5 GHz) and 639 mV (10.5 GHz) at ss_hot. An operating point of the final cells at tt puts the lane without its DAC at 8.43 mA (10.5 GHz range) and 8.62 mA (8.5 GHz range), iref included, so with the DAC's 0.4 mA the lane comes to about 10.6 to 10.8 mW at 1.2 V (estimate; the lane bench was not run).
 
 Not run with these cells
 ------------------------
