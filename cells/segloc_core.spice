@@ -18,7 +18,7 @@ xm2 tank_n tank_p tail vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.64p ad=2.04p ps=
 * varactors
 * Gate on the tank, channel and well on tune. The accumulation edge of this device
 * sits at tune 0.1 to 0.6 V with the gate at vdd, inside an NMOS follower's range.
-xv1 tune tank_p tune tune sg13_lv_pmos w=22u l=0.5u ng=11 as=4.7p ad=4.7p ps=30.7u pd=30.7u $ with the 2.4 nH coil, puts the range centres near tune 0.35 V at tt
+xv1 tune tank_p tune tune sg13_lv_pmos w=22u l=0.5u ng=11 as=4.7p ad=4.7p ps=30.7u pd=30.7u $ sized with the 2.4 nH coil; at tt, tune 0.35 V gives 8.30 and 10.03 GHz
 xv2 tune tank_n tune tune sg13_lv_pmos w=22u l=0.5u ng=11 as=4.7p ad=4.7p ps=30.7u pd=30.7u
 
 * range bank, on when range is high

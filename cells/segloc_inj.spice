@@ -9,7 +9,7 @@ xmpd pref pref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u 
 xmpb cas pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 25 uA into the cascode bias stack
 
 * cascode and gate bias
-xrg1 gbias vss vss rppd w=0.5u l=7.8u b=0 m=1 $ 4 kohm, about 0.1 V gate bias, so the PMOS tail keeps its Vds at 1.14 V
+xrg1 gbias vss vss rppd w=0.5u l=7.8u b=0 m=1 $ 4 kohm, 0.06 V of gate bias with the stack current at the slow corners, so the PMOS tail keeps its Vds at 1.14 V
 xrg2 casr gbias vss rppd w=0.5u l=34u b=0 m=1 $ 18 kohm, raised with the lower gate bias to hold the fold nodes up
 xmc cas cas casr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ common-gate replica near its average current density
 xcc cas vss cap_cmim w=16u l=16u $ AC ground for the common-gate gates
