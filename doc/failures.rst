@@ -65,7 +65,7 @@ Attempt 3 raised the PMOS tail to 2.0 mA (40x) with 2.5 mA sinks of 50 um, cut t
 
 Attempt 4 kept the core tail at 12x and 18x, moved the core's tail mirror to 1 um and held the off bank nodes at two thirds of vdd (see the oxide entry). Iinj/Iosc was 0.86 and 0.98 at tt, 0.81 and 0.93 at ss_cold, 0.66 and 0.71 at ss_hot and 0.83 and 0.98 at ff_hot, with fL/f0 of 4.1 to 7.7%. The fold sinks were still in triode at ss_hot (next entry but one), because the 16 um common-gate devices needed 0.77 V of Vgs and held the fold nodes at 0.26 V.
 
-The final design widens the common-gate devices to 28 um, which lifts the fold nodes to about 0.33 V at ss_hot and takes the sinks out of triode. The fold transfer rose so much that the injector could shrink to a 1.8 mA PMOS tail (36x) with 2.25 mA sinks, and the core tail went to 13x (0.65 mA) in the 10.5 GHz range and 13x + 5x (0.9 mA) in the 8.5 GHz range, so that Iinj/Iosc stays below 1 at tt. The locked bench gives (tt and ss_hot from the same deck on a copy of the final cells, ss_cold and ff_hot from the bench):
+The final design widens the common-gate devices to 28 um, which lifts the fold nodes to about 0.33 V at ss_hot and takes the sinks out of triode. The fold transfer rose so much that the injector could shrink to a 1.8 mA PMOS tail (36x) with 2.25 mA sinks, and the core tail went to 13x (0.65 mA) in the 10.5 GHz range and 13x + 5x (0.9 mA) in the 8.5 GHz range, so that Iinj/Iosc stays below 1 at tt. The locked bench gives, at each corner:
 
 | Corner | Range | f0 at tune 0.35 V (GHz) | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
 |---|---|---|---|---|---|
