@@ -19,7 +19,7 @@ TARGETS = (0.0, 30.0, 60.0, -60.0)
 SEGMENTS = (8e-9, 15e-9, 9e-9, 10e-9)
 EDGE = 50e-12
 STEP = 0.5e-12
-REFERENCE_AMPLITUDE = 0.15  # per side, open circuit: 300 mV peak-to-peak differential at the pins
+REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
 START_SWING = 0.3  # V a side on the tank at the start, near the locked swing
 
 

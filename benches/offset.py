@@ -43,7 +43,7 @@ STEP = 2e-12
 START_SWING = 0.3       # V a side on the tank at the start
 FREE_RUN = (1.0e-9, 2.5e-9)  # window of the free-running f0; the reference starts at its end
 LOCKED = (4.0e-9, 4.6e-9)    # window of the injected and core currents, locked
-REFERENCE_AMPLITUDE = 0.15   # per side, open circuit, as the lane bench
+REFERENCE_AMPLITUDE = 0.3    # per side, open circuit, as the lane bench
 
 
 def deck(nominal, code, data):

@@ -52,6 +52,12 @@ foreach r 0 1
     meas tran afinal max vd from=12n to=15n
     let threshold = 0.9*afinal
     meas tran t90 when vd=$&threshold cross=1
+
+    * A core that never starts ends near its kick, and its t90 would fall on the kick
+    * itself, so it reads as 1 us instead.
+    if afinal < 100*kick
+      let t90 = 1u
+    end
     echo "range $r code $c kick $&kick final $&afinal t90 $&t90"
     if t90 > worst_time
       let worst_time = t90

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from segloc import phase, sim
+from segloc import phase, probes, sim
 
 RANGES = {"8g5": 1, "10g5": 0}
 VECTORS = ("refp", "refn", "tank_p", "tank_n", "iinj", "iosc")
@@ -60,25 +60,6 @@ class RangeResult:
         return 100 * self.fl / self.f0
 
 
-def fundamental(time, signal, frequency, start, stop):
-    """Complex amplitude of the component at frequency over start <= t <= stop.
-
-    The window should hold whole periods. Samples may be unevenly spaced, as
-    ngspice writes them, so the product is integrated by the trapezoidal rule
-    on the samples after adding both window ends by interpolation.
-    """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise phase.MeasurementError(
-            f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    x = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
-    rotation = np.exp(-2j * np.pi * frequency * t)
-    return complex(2 * np.trapezoid(x * rotation, t) / (stop - start))
-
-
 def free_running_f0(time, tank, window=FREE_WINDOW, min_swing=MIN_LOCKED_SWING):
     """Frequency of the differential tank voltage over the last window of the run."""
     time = np.asarray(time, dtype=float)
@@ -113,8 +94,8 @@ def locked_point(time, waves):
 
     window = (time >= start) & (time <= stop)
     amplitude = (np.max(tank[window]) - np.min(tank[window])) / 2
-    injected = fundamental(time, waves["iinj"], fref, start, stop)
-    core = fundamental(time, waves["iosc"], fref, start, stop)
+    injected = phase.fundamental(time, waves["iinj"], fref, start, stop)
+    core = phase.fundamental(time, waves["iosc"], fref, start, stop)
     if abs(core) == 0:
         raise phase.MeasurementError("the core current has no fundamental")
     locked = bool(test.locked and amplitude >= MIN_LOCKED_SWING)
@@ -189,7 +170,32 @@ def results_from(folder):
     return {tag: range_result(*read_runs(folder, pin)) for tag, pin in RANGES.items()}
 
 
+def with_probes(body, netlist):
+    """The locked deck with its current probes found by their nets in the netlist that is
+    simulated, so that an extracted core and injector, whose devices are renumbered and
+    split into fingers, are probed as their schematics are."""
+    def into(subckt, path, gate, node):
+        return probes.branch_current(netlist, subckt, path, gate, node)
+
+    injected = f"({into('segloc_inj', 'xinj', 'cas', 'tank_p')}) - ({into('segloc_inj', 'xinj', 'cas', 'tank_n')})"
+    core = f"({into('segloc_core', 'xcore', 'tank_n', 'tank_p')}) - ({into('segloc_core', 'xcore', 'tank_p', 'tank_n')})"
+    saved = " ".join(probes.probes_of(injected) + probes.probes_of(core))
+    lines = []
+    for line in body.split("\n"):
+        words = line.split()
+        if words[:1] == [".save"] and "[ids]" in line:
+            continue
+        if words[:3] == ["let", "iinj", "="]:
+            line = line[:line.index("let")] + f"let iinj = {injected}"
+        elif words[:3] == ["let", "iosc", "="]:
+            line = line[:line.index("let")] + f"let iosc = {core}"
+        lines.append(line)
+    lines.append(f".save {saved}")
+    return "\n".join(lines)
+
+
 def measure():
     """Run the locked block bench at the bench's corner and measure both ranges."""
-    sim.run("locked", sim.deck_body("benches/locked.sp"))
-    return results_from(sim.folder())
+    netlist = Path(sim.setting("SIGNOFF_NETLIST")).read_text()
+    sim.run("locked", with_probes(sim.deck_body("benches/locked.sp"), netlist))
+    return results_from(sim.folder("locked"))

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from segloc import locking, phase, sim
+from segloc import injection, locking, phase, sim
 
 RANGES = {"8g5": (1, 8.5e9), "10g5": (0, 10.5e9)}
 CODES = 64
@@ -103,14 +103,12 @@ def core_f0(step_scale=1.0):
 
 
 def locked_figures():
-    text = sim.run("locked", sim.deck_body("benches/locked.sp"))
-    values = sim.values(text)
+    """{range tag: (fL/f0, Iinj/Iosc)} from the locked core-and-injector bench."""
     found = {}
-    for tag in RANGES:
-        names = (f"fl_pct_{tag}", f"iinj_ratio_{tag}")
-        if any(name not in values or not np.isfinite(values[name]) for name in names):
-            raise sim.SimulationError(f"the locked bench printed no {' or '.join(names)}")
-        found[tag] = (values[names[0]] / 100, values[names[1]])
+    for tag, result in injection.measure().items():
+        if not result.locked or not np.isfinite(result.fl):
+            raise sim.SimulationError(f"the locked bench did not lock on both sides of f0 in range {tag}")
+        found[tag] = (result.fl / result.f0, result.k)
     return found
 
 

@@ -45,23 +45,6 @@ def locked_pair(fl=0.03 * F0, k=0.6, psi=28.0, offset=-131.0):
     return low, high
 
 
-# fundamentals
-
-def test_fundamental_amplitude_and_phase():
-    time = uneven_time()
-    signal = 0.7e-3 * np.cos(2 * np.pi * F0 * time - 0.5) + 0.2e-3
-    start, stop = 2e-9, 2e-9 + 100 / F0
-    value = injection.fundamental(time, signal, F0, start, stop)
-    assert abs(value) == pytest.approx(0.7e-3, rel=1e-3)
-    assert np.angle(value) == pytest.approx(-0.5, abs=2e-3)
-
-
-def test_fundamental_window_outside_run():
-    time = uneven_time()
-    with pytest.raises(MeasurementError):
-        injection.fundamental(time, np.zeros_like(time), F0, -1e-9, 5e-9)
-
-
 # free-running frequency
 
 def test_free_running_f0():
@@ -185,3 +168,24 @@ def test_garbled_file_raises(tmp_path):
     path.write_text("\n".join(lines))
     with pytest.raises(WaveformError):
         injection.results_from(tmp_path)
+
+
+def test_probes_follow_the_netlist():
+    body = """.save v(tank_p)
+.save @n.xinj.xm3.nsg13_lv_nmos[ids]
+  let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
+  let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]"""
+    netlist = """.subckt segloc_inj vdd vss inp inn tank_p tank_n ibias
+X4 fold_a cas tank_n vss sg13_lv_nmos w=2u l=0.2u
+X9 tank_p cas fold_b vss sg13_lv_nmos w=2u l=0.2u
+.ends
+.subckt segloc_core vdd vss tank_p tank_n tune range ibias
+X1 tank_p tank_n tail vss sg13_lv_nmos w=2u l=0.13u
+X2 tank_n tank_p tail vss sg13_lv_nmos w=2u l=0.13u
+.ends
+"""
+    lines = injection.with_probes(body, netlist).split("\n")
+    assert lines[0] == ".save v(tank_p)"
+    assert lines[1] == "  let iinj = (@n.xinj.x9.nsg13_lv_nmos[ids]) - (-@n.xinj.x4.nsg13_lv_nmos[ids])"
+    assert lines[2] == "  let iosc = (@n.xcore.x1.nsg13_lv_nmos[ids]) - (@n.xcore.x2.nsg13_lv_nmos[ids])"
+    assert lines[3].split()[0] == ".save" and "@n.xinj.x4.nsg13_lv_nmos[ids]" in lines[3]
