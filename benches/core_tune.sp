@@ -44,7 +44,7 @@ ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 .control
 let lowest = 10
 foreach r 0 1
-  foreach t 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
+  foreach t 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.95
     alterparam rangev=$r
     alterparam tunev=$t
     reset
