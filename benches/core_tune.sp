@@ -34,8 +34,8 @@ rtune tune_src tune 1k
 vrange range_src 0 {rangev*vdd}
 rrange range_src range 1k
 
-* 1 mV kick: 25 uA for 10 ps into about 250 fF of differential tank capacitance
-ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
+* tank started near its free-running swing, released after the operating point
+.ic v(tank_p)={vdd+0.25} v(tank_n)={vdd-0.25}
 
 * Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3.
 .option method=trap
@@ -48,12 +48,12 @@ foreach r 0 1
     alterparam rangev=$r
     alterparam tunev=$t
     reset
-    tran 1p 14n 0 1p
+    tran 1p 9n 0 1p
     let vd = v(tank_p) - v(tank_n)
-    meas tran first when vd=0 rise=50
-    meas tran last when vd=0 rise=100
-    meas tran amp max vd from=12n to=14n
-    let f0 = 50/(last - first)
+    meas tran first when vd=0 rise=30
+    meas tran last when vd=0 rise=60
+    meas tran amp max vd from=7n to=9n
+    let f0 = 30/(last - first)
     echo "f0_point $r $t $&f0 $&amp"
     if amp < lowest
       let lowest = amp

@@ -13,14 +13,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from segloc import phase, sim, standin  # noqa: E402
 
 # The lane starts at the 0 deg code from its operating point, so that its first lock does not
-# wait on the DAC. The +30 deg segment holds the re-lock step and a settled window 10 ns after
-# it, and the last segment follows the longest code step.
+# wait on the DAC. Its phase still creeps for several ns after the start (about 13 deg from 2.5
+# to 7.5 ns at tt), so the first segment is the longest. The +30 deg segment holds the re-lock
+# step and a settled window 10 ns after it, and the last segment follows the longest code step.
 TARGETS = (0.0, 30.0, 60.0, -60.0)
-SEGMENTS = (8e-9, 15e-9, 9e-9, 10e-9)
+SEGMENTS = (14e-9, 15e-9, 9e-9, 10e-9)
 EDGE = 50e-12
-STEP = 0.5e-12
+STEP = 1e-12
 REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
-START_SWING = 0.3  # V a side on the tank at the start, near the locked swing
+START_SWING = 0.5  # V a side on the tank at the start, near the locked swing
 
 
 def code_sources(codes):

@@ -32,10 +32,11 @@ class Nominal:
         return self.injection_ratio * self.fref / (2 * self.fl)
 
 
-# From `signoff sim signoff/segloc.toml lane --corner tt` and the nominal runs of this bench.
+# From `signoff sim signoff/segloc.toml lane --corner tt` (code step, locking range, injection
+# ratio, tune slope) and the nominal runs of this bench (the codes).
 NOMINAL = {
-    "8g5": Nominal(1, 8.5e9, {-20: 29, 27: 29, 85: 29}, 0.0021 * 8.5e9, 0.0090 * 8.5e9, 0.18, 2.2e9),
-    "10g5": Nominal(0, 10.5e9, {-20: 42, 27: 42, 85: 42}, 0.0024 * 10.5e9, 0.0100 * 10.5e9, 0.24, 4.5e9),
+    "8g5": Nominal(1, 8.5e9, {-20: 34, 27: 34, 85: 34}, 15.5e6, 511e6, 0.877, 1.35e9),
+    "10g5": Nominal(0, 10.5e9, {-20: 41, 27: 41, 85: 41}, 26.2e6, 786e6, 0.917, 2.46e9),
 }
 # Only differences between samples matter here, so the step is coarser than the lane's: the
 # integration error moves every sample's f0 alike.

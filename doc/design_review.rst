@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed against the specification before design work, and again later from the specification and the plan alone. Each finding below holds a failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R14 come from the first review and rows S1 to S5 from the second.
+The lane plan was reviewed against the specification before design work, and again later from the specification and the plan alone. Each finding below holds a failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R14 come from the first review, rows S1 to S5 from the second, rows L1 to L7 from the review of the first cut, and row X1 from the runs at crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,43 @@ The lane plan was reviewed against the specification before design work, and aga
      - serious
      - Every mismatch draw is evaluated in both ranges, and each range's sigma is held to 4 deg. The locked row reads the 10.5 GHz range.
      - Rows offset_8g5 and offset_10g5.
+   * - L1
+     - At tt in the 10.5 GHz range the injector's PMOS gates saw 0.17 V peak differential, the pair switched about a quarter of its tail, and 59% of the PMOS current reached the tank through a fold pole at 7 to 11 GHz. Iinj/Iosc was 0.18 to 0.24 and fL/f0 about 1%.
+     - serious
+     - Coil 2 x 1.2 nH, common-gate devices 28 um by 0.2 um, PMOS tail 1.8 mA with 2.25 mA sinks, core tail 0.65 and 0.9 mA. The coil and fold levers alone reached Iinj/Iosc 0.36 to 0.47 at 300 mV, so the reference minimum at the pins was raised to 600 mV peak-to-peak differential, the most the plan allows. The locked bench now gives fL/f0 of 4.6 to 8.1% and Iinj/Iosc of 0.74 to 0.92 over the four corners. The wider fL spread breaks coverage (cover rows, pending).
+     - Rows locking_range_* and injection_ratio_* in the lane bench at every corner; doc/failures.rst holds the attempts.
+   * - L2
+     - gear2 shifts an oscillator's f0 by about (w h)^2 / 3. The 2 ps gear block benches read f0 0.55% low and the stand-in's codes landed 10 to 25 deg off in the lane.
+     - serious
+     - Every bench that measures a frequency or phase integrates trapezoidally: the lane at 0.5 ps, the block benches at 1 ps, the offset bench at 2 ps because it uses only differences between samples. ``make halving`` reruns the lane and the core's f0 at half the step.
+     - make halving (result in the README); the locked bench's own halving moved f0 by 0.004 fL.
+   * - L3
+     - Six transmission gates in series at taps of 0.43 to 1.03 V gave a time constant near 1 ns, 4.3 ns up and 6.7 ns down at tt, and the DAC netlist came from a generator.
+     - serious
+     - A hand-written, hierarchical row and column selection with two switches in series, NMOS, PMOS or transmission gates by tap level, an 80 um2 follower and a 200 uA mirror sink. It settles in 2.98 ns at tt and 4.36 ns at ss_cold. Nine recorded attempts over two architectures leave dac_settling out of reach at the slow corners with the tune and headroom budgets as they are.
+     - Rows dac_settling and dac_overshoot at every corner; dac_settling is pending with its best figure.
+   * - L4
+     - The lane's 12 MHz f0 sigma against a 1% fL gave 11 to 12 deg of offset sigma, and 1.0 to 1.4 mV of tune sigma came from the follower's current mismatch through the whole bias chain.
+     - serious
+     - The offset bench simulates one whole lane a sample (bias, DAC, follower, core, injector, both buffers), takes the injection strength at the tank from the transient and prints root two times the lane's phase at the typical code nearest zero phase, with the sigma from tune, from the core's own f0 and from the injection strength. Tune sigma is 0.77 to 0.89 mV (0.5 mV budgeted) and the core's own f0 sigma 8.2 MHz (3.5 MHz budgeted), both over their budgets, but the wider locking range makes each MHz cost less phase.
+     - Rows offset_sigma, offset_8g5, offset_10g5 (30 samples at -20, 27 and 85 C), offset_code_* on the nominal runs, and the share rows.
+   * - L5
+     - The input buffer's tail was in triode at both slow corners, the injector's PMOS tail had no margin at ss_hot, gbias sat at 0.11 to 0.15 V, and the tank peaked at 1.6 to 1.7 V across lv gate oxides.
+     - serious
+     - Off bank nodes held at two thirds of vdd (switch oxide margin +0.39 V at ff_hot), fold nodes at 0.32 to 0.34 V so the sinks keep +36 to +75 mV. The oxide margins against the kit's 1.65 V rating are +0.25 V (varactors) to +0.88 V at ff_hot. The input and output buffer tails, the injector's PMOS tail, the cascode bias source and the bias block's NMOS output still miss the 50 mV headroom budget at a slow corner.
+     - Operating-point table in doc/failures.rst; the headroom budget is listed on signoff/pending.
+   * - L6
+     - The locked bench loaded the tank with an ideal 20 fF and drove a sine; the output buffer bench drove 0.35 V a side where ss_hot gives 0.24 V; the input buffer bench was loaded by an ideal 380 fF.
+     - minor
+     - Every block bench now loads its block with the next stage and the lane's wire loads, and drives a pulse reference with 20 ps edges through the 100 ohm source (the output buffer from 0.25 V a side).
+     - The block benches themselves (locked, core_tune, inbuf, outbuf, dac).
+   * - L7
+     - largest_step read 0 for an empty window, the DAC bench read 0% overshoot for a DAC that did not move, the start-up bench took t90 from the kick of a core that never started, dac_codes printed its points before its failed-operating-point check, and the lock test passed a dead output carrying the reference's leak-through.
+     - serious
+     - largest_step raises on an empty window; segloc/settling.py raises on a step the wrong way or too small; a core that ends below 100 times its kick reads 1 us; dac_codes prints no point after a failed operating point; the lock test needs 0.2 V peak-to-peak of output in every cycle of its window, an output edge for every reference edge at both ends of the window, and relock_time accepts a window that starts exactly 10 ns after the step.
+     - tests/test_phase.py, tests/test_settling.py, tests/test_injection.py, tests/test_probes.py, tests/test_sim.py.
+   * - X1
+     - The crossed corners (ss at -20 C and 1.26 V, ff at 85 C and 1.14 V, ff at -20 C, and ss, ff and tt with the passive corners swapped) were not run.
+     - minor
+     - ``make crossings`` runs the shortest bench of each block there (crossings/segloc_crossings.toml). Every block works at every crossing. dac_settling misses at five of six (up to 3.81 ns), as at the main slow corners. Iinj/Iosc reaches 1.02 at ss, -20 C, 1.26 V, beyond the range where equation 2.15 has a lock edge.
+     - The crossings table in the README.
