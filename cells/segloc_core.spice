@@ -18,8 +18,8 @@ xm2 tank_n tank_p tail vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.64p ad=2.04p ps=
 * varactors
 * Gate on the tank, channel and well on tune. The accumulation edge of this device
 * sits at tune 0.1 to 0.6 V with the gate at vdd, inside an NMOS follower's range.
-xv1 tune tank_p tune tune sg13_lv_pmos w=22u l=0.5u ng=11 as=4.7p ad=4.7p ps=30.7u pd=30.7u $ sized with the 2.4 nH coil; at tt, tune 0.35 V gives 8.30 and 10.03 GHz
-xv2 tune tank_n tune tune sg13_lv_pmos w=22u l=0.5u ng=11 as=4.7p ad=4.7p ps=30.7u pd=30.7u
+xv1 tune tank_p tune tune sg13_lv_pmos w=22u l=0.5u ng=12 as=4.73p ad=4.18p ps=30.8u pd=26.6u $ sized with the 2.4 nH coil; at tt, tune 0.35 V gives 8.30 and 10.03 GHz; 12 fingers, so each varactor's two halves of six share the drawn cross-quad's centre
+xv2 tune tank_n tune tune sg13_lv_pmos w=22u l=0.5u ng=12 as=4.73p ad=4.18p ps=30.8u pd=26.6u
 
 * range bank, on when range is high
 xcb1 tank_p bank_p cap_cmim w=9.3u l=9.3u $ 130 fF, holds the 8.5 GHz range centre with the 2.4 nH coil
@@ -34,8 +34,4 @@ xrb4 bank_n vss vss rppd w=0.5u l=154u b=0 m=1
 xip range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-xcw1 tank_p vss cparasitic c=10f
-xcw2 tank_n vss cparasitic c=10f
-xcw3 tail vss cparasitic c=5f
 .ends segloc_core

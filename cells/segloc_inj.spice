@@ -33,11 +33,4 @@ xms2 fold_b ibias vss vss sg13_lv_nmos w=45u l=0.3u ng=15 as=9.3p ad=8.6p ps=57.
 xm3 tank_n cas fold_a vss sg13_lv_nmos w=28u l=0.2u ng=7 as=6.72p ad=6.72p ps=39.9u pd=39.9u $ 0.2 um for output resistance; 28 um for less Vgs, so the fold nodes sit above the sinks' saturation voltage
 xm4 tank_p cas fold_b vss sg13_lv_nmos w=28u l=0.2u ng=7 as=6.72p ad=6.72p ps=39.9u pd=39.9u
 
-* wire loads
-xcw1 tank_p vss cparasitic c=1f
-xcw2 tank_n vss cparasitic c=1f
-xcw3 fold_a vss cparasitic c=5f
-xcw4 fold_b vss cparasitic c=5f
-xcw5 inp vss cparasitic c=3f
-xcw6 inn vss cparasitic c=3f
 .ends segloc_inj

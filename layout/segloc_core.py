@@ -6,33 +6,34 @@ import sys
 import klayout.db as db
 
 # device sizes, by schematic instance (um)
-PAIR = dict(w=20, l=0.13, ng=10)             # xm1, xm2
-VARACTOR = dict(w=62, l=0.5, ng=31)          # xv1, xv2
-TAIL = dict(w=48, l=0.5, ng=24)              # xmt
-TAIL_ADDED = dict(w=36, l=0.5, ng=18)        # xmt2
-TAIL_REFERENCE = dict(w=2, l=0.5, ng=1)      # xmd
+PAIR = dict(w=12, l=0.13, ng=6)             # xm1, xm2
+VARACTOR = dict(w=22, l=0.5, ng=12)          # xv1, xv2
+TAIL = dict(w=52, l=1, ng=26)              # xmt
+TAIL_ADDED = dict(w=20, l=1, ng=10)        # xmt2
+TAIL_REFERENCE = dict(w=4, l=1, ng=2)      # xmd
 TAIL_SWITCH = dict(w=20, l=0.13, ng=10)      # xsw
-BANK_SWITCH = dict(w=140, l=0.13, ng=70)     # xms
-BANK_CAP = dict(w=12.5, l=12.5)              # xcb1, xcb2
-BANK_RESISTOR = dict(w=0.5, l=38)            # xrb1, xrb2
+BANK_SWITCH = dict(w=70, l=0.13, ng=35)     # xms
+BANK_CAP = dict(w=9.3, l=9.3)              # xcb1, xcb2
+BANK_RESISTOR = dict(w=0.5, l=77)            # xrb1, xrb2
+BANK_RETURN = dict(w=0.5, l=154)             # xrb3, xrb4
 INVERTER_P = dict(w=1, l=0.13, ng=1)         # xip
 INVERTER_N = dict(w=0.5, l=0.13, ng=1)       # xin
 
 # injector sizes, by schematic instance (um)
-INJ_REFERENCE = dict(w=2, l=0.3, ng=1)       # xmd
+INJ_REFERENCE = dict(w=1, l=0.3, ng=1)       # xmd
 INJ_MIRROR = dict(w=1, l=0.3, ng=1)          # xmr
-PMOS_REFERENCE = dict(w=4, l=0.5, ng=2)      # xmpd
+PMOS_REFERENCE = dict(w=8, l=0.5, ng=4)      # xmpd
 CASCODE_MIRROR = dict(w=4, l=0.5, ng=2)      # xmpb
-GATE_RESISTOR = dict(w=0.5, l=15.5)          # xrg1
-CASCODE_RESISTOR = dict(w=0.5, l=28.4)       # xrg2
+GATE_RESISTOR = dict(w=0.5, l=7.8)          # xrg1
+CASCODE_RESISTOR = dict(w=0.5, l=34)       # xrg2
 REPLICA = dict(w=0.5, l=0.13, ng=1)          # xmc
 CASCODE_CAP = dict(w=16, l=16)               # xcc
 GATE_CAP = dict(w=10, l=10)                  # xcg
-SOURCE_TAIL = dict(w=240, l=0.5, ng=120)     # xmt
-INPUT_PAIR = dict(w=20, l=0.13, ng=10)       # xm1, xm2
+SOURCE_TAIL = dict(w=288, l=0.5, ng=144)     # xmt
+INPUT_PAIR = dict(w=12, l=0.13, ng=6)       # xm1, xm2
 INPUT_RESISTOR = dict(w=0.5, l=20)           # xrb1, xrb2
-FOLD_SINK = dict(w=70, l=0.3, ng=35)         # xms1, xms2
-CASCODE = dict(w=12, l=0.13, ng=3)           # xm3, xm4
+FOLD_SINK = dict(w=45, l=0.3, ng=15)         # xms1, xms2
+CASCODE = dict(w=28, l=0.2, ng=7)           # xm3, xm4
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
@@ -215,25 +216,28 @@ def draw_core(layout):
         d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, -1.2)
 
     # varactors, a cross-quad with the gates on the tank and the channel on tune
-    # An odd finger count leaves the rows one finger apart, so the two varactors' centroids
-    # sit about one finger pitch apart along the row.
-    top_fingers = (VARACTOR["ng"] + 1) // 2
-    upper, lower = split(VARACTOR, top_fingers), split(VARACTOR, VARACTOR["ng"] - top_fingers)
+    # 22 um has no twelve equal fingers on the 10 nm grid, so the top row's fingers are
+    # 1.84 um and the bottom row's 1.83 um (22.02 um a device). Each varactor has one
+    # half in each row, so both centroids sit on the array's centre.
+    upper = dict(w=11.04, l=VARACTOR["l"], ng=VARACTOR["ng"] // 2)
+    lower = dict(w=10.98, l=VARACTOR["l"], ng=VARACTOR["ng"] // 2)
     vlow, vhigh = 8.5, 11.2
     vbl = Mos(d, "pmos", **lower, x=-1.0 - Mos.width_of(lower), y=vlow)   # xv2
     vbr = Mos(d, "pmos", **lower, x=1.0, y=vlow)                          # xv1
     vtl = Mos(d, "pmos", **upper, x=-1.0 - Mos.width_of(upper), y=vhigh)  # xv1
     vtr = Mos(d, "pmos", **upper, x=1.0, y=vhigh)                         # xv2
-    well = 17.6
+    tie = vtr.right + 1.32
+    well = tie + 0.9
     d.box("NWell", -well, vlow - 1.6, well, vhigh + upper["w"] / upper["ng"] + 1.2)
     d.box("pSD", vtl.left - 0.18, vlow - 0.3, vtr.right + 0.18, vhigh + upper["w"] / upper["ng"] + 0.3)
-    for x in (-17.2, 16.2):
+    for x in (-tie - 0.5, tie - 0.5):
         tap(d, "ntap1", x, vlow, vhigh + 2.0 - vlow, width=1.0)
     for row, (left, right) in ((vlow, (vbl, vbr)), (vhigh, (vtl, vtr))):
-        for slot in (slots[0], slots[2]):
-            left.bar("all", row + slot, left=-16.7, right=0.0)
-            right.bar("all", row + slot, left=0.0, right=16.7)
-            for x in (-16.7, 16.7):
+        # the upper bar sits 0.1 um low, clear of the gate strap's via pad on the 1.84 um fingers
+        for slot in (slots[0], slots[2] - 0.1):
+            left.bar("all", row + slot, left=-tie, right=0.0)
+            right.bar("all", row + slot, left=0.0, right=tie)
+            for x in (-tie, tie):
                 d.via("Metal1", "Metal2", x, row + slot)
             d.via("Metal2", "Metal3", 0.0, row + slot)
     d.wire("Metal3", [(0.0, vlow + slots[0]), (0.0, vhigh + slots[2])], 0.5)
@@ -265,8 +269,9 @@ def draw_core(layout):
     xmt = Mos(d, "nmos", **TAIL, x=xmd.right + 0.5, y=row)
     xmt2 = Mos(d, "nmos", **TAIL_ADDED, x=xmd.left - 0.5 - Mos.width_of(TAIL_ADDED), y=row)
     xsw = Mos(d, "nmos", **TAIL_SWITCH, x=xmt2.left - 0.5 - Mos.width_of(TAIL_SWITCH), y=row)
+    row_left, row_right = xsw.left - 0.89, xmt.right + 0.89
     for device in (xsw, xmd, xmt):
-        device.bar("s", row + slots[0], left=-24.0, right=23.4)
+        device.bar("s", row + slots[0], left=row_left, right=row_right)
     xsw.bar("d", row + slots[1], right=xmt2.right)
     xmt2.bar("s", row + slots[1], left=xsw.left)
     xmt2.bar("d", row + slots[2], right=xmt.right)
@@ -285,14 +290,14 @@ def draw_core(layout):
     d.via("Metal2", "Metal3", 0.0, low + slots[1])
     d.via("Metal2", "Metal3", 0.0, high + slots[0])
     d.wire("Metal3", [(0.0, row + slots[2]), (0.0, high + slots[0])], 0.5)
+    d.label("Metal3", "tail", 0.0, -2.5)
 
     # ground: tail row ties and the line under the pair
-    for x in (-24.4, 23.0):
+    for x in (row_left - 0.39, row_right - 0.39):
         box = tap(d, "ptap1", x, row, 5.0, width=0.78)
         centre = (box[0] + box[2]) / 2
         d.via("Metal1", "Metal2", centre, row + slots[0])
         d.via("Metal1", "Metal2", centre, -1.2)
-    d.wire("Metal2", [(-24.0, -1.2), (23.4, -1.2)], 0.4)
     d.label("Metal2", "vss", 10.0, -1.2)
 
     # bank switch under the bank capacitors
@@ -300,10 +305,13 @@ def draw_core(layout):
     xms = Mos(d, "nmos", **BANK_SWITCH, x=-Mos.width_of(BANK_SWITCH) / 2, y=bank)
     bank_n = bank + slots[0]
     bank_p = bank + slots[2]
-    xms.bar("s", bank_n, right=25.5)
-    xms.bar("d", bank_p, left=-25.5)
+    # The bias resistors run down past the tail row, in two columns on each side.
+    column = max(-row_left, row_right) + 2.4
+    columns = (column, column + 1.6)
+    xms.bar("s", bank_n, right=columns[1] + 0.25)
+    xms.bar("d", bank_p, left=-columns[1] - 0.25)
     bank_gate = xms.strap("top")
-    for x in (-18.4 - 0.78, 18.4):
+    for x in (xms.left - 1.28, xms.right + 0.5):
         box = tap(d, "ptap1", x, bank, 2.0, width=0.78)
 
     # bank capacitors, mirrored about the tank's axis
@@ -313,7 +321,7 @@ def draw_core(layout):
     side = BANK_CAP["w"]
     d.pcell("cmim", BANK_CAP, -gap - side, cap_low)
     d.pcell("cmim", BANK_CAP, gap, cap_low)
-    for k in range(12):
+    for k in range(int((side - 1.7) / 0.95) + 1):
         x = gap + 0.8 + k * 0.95
         d.via("Metal2", "Metal5", -x, bank_p)
         d.via("Metal2", "Metal5", x, bank_n)
@@ -337,11 +345,16 @@ def draw_core(layout):
         d.wire("Metal3", [(sign * spine, min(tank[sign])), (sign * spine, drop)], 0.6)
         d.label("Metal3", name, sign * spine, 2.3)
 
-    # bias resistors from each bank node to range_b
-    length = BANK_RESISTOR["l"]
-    for x, y in ((-25.75, bank_p), (25.25, bank_n)):
-        d.pcell("rppd", {"w": BANK_RESISTOR["w"], "l": length, "b": "0"}, x, y - length - 0.28)
-        d.via("Metal1", "Metal2", x + 0.25, y)
+    # bias resistors from each bank node to range_b (inner column) and to ground (outer column)
+    for sign, y in ((-1, bank_p), (1, bank_n)):
+        for x, size in zip(columns, (BANK_RESISTOR, BANK_RETURN)):
+            d.pcell("rppd", {"w": size["w"], "l": size["l"], "b": "0"}, sign * x - 0.25, y - size["l"] - 0.28)
+            d.via("Metal1", "Metal2", sign * x, y)
+        x = sign * columns[1]
+        end = y - BANK_RETURN["l"] - 0.56
+        d.via("Metal1", "Metal2", x, end)
+        d.wire("Metal2", [(x, -1.2), (x, end)], 0.36)
+    d.wire("Metal2", [(-columns[1], -1.2), (columns[1], -1.2)], 0.4)
 
     # inverter for range_b
     inverter = -14.0
@@ -379,9 +392,9 @@ def draw_core(layout):
     d.via("Metal2", "Metal3", 1.4, out_y)
     d.wire("Metal3", [(1.4, out_y), (1.4, line)], 0.4)
     d.via("Metal2", "Metal3", 1.4, line)
-    d.wire("Metal2", [(-25.5, line), (25.5, line)], 0.36)
-    for x, y in ((-25.5, bank_p), (25.5, bank_n)):
-        end = y - length - 0.28 - 0.28
+    d.wire("Metal2", [(-columns[0], line), (columns[0], line)], 0.36)
+    for x, y in ((-columns[0], bank_p), (columns[0], bank_n)):
+        end = y - BANK_RESISTOR["l"] - 0.56
         d.wire("Metal2", [(x, line), (x, end)], 0.36)
         d.via("Metal1", "Metal2", x, end)
     return d
@@ -409,7 +422,7 @@ def draw_inj(layout):
         d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, slots[0])
     for box in ties[1:]:
         d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, -1.4)
-    d.wire("Metal2", [(xmr.left - 1.0, -1.4), (30.6, -1.4)], 0.4)
+    d.wire("Metal2", [(min(xmr.left - 1.0, -19.0), -1.4), (30.6, -1.4)], 0.4)
     d.label("Metal2", "vss", 12.0, -1.4)
     xms1.bar("d", slots[2], left=-fold)
     xms2.bar("d", slots[2], right=fold)
@@ -433,7 +446,7 @@ def draw_inj(layout):
     d.via("Metal1", "Metal3", pref_x, 1.45)
 
     # common-gate devices into the tank, and the cascode replica beside them
-    cascode_row = 3.0
+    cascode_row = FOLD_SINK["w"] / FOLD_SINK["ng"] + 1.0
     cascode_width = Mos.width_of(CASCODE)
     xm3 = Mos(d, "nmos", **CASCODE, x=-1.0 - cascode_width, y=cascode_row)
     xm4 = Mos(d, "nmos", **CASCODE, x=1.0, y=cascode_row)
@@ -454,7 +467,7 @@ def draw_inj(layout):
     replica_drain = xmc.stripes[1]
     d.box("Metal1", replica_drain - 0.08, top - 0.01, replica_drain + 0.08, cas)
     casr_y = top - REPLICA["w"] / 2
-    casr_x = -7.0
+    casr_x = min(-7.0, xmc.left - 0.6)
     d.via("Metal1", "Metal2", xmc.stripes[0], casr_y)
     d.wire("Metal2", [(xmc.stripes[0], casr_y), (casr_x, casr_y)], 0.29)
     d.via("Metal2", "Metal3", casr_x, casr_y)
@@ -462,7 +475,8 @@ def draw_inj(layout):
     # PMOS input pair, a cross-quad of half devices
     half = split(INPUT_PAIR, INPUT_PAIR["ng"] // 2)
     width = Mos.width_of(half)
-    low, high = 10.0, 13.0
+    low = cascode_row + 7.0
+    high = low + 3.0
     bl = Mos(d, "pmos", **half, x=-1.0 - width, y=low)    # xm2
     br = Mos(d, "pmos", **half, x=1.0, y=low)             # xm1
     tl = Mos(d, "pmos", **half, x=-1.0 - width, y=high)   # xm1
@@ -480,6 +494,7 @@ def draw_inj(layout):
         for y in folds[sign]:
             d.via("Metal2", "Metal3", sign * fold, y)
         d.wire("Metal3", [(sign * fold, slots[2]), (sign * fold, high + slots[2])], 0.5)
+        d.label("Metal3", name, sign * fold, (source + low) / 2)
 
     # pair gates: the top row's go to the near input track, the bottom row's cross over
     inputs = {-1: [], 1: []}
@@ -523,7 +538,8 @@ def draw_inj(layout):
     # PMOS tail in two rows sharing one gate strap, the PMOS reference and cascode mirror at the right end
     tail = split(SOURCE_TAIL, SOURCE_TAIL["ng"] // 4)
     tail_width = Mos.width_of(tail)
-    row1, row2 = 17.0, 19.72
+    row1 = high + 4.0
+    row2 = row1 + 2.72
     parts = [Mos(d, "pmos", **tail, x=x, y=y) for y in (row1, row2) for x in (-1.0 - tail_width, 1.0)]
     reference = Mos(d, "pmos", **PMOS_REFERENCE, x=1.0 + tail_width + 0.5, y=row1)
     mirror = Mos(d, "pmos", **CASCODE_MIRROR, x=reference.left, y=row2)
@@ -535,27 +551,29 @@ def draw_inj(layout):
     reference.strap("top")
     mirror.strap("bottom")
     d.box("Metal1", pref_x - 0.145, pref - 0.13, reference.gates[-1][1], pref + 0.13)
-    d.box("Metal1", reference.stripes[1] - 0.08, row1 + 1.99, reference.stripes[1] + 0.08, pref)
+    for drain in reference.stripes[1::2]:
+        d.box("Metal1", drain - 0.08, row1 + 1.99, drain + 0.08, pref)
     d.via("Metal1", "Metal3", pref_x, pref)
     d.wire("Metal3", [(pref_x, 1.45), (pref_x, pref)], 0.4)
     d.box("pSD", parts[0].left - 0.18, row1 - 0.3, reference.right + 0.18, row2 + 2.3)
 
     # tail sources on vdd, drains on src
     right_tie = reference.right + 0.55
+    left_tie = parts[0].left - 2.9
     for part in (parts[0], parts[1], reference):
-        part.bar("s", row1 + slots[0], left=-30.1, right=right_tie + 0.5)
+        part.bar("s", row1 + slots[0], left=left_tie + 0.5, right=right_tie + 0.5)
     for part in (parts[2], parts[3], mirror):
-        part.bar("s", row2 + slots[2], left=-30.1, right=right_tie + 0.5)
+        part.bar("s", row2 + slots[2], left=left_tie + 0.5, right=right_tie + 0.5)
     for part in parts[:2]:
         part.bar("d", row1 + slots[2], left=0.0, right=0.0)
     for part in parts[2:]:
         part.bar("d", row2 + slots[0], left=0.0, right=0.0)
-    for x in (-30.6, right_tie):
+    for x in (left_tie, right_tie):
         box = tap(d, "ntap1", x, row1, row2 + 2.0 - row1, width=1.0)
         for y in (row1 + slots[0], row2 + slots[2]):
             d.via("Metal1", "Metal2", (box[0] + box[2]) / 2, y)
     d.label("Metal2", "vdd", 12.0, row1 + slots[0])
-    d.box("NWell", -31.1, low - 1.1, right_tie + 1.5, row2 + 2.6)
+    d.box("NWell", left_tie - 0.5, low - 1.1, right_tie + 1.5, row2 + 2.6)
 
     # src from the pair sources up to the tail drains
     for y in (low + slots[1], high + slots[0], row1 + slots[2], row2 + slots[0]):
@@ -570,6 +588,7 @@ def draw_inj(layout):
     d.via("Metal1", "Metal2", xm4.inner(), cas)
     d.wire("Metal2", [(xm4.inner(), cas), (cas_x, cas)], 0.36)
     d.via("Metal2", "Metal3", cas_x, cas)
+    d.label("Metal3", "cas", cas_x, cas - 2.0)
 
     # gate bias resistor to ground and cascode resistor, left of the input resistors
     for x, size, top_net in ((-9.0, GATE_RESISTOR, "vss"), (casr_x, CASCODE_RESISTOR, "casr")):
