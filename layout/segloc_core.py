@@ -30,7 +30,7 @@ REPLICA = dict(w=0.5, l=0.13, ng=1)          # xmc
 CASCODE_CAP = dict(w=16, l=16)               # xcc
 GATE_CAP = dict(w=10, l=10)                  # xcg
 SOURCE_TAIL = dict(w=288, l=0.5, ng=144)     # xmt
-INPUT_PAIR = dict(w=12, l=0.13, ng=6)       # xm1, xm2
+INPUT_PAIR = dict(w=20, l=0.13, ng=10)       # xm1, xm2
 INPUT_RESISTOR = dict(w=0.5, l=20)           # xrb1, xrb2
 FOLD_SINK = dict(w=45, l=0.3, ng=15)         # xms1, xms2
 CASCODE = dict(w=28, l=0.2, ng=7)           # xm3, xm4
