@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench halving test pytest signoff layout pending clean
+.PHONY: deps lane bench halving test pytest signoff layout extracted pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -39,8 +39,17 @@ export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/segloc_core.py
 
+# Magic's netlists of the drawn cells, each finger merged into its device for the lane's benches
+DRAWN = segloc_core segloc_inj
+
+extracted: deps layout
+	signoff extract -D merged= signoff/segloc_core.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+		python3 -m segloc.fingers build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # both configurations run even when the first one fails
-signoff: deps layout
+signoff: deps extracted
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/segloc_core.toml || status=1; \
