@@ -27,9 +27,9 @@ xcb2 tank_n bank_n cap_cmim w=9.3u l=9.3u
 xms bank_p range bank_n vss sg13_lv_nmos w=70u l=0.13u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 6 ohm on, half the first cut with the bank's own capacitance halved
 * The off bank nodes sit at two thirds of vdd, not at vdd, because they follow the
 * tank's swing through the bank and would put 1.85 V across the off switch's gate oxide.
-xrb1 bank_p range_b vss rppd w=0.5u l=77u b=0 m=1 $ 40 kohm, with xrb3 two thirds of vdd when the bank is off
+xrb1 bank_p range_b vss rppd w=0.5u l=77u b=0 m=1 $ 40 kohm, with xrb3 two thirds of vdd when the bank is off; drawn as four 19.25 um bars in series
 xrb2 bank_n range_b vss rppd w=0.5u l=77u b=0 m=1
-xrb3 bank_p vss vss rppd w=0.5u l=154u b=0 m=1 $ 80 kohm, 27 kohm in all to AC ground, less tank loss than the first cut's 20 kohm
+xrb3 bank_p vss vss rppd w=0.5u l=154u b=0 m=1 $ 80 kohm, 27 kohm in all to AC ground, less tank loss than the first cut's 20 kohm; drawn as eight 19.25 um bars in series
 xrb4 bank_n vss vss rppd w=0.5u l=154u b=0 m=1
 xip range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

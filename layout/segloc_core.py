@@ -305,20 +305,19 @@ def draw_core(layout):
     xms = Mos(d, "nmos", **BANK_SWITCH, x=-Mos.width_of(BANK_SWITCH) / 2, y=bank)
     bank_n = bank + slots[0]
     bank_p = bank + slots[2]
-    # The bias resistors run down past the tail row, in two columns on each side.
-    column = max(-row_left, row_right) + 2.4
-    columns = (column, column + 1.6)
-    xms.bar("s", bank_n, right=columns[1] + 0.25)
-    xms.bar("d", bank_p, left=-columns[1] - 0.25)
+    # The bias resistors are folded into 19.25 um bars beside the bank capacitors.
+    gap = 3.0
+    side = BANK_CAP["w"]
+    first = gap + side + 1.0
+    xms.bar("s", bank_n, right=first)
+    xms.bar("d", bank_p, left=-first)
     bank_gate = xms.strap("top")
     for x in (xms.left - 1.28, xms.right + 0.5):
         box = tap(d, "ptap1", x, bank, 2.0, width=0.78)
 
     # bank capacitors, mirrored about the tank's axis
     # The schematic names the top plate first, so the tank connects to TopMetal1.
-    gap = 3.0
     cap_low = 16.9
-    side = BANK_CAP["w"]
     d.pcell("cmim", BANK_CAP, -gap - side, cap_low)
     d.pcell("cmim", BANK_CAP, gap, cap_low)
     for k in range(int((side - 1.7) / 0.95) + 1):
@@ -345,16 +344,29 @@ def draw_core(layout):
         d.wire("Metal3", [(sign * spine, min(tank[sign])), (sign * spine, drop)], 0.6)
         d.label("Metal3", name, sign * spine, 2.3)
 
-    # bias resistors from each bank node to range_b (inner column) and to ground (outer column)
+    # bias resistors, each a serpentine of bars in series that starts and ends at the top:
+    # four from the bank node to range_b, then eight from the bank node to ground
+    segment = BANK_RESISTOR["l"] / 4
+    assert abs(BANK_RETURN["l"] / 8 - segment) < 1e-9
+    pitch = 1.4
+    top = bank_p + 3.0
+    bottom = top - segment - 0.56
+    ends = {}
     for sign, y in ((-1, bank_p), (1, bank_n)):
-        for x, size in zip(columns, (BANK_RESISTOR, BANK_RETURN)):
-            d.pcell("rppd", {"w": size["w"], "l": size["l"], "b": "0"}, sign * x - 0.25, y - size["l"] - 0.28)
-            d.via("Metal1", "Metal2", sign * x, y)
-        x = sign * columns[1]
-        end = y - BANK_RETURN["l"] - 0.56
-        d.via("Metal1", "Metal2", x, end)
-        d.wire("Metal2", [(x, -1.2), (x, end)], 0.36)
-    d.wire("Metal2", [(-columns[1], -1.2), (columns[1], -1.2)], 0.4)
+        bars = [sign * (first + k * pitch) for k in range(12)]
+        for x in bars:
+            d.pcell("rppd", {"w": BANK_RESISTOR["w"], "l": segment, "b": "0"}, x - 0.25, top - segment - 0.28)
+        for chain in (bars[:4], bars[4:]):
+            for k, (a, b) in enumerate(zip(chain, chain[1:])):
+                level = bottom if k % 2 == 0 else top
+                d.box("Metal1", min(a, b) - 0.2, level - 0.15, max(a, b) + 0.2, level + 0.15)
+            d.via("Metal1", "Metal2", chain[0], top)
+        d.wire("Metal2", [(bars[0], top), (bars[0], y), (bars[4], y), (bars[4], top)], 0.36)
+        ends[sign] = (bars[3], bars[11])
+        d.via("Metal1", "Metal2", bars[11], top)
+        d.wire("Metal2", [(bars[11], top), (bars[11], -1.2)], 0.36)
+    reach = max(-row_left, row_right, abs(ends[1][1]))
+    d.wire("Metal2", [(-reach, -1.2), (reach, -1.2)], 0.4)
 
     # inverter for range_b
     inverter = -14.0
@@ -392,11 +404,12 @@ def draw_core(layout):
     d.via("Metal2", "Metal3", 1.4, out_y)
     d.wire("Metal3", [(1.4, out_y), (1.4, line)], 0.4)
     d.via("Metal2", "Metal3", 1.4, line)
-    d.wire("Metal2", [(-columns[0], line), (columns[0], line)], 0.36)
-    for x, y in ((-columns[0], bank_p), (columns[0], bank_n)):
-        end = y - BANK_RESISTOR["l"] - 0.56
-        d.wire("Metal2", [(x, line), (x, end)], 0.36)
-        d.via("Metal1", "Metal2", x, end)
+    d.wire("Metal2", [(ends[-1][0], line), (ends[1][0], line)], 0.36)
+    for sign in (-1, 1):
+        x = ends[sign][0]
+        d.via("Metal1", "Metal3", x, top)
+        d.wire("Metal3", [(x, top), (x, line)], 0.4)
+        d.via("Metal2", "Metal3", x, line)
     return d
 
 
