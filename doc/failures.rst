@@ -222,6 +222,62 @@ Drawn core: f0 below the schematic's, most in the 10.5 GHz range (open)
 
 The core_drawn bench (core and coil alone, tune 0.35 V, tt) gives 8.926 and 10.991 GHz on the schematic with its estimated wire loads, and 8.851 and 10.451 GHz on the extracted core, 0.8% and 4.9% lower. In the 10.5 GHz range the bank switch is off and the bank capacitors hang in series with whatever joins bank_p to bank_n. The extraction finds 18.5 fF between them, which the schematic does not hold: the bank switch's 71 Metal1 finger stripes alternate between the two nets over its 36 um, and its two Metal2 bars cross the other net's stripes. With that one capacitor taken out of the extracted netlist, the same run gives 10.684 GHz, so it accounts for about 2.2% of the drop, and the tank wiring (previous entries) for the rest. The varactor and bank sizes must be set again from the extracted core, or the bank switch must be drawn with less coupling across it.
 
+Drawn cells after the resizing: DRC and LVS errors
+--------------------------------------------------
+
+Redrawing both cells at the resized devices (varactors of twelve fingers, a 12 um pair, the 1 um tail mirror, the 45 um sinks and 28 um common-gate devices) met four errors, each from the script:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 43 35
+
+   * - Check
+     - Cause
+     - Fix
+   * - M2.b (2), core
+     - The varactor fingers are now 1.84 um, so the upper channel bar came within 0.17 um of the gate strap's via pad at each tank spine.
+     - The upper varactor bars sit 0.1 um lower.
+   * - LVS, injector, pref open
+     - The PMOS reference now has four fingers and two drain stripes, and only the first was tied to its gate strap.
+     - Every drain stripe of the reference is tied.
+   * - M2.d (1), injector
+     - With the wider common-gate devices the replica moved next to the casr riser, which left a Metal2 stub under the minimum area.
+     - The casr riser sits 0.6 um left of the replica.
+   * - Area, core
+     - The 154 um and 77 um bank resistors drawn as straight bars took the core to 14,401 um2, most of it empty.
+     - Each resistor is a serpentine of 19.25 um bars in series beside its bank capacitor (3,823 um2).
+
+Extraction step read its own output
+-----------------------------------
+
+Once the drawn core's configuration named the merged netlist as ``extracted``, ``signoff extract`` wrote that netlist back as build/extracted/CELL.spice (its first line reads "extracted by the project") instead of Magic's. The merge then read its own output, and a clean build had nothing to read at all. The configuration now takes the path from a variable, and the extraction step sets it empty, so the step always gets Magic's netlist.
+
+Layout fault no longer caught by the core's row
+-----------------------------------------------
+
+The fault that leaves the pair's top row uncrossed used to fail core_amplitude. Once the row simulates the merged extraction, the fault's build (``make layout``) renews only the GDS, so the row ran on the clean netlist and passed. The extraction step cannot be added to that build, because signoff refuses to extract a layout that fails LVS ("sg13_lv_nmos: 10 in the layout, 8 in the schematic"). The fault is now caught by LVS of segloc_core.
+
+Drawn core and injector: extracted wiring after the resizing
+------------------------------------------------------------
+
+The schematics no longer hold estimated wire loads, so LVS reaches its comparison and both cells match. Magic's capacitance (capacitance only) at the nets that matter, against the old estimates and the first drawing:
+
+=============  ============  =================  ====================
+Net            Estimate      First drawing      Present drawing
+=============  ============  =================  ====================
+tank_p, core   10 fF         26.7 fF            15.3 fF
+tank_n, core   10 fF         27.1 fF            15.7 fF
+tank_p-tune    none          12.1 fF            5.1 fF
+tank_n-tune    none          12.7 fF            5.7 fF
+bank_p-bank_n  none          18.5 fF            9.4 fF
+fold_a         5 fF          17.8 fF            15.4 fF
+fold_b         5 fF          18.1 fF            15.6 fF
+tank_p, inj    1 fF          1.8 fF             3.7 fF
+tank_n, inj    1 fF          1.7 fF             3.5 fF
+=============  ============  =================  ====================
+
+Of the core's tank wiring, 2.5 fF is from one tank node to the other and about 2.7 fF to tail. The smaller pair and varactors shortened every line, and the 35-finger bank switch halved the coupling across the bank. The core_drawn bench (core and coil alone, tune 0.35 V, tt) gives 9.258 and 11.770 GHz on the schematic and 9.171 and 11.469 GHz on the extracted core, 0.9% and 2.6% lower. The lowest free-running amplitude of the extracted core is 785 mV, at ss_hot.
+
 Locking range and injection ratio with the larger coil
 ------------------------------------------------------
 
