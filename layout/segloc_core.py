@@ -6,14 +6,14 @@ import sys
 import klayout.db as db
 
 # device sizes, by schematic instance (um)
-PAIR = dict(w=12, l=0.13, ng=6)             # xm1, xm2
+PAIR = dict(w=12, l=0.13, ng=6)              # xm1, xm2
 VARACTOR = dict(w=22, l=0.5, ng=12)          # xv1, xv2
-TAIL = dict(w=52, l=1, ng=26)              # xmt
-TAIL_ADDED = dict(w=20, l=1, ng=10)        # xmt2
-TAIL_REFERENCE = dict(w=4, l=1, ng=2)      # xmd
+TAIL = dict(w=52, l=1, ng=26)                # xmt
+TAIL_ADDED = dict(w=20, l=1, ng=10)          # xmt2
+TAIL_REFERENCE = dict(w=4, l=1, ng=2)        # xmd
 TAIL_SWITCH = dict(w=20, l=0.13, ng=10)      # xsw
-BANK_SWITCH = dict(w=70, l=0.13, ng=35)     # xms
-BANK_CAP = dict(w=9.3, l=9.3)              # xcb1, xcb2
+BANK_SWITCH = dict(w=70, l=0.13, ng=35)      # xms
+BANK_CAP = dict(w=9.3, l=9.3)                # xcb1, xcb2
 BANK_RESISTOR = dict(w=0.5, l=77)            # xrb1, xrb2
 BANK_RETURN = dict(w=0.5, l=154)             # xrb3, xrb4
 INVERTER_P = dict(w=1, l=0.13, ng=1)         # xip
@@ -24,8 +24,8 @@ INJ_REFERENCE = dict(w=1, l=0.3, ng=1)       # xmd
 INJ_MIRROR = dict(w=1, l=0.3, ng=1)          # xmr
 PMOS_REFERENCE = dict(w=8, l=0.5, ng=4)      # xmpd
 CASCODE_MIRROR = dict(w=4, l=0.5, ng=2)      # xmpb
-GATE_RESISTOR = dict(w=0.5, l=7.8)          # xrg1
-CASCODE_RESISTOR = dict(w=0.5, l=34)       # xrg2
+GATE_RESISTOR = dict(w=0.5, l=7.8)           # xrg1
+CASCODE_RESISTOR = dict(w=0.5, l=34)         # xrg2
 REPLICA = dict(w=0.5, l=0.13, ng=1)          # xmc
 CASCODE_CAP = dict(w=16, l=16)               # xcc
 GATE_CAP = dict(w=10, l=10)                  # xcg
@@ -33,7 +33,7 @@ SOURCE_TAIL = dict(w=288, l=0.5, ng=144)     # xmt
 INPUT_PAIR = dict(w=20, l=0.13, ng=10)       # xm1, xm2
 INPUT_RESISTOR = dict(w=0.5, l=20)           # xrb1, xrb2
 FOLD_SINK = dict(w=45, l=0.3, ng=15)         # xms1, xms2
-CASCODE = dict(w=28, l=0.2, ng=7)           # xm3, xm4
+CASCODE = dict(w=28, l=0.2, ng=7)            # xm3, xm4
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
