@@ -278,6 +278,23 @@ tank_n, inj    1 fF          1.7 fF             3.5 fF
 
 Of the core's tank wiring, 2.5 fF is from one tank node to the other and about 2.7 fF to tail. The smaller pair and varactors shortened every line, and the 35-finger bank switch halved the coupling across the bank. The core_drawn bench (core and coil alone, tune 0.35 V, tt) gives 9.258 and 11.770 GHz on the schematic and 9.171 and 11.469 GHz on the extracted core, 0.9% and 2.6% lower. The lowest free-running amplitude of the extracted core is 785 mV, at ss_hot.
 
+Drawn cells in the lane: Iinj/Iosc above 1 at tt (open)
+--------------------------------------------------------
+
+With both configurations naming the merged extractions, the lane's block benches simulate the drawn core and injector. At tt the locked bench gives:
+
+==========================  ===================  ===================
+Figure (tt)                 Schematic            Drawn, extracted
+==========================  ===================  ===================
+f0, 8.5 / 10.5 GHz range    8.450 / 10.308 GHz   8.433 / 10.166 GHz
+fL/f0                       6.17 / 7.85%         6.43 / 8.39%
+Iinj/Iosc                   0.904 / 0.930        1.001 / 1.107
+Start-up time               3.40 ns              3.39 ns
+Start-up amplitude          654 mV               671 mV
+==========================  ===================  ===================
+
+Here the schematic is run without its former wire loads. The drawn cells raise Iinj/Iosc by 11% and 19%, which takes it above the 1.0 that the core tail was sized to stay under at tt. The locked bench also ran 2.3 times longer on the drawn cells (5.3 against 2.3 minutes), because the merge leaves the 24 varactor fingers and the 24 resistor bars as devices of their own, and adds about 100 wiring capacitors. The core tail must be set again on the extracted cells at every corner.
+
 Locking range and injection ratio with the larger coil
 ------------------------------------------------------
 
