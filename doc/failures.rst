@@ -293,7 +293,7 @@ Start-up time               3.40 ns              3.39 ns
 Start-up amplitude          654 mV               671 mV
 ==========================  ===================  ===================
 
-Here the schematic is run without its former wire loads. The drawn cells raise Iinj/Iosc by 11% and 19%, which takes it above the 1.0 that the core tail was sized to stay under at tt. The locked bench also ran 2.3 times longer on the drawn cells (5.3 against 2.3 minutes), because the merge leaves the 24 varactor fingers and the 24 resistor bars as devices of their own, and adds about 100 wiring capacitors. The core tail must be set again on the extracted cells at every corner.
+Here the schematic is run without its former wire loads. The drawn cells raise Iinj/Iosc by 11% and 19%, which takes it above the 1.0 that the core tail was sized to stay under at tt. The locked bench also ran 2.3 times longer on the drawn cells (5.3 against 2.3 minutes). The merged core still holds the 24 varactor fingers and the 24 resistor bars as devices of their own (the merge leaves devices whose drain and source share a net), and the two cells bring 345 wiring capacitors. The core tail must be set again on the extracted cells at every corner.
 
 Locking range and injection ratio with the larger coil
 ------------------------------------------------------
