@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench halving crossings test pytest signoff layout pending clean
+.PHONY: deps lane bench halving crossings test pytest signoff layout extracted pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -18,15 +18,15 @@ $(VENV)/installed: requirements.txt
 deps: $(VENV)/installed
 
 # main job: the lane on transistors at one corner, with its phase at the chosen codes
-lane: deps
+lane: deps extracted
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # any one bench at one corner, as in make bench BENCH=startup CORNER=ss_hot
-bench: deps
+bench: deps extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # lane and core f0 at the lane's time step and at half of it, tt, 10.5 GHz range
-halving: deps
+halving: deps extracted
 	signoff sim $(CONFIG) halving --corner tt
 
 # the shortest bench of each block at the crossed corners (crossings/segloc_crossings.toml)
@@ -43,8 +43,17 @@ export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/segloc_core.py
 
+# Magic's netlists of the drawn cells, each finger merged into its device for the lane's benches
+DRAWN = segloc_core segloc_inj
+
+extracted: deps layout
+	signoff extract -D merged= signoff/segloc_core.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+		python3 -m segloc.fingers build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # both configurations run even when the first one fails
-signoff: deps layout
+signoff: deps extracted
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/segloc_core.toml || status=1; \

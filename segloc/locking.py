@@ -33,10 +33,14 @@ def locking_range(f0, q, k, cp_ratio=0.0):
 
 
 def lock_edge(f0, q, k, cp_ratio=0.0):
-    """Largest |f0 - fref| that locks, reached at cos(psi) = -K."""
+    """Largest |f0 - fref| that locks, reached at cos(psi) = -K.
+
+    From K = 1 on, every detuning locks: the phase approaches acos(-1/K),
+    where 1 + K cos(psi) vanishes, and the edge is infinite.
+    """
     strength = effective_injection(k, q, cp_ratio)
     if strength >= 1:
-        raise ValueError(f"effective Iinj/Iosc {strength:.3g} must stay below 1")
+        return np.full(np.shape(f0), np.inf)[()]
     if strength <= 0:
         return np.zeros_like(np.asarray(f0, dtype=float))[()]
     return (np.asarray(f0, dtype=float) / (2 * q) * strength / np.sqrt(1 - strength**2))[()]
@@ -46,11 +50,10 @@ def phase_for_detuning(detuning, f0, q, k, cp_ratio=0.0):
     """Locked phase psi for detuning = f0 - fref, on the stable branch.
 
     Returns NaN where the tank does not lock. The stable branch is
-    cos(psi) > -K, where the phase rises with detuning.
+    cos(psi) > -K, where the phase rises with detuning; from K = 1 on it
+    holds every detuning.
     """
     strength = effective_injection(k, q, cp_ratio)
-    if strength >= 1:
-        raise ValueError(f"effective Iinj/Iosc {strength:.3g} must stay below 1")
     if strength <= 0:
         return np.full(np.shape(detuning), np.nan)[()]
     x = np.asarray(detuning, dtype=float) * 2 * q / (np.asarray(f0, dtype=float) * strength)
@@ -66,12 +69,10 @@ def phase_for_detuning(detuning, f0, q, k, cp_ratio=0.0):
 def detuning_for_phase(phase, f0, q, k, cp_ratio=0.0):
     """Detuning f0 - fref that holds phase psi, NaN off the stable branch."""
     strength = effective_injection(k, q, cp_ratio)
-    if strength >= 1:
-        raise ValueError(f"effective Iinj/Iosc {strength:.3g} must stay below 1")
     if strength <= 0:
         return np.full(np.shape(phase), np.nan)[()]
     psi = np.radians(np.asarray(phase, dtype=float))
-    stable = np.cos(psi) > -strength
+    stable = (np.cos(psi) > -strength) & (1 + strength * np.cos(psi) > 0)
     detuning = np.asarray(f0, dtype=float) / (2 * q) * strength * np.sin(psi) / (1 + strength * np.cos(psi))
     return np.where(stable, detuning, np.nan)[()]
 

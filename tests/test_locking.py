@@ -53,8 +53,18 @@ def test_injector_capacitance_narrows_lock():
     assert lock_edge(F0, Q, K, 0.01) == pytest.approx(lock_edge(F0, Q, K - Q * 0.01))
     assert lock_edge(F0, Q, 0.05, 0.01) == 0.0
     assert np.isnan(phase_for_detuning(0.0, F0, Q, 0.05, 0.01))
-    with pytest.raises(ValueError):
-        lock_edge(F0, Q, 1.2)
+    assert lock_edge(F0, Q, 1.2) == np.inf
+
+
+@pytest.mark.parametrize("k", [1.0, 1.2])
+def test_injection_stronger_than_core_locks_everywhere(k):
+    # the phase approaches acos(-1/K) as the detuning grows without bound
+    far = phase_for_detuning(200 * F0 / (2 * Q), F0, Q, k)
+    assert far == pytest.approx(np.degrees(np.arccos(-1 / k)), abs=1.0)
+    assert phase_for_detuning(-200 * F0 / (2 * Q), F0, Q, k) == pytest.approx(-far)
+    assert detuning_for_phase(30.0, F0, Q, k) == pytest.approx(
+        F0 / (2 * Q) * k * np.sin(np.radians(30)) / (1 + k * np.cos(np.radians(30))))
+    assert np.isnan(detuning_for_phase(179.0, F0, Q, k))
 
 
 def test_phase_detuning_round_trip():
