@@ -64,7 +64,9 @@ def test_injection_stronger_than_core_locks_everywhere(k):
     assert phase_for_detuning(-200 * F0 / (2 * Q), F0, Q, k) == pytest.approx(-far)
     assert detuning_for_phase(30.0, F0, Q, k) == pytest.approx(
         F0 / (2 * Q) * k * np.sin(np.radians(30)) / (1 + k * np.cos(np.radians(30))))
-    assert np.isnan(detuning_for_phase(179.0, F0, Q, k))
+    # past acos(-1/K) the branch is unstable; at K = 1 that point is 180 deg itself
+    if k > 1:
+        assert np.isnan(detuning_for_phase(np.degrees(np.arccos(-1 / k)) + 2.0, F0, Q, k))
 
 
 def test_phase_detuning_round_trip():
