@@ -32,11 +32,12 @@ class Nominal:
         return self.injection_ratio * self.fref / (2 * self.fl)
 
 
-# From `signoff sim signoff/segloc.toml lane --corner tt` (code step, locking range, injection
-# ratio, tune slope) and the nominal runs of this bench (the codes).
+# From the lane's block benches at tt on the drawn cells (code step, tune slope from the schematic
+# lane run, locking range and injection ratio from the locked bench on the extracted core) and the
+# nominal runs of this bench (the codes).
 NOMINAL = {
-    "8g5": Nominal(1, 8.5e9, {-20: 34, 27: 34, 85: 34}, 15.5e6, 511e6, 0.877, 1.35e9),
-    "10g5": Nominal(0, 10.5e9, {-20: 41, 27: 41, 85: 41}, 26.2e6, 786e6, 0.917, 2.46e9),
+    "8g5": Nominal(1, 8.5e9, {-20: 28, 27: 28, 85: 28}, 20e6, 547e6, 1.001, 1.35e9),
+    "10g5": Nominal(0, 10.5e9, {-20: 39, 27: 39, 85: 39}, 26.2e6, 881e6, 1.107, 2.46e9),
 }
 # Only differences between samples matter here, so the step is coarser than the lane's: the
 # integration error moves every sample's f0 alike.
@@ -130,7 +131,9 @@ def one_range(tag, nominal, temperature):
     typical = float(locking.phase_for_detuning(detuning, nominal.fref, nominal.q, nominal.injection_ratio))
     tune_share = slope * nominal.tune_slope * tune
     print(f"code_{tag} = {code}")
-    print(f"code_shift_{tag} = {abs(int(np.round(detuning / nominal.code_step)))}")
+    # A constant within 0.1 code of the midpoint between two codes still counts as nearest,
+    # since the code step is known to about 20%.
+    print(f"code_shift_{tag} = {int(max(0, np.ceil(abs(detuning / nominal.code_step) - 0.6)))}")
     print(f"tune_{tag}_mv = {tune * 1e3:.4f}")
     print(f"f0_{tag}_ghz = {f0 / 1e9:.6f}")
     print(f"injection_ratio_{tag} = {strength:.5f}")
