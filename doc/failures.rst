@@ -18,15 +18,19 @@ Range centres too high
 
 The first varactor and bank sizes put the 10.5 GHz range centre at 12 GHz and the 8.5 GHz range centre at 9.3 GHz, because the injector and output buffer add about 30 fF a side that the first estimate left out. The varactors went from 40 to 62 um and the bank from 216 to 234 fF a side, so that both range centres sit near tune 0.35 V at tt.
 
-Injection too weak (open)
--------------------------
+Injection too weak
+------------------
 
 The locked block bench at tt measures Iinj/Iosc of 0.26 in both ranges and a locking range fL/f0 of 1.03% (10.5 GHz) and 1.17% (8.5 GHz), against 0.65 and 2.5 to 3.5%. The input buffer's gain-bandwidth limits it: the buffer gives only about 0.21 V of differential swing on the PMOS gates at 10.5 GHz, so the common-source pair switches about half of its tail, and about 74% of that current survives the fold. Smaller buffer and PMOS devices, a larger buffer current, a tail-less PMOS pair and a two-stage buffer each gave at most 10% more injected current into an AC-grounded tank (0.55 to 0.6 mA). The core tail was lowered instead, to 1.0 mA in the 10.5 GHz range and 1.4 mA in the 8.5 GHz range, which took fL/f0 from 0.87 and 1.07% to the figures above, until start-up at ss_hot needed more current (next entry). Over the four corners the locked bench now measures 0.89 to 1.22% (10.5 GHz) and 0.81 to 0.93% (8.5 GHz). The rows locking_range_* and injection_ratio_* stay pending. Candidate fixes are a larger coil inductance with a lower core current, and an input buffer with peaking.
 
-DAC settles in 8 ns (open)
---------------------------
+The larger coil, the resized injector and the 600 mV reference closed it; the section on the locking range with the larger coil, below, holds those attempts.
+
+DAC settles in 8 ns
+-------------------
 
 The dac bench at tt settles to 0.2 LSB in 8.1 ns after a full-scale step, against 3 ns. The follower's gate charges through six transmission gates in series, which conduct poorly at the 0.5 to 1.0 V taps, and the charge that the tree dumps on the string recovers through about 1.6 kohm. A 300 uA follower sink, 8 um string units and tapered or wider transmission gates each moved the worst step by less than 1 ns, and wider gates raised the overshoot. The row dac_settling stays pending.
+
+The binary tree was later replaced (sections on the tuning DAC below), and dac_settling is still open there.
 
 Start-up swing at ss_hot
 ------------------------
@@ -161,10 +165,12 @@ string and set points (rppd)       0.35 mV             0.35 mV
 
 The follower's share halved, but the budget of 0.5 mV is still missed, while the limit of 1 mV in the design review (R5) is met. With 10 um2 sink devices the sink's share was 0.57 mV and the whole 0.88 and 1.00 mV. The sink and the bias chain add nearly as much as the follower, because at 200 uA the 80 um2 follower is in moderate inversion, so that each 1% of sink current moves tune by about 0.25 mV, and the bias chain's share comes through the same sink. A resistor sink would remove both shares, and it is what attempt 2 of the previous section could not make fast enough. The string's share rose with its shorter units (3.6 um2 against 4.2 um2).
 
-Drawn core: LVS stops at the schematic's wire loads (open)
------------------------------------------------------------
+Drawn core: LVS stops at the schematic's wire loads
+---------------------------------------------------
 
 LVS of the drawn core does not reach the comparison: signoff refuses the schematic because its three cparasitic wire loads (xcw1 to xcw3 in segloc_core) are ideal elements that no layout can hold. The extracted core carries its own wiring capacitance, so the schematic must drop its estimated loads once the drawn core replaces it, and segloc_inj's six loads (xcw1 to xcw6) likewise, since the injector is drawn too. Run against copies of the two schematics without those lines, both layouts match. Until the schematic changes, the drawn core's configuration fails LVS and its fault is caught by the core's own row, not by LVS.
+
+The wire loads of both drawn cells were then removed from their schematics, and both cells match.
 
 Drawn core: first DRC and LVS errors
 ------------------------------------
@@ -197,10 +203,12 @@ The first drawing of the core had five kinds of DRC error and two LVS shorts or 
      - The inverter's NMOS source reached ground only through its substrate tie.
      - A Metal3 riser ties the tie to the vss line.
 
-Drawn core: tank wiring capacitance above the estimate (open)
---------------------------------------------------------------
+Drawn core: tank wiring capacitance above the estimate
+------------------------------------------------------
 
 The schematic estimates 10 fF of wire on each tank node. With the tank spines placed outside the varactor array, 19.5 um from the axis, the extracted core added 36 fF to tank_p and 38 fF to tank_n, because every pair line ran 16 um out to its spine. The spines now run 4.3 um from the axis, beside the pair, and the capacitor top plates come down to them in TopMetal1. With the pair's tail bar moved between the two crossing drain bars of the lower row, the extracted core (capacitance only) now adds 26.7 fF to tank_p and 27.1 fF to tank_n, of which 12.1 and 12.7 fF are to tune (the varactors' gate straps and lines lie over their own n-well, which is tune) and 3.7 fF from one tank node to the other. That is still about 17 fF a side more than the estimate, and the entry on f0 below gives its effect.
+
+The lane's benches now simulate the extracted cells, so the estimate no longer enters any figure. The redrawn core adds 15.3 and 15.7 fF to the tank nodes (section on the resized cells below).
 
 Drawn core bench: f0 moved with the time step
 ---------------------------------------------
@@ -212,10 +220,12 @@ Drawn injector: pref shorted to vdd
 
 In the first drawing of the injector, LVS found pref joined to vdd. The pref riser from the bias mirror climbs the left side to the PMOS tail's gate strap, and its via stack at the top landed on the Metal1 of the tail's left well tie. The tie moved 1.4 um further out. The same drawing had a pSD notch between the PMOS tail and the PMOS reference beside it (one pSD shape now covers both rows) and a Metal1 notch and a small Metal1 area at the bias devices' gate straps (wider Metal1 at both).
 
-Drawn injector: fold nodes heavier than the estimate (open)
-------------------------------------------------------------
+Drawn injector: fold nodes heavier than the estimate
+----------------------------------------------------
 
 The schematic estimates 5 fF of wire on each fold node. The extracted injector (capacitance only) adds 17.8 fF to fold_a and 18.1 fF to fold_b, about 8 fF of it to ground, because each fold node spans a 24 um sink's drain bar and a Metal3 spine up to the PMOS pair. The fold pole falls accordingly, which matters for the injected current at the tank, so the locked block bench must be run on the extracted injector before its figures are trusted. The tank nodes see 1.8 fF (tank_p) and 1.7 fF (tank_n) of the injector's wire, close to the 1 fF estimate.
+
+The locked bench now runs on the extracted injector (section on the drawn cells in the lane below).
 
 Drawn core: f0 below the schematic's, most in the 10.5 GHz range (open)
 -------------------------------------------------------------------------
@@ -302,12 +312,34 @@ The rows locking_range_* and injection_ratio_* were attacked with the levers of 
 
 Attempt 1 kept the 300 mV peak-to-peak differential reference. The coil went to 2 x 1.2 nH (Q 12 at both ranges, 5.9 ohm series and 3438 ohm parallel loss). The tank was re-centred (varactors 24 um, bank 130 fF a side with a 70 um switch, core pair 12 um), the core tail fell to 0.7 mA (10.5 GHz) and 1.0 mA (8.5 GHz), and the injector got a 1.6 mA PMOS tail with a 0.1 V gate bias, 2.0 mA sinks of 40 um and 16 um by 0.2 um common-gate devices.
 
-| Corner | Range | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
-|---|---|---|---|---|
-| tt | 8.5 GHz | 2.92% | 0.46 | 1.04 |
-| tt | 10.5 GHz | 3.31% | 0.47 | 1.04 |
-| ss_hot | 8.5 GHz | 2.52% | 0.39 | 0.80 |
-| ss_hot | 10.5 GHz | 2.20% | 0.36 | 0.88 |
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - fL / f0
+     - Iinj / Iosc
+     - Locked swing (V peak diff)
+   * - tt
+     - 8.5 GHz
+     - 2.92%
+     - 0.46
+     - 1.04
+   * - tt
+     - 10.5 GHz
+     - 3.31%
+     - 0.47
+     - 1.04
+   * - ss_hot
+     - 8.5 GHz
+     - 2.52%
+     - 0.39
+     - 0.80
+   * - ss_hot
+     - 10.5 GHz
+     - 2.20%
+     - 0.36
+     - 0.88
 
 The coil and fold levers tripled the locking range, but Iinj/Iosc stayed 1.4 to 1.8 times short of 0.65, and the free-running swing at ss_hot (0.52 and 0.60 V) left no room for a smaller core tail. The PMOS gates still see only about 0.17 V peak differential at 10.5 GHz, because the input buffer is gain-bandwidth bound. So the reference minimum at the pins was raised to 600 mV peak-to-peak differential, the most the plan allows.
 
@@ -319,16 +351,63 @@ Attempt 4 kept the core tail at 12x and 18x, moved the core's tail mirror to 1 u
 
 The final design widens the common-gate devices to 28 um, which lifts the fold nodes to about 0.33 V at ss_hot and takes the sinks out of triode. The fold transfer rose so much that the injector could shrink to a 1.8 mA PMOS tail (36x) with 2.25 mA sinks, and the core tail went to 13x (0.65 mA) in the 10.5 GHz range and 13x + 5x (0.9 mA) in the 8.5 GHz range, so that Iinj/Iosc stays below 1 at tt. The locked bench gives, at each corner:
 
-| Corner | Range | f0 at tune 0.35 V (GHz) | fL / f0 | Iinj / Iosc | Locked swing (V peak diff) |
-|---|---|---|---|---|---|
-| tt | 8.5 GHz | 8.301 | 5.70% | 0.870 | 1.19 |
-| tt | 10.5 GHz | 10.033 | 6.97% | 0.921 | 1.19 |
-| ss_cold | 8.5 GHz | 8.747 | 6.43% | 0.862 | 1.18 |
-| ss_cold | 10.5 GHz | 10.482 | 8.09% | 0.920 | 1.17 |
-| ss_hot | 8.5 GHz | 8.154 | 4.58% | 0.738 | 0.94 |
-| ss_hot | 10.5 GHz | 10.064 | 4.63% | 0.740 | 1.02 |
-| ff_hot | 8.5 GHz | 7.892 | 4.91% | 0.818 | 1.12 |
-| ff_hot | 10.5 GHz | 9.596 | 5.58% | 0.889 | 1.15 |
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - f0 at tune 0.35 V (GHz)
+     - fL / f0
+     - Iinj / Iosc
+     - Locked swing (V peak diff)
+   * - tt
+     - 8.5 GHz
+     - 8.301
+     - 5.70%
+     - 0.870
+     - 1.19
+   * - tt
+     - 10.5 GHz
+     - 10.033
+     - 6.97%
+     - 0.921
+     - 1.19
+   * - ss_cold
+     - 8.5 GHz
+     - 8.747
+     - 6.43%
+     - 0.862
+     - 1.18
+   * - ss_cold
+     - 10.5 GHz
+     - 10.482
+     - 8.09%
+     - 0.920
+     - 1.17
+   * - ss_hot
+     - 8.5 GHz
+     - 8.154
+     - 4.58%
+     - 0.738
+     - 0.94
+   * - ss_hot
+     - 10.5 GHz
+     - 10.064
+     - 4.63%
+     - 0.740
+     - 1.02
+   * - ff_hot
+     - 8.5 GHz
+     - 7.892
+     - 4.91%
+     - 0.818
+     - 1.12
+   * - ff_hot
+     - 10.5 GHz
+     - 9.596
+     - 5.58%
+     - 0.889
+     - 1.15
 
 Both rows are met at every corner, with the least margin at ss_hot (0.738). The price is a locking range that spreads 1.8 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail, while the core current is held by its mirror. A large fL at tt and ss_cold makes coverage harder (see the coverage entry), and the larger locked swing raised the oxide stress (next entry).
 
@@ -339,13 +418,27 @@ The SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) states the thi
 
 In the first version of the enlarged core the off bank nodes were held at vdd through 20 kohm, so in the 10.5 GHz range they followed the tank's swing through the bank up to about 1.85 V with the switch's gate at 0 V, 0.2 V over the rating. The off bank nodes are now held at two thirds of vdd by a 40 kohm and 80 kohm divider. A locked run at ff_hot in the 10.5 GHz range (tune 0.35 V, every node of interest saved, the cells of attempt 4 with a tank peak of 1.84 V, 0.03 V below the final cells) then gives:
 
-| Oxide | Peak across the oxide | Margin to 1.65 V |
-|---|---|---|
-| off bank switch, gate to drain | 1.26 V (bank node 0.39 to 1.26 V) | +0.39 V |
-| varactor, gate to channel and well | 1.40 V at tune 0.35 V; about 1.55 V at the window's low end near 0.2 V (estimate) | +0.25 V, +0.1 V |
-| output buffer, gate to source | 1.28 V | +0.37 V |
-| core pair, gate to source | 1.19 V | +0.46 V |
-| common-gate device, gate to drain | 0.77 V | +0.88 V |
+.. list-table::
+   :header-rows: 1
+
+   * - Oxide
+     - Peak across the oxide
+     - Margin to 1.65 V
+   * - off bank switch, gate to drain
+     - 1.26 V (bank node 0.39 to 1.26 V)
+     - +0.39 V
+   * - varactor, gate to channel and well
+     - 1.40 V at tune 0.35 V; about 1.55 V at the window's low end near 0.2 V (estimate)
+     - +0.25 V, +0.1 V
+   * - output buffer, gate to source
+     - 1.28 V
+     - +0.37 V
+   * - core pair, gate to source
+     - 1.19 V
+     - +0.46 V
+   * - common-gate device, gate to drain
+     - 0.77 V
+     - +0.88 V
 
 The divider cost about 1.4 to 1.8% of f0 in the 10.5 GHz range, because the off switch's junctions now see less reverse bias. The varactor's margin shrinks as the tune window reaches down, and a window starting below 0.1 V (which coverage asks for, below) would leave it near zero.
 
@@ -354,16 +447,54 @@ Mirror headroom at the slow corners (open)
 
 An operating point of the final core, injector, both buffers and the bias block (reference at DC, tune 0.35 V, range 0 unless stated) gives Vds - Vdsat (PSP's vdss) at ss_cold and ss_hot as below. The ratio column compares each output with its mirror ratio times the current of its own reference diode.
 
-| Device | Current ss_cold / ss_hot | Vds - Vdsat ss_cold | Vds - Vdsat ss_hot | Output against its ratio |
-|---|---|---|---|---|
-| injector PMOS tail (xmt) | 1.35 / 1.31 mA | +27 mV | +3 mV | 0.91 / 0.93 |
-| fold sinks (xms1, xms2) | 2.02 / 1.84 mA | +75 mV | +36 mV | 1.02 / 0.99 |
-| cascode bias source (xmpb) | 12.7 / 13.1 uA | -120 mV | -142 mV | 0.62 / 0.67 |
-| core tail (xmt) | 0.56 / 0.54 mA | +203 mV | +181 mV | 0.96 / 0.98 |
-| core tail, 8.5 GHz addition (xmt2, range 1) | 0.20 / 0.19 mA | +173 mV | +148 mV | 0.89 / 0.91 |
-| input buffer tail (xmt) | 1.20 / 1.17 mA | -9 mV | -26 mV | 0.84 / 0.86 |
-| output buffer tail (xmt) | 1.54 / 1.48 mA | +24 mV | -12 mV | 0.86 / 0.88 |
-| bias block NMOS output (xbias.xmn1) | 45 / 43 uA | +34 mV | -69 mV | |
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Current ss_cold / ss_hot
+     - Vds - Vdsat ss_cold
+     - Vds - Vdsat ss_hot
+     - Output against its ratio
+   * - injector PMOS tail (xmt)
+     - 1.35 / 1.31 mA
+     - +27 mV
+     - +3 mV
+     - 0.91 / 0.93
+   * - fold sinks (xms1, xms2)
+     - 2.02 / 1.84 mA
+     - +75 mV
+     - +36 mV
+     - 1.02 / 0.99
+   * - cascode bias source (xmpb)
+     - 12.7 / 13.1 uA
+     - -120 mV
+     - -142 mV
+     - 0.62 / 0.67
+   * - core tail (xmt)
+     - 0.56 / 0.54 mA
+     - +203 mV
+     - +181 mV
+     - 0.96 / 0.98
+   * - core tail, 8.5 GHz addition (xmt2, range 1)
+     - 0.20 / 0.19 mA
+     - +173 mV
+     - +148 mV
+     - 0.89 / 0.91
+   * - input buffer tail (xmt)
+     - 1.20 / 1.17 mA
+     - -9 mV
+     - -26 mV
+     - 0.84 / 0.86
+   * - output buffer tail (xmt)
+     - 1.54 / 1.48 mA
+     - +24 mV
+     - -12 mV
+     - 0.86 / 0.88
+   * - bias block NMOS output (xbias.xmn1)
+     - 45 / 43 uA
+     - +34 mV
+     - -69 mV
+     -  
 
 The 28 um common-gate devices need less Vgs than the first 16 um ones, so the fold nodes sit at 0.32 V (ss_cold) and 0.34 V (ss_hot) instead of 0.25 to 0.26 V, and the sinks now meet the budget at ss_cold and keep +36 mV at ss_hot. The core's tails meet it with room. Still short are the injector's PMOS tail, which shares about 0.9 V between vdd and ground with the PMOS pair and the sinks, the cascode bias stack (PMOS source, 18 kohm, replica and 4 kohm), which is taller than vdd less one saturation voltage, so its source runs in triode at about two thirds of its current, and the input and output buffer tails. The bias block's own NMOS output is in triode at ss_hot, so every block gets about 42 uA instead of 50 uA there. Still open: a cascode bias stack fed from a resistor instead of the PMOS mirror, a PMOS tail with a lower saturation voltage, and input and output buffer tails with more Vds.
 
@@ -374,29 +505,123 @@ Tuning coverage with the larger locking range (open)
 
 The core_tune bench (trapezoidal, 1 ps, injector, output buffer, latch and the lane's wire loads on the tank) was run at the four corners with the final cells, and the DAC's dac_codes bench as it stands in this tree. Put through the same margins as the tuning bench (f0 at code 0 below fref - fL - one step, f0 at code 63 above fref + fL + one step, each corner with its own fL from the locked bench), they give:
 
-| Range | Corner | tune, code 0 to 63 (V) | f0, code 0 to 63 (GHz) | Low margin | High margin | k |
-|---|---|---|---|---|---|---|
-| 8.5 GHz | tt | 0.101 to 0.599 | 7.889 to 8.684 | +1.32% | -3.70% | 1.14 |
-| 8.5 GHz | ss_cold | 0.040 to 0.495 | 8.153 to 8.982 | -2.52% | -0.94% | 1.17 |
-| 8.5 GHz | ss_hot | 0.089 to 0.536 | 7.769 to 8.424 | +3.88% | -5.62% | 1.18 |
-| 8.5 GHz | ff_hot | 0.178 to 0.707 | 7.655 to 8.402 | +4.87% | -6.23% | 1.14 |
-| 10.5 GHz | tt | 0.150 to 0.500 | 9.453 to 10.472 | +2.84% | -7.40% | 1.07 |
-| 10.5 GHz | ss_cold | 0.076 to 0.402 | 9.606 to 10.637 | +0.25% | -6.96% | 1.08 |
-| 10.5 GHz | ss_hot | 0.129 to 0.445 | 9.465 to 10.332 | +5.08% | -6.37% | 1.08 |
-| 10.5 GHz | ff_hot | 0.232 to 0.602 | 9.297 to 10.292 | +5.72% | -7.73% | 1.07 |
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Corner
+     - tune, code 0 to 63 (V)
+     - f0, code 0 to 63 (GHz)
+     - Low margin
+     - High margin
+     - k
+   * - 8.5 GHz
+     - tt
+     - 0.101 to 0.599
+     - 7.889 to 8.684
+     - +1.32%
+     - -3.70%
+     - 1.14
+   * - 8.5 GHz
+     - ss_cold
+     - 0.040 to 0.495
+     - 8.153 to 8.982
+     - -2.52%
+     - -0.94%
+     - 1.17
+   * - 8.5 GHz
+     - ss_hot
+     - 0.089 to 0.536
+     - 7.769 to 8.424
+     - +3.88%
+     - -5.62%
+     - 1.18
+   * - 8.5 GHz
+     - ff_hot
+     - 0.178 to 0.707
+     - 7.655 to 8.402
+     - +4.87%
+     - -6.23%
+     - 1.14
+   * - 10.5 GHz
+     - tt
+     - 0.150 to 0.500
+     - 9.453 to 10.472
+     - +2.84%
+     - -7.40%
+     - 1.07
+   * - 10.5 GHz
+     - ss_cold
+     - 0.076 to 0.402
+     - 9.606 to 10.637
+     - +0.25%
+     - -6.96%
+     - 1.08
+   * - 10.5 GHz
+     - ss_hot
+     - 0.129 to 0.445
+     - 9.465 to 10.332
+     - +5.08%
+     - -6.37%
+     - 1.08
+   * - 10.5 GHz
+     - ff_hot
+     - 0.232 to 0.602
+     - 9.297 to 10.292
+     - +5.72%
+     - -7.73%
+     - 1.07
 
 The steepness k holds at every corner, but coverage misses on the high side at every corner and on the low side at ss_cold in the 8.5 GHz range. Other tune windows do not close it. Over the whole 0 to 0.8 V that core_tune samples, the core's own f0 (one step taken as 0.3% of fref) gives:
 
-| Range | Corner | f0 at tune 0 and 0.8 V (GHz) | tune needed for the low side | tune needed for the high side |
-|---|---|---|---|---|
-| 8.5 GHz | tt | 7.772, 8.850 | at most 0.17 V | none reaches 9.01 GHz |
-| 8.5 GHz | ss_cold | 8.091, 9.218 | none reaches 7.93 GHz | at least 0.57 V |
-| 8.5 GHz | ss_hot | 7.669, 8.625 | at most 0.31 V | none reaches 8.91 GHz |
-| 8.5 GHz | ff_hot | 7.493, 8.483 | at most 0.45 V | none reaches 8.94 GHz |
-| 10.5 GHz | tt | 9.144, 11.024 | at most 0.25 V | none reaches 11.26 GHz |
-| 10.5 GHz | ss_cold | 9.413, 11.307 | at most 0.08 V | none reaches 11.38 GHz |
-| 10.5 GHz | ss_hot | 9.221, 10.971 | at most 0.32 V | none reaches 11.02 GHz |
-| 10.5 GHz | ff_hot | 8.907, 10.688 | at most 0.45 V | none reaches 11.12 GHz |
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Corner
+     - f0 at tune 0 and 0.8 V (GHz)
+     - tune needed for the low side
+     - tune needed for the high side
+   * - 8.5 GHz
+     - tt
+     - 7.772, 8.850
+     - at most 0.17 V
+     - none reaches 9.01 GHz
+   * - 8.5 GHz
+     - ss_cold
+     - 8.091, 9.218
+     - none reaches 7.93 GHz
+     - at least 0.57 V
+   * - 8.5 GHz
+     - ss_hot
+     - 7.669, 8.625
+     - at most 0.31 V
+     - none reaches 8.91 GHz
+   * - 8.5 GHz
+     - ff_hot
+     - 7.493, 8.483
+     - at most 0.45 V
+     - none reaches 8.94 GHz
+   * - 10.5 GHz
+     - tt
+     - 9.144, 11.024
+     - at most 0.25 V
+     - none reaches 11.26 GHz
+   * - 10.5 GHz
+     - ss_cold
+     - 9.413, 11.307
+     - at most 0.08 V
+     - none reaches 11.38 GHz
+   * - 10.5 GHz
+     - ss_hot
+     - 9.221, 10.971
+     - at most 0.32 V
+     - none reaches 11.02 GHz
+   * - 10.5 GHz
+     - ff_hot
+     - 8.907, 10.688
+     - at most 0.45 V
+     - none reaches 11.12 GHz
 
 So the tank itself sits too low and is short of span. It covers 11 to 13% (8.5 GHz) and 17 to 18% (10.5 GHz) of the range centre over 0 to 0.8 V, while each range needs 2 (fL + one step) of 9.8 to 16.8% at a corner plus the corner spread that the follower does not cancel, and at tune 0.35 V both ranges sit 2 to 4.5% low at tt since the bank divider and the 28 um common-gate devices added capacitance. What is still to be done, in this order: re-centre both ranges 2 to 4% higher (smaller bank and varactors against the fixed parasitics), build the 8.5 GHz range's own varactor section switched with the range bit, and narrow the locking range's spread over the corners (4.6 to 8.1%), where the injected current follows the input buffer's gain and the PMOS tail while the core current is held by its mirror. The tuning bench itself cannot run with these benches yet, because segloc/standin.py still reads the locked figures from the log of the old locked deck instead of calling injection.measure().
 
@@ -420,24 +645,67 @@ Core f0 mismatch (open)
 
 The core's own free-running f0 was run with the kit's mismatch models (MOS, rppd and MIM) for 30 fixed seeds (1 to 30) at tt, tune held at 0.35 V through 1 kohm, the injector, input buffer, output buffer, latch load and the lane's wire loads in place, and each block's 50 uA bias from an ideal source so that the bias chain's share stays out. Trapezoidal integration at 1 ps, f0 over 40 cycles.
 
-| Cells | Samples | sigma of f0, 10.5 GHz range | sigma of f0, 8.5 GHz range |
-|---|---|---|---|
-| core tail mirror at 0.5 um, bank nodes at vdd | 30 | 8.75 MHz | 4.99 MHz |
-| the same with varactors of 11 um by 1 um | 12 | 6.66 MHz | 4.00 MHz |
-| core, input and output buffer diodes of 4 um by 1 um, core tails at 1 um | 7 | 4.19 MHz | 2.36 MHz |
-| cells of attempt 4 (core tail mirror at 1 um, bank divider) | 30 | 8.24 MHz | 5.12 MHz |
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Samples
+     - sigma of f0, 10.5 GHz range
+     - sigma of f0, 8.5 GHz range
+   * - core tail mirror at 0.5 um, bank nodes at vdd
+     - 30
+     - 8.75 MHz
+     - 4.99 MHz
+   * - the same with varactors of 11 um by 1 um
+     - 12
+     - 6.66 MHz
+     - 4.00 MHz
+   * - core, input and output buffer diodes of 4 um by 1 um, core tails at 1 um
+     - 7
+     - 4.19 MHz
+     - 2.36 MHz
+   * - cells of attempt 4 (core tail mirror at 1 um, bank divider)
+     - 30
+     - 8.24 MHz
+     - 5.12 MHz
 
 The budget is 3.5 MHz a lane. Sample by sample, the 1 um varactors moved f0 almost exactly as the 0.5 um ones did (correlation 0.98), so the varactors' length variation is about 2.8 MHz of the 8.75 MHz and the rest comes from other devices. The third row changed three mirrors at once and had only 7 samples, and the final cells kept only the core's mirror change, which gave little.
 
 A split by device group was then run on the cells of attempt 4, with the kit's mismatch switched off (mm_ok=0) on every MOS device outside the group, 10 seeds each. With 10 samples each sigma is uncertain by about a quarter, which is why the groups add up to more than the whole.
 
-| Group with mismatch | sigma, 10.5 GHz range | sigma, 8.5 GHz range |
-|---|---|---|
-| varactors | 8.3 MHz | 4.7 MHz |
-| core pair | 5.7 MHz | 3.8 MHz |
-| output buffer | 3.2 MHz | 2.0 MHz |
-| core tail mirror, bank switch and its inverter | 2.0 MHz | 1.1 MHz |
-| injector | 0.9 MHz | 1.7 MHz |
-| input buffer | 0.1 MHz | 1.1 MHz |
+.. list-table::
+   :header-rows: 1
+
+   * - Group with mismatch
+     - sigma, 10.5 GHz range
+     - sigma, 8.5 GHz range
+   * - varactors
+     - 8.3 MHz
+     - 4.7 MHz
+   * - core pair
+     - 5.7 MHz
+     - 3.8 MHz
+   * - output buffer
+     - 3.2 MHz
+     - 2.0 MHz
+   * - core tail mirror, bank switch and its inverter
+     - 2.0 MHz
+     - 1.1 MHz
+   * - injector
+     - 0.9 MHz
+     - 1.7 MHz
+   * - input buffer
+     - 0.1 MHz
+     - 1.1 MHz
 
 The varactors and the core pair hold most of it. Since the 1 um varactors moved f0 nearly as the 0.5 um ones did, the varactors' share is not their length but their threshold and mobility draws, which scale with area, and the area is set by the capacitance the tank needs. Larger pair devices, a varactor with less C-V slope at the operating point, and a larger output buffer pair are the candidates, none of them tried yet. The final cells differ from attempt 4 only in the injector and the core tail currents, whose groups held 0.9 to 2 MHz, and their mismatch run was not repeated.
+
+Lane phase creeps after the start (open)
+----------------------------------------
+
+The first lane run on the present cells (tt, schematic, 0.5 ps) started at the 0 deg code with an 8 ns segment. The 10.5 GHz range locked, but in the 8.5 GHz range the per-cycle phase settled from -129 deg at 1.5 ns to -151 deg at 2.5 ns and then crept on, to -158, -160, -162 and -163 deg at 3.5, 4.5, 5.5 and 7.5 ns, so the lock test read 12.9 deg of drift. The locking time constant at that fL is under 1 ns, so the creep comes from a slower node, most likely tune: the follower's sink mirror holds a 6 pF capacitor on its gate, and the tank's second harmonic reaches tune through the varactors. The segments after a code step creep the same way, by 0.3 to 3 deg over their last 5 ns. The first segment is now 14 ns. Saving tune in a lane run, to confirm the cause, has not been done.
+
+Offset bench run time (open)
+----------------------------
+
+One lane a sample, as the offset bench now simulates it, costs 3.5 ms of device evaluation for each Newton iteration with about 260 MOS devices, and a 6.5 ns transient at a 1 ps step took about 100 s a range. The bench now runs 4.6 ns at a 2 ps step, since only differences between samples enter its sigma, which is still about 0.5 CPU minute a sample against the 0.25 that the plan's 22 CPU minutes for 90 samples allow.
