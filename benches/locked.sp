@@ -39,8 +39,8 @@ rrange range_src range 1k
 vtune tune_src 0 {tunev}
 rtune tune_src tune 1k
 
-* tank started near its locked swing, released after the operating point
-.ic v(tank_p)={vdd+0.5} v(tank_n)={vdd-0.5}
+* 1 mV kick: 25 uA for 10 ps into the differential tank capacitance
+ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 
 * Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3. At 1 ps,
 * halving the step moved f0 by 0.004 fL at tt in the 10.5 GHz range.
@@ -62,11 +62,11 @@ foreach r 1 0
   alterparam refamp=0
   alterparam fref=10e9
   reset
-  tran 1p 10n 0 1p
+  tran 1p 16n 0 1p
   let vd = v(tank_p) - v(tank_n)
-  meas tran tfirst when vd=0 rise=25
-  meas tran tlast when vd=0 rise=65
-  let f0 = 40/(tlast - tfirst)
+  meas tran tfirst when vd=0 rise=60
+  meas tran tlast when vd=0 rise=110
+  let f0 = 50/(tlast - tfirst)
   set f0value = $&f0
   echo "free_point $r $&f0"
   let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
@@ -83,7 +83,7 @@ foreach r 1 0
     alterparam fref=$frvalue
     alterparam refamp=$reflevel
     reset
-    tran 1p 10n 0 1p
+    tran 1p 16n 0 1p
     let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
     let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]
     echo "locked_point $r $side $frvalue"

@@ -709,3 +709,8 @@ Offset bench run time (open)
 ----------------------------
 
 One lane a sample, as the offset bench now simulates it, costs 3.5 ms of device evaluation for each Newton iteration with about 260 MOS devices, and a 6.5 ns transient at a 1 ps step took about 100 s a range. The bench now runs 4.6 ns at a 2 ps step, since only differences between samples enter its sigma, which is still about 0.5 CPU minute a sample against the 0.25 that the plan's 22 CPU minutes for 90 samples allow.
+
+Locked bench shortened too far
+------------------------------
+
+To save lane time, the locked bench was cut from 16 to 10 ns a run with the tank started at its locked swing. The 8.5 GHz range then failed the lock test on at least one side of f0 at tt, ss_cold and ff_hot, and the free-running window at ss_hot held only 20 tank cycles against the 21 that the measurement needs, so the lane bench stopped at every corner of a clean-clone run. The bench went back to 16 ns runs from a 1 mV kick, which lock at tt and ss_hot on the drawn cells (fL/f0 6.43 and 8.39% at tt, 5.26 and 6.09% at ss_hot).
