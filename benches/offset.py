@@ -31,6 +31,11 @@ class Nominal:
     def q(self):
         return self.injection_ratio * self.fref / (2 * self.fl)
 
+    @property
+    def slope(self):
+        """deg/Hz of the locked phase against detuning at zero detuning, (1 + K) / fL."""
+        return float(np.degrees((1 + self.injection_ratio) / self.fl))
+
 
 # From the lane's block benches at tt on the drawn cells (code step, tune slope from the schematic
 # lane run, locking range and injection ratio from the locked bench on the extracted core) and the
@@ -126,10 +131,10 @@ def one_range(tag, nominal, temperature):
     if not np.isfinite(lane):
         raise sim.SimulationError(f"{name}: the lane does not lock at code {code} ({detuning / 1e6:.1f} MHz off)")
 
-    # shares of the phase, linearised about the sample's own detuning
-    slope = (locking.phase_for_detuning(detuning + 1e5, nominal.fref, nominal.q, strength) - lane) / 1e5
+    # Shares of the phase, linearised with the typical lane's constant slope so that each
+    # share's sigma over the samples is that source's part of the offset sigma.
     typical = float(locking.phase_for_detuning(detuning, nominal.fref, nominal.q, nominal.injection_ratio))
-    tune_share = slope * nominal.tune_slope * tune
+    tune_share = nominal.slope * nominal.tune_slope * tune
     print(f"code_{tag} = {code}")
     # A constant within 0.1 code of the midpoint between two codes still counts as nearest,
     # since the code step is known to about 20%.
@@ -138,7 +143,7 @@ def one_range(tag, nominal, temperature):
     print(f"f0_{tag}_ghz = {f0 / 1e9:.6f}")
     print(f"injection_ratio_{tag} = {strength:.5f}")
     print(f"share_tune_{tag}_deg = {np.sqrt(2) * tune_share:.4f}")
-    print(f"share_core_{tag}_deg = {np.sqrt(2) * (slope * detuning - tune_share):.4f}")
+    print(f"share_core_{tag}_deg = {np.sqrt(2) * (nominal.slope * detuning - tune_share):.4f}")
     print(f"share_injection_{tag}_deg = {np.sqrt(2) * (lane - typical):.4f}")
     print(f"offset_{tag}_deg = {np.sqrt(2) * lane:.4f}")
     return lane

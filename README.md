@@ -21,23 +21,33 @@ Every block is transistors, the lane locks in both ranges, and the core and inje
 
 The figures below name their run. "Schematic" means the SPICE netlists with estimated wire loads, "extracted" the drawn core and injector from their extracted netlists (capacitance only, parallel fingers merged) with the other blocks on their schematics. None comes from the model, which does not exist yet. The run of `signoff run` that CI makes prints every row with its status and corner, and leaves build/signoff/segloc/spec/table.md.
 
-### Block benches at the four corners (schematic)
+### Lane bench and block benches at the four corners (extracted core)
 
-| Figure | Budget | tt | ss_cold | ss_hot | ff_hot | Bench |
+These figures come from one `make test` on a clean clone of this tree, whose `signoff run signoff/segloc.toml` simulated the drawn core and injector from their extracted netlists and every other block from its schematic. The lane bench's 48 ns transients ran past the bench's 40-minute limit at tt and ss_hot in that run, so only the 8.5 GHz range's transient finished there, and the figures of those two runs were read from its waveform with the lane bench's own measurement; the limit is now 90 minutes.
+
+| Figure | Budget or limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| fL/f0, 8.5 / 10.5 GHz range | at least 2.5% | 5.70 / 6.97% | 6.43 / 8.09% | 4.58 / 4.63% | 4.91 / 5.58% | locked |
-| Iinj/Iosc at the tank, 8.5 / 10.5 GHz | at least 0.65 | 0.870 / 0.921 | 0.862 / 0.920 | 0.738 / 0.740 | 0.818 / 0.889 | locked |
-| Start-up time, injection off | at most 20 ns | 3.83 ns | 3.47 ns | 6.07 ns | 4.46 ns | startup |
-| Start-up amplitude, injection off | at least 400 mV | 605 mV | 587 mV | 458 mV | 590 mV | startup |
-| DAC settling to 0.2 LSB, worst step | at most 3 ns | 2.98 ns | 4.36 ns | 4.04 ns | 3.24 ns | dac |
-| DAC overshoot | at most 10% | 0.02% | 0.01% | 0.01% | 0.48% | dac |
-| Output buffer swing into 30 fF, 8.5 / 10.5 GHz | at least 600 mV | 786 / 727 mV | 804 / 739 mV | 701 / 639 mV | 730 / 680 mV | outbuf |
+| fL/f0, 8.5 / 10.5 GHz range | at least 2.5% | 6.43 / 8.39% | 7.63 / 10.16% | 5.26 / 6.09% | 5.35 / 6.40% | lane (locked) |
+| Iinj/Iosc at the tank, 8.5 / 10.5 GHz | at least 0.65 | 1.00 / 1.11 | 1.03 / 1.16 | 0.82 / 0.90 | 0.92 / 1.02 | lane (locked) |
+| Coverage low / high margin, 8.5 GHz | at least 0 | -0.77 / -1.05% | -4.92 / +1.18% | +1.70 / -2.87% | +2.85 / -3.22% | lane |
+| Coverage low / high margin, 10.5 GHz | at least 0 | +1.19 / -3.26% | -2.06 / -3.83% | +2.81 / -2.04% | +4.37 / -2.63% | lane |
+| Steepest over mean step k, 8.5 / 10.5 GHz | at most 1.5 | 1.32 / 1.23 | 1.36 / 1.26 | 1.34 / 1.20 | 1.33 / 1.23 | lane |
+| Largest step within 45 deg, stand-in, 8.5 / 10.5 GHz | at most 15 deg | 4.3 / 4.1 deg | 3.8 / 3.6 deg | 3.8 / 4.4 deg | 4.1 / 4.8 deg | lane |
+| Span of the stand-in's locked codes, 8.5 / 10.5 GHz | (model row: 120 deg) | 168 / 168 deg | 139 / 150 deg | 168 / 190 deg | 170 / 187 deg | lane |
+| Codes around +-60 deg apart, 10.5 GHz | at most 9 deg | 3.3 deg | 2.7 deg | 3.8 deg | 4.2 deg | lane |
+| 8.5 GHz range locked at the 0 deg code (drift over the last 5 ns) | locked | no (2.9 deg) | no (3.1 deg) | no (8.6 deg) | no (2.5 deg) | lane |
+| 10.5 GHz range locked at the 0 deg code | locked | timed out | yes (0.09 deg) | timed out | yes (0.38 deg) | lane |
+| Swing at the latch, 8.5 GHz range | at least 400 mV | 1069 mV | 1006 mV | 1015 mV | 967 mV | lane |
+| Power, 8.5 GHz range | at most 14 mW at tt | 11.9 mW | 10.6 mW | 10.9 mW | 13.2 mW | lane |
+| Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 671 mV | 3.06 ns / 664 mV | 4.57 ns / 567 mV | 3.87 ns / 655 mV | startup |
+| DAC settling to 0.2 LSB, worst step | at most 3 ns | 3.33 ns | 4.35 ns | 4.24 ns | 2.69 ns | dac |
+| DAC overshoot | at most 10% | 0.01% | 0.01% | 0.01% | 0.01% | dac |
 
-Each block bench was run on its own with `make bench BENCH=... CORNER=...` on the cells before the drawn core lost its estimated wire loads. On the extracted core at tt the locked bench gives fL/f0 of 6.43 and 8.39% with Iinj/Iosc of 1.00 and 1.11, and start-up takes 3.39 ns to 671 mV.
+The span and step of the stand-in (the block figures through equation 2.15) say where the model's rows will land, but they gate nothing. The coverage margins are negative wherever the locking range is large, because the top or bottom codes then lie inside lock. The missed 0 deg lock of the 8.5 GHz range is the slow creep of the lane's phase after its start (doc/failures.rst), and it is on the pending list with the function row.
 
-### Lane at the typical corner (schematic)
+### Block benches on the schematic
 
-One `make lane` at tt on the schematic, with a 0.5 ps step and an 8 ns first segment, gave 11.9 mW, 995 mV peak-to-peak differential at the latch, a lock at the 0 deg code of the 10.5 GHz range and a phase still creeping by about 13 deg from 2.5 to 7.5 ns in the 8.5 GHz range. The first segment is now 14 ns. Through equation 2.15 its block benches place the stand-in's codes with a span of 173 and 181 deg, a largest step of 4.1 and 4.2 deg within 45 deg of zero detuning and 3.6 and 3.9 deg between the codes around +-60 deg (8.5 and 10.5 GHz ranges). Its coverage margins are +1.2 and -2.2% (8.5 GHz range, low and high) and +3.6 and -3.5% (10.5 GHz range), because the locking range of 6.0 to 7.5% leaves the top codes inside lock.
+Before the drawn cells lost their estimated wire loads, each block bench was run on its own with `make bench BENCH=... CORNER=...`: the output buffer gave 786 / 727 mV (tt), 804 / 739 mV (ss_cold), 701 / 639 mV (ss_hot) and 730 / 680 mV (ff_hot) peak-to-peak differential into 30 fF in the 8.5 / 10.5 GHz ranges, against at least 600 mV, and the locked bench gave fL/f0 of 4.6 to 8.1% and Iinj/Iosc of 0.74 to 0.92 over the four corners.
 
 ### Crossed corners (schematic)
 
