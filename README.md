@@ -37,7 +37,7 @@ These figures come from one `make test` on a clean clone of this tree, whose `si
 | Codes around +-60 deg apart, 10.5 GHz | at most 9 deg | 3.3 deg | 2.7 deg | 3.8 deg | 4.2 deg | lane |
 | 8.5 GHz range locked at the 0 deg code (drift over the last 5 ns) | locked | no (2.9 deg) | no (3.1 deg) | no (8.6 deg) | no (2.5 deg) | lane |
 | 10.5 GHz range locked at the 0 deg code | locked | timed out | yes (0.09 deg) | timed out | yes (0.38 deg) | lane |
-| Swing at the latch, 8.5 GHz range | at least 400 mV | 1069 mV | 1006 mV | 1015 mV | 967 mV | lane |
+| Swing at the latch, 8.5 GHz range | at least 400 mV | 1069 mV | 1082 mV | 1015 mV | 1028 mV | lane |
 | Power, 8.5 GHz range | at most 14 mW at tt | 11.9 mW | 10.6 mW | 10.9 mW | 13.2 mW | lane |
 | Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 671 mV | 3.06 ns / 664 mV | 4.57 ns / 567 mV | 3.87 ns / 655 mV | startup |
 | DAC settling to 0.2 LSB, worst step | at most 3 ns | 3.33 ns | 4.35 ns | 4.24 ns | 2.69 ns | dac |
