@@ -126,7 +126,7 @@ The lane plan was reviewed against the specification before design work, and aga
      - The lane's 12 MHz f0 sigma against a 1% fL gave 11 to 12 deg of offset sigma, and 1.0 to 1.4 mV of tune sigma came from the follower's current mismatch through the whole bias chain.
      - serious
      - The offset bench simulates one whole lane a sample (bias, DAC, follower, core, injector, both buffers), takes the injection strength at the tank from the transient and prints root two times the lane's phase at the typical code nearest zero phase, with the sigma from tune, from the core's own f0 and from the injection strength. Tune sigma is 0.77 to 0.89 mV (0.5 mV budgeted) and the core's own f0 sigma 8.2 MHz (3.5 MHz budgeted), both over their budgets, but the wider locking range makes each MHz cost less phase.
-     - Rows offset_sigma, offset_8g5, offset_10g5 (30 samples at -20, 27 and 85 C), offset_code_* on the nominal runs, and the share rows.
+     - Rows offset_sigma, offset_8g5, offset_10g5 (30 samples at -20, 27 and 85 C), offset_code_* on the nominal runs, and the share rows. A clean-clone run gave 1.51 to 1.60 deg (10.5 GHz range) and 1.10 to 1.24 deg (8.5 GHz range) on the extracted core.
    * - L5
      - The input buffer's tail was in triode at both slow corners, the injector's PMOS tail had no margin at ss_hot, gbias sat at 0.11 to 0.15 V, and the tank peaked at 1.6 to 1.7 V across lv gate oxides.
      - serious

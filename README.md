@@ -15,7 +15,7 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, the lane locks in both ranges, and the core and injector are drawn with DRC clean and an LVS match. The locking range now meets its budget at every corner, with the reference minimum at the pins raised to 600 mV peak-to-peak differential. The Verilog-A model, the calibration logic and the datasheet are not built yet. Several design budgets are still missed (tuning coverage, DAC settling at the slow corners, tune and core mismatch budgets, mirror headroom), and signoff/pending lists every open row with its measured value. doc/failures.rst holds what was tried.
+Every block is transistors, the lane locks in both ranges, and the core and injector are drawn with DRC clean and an LVS match. The locking range now meets its budget at every corner, with the reference minimum at the pins raised to 600 mV peak-to-peak differential. The Verilog-A model, the calibration logic and the datasheet are not built yet. The lane's 8.5 GHz range still fails the lock test at its 0 deg code at every corner, because its phase keeps creeping for several ns after the start, so the function rows are open. Several design budgets are also missed (tuning coverage, DAC settling, tune and core mismatch budgets, mirror headroom, CI time), and signoff/pending lists every open row with its measured value. doc/failures.rst holds what was tried.
 
 ## Results
 
@@ -42,6 +42,8 @@ These figures come from one `make test` on a clean clone of this tree, whose `si
 | Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 671 mV | 3.06 ns / 664 mV | 4.57 ns / 567 mV | 3.87 ns / 655 mV | startup |
 | DAC settling to 0.2 LSB, worst step | at most 3 ns | 3.33 ns | 4.35 ns | 4.24 ns | 2.69 ns | dac |
 | DAC overshoot | at most 10% | 0.01% | 0.01% | 0.01% | 0.01% | dac |
+
+The lane-to-lane offset from the same run (offset bench, 30 fixed-seed samples a temperature at tt, root two times one lane's spread) is 1.51 to 1.60 deg sigma in the 10.5 GHz range and 1.10 to 1.24 deg in the 8.5 GHz range over -20, 27 and 85 C, against at most 4 deg (and the stretch row's 2 deg). Its nominal runs put the offset bench's constant codes on the codes nearest zero detuning at all three temperatures. The share rows of that run used a per-sample slope that made the tune and core shares read 2.5 to 4 deg each with opposite signs; they now use the typical lane's constant slope and have not been rerun.
 
 The span and step of the stand-in (the block figures through equation 2.15) say where the model's rows will land, but they gate nothing. The coverage margins are negative wherever the locking range is large, because the top or bottom codes then lie inside lock. The missed 0 deg lock of the 8.5 GHz range is the slow creep of the lane's phase after its start (doc/failures.rst), and it is on the pending list with the function row.
 
@@ -125,3 +127,8 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 Until the Verilog-A model exists, the lane bench places its codes with a stand-in, which puts the block figures of its own corner (DAC output per code, f0 against tune, the locked fL and Iinj/Iosc) through equation 2.15. Its code-dependent figures are printed under names of their own (locked_pm60_est, apart_pm60_est_deg, relock_est_ns, standin_error_est_deg) for rows that gate nothing, and the specification's rows locked_pm60, apart_pm60, relock and model_error stay on the pending list until the model chooses the codes.
 
 Every bench that measures a frequency or a phase integrates trapezoidally. The locked bench's f0 moved 0.004 fL when its 1 ps step was halved (tt, 10.5 GHz range). The offset bench runs at 2 ps, because only differences between samples enter its sigma. `make halving` compares the lane at 1 and 0.5 ps and the core's f0 at 1 and 0.5 ps; it has not been run on the present lane yet, so the step-halving item is not closed.
+
+### Run time
+
+`make test` through `.ci/run` on a clean clone of this tree (8 cores, empty HOME) took about 54 minutes of wall time, of which the spec check of signoff/segloc.toml took 3009 s and signoff/segloc_core.toml about one minute. In that run the lane bench stopped at its 40-minute limit at tt and ss_hot: its three block benches take about 10 minutes side by side, and each range's 48 ns transient on the drawn cells about 14 CPU minutes, which a loaded machine stretched past 27 minutes of wall time. The limit is now 90 minutes, twice what the slowest corner needs on such a machine. The run's CPU minutes per bench were not recorded. The plan's budget of 200 CPU minutes for CI, 25 a corner for the lane and 15 minutes of wall time for `make lane` are not met, and a 2-core machine would not finish inside CI's 120 minutes (pending item ci-time).
+
