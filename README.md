@@ -23,7 +23,7 @@ The figures below name their run. "Schematic" means the SPICE netlists with esti
 
 ### Lane bench and block benches at the four corners (extracted core)
 
-These figures come from one `make test` on a clean clone of this tree, whose `signoff run signoff/segloc.toml` simulated the drawn core and injector from their extracted netlists and every other block from its schematic. The lane bench's 48 ns transients ran past the bench's 40-minute limit at tt and ss_hot in that run, so only the 8.5 GHz range's transient finished there, and the figures of those two runs were read from its waveform with the lane bench's own measurement; the limit is now 90 minutes.
+These figures come from one `make test` on a clean clone of this tree, whose `signoff run signoff/segloc.toml` simulated the drawn core and injector from their extracted netlists and every other block from its schematic. The lane bench's 48 ns transients ran past the bench's 40-minute limit at tt and ss_hot in that run, so only the 8.5 GHz range's transient finished there, and the figures of those two runs were read from its waveform with the lane bench's own measurement. The 10.5 GHz range's deck of the tt run was then run alone to its end (about 15 minutes of wall time on an idle machine): locked at the 0 deg code, 1002 mV at the latch and 11.6 mW. The limit is now 90 minutes.
 
 | Figure | Budget or limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ These figures come from one `make test` on a clean clone of this tree, whose `si
 | Span of the stand-in's locked codes, 8.5 / 10.5 GHz | (model row: 120 deg) | 168 / 168 deg | 139 / 150 deg | 168 / 190 deg | 170 / 187 deg | lane |
 | Codes around +-60 deg apart, 10.5 GHz | at most 9 deg | 3.3 deg | 2.7 deg | 3.8 deg | 4.2 deg | lane |
 | 8.5 GHz range locked at the 0 deg code (drift over the last 5 ns) | locked | no (2.9 deg) | no (3.1 deg) | no (8.6 deg) | no (2.5 deg) | lane |
-| 10.5 GHz range locked at the 0 deg code | locked | timed out | yes (0.09 deg) | timed out | yes (0.38 deg) | lane |
+| 10.5 GHz range locked at the 0 deg code | locked | yes (0.31 deg) | yes (0.09 deg) | timed out | yes (0.38 deg) | lane |
 | Swing at the latch, 8.5 GHz range | at least 400 mV | 1069 mV | 1082 mV | 1015 mV | 1028 mV | lane |
 | Power, 8.5 GHz range | at most 14 mW at tt | 11.9 mW | 10.6 mW | 10.9 mW | 13.2 mW | lane |
 | Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 671 mV | 3.06 ns / 664 mV | 4.57 ns / 567 mV | 3.87 ns / 655 mV | startup |
