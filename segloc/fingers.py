@@ -10,20 +10,21 @@ other line, the wiring capacitances among them, as it is.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+from segloc.sim import SimulationError, spice_number
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SUMMED = ("w", "as", "ad", "ps", "pd")
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"unreadable number {text!r}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    """A SPICE number of the netlist; a garbled one raises ValueError."""
+    try:
+        return spice_number(text)
+    except SimulationError as error:
+        raise ValueError(str(error)) from None
 
 
 def parse_device(line):
