@@ -64,11 +64,8 @@ def deck(nominal, code, data):
     high = f"pulse(0 {amplitude} {start:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
     low = f"pulse(0 {-amplitude} {start + period / 2:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
     netlist = Path(sim.setting("SIGNOFF_NETLIST")).read_text()
-    injected = {node: probes.branch_current(netlist, "segloc_inj", "xlane.xinj", "cas", node) for node in ("tank_p", "tank_n")}
-    core = {node: probes.branch_current(netlist, "segloc_core", "xlane.xcore", gate, node)
-            for node, gate in (("tank_p", "tank_n"), ("tank_n", "tank_p"))}
-    currents = " ".join(probe for expression in (*injected.values(), *core.values())
-                        for probe in probes.probes_of(expression))
+    injected, core = probes.tank_currents(netlist, "xlane.xinj", "xlane.xcore")
+    currents = " ".join(probes.probes_of(injected) + probes.probes_of(core))
     return f"""
 .include {sim.ROOT / 'cells/segloc_lane.spice'}
 .option method=trap
@@ -100,8 +97,8 @@ print tune_op
 save v(xlane.tank_p) v(xlane.tank_n) {currents}
 tran {STEP:.3g} {LOCKED[1]:.4g} 0 {STEP:.3g}
 let tank = v(xlane.tank_p) - v(xlane.tank_n)
-let injected = ({injected["tank_p"]}) - ({injected["tank_n"]})
-let core = ({core["tank_p"]}) - ({core["tank_n"]})
+let injected = {injected}
+let core = {core}
 set wr_singlescale
 wrdata {data} tank injected core
 .endc

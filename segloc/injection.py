@@ -174,11 +174,7 @@ def with_probes(body, netlist):
     """The locked deck with its current probes found by their nets in the netlist that is
     simulated, so that an extracted core and injector, whose devices are renumbered and
     split into fingers, are probed as their schematics are."""
-    def into(subckt, path, gate, node):
-        return probes.branch_current(netlist, subckt, path, gate, node)
-
-    injected = f"({into('segloc_inj', 'xinj', 'cas', 'tank_p')}) - ({into('segloc_inj', 'xinj', 'cas', 'tank_n')})"
-    core = f"({into('segloc_core', 'xcore', 'tank_n', 'tank_p')}) - ({into('segloc_core', 'xcore', 'tank_p', 'tank_n')})"
+    injected, core = probes.tank_currents(netlist, "xinj", "xcore")
     saved = " ".join(probes.probes_of(injected) + probes.probes_of(core))
     lines = []
     for line in body.split("\n"):

@@ -60,6 +60,16 @@ def branch_current(netlist, subckt, path, gate, node, model="sg13_lv_nmos"):
     return expression[1:] if expression.startswith("+") else expression
 
 
+def tank_currents(netlist, injector, core):
+    """Expressions of the injected and the core's differential currents into the tank (the
+    current into tank_p less that into tank_n), for the injector and core at those paths."""
+    injected = (f"({branch_current(netlist, 'segloc_inj', injector, 'cas', 'tank_p')}) - "
+                f"({branch_current(netlist, 'segloc_inj', injector, 'cas', 'tank_n')})")
+    oscillator = (f"({branch_current(netlist, 'segloc_core', core, 'tank_n', 'tank_p')}) - "
+                  f"({branch_current(netlist, 'segloc_core', core, 'tank_p', 'tank_n')})")
+    return injected, oscillator
+
+
 def probes_of(expression):
     """The device vectors that an expression made by branch_current reads, for a save line."""
     return re.findall(r"@[\w.]+\[ids\]", expression)
