@@ -34,8 +34,9 @@ rtune tune_src tune 1k
 vrange range_src 0 {rangev*vdd}
 rrange range_src range 1k
 
-* tank started near its free-running swing, released after the operating point
-.ic v(tank_p)={vdd+0.25} v(tank_n)={vdd-0.25}
+* tank started near its free-running swing (0.45 to 0.55 V a side), released after the
+* operating point, so that 15 cycles settle it
+.ic v(tank_p)={vdd+0.4} v(tank_n)={vdd-0.4}
 
 * Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3.
 .option method=trap
@@ -48,12 +49,12 @@ foreach r 0 1
     alterparam rangev=$r
     alterparam tunev=$t
     reset
-    tran 1p 9n 0 1p
+    tran 1p 6n 0 1p
     let vd = v(tank_p) - v(tank_n)
-    meas tran first when vd=0 rise=30
-    meas tran last when vd=0 rise=60
-    meas tran amp max vd from=7n to=9n
-    let f0 = 30/(last - first)
+    meas tran first when vd=0 rise=15
+    meas tran last when vd=0 rise=40
+    meas tran amp max vd from=4n to=6n
+    let f0 = 25/(last - first)
     echo "f0_point $r $t $&f0 $&amp"
     if amp < lowest
       let lowest = amp

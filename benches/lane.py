@@ -13,11 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from segloc import phase, sim, standin  # noqa: E402
 
 # The lane starts at the 0 deg code from its operating point, so that its first lock does not
-# wait on the DAC. Its phase still creeps for several ns after the start (about 13 deg from 2.5
-# to 7.5 ns at tt), so the first segment is the longest. The +30 deg segment holds the re-lock
-# step and a settled window 10 ns after it, and the last segment follows the longest code step.
-TARGETS = (0.0, 30.0, 60.0, -60.0)
-SEGMENTS = (14e-9, 15e-9, 9e-9, 10e-9)
+# wait on the DAC; the tank's start kicks tune and the follower's gate, which settle within
+# about 4 ns (tt). The +30 deg segment holds the re-lock step and a settled window 10 ns after
+# it. The -60 deg code comes before the +60 deg one, because a step down of the DAC settles
+# more slowly than a step up, and from +30 deg it is the shorter one.
+TARGETS = (0.0, 30.0, -60.0, 60.0)
+SEGMENTS = (9e-9, 15e-9, 10e-9, 9e-9)
 EDGE = 50e-12
 STEP = 1e-12
 REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
@@ -44,7 +45,6 @@ def code_sources(codes):
 
 
 def deck(range_pin, fref, codes, data, step):
-    period = 1 / fref
     stop = sum(SEGMENTS)
     vdd = float(sim.setting("SIGNOFF_VDD"))
     return f"""
@@ -54,10 +54,7 @@ vdd vdd 0 {{vdd}}
 iref vdd iref 100u
 
 * forwarded clock, 100 ohm differential source, 20 ps edges
-vrefp srcp 0 pulse({0.9 - REFERENCE_AMPLITUDE} {0.9 + REFERENCE_AMPLITUDE} 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
-vrefn srcn 0 pulse({0.9 + REFERENCE_AMPLITUDE} {0.9 - REFERENCE_AMPLITUDE} 0 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
-rsp srcp refp 50
-rsn srcn refn 50
+{sim.reference(fref, REFERENCE_AMPLITUDE)}
 
 {code_sources(codes)}
 vrange range_src 0 {{vdd*{range_pin}}}

@@ -44,9 +44,10 @@ NOMINAL = {
     "8g5": Nominal(1, 8.5e9, {-20: 28, 27: 28, 85: 28}, 20e6, 547e6, 1.001, 1.35e9),
     "10g5": Nominal(0, 10.5e9, {-20: 39, 27: 39, 85: 39}, 26.2e6, 881e6, 1.107, 2.46e9),
 }
-# Only differences between samples matter here, so the step is coarser than the lane's: the
-# integration error moves every sample's f0 alike.
-STEP = 2e-12
+# Only differences between samples matter here, so the step is three times the lane's. The
+# integration error, (w h)^2 / 12 or 0.33% of f0 at 10.5 GHz, moves every sample's f0 alike
+# and is taken up by the typical codes of the nominal runs.
+STEP = 3e-12
 START_SWING = 0.3       # V a side on the tank at the start
 FREE_RUN = (1.0e-9, 2.5e-9)  # window of the free-running f0; the reference starts at its end
 LOCKED = (4.0e-9, 4.6e-9)    # window of the injected and core currents, locked
@@ -56,13 +57,8 @@ REFERENCE_AMPLITUDE = 0.3    # per side, open circuit, as the lane bench
 def deck(nominal, code, data):
     """The whole lane at one code, free-running until the reference starts, then locked."""
     vdd = float(sim.setting("SIGNOFF_VDD"))
-    period = 1 / nominal.fref
-    start = FREE_RUN[1]
-    amplitude = REFERENCE_AMPLITUDE
     pins = "\n".join(f"vcode{bit} code_src{bit} 0 {{vdd*{(code >> bit) & 1}}}\n"
                      f"rcode{bit} code_src{bit} code{bit} 1k" for bit in range(6))
-    high = f"pulse(0 {amplitude} {start:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
-    low = f"pulse(0 {-amplitude} {start + period / 2:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
     netlist = Path(sim.setting("SIGNOFF_NETLIST")).read_text()
     injected, core = probes.tank_currents(netlist, "xlane.xinj", "xlane.xcore")
     currents = " ".join(probes.probes_of(injected) + probes.probes_of(core))
@@ -73,13 +69,7 @@ vdd vdd 0 {{vdd}}
 iref vdd iref 100u
 
 * reference at 0.9 V until the free-running window ends, then a clock with 20 ps edges
-vcm cm 0 0.9
-vrefp1 srcp1 cm {high}
-vrefp2 srcp srcp1 {low}
-vrefn1 cm srcn1 {high}
-vrefn2 srcn1 srcn {low}
-rsp srcp refp 50
-rsn srcn refn 50
+{sim.reference(nominal.fref, REFERENCE_AMPLITUDE, FREE_RUN[1])}
 
 {pins}
 vrange range_src 0 {{vdd*{nominal.range_pin}}}

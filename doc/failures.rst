@@ -700,10 +700,14 @@ A split by device group was then run on the cells of attempt 4, with the kit's m
 
 The varactors and the core pair hold most of it. Since the 1 um varactors moved f0 nearly as the 0.5 um ones did, the varactors' share is not their length but their threshold and mobility draws, which scale with area, and the area is set by the capacitance the tank needs. Larger pair devices, a varactor with less C-V slope at the operating point, and a larger output buffer pair are the candidates, none of them tried yet. The final cells differ from attempt 4 only in the injector and the core tail currents, whose groups held 0.9 to 2 MHz, and their mismatch run was not repeated.
 
-Lane phase creeps after the start (open)
-----------------------------------------
+Lane phase creeps after the start
+---------------------------------
 
-The first lane run on the present cells (tt, schematic, 0.5 ps) started at the 0 deg code with an 8 ns segment. The 10.5 GHz range locked, but in the 8.5 GHz range the per-cycle phase settled from -129 deg at 1.5 ns to -151 deg at 2.5 ns and then crept on, to -158, -160, -162 and -163 deg at 3.5, 4.5, 5.5 and 7.5 ns, so the lock test read 12.9 deg of drift. The locking time constant at that fL is under 1 ns, so the creep comes from a slower node, most likely tune: the follower's sink mirror holds a 6 pF capacitor on its gate, and the tank's second harmonic reaches tune through the varactors. The segments after a code step creep the same way, by 0.3 to 3 deg over their last 5 ns. The first segment is now 14 ns. Saving tune in a lane run, to confirm the cause, has not been done.
+The first lane run on the present cells (tt, schematic, 0.5 ps) started at the 0 deg code with an 8 ns segment. The 10.5 GHz range locked, but in the 8.5 GHz range the per-cycle phase settled from -129 deg at 1.5 ns to -151 deg at 2.5 ns and then crept on, to -158, -160, -162 and -163 deg at 3.5, 4.5, 5.5 and 7.5 ns, so the lock test read 12.9 deg of drift. The first segment was lengthened to 14 ns, and the clean-clone run on the extracted core still read 2.5 to 8.6 deg of drift over its last 5 ns in the 8.5 GHz range at every corner.
+
+A 16 ns run of the lane at one code (tt, 8.5 GHz range, extracted core) with tune, the DAC's sink bias, the core's tail and the bank nodes saved showed the cause. The sink bias held still to 0.1 mV, and tune and the follower's gate settled by 7 ns, but the phase crept on by 3.8 deg from 9 to 16 ns while the on bank's nodes fell from 0.62 V at 1 ns to 0.05 V at 16 ns, a time constant of about 5 ns. The bank switch's junctions rectify the start's swing and pump the bank nodes up, and only the 27 kohm bias resistors bring them back, so the switch's resistance and junction capacitance, and with them f0, drift for tens of ns. The bank nodes now have a 2 um hold switch each to ground, on with the bank (xpd1, xpd2). The same run then held the bank nodes within 2 mV of ground from 2 ns on, and the phase within 0.05 deg from 5 to 16 ns (locked, 0.009 deg of drift over the last 5 ns).
+
+Two bench effects added to the creep and were removed with it. The lane's reference started from its first pulse level, so the operating point saw the input switched to one side and the input buffer's coupling capacitors started 0.2 V off their running level, which took about 3 ns (10 kohm with 0.25 pF) to leak away through the injector's gate bias. The lane and offset benches now hold each side at 0.9 V at the operating point and swing from there. The tank's start still kicks tune and the follower's gate through the varactors' charge, which settles within about 4 ns at tt. The first segment is now 9 ns.
 
 Offset bench run time (open)
 ----------------------------

@@ -13,6 +13,7 @@ TAIL_ADDED = dict(w=20, l=1, ng=10)          # xmt2
 TAIL_REFERENCE = dict(w=4, l=1, ng=2)        # xmd
 TAIL_SWITCH = dict(w=20, l=0.13, ng=10)      # xsw
 BANK_SWITCH = dict(w=70, l=0.13, ng=35)      # xms
+BANK_HOLD = dict(w=2, l=0.13, ng=1)          # xpd1, xpd2
 BANK_CAP = dict(w=9.3, l=9.3)                # xcb1, xcb2
 BANK_RESISTOR = dict(w=0.5, l=77)            # xrb1, xrb2
 BANK_RETURN = dict(w=0.5, l=154)             # xrb3, xrb4
@@ -312,8 +313,28 @@ def draw_core(layout):
     xms.bar("s", bank_n, right=first)
     xms.bar("d", bank_p, left=-first)
     bank_gate = xms.strap("top")
+    ties = []
     for x in (xms.left - 1.28, xms.right + 0.5):
-        box = tap(d, "ptap1", x, bank, 2.0, width=0.78)
+        ties.append(tap(d, "ptap1", x, bank, 2.0, width=0.78))
+    # bank holds, one finger each beyond the ties, mirrored: the outer stripe on the bank
+    # node's bar, the inner one to the tie, the gate on the switch's gate strap
+    hold = Mos.width_of(BANK_HOLD)
+    xpd1 = Mos(d, "nmos", **BANK_HOLD, x=xms.left - 1.78 - hold, y=bank)
+    xpd2 = Mos(d, "nmos", **BANK_HOLD, x=xms.right + 1.78, y=bank)
+    xpd1.bar("s", bank_p)
+    xpd2.bar("d", bank_n)
+    for stripe, box in ((xpd1.stripes[1], ties[0]), (xpd2.stripes[0], ties[1])):
+        d.box("Metal1", min(stripe, box[0]) - 0.1, bank + 0.4, max(stripe, box[2]) + 0.1, bank + 0.7)
+    for device in (xpd1, xpd2):
+        device.strap("top")
+    # the ties down to the ground line, under the bank node's bars
+    for box in ties:
+        centre = (box[0] + box[2]) / 2
+        d.box("Metal1", box[0], bank - 0.7, box[2], box[1] + 0.1)
+        d.via("Metal1", "Metal2", centre, bank - 0.45)
+        d.wire("Metal2", [(centre, bank - 0.45), (centre, -1.2)], 0.36)
+    d.box("Metal1", xpd1.gates[0][0], bank_gate - 0.13, xms.gates[0][1], bank_gate + 0.13)
+    d.box("Metal1", xms.gates[-1][0], bank_gate - 0.13, xpd2.gates[-1][1], bank_gate + 0.13)
 
     # bank capacitors, mirrored about the tank's axis
     # The schematic names the top plate first, so the tank connects to TopMetal1.

@@ -123,3 +123,22 @@ def scaled_steps(body, scale):
     if not found:
         raise SimulationError("the deck has no tran line to scale")
     return "\n".join(lines)
+
+
+def reference(fref, amplitude, start=0.0):
+    """The forwarded clock, 100 ohm differential with 20 ps edges, onto refp and refn.
+
+    Each side sits at 0.9 V until start and then swings amplitude either way (open circuit),
+    so the operating point sees a balanced input and the input buffer's coupling capacitors
+    start charged as they run."""
+    period = 1 / fref
+    width = period / 2 - 20e-12
+    high = f"pulse(0 {amplitude} {start:.6g} 20p 20p {width:.6g} {period:.6g})"
+    low = f"pulse(0 {-amplitude} {start + period / 2:.6g} 20p 20p {width:.6g} {period:.6g})"
+    return f"""vcm cm 0 0.9
+vrefp1 srcp1 cm {high}
+vrefp2 srcp srcp1 {low}
+vrefn1 cm srcn1 {high}
+vrefn2 srcn1 srcn {low}
+rsp srcp refp 50
+rsn srcn refn 50"""
