@@ -41,8 +41,8 @@ class Nominal:
 # lane run, locking range and injection ratio from the locked bench on the extracted core) and the
 # nominal runs of this bench (the codes).
 NOMINAL = {
-    "8g5": Nominal(1, 8.5e9, {-20: 28, 27: 28, 85: 28}, 20e6, 547e6, 1.001, 1.35e9),
-    "10g5": Nominal(0, 10.5e9, {-20: 39, 27: 39, 85: 39}, 26.2e6, 881e6, 1.107, 2.46e9),
+    "8g5": Nominal(1, 8.5e9, {-20: 30, 27: 30, 85: 30}, 20e6, 554e6, 1.002, 1.35e9),
+    "10g5": Nominal(0, 10.5e9, {-20: 40, 27: 41, 85: 41}, 26.2e6, 882e6, 1.108, 2.46e9),
 }
 # Only differences between samples matter here, so the step is three times the lane's. The
 # integration error, (w h)^2 / 12 or 0.33% of f0 at 10.5 GHz, moves every sample's f0 alike
