@@ -17,11 +17,11 @@ F0_LIMIT_FL = 0.02
 
 
 def relative_phases(outcome):
+    """{target: (phase less the 0 deg code's, locked)} of one lane run."""
     _, _, results, _, _, _ = outcome
-    if not all(result.locked for result in results.values()):
-        raise sim.SimulationError("a code of the lane is not locked, so its phase cannot be compared")
     zero = results[0.0].phase
-    return {target: phase.wrap_deg(result.phase - zero) for target, result in results.items()}
+    return {target: (phase.wrap_deg(result.phase - zero), result.locked and results[0.0].locked)
+            for target, result in results.items()}
 
 
 def main():
@@ -35,15 +35,21 @@ def main():
         print(f"halving failed: {error}", file=sys.stderr)
         return 1
 
-    worst = 0.0
+    # An unlocked code has no locked phase to compare, so it is printed and fails the run.
+    worst, unlocked = 0.0, []
     first, second = relative_phases(coarse), relative_phases(fine)
-    for target in lane.TARGETS[1:]:
-        moved = abs(phase.wrap_deg(second[target] - first[target]))
-        worst = max(worst, moved)
-        print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 1e12:g}ps = {first[target]:.3f}")
-        print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 0.5e12:g}ps = {second[target]:.3f}")
+    for target in lane.TARGETS:
+        if target == 0.0:
+            continue
+        (a, locked_a), (b, locked_b) = first[target], second[target]
+        print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 1e12:g}ps = {a:.3f}")
+        print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 0.5e12:g}ps = {b:.3f}")
+        if locked_a and locked_b:
+            worst = max(worst, abs(phase.wrap_deg(b - a)))
+        else:
+            unlocked.append(target)
     print(f"lane_phase_moved_deg = {worst:.3f}")
-    print(f"lane_phase_within_limit = {int(worst < PHASE_LIMIT_DEG)}")
+    print(f"lane_phase_within_limit = {int(worst < PHASE_LIMIT_DEG and not unlocked)}")
 
     worst = 0.0
     for pin, tag in ((1, "8g5"), (0, "10g5")):
@@ -53,6 +59,10 @@ def main():
         worst = max(worst, moved)
         print(f"core_f0_moved_{tag}_fl = {moved:.4f}")
     print(f"core_f0_within_limit = {int(worst < F0_LIMIT_FL)}")
+    if unlocked:
+        print(f"halving failed: the lane is not locked at the {', '.join(f'{t:+.0f}' for t in unlocked)} deg "
+              "code in one of its runs", file=sys.stderr)
+        return 1
     return 0
 
 

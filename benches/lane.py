@@ -12,13 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from segloc import phase, sim, standin  # noqa: E402
 
-# The lane starts at the 0 deg code from its operating point, so that its first lock does not
-# wait on the DAC; the tank's start kicks tune and the follower's gate, which settle within
-# about 4 ns (tt). The +30 deg segment holds the re-lock step and a settled window 10 ns after
-# it. The -60 deg code comes before the +60 deg one, because a step down of the DAC settles
-# more slowly than a step up, and from +30 deg it is the shorter one.
-TARGETS = (0.0, 30.0, -60.0, 60.0)
-SEGMENTS = (9e-9, 15e-9, 10e-9, 9e-9)
+# The lane starts at the -60 deg code from its operating point, so that its first lock does not
+# wait on the DAC, and then steps up through the 0, +30 and +60 deg codes. The DAC settles a
+# step down more slowly than a step up (about 2 ns against 1 ns of time constant in the phase
+# at ss_hot), so every step is a step up. The tank's start kicks tune and the follower's gate,
+# which settle within about 4 ns (tt), so the first segment is the longest but one. The +30
+# deg segment holds the re-lock step and a settled window 10 ns after it.
+TARGETS = (-60.0, 0.0, 30.0, 60.0)
+SEGMENTS = (11e-9, 10e-9, 15e-9, 9e-9)
+ZERO = TARGETS.index(0.0)
+STEPPED = TARGETS.index(30.0)
 EDGE = 50e-12
 STEP = 1e-12
 REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
@@ -95,12 +98,12 @@ def run_range(tag, figures, step):
     for target, stop in zip(TARGETS, edges[1:]):
         results[target] = phase.lock_test(record, stop=stop)
 
-    window = (time >= edges[1] - phase.LOCK_WINDOW) & (time <= edges[1])
+    window = (time >= edges[ZERO + 1] - phase.LOCK_WINDOW) & (time <= edges[ZERO + 1])
     swing = float(np.ptp(waves["output"][window]) * 1e3)
     vdd = float(sim.setting("SIGNOFF_VDD"))
     power = float(np.trapezoid(waves["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd * 1e3)
     try:
-        relock = phase.relock_time(record, edges[1], stop=edges[2]) * 1e9
+        relock = phase.relock_time(record, edges[STEPPED], stop=edges[STEPPED + 1]) * 1e9
     except phase.MeasurementError as error:
         print(f"{tag}: no re-lock time: {error}")
         relock = np.nan
@@ -155,7 +158,7 @@ def main():
             if target != 0.0:
                 # An unlocked code has no phase to compare, so its error stays unknown.
                 lane = phase.wrap_deg(result.phase - results[0.0].phase)
-                estimate = found.phase[code] - found.phase[codes[0]]
+                estimate = found.phase[code] - found.phase[codes[ZERO]]
                 locked = result.locked and results[0.0].locked
                 errors.append(abs(phase.wrap_deg(lane - estimate)) if locked else np.nan)
         print(f"swing_{tag}_mvppd = {swing:.1f}")

@@ -709,6 +709,16 @@ A 16 ns run of the lane at one code (tt, 8.5 GHz range, extracted core) with tun
 
 Two bench effects added to the creep and were removed with it. The lane's reference started from its first pulse level, so the operating point saw the input switched to one side and the input buffer's coupling capacitors started 0.2 V off their running level, which took about 3 ns (10 kohm with 0.25 pF) to leak away through the injector's gate bias. The lane and offset benches now hold each side at 0.9 V at the operating point and swing from there. The tank's start still kicks tune and the follower's gate through the varactors' charge, which settles within about 4 ns at tt. The first segment is now 9 ns.
 
+Lane codes after a step down not settled
+----------------------------------------
+
+With the bank holds in place, the lane ran at tt with the codes in the order 0, +30, +60 and -60 deg (9, 15, 9 and 10 ns) and at ss_hot in the order 0, +30, -60 and +60 deg (9, 15, 10 and 9 ns), schematic with the extracted core. Both ranges locked at the 0 and +30 deg codes at both corners, but the codes reached by a step down failed the lock test (tt, 10.5 GHz: 7.5 deg of drift after the step from code 61 to 22; ss_hot: 6.2 and 6.8 deg after the step from the +30 to the -60 deg code). After a step down the phase approached its final value with a time constant of about 2 ns at ss_hot, and after a step up with about 1 ns, because on a step down the follower turns off, tune falls at the sink's 200 uA, and the follower's gate then settles with its full gate-source capacitance behind the row and column switches. The lane now starts at the -60 deg code from its operating point and steps up through the 0, +30 and +60 deg codes (11, 10, 15 and 9 ns). From that time constant, a -60 deg code reached by a step down would need a segment of about 15 ns at ss_hot (estimate).
+
+Stand-in's -60 deg codes land near -37 deg (open)
+-------------------------------------------------
+
+In the same tt run, the stand-in's -60 deg codes (11 in the 8.5 GHz range, 22 in the 10.5 GHz range) locked at -38.6 and about -35 deg from the 0 deg code, while its +60 deg codes landed at +52.5 and +57.3 deg. The stand-in takes f0 from the core_tune bench, whose tune comes from an ideal source through 1 kohm, and the lane's tune comes from the follower, whose sink is near triode at the lowest codes and which sees the tank's second harmonic through the varactors, so tune in the lane can differ from the DAC bench's DC value where the codes are low. The locking equation's symmetry about zero detuning is the other suspect, since Iinj/Iosc is near 1 here. Neither has been measured yet; the model's fit will meet the same question in its model_error row.
+
 Offset bench run time (open)
 ----------------------------
 
