@@ -12,20 +12,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from segloc import phase, sim, standin  # noqa: E402
 
-# The lane starts at the -60 deg code from its operating point, so that its first lock does not
-# wait on the DAC, and then steps up through the 0, +30 and +60 deg codes. The DAC settles a
-# step down more slowly than a step up (about 2 ns against 1 ns of time constant in the phase
-# at ss_hot), so every step is a step up. The tank's start kicks tune and the follower's gate,
-# which settle within about 4 ns (tt), so the first segment is the longest but one. The +30
-# deg segment holds the re-lock step and a settled window 10 ns after it.
-TARGETS = (-60.0, 0.0, 30.0, 60.0)
-SEGMENTS = (11e-9, 10e-9, 15e-9, 9e-9)
+# The lane starts at the 0 deg code from its operating point, so that its first lock does not
+# wait on the DAC, and the reference alone starts the tank. An initial condition on the tank
+# kicked tune and the follower's gate through the varactors' charge, which then settled with
+# a 2 ns time constant at ss_cold. The +30 deg segment holds the re-lock step and a settled
+# window 10 ns after it, and the last segment follows the longest code step.
+TARGETS = (0.0, 30.0, 60.0, -60.0)
+SEGMENTS = (10e-9, 15e-9, 9e-9, 10e-9)
 ZERO = TARGETS.index(0.0)
 STEPPED = TARGETS.index(30.0)
 EDGE = 50e-12
 STEP = 1e-12
 REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
-START_SWING = 0.5  # V a side on the tank at the start, near the locked swing
 
 
 def code_sources(codes):
@@ -49,7 +47,6 @@ def code_sources(codes):
 
 def deck(range_pin, fref, codes, data, step):
     stop = sum(SEGMENTS)
-    vdd = float(sim.setting("SIGNOFF_VDD"))
     return f"""
 .include {sim.ROOT / 'cells/segloc_lane.spice'}
 .option method=trap
@@ -67,8 +64,6 @@ xlane vdd 0 refp refn outp outn code5 code4 code3 code2 code1 code0 range iref s
 clatch_p outp 0 30f
 clatch_n outn 0 30f
 
-* tank started near its locked swing, released after the operating point
-.ic v(xlane.tank_p)={vdd + START_SWING:.4f} v(xlane.tank_n)={vdd - START_SWING:.4f}
 
 .control
 save v(refp) v(refn) v(outp) v(outn) i(vdd)

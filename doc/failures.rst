@@ -707,12 +707,16 @@ The first lane run on the present cells (tt, schematic, 0.5 ps) started at the 0
 
 A 16 ns run of the lane at one code (tt, 8.5 GHz range, extracted core) with tune, the DAC's sink bias, the core's tail and the bank nodes saved showed the cause. The sink bias held still to 0.1 mV, and tune and the follower's gate settled by 7 ns, but the phase crept on by 3.8 deg from 9 to 16 ns while the on bank's nodes fell from 0.62 V at 1 ns to 0.05 V at 16 ns, a time constant of about 5 ns. The bank switch's junctions rectify the start's swing and pump the bank nodes up, and only the 27 kohm bias resistors bring them back, so the switch's resistance and junction capacitance, and with them f0, drift for tens of ns. The bank nodes now have a 2 um hold switch each to ground, on with the bank (xpd1, xpd2). The same run then held the bank nodes within 2 mV of ground from 2 ns on, and the phase within 0.05 deg from 5 to 16 ns (locked, 0.009 deg of drift over the last 5 ns).
 
-Two bench effects added to the creep and were removed with it. The lane's reference started from its first pulse level, so the operating point saw the input switched to one side and the input buffer's coupling capacitors started 0.2 V off their running level, which took about 3 ns (10 kohm with 0.25 pF) to leak away through the injector's gate bias. The lane and offset benches now hold each side at 0.9 V at the operating point and swing from there. The tank's start still kicks tune and the follower's gate through the varactors' charge, which settles within about 4 ns at tt. The first segment is now 9 ns.
+Two bench effects added to the creep and were removed with it. The lane's reference started from its first pulse level, so the operating point saw the input switched to one side and the input buffer's coupling capacitors started 0.2 V off their running level, which took about 3 ns (10 kohm with 0.25 pF) to leak away through the injector's gate bias. The lane and offset benches now hold each side at 0.9 V at the operating point and swing from there. The tank's initial condition (0.5 V a side) kicked tune and the follower's gate through the varactors' charge. At ss_cold, 10.5 GHz range, code 34, the gate then settled with a time constant of about 2 ns, while the same run without the initial condition, with the reference alone starting the tank, held the gate within 1 mV of its final value from 2 ns on and the phase within 0.3 deg from 4 ns on. The lane bench now starts the tank from the reference alone.
 
-Lane codes after a step down not settled
-----------------------------------------
+Lane codes after a code step not settled (open)
+-----------------------------------------------
 
-With the bank holds in place, the lane ran at tt with the codes in the order 0, +30, +60 and -60 deg (9, 15, 9 and 10 ns) and at ss_hot in the order 0, +30, -60 and +60 deg (9, 15, 10 and 9 ns), schematic with the extracted core. Both ranges locked at the 0 and +30 deg codes at both corners, but the codes reached by a step down failed the lock test (tt, 10.5 GHz: 7.5 deg of drift after the step from code 61 to 22; ss_hot: 6.2 and 6.8 deg after the step from the +30 to the -60 deg code). After a step down the phase approached its final value with a time constant of about 2 ns at ss_hot, and after a step up with about 1 ns, because on a step down the follower turns off, tune falls at the sink's 200 uA, and the follower's gate then settles with its full gate-source capacitance behind the row and column switches. The lane now starts at the -60 deg code from its operating point and steps up through the 0, +30 and +60 deg codes (11, 10, 15 and 9 ns). From that time constant, a -60 deg code reached by a step down would need a segment of about 15 ns at ss_hot (estimate).
+With the bank holds in place, the lane ran at tt with the codes in the order 0, +30, +60 and -60 deg (9, 15, 9 and 10 ns) and at ss_hot in the order 0, +30, -60 and +60 deg (9, 15, 10 and 9 ns), schematic with the extracted core. Both ranges locked at the 0 and +30 deg codes at both corners, but the codes reached by a step down failed the lock test (tt, 10.5 GHz: 7.5 deg of drift after the step from code 61 to 22; ss_hot: 6.2 and 6.8 deg after the step from the +30 to the -60 deg code). After a step down the phase approached its final value with a time constant of about 2 ns at ss_hot, and after a step up with about 1 ns. On a step down the follower turns off, tune falls at the sink's 200 uA, and the follower's gate then settles with its full gate-source capacitance behind the row and column switches.
+
+The lane was then run at ss_cold starting from the -60 deg code and stepping up through the 0, +30 and +60 deg codes (11, 10, 15 and 9 ns). There the steps up were slow as well: after the step to the 0 deg code (codes 15 and 34) the phase approached with a time constant of 2 to 3 ns, so neither range passed the lock test at the 0 deg code (1.3 and 11 deg of drift), and the +60 deg codes drifted by 20 deg. At ss_cold the 10.5 GHz range's middle codes sit on row 4, whose taps lie near 0.7 V, where the PMOS row and bus switches have little overdrive at -20 C and 1.14 V, and the DAC bench's full-scale steps, which end on code 0 or 63, do not see these switches. The DAC's settling between middle codes at the slow corners is therefore open beside dac_settling.
+
+The lane now starts at the 0 deg code from its operating point again, so that the function rows judge the code that the lane holds in use, and the codes follow in the order 0, +30, +60 and -60 deg (10, 15, 9 and 10 ns).
 
 Stand-in's -60 deg codes land near -37 deg (open)
 -------------------------------------------------

@@ -99,6 +99,8 @@ The reference minimum was 300 mV. With the input buffer bound by its gain-bandwi
 
 The coil is 2 x 1.2 nH with Q 12 at both ranges. At a fixed swing fL/f0 is about w0 L Iinj / (2 V), so the larger coil is the main lever on the locking range. The core pair is 12 um on a 0.65 mA tail (10.5 GHz range) and 0.9 mA (8.5 GHz range, where the bank costs Q), just above what start-up needs at ss_hot. The injector's PMOS pair runs on a 1.8 mA tail, its fold sinks carry 2.25 mA each, and 28 um by 0.2 um common-gate devices keep the fold nodes at 0.32 to 0.34 V at the slow corners. The off bank nodes are held at two thirds of vdd so that the bank switch's gate oxide stays within the kit's 1.65 V rating (SG13G2 Process Specification, sections 2.1 and 2.2) with the tank peaking at 1.82 to 1.87 V at ff_hot. The smallest margin is +0.25 V, across the varactors at tune 0.35 V.
 
+When the bank is on, a 2 um switch holds each of its nodes at ground. Through its bias resistors alone, the bank switch's junctions rectified the start's swing, and the nodes crept back over 15 ns, moving the 8.5 GHz range's locked phase by several degrees after the lock seemed done (doc/failures.rst).
+
 The locking range spreads about 1.8 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail while the core's current is held by its mirror. That spread, with the corners' f0 spread of about 4.8% that the follower does not cancel, is more than the tank's tuning span can cover, so the coverage rows are open.
 
 ### Tuning DAC
@@ -117,7 +119,7 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 
 | Bench | Kind | What it runs | Corners |
 |---|---|---|---|
-| lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the stand-in's codes through equation 2.15, then the whole lane locked at the stand-in's 0, +30, +60 and -60 deg codes, one 48 ns transient a range at a 1 ps step with both ranges side by side | all four |
+| lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the stand-in's codes through equation 2.15, then the whole lane started at the stand-in's 0 deg code from its operating point by the reference alone and stepped to its +30, +60 and -60 deg codes (10, 15, 9 and 10 ns), one 44 ns transient a range at a 1 ps step with both ranges side by side | all four |
 | startup | deck | the whole lane free-running with the reference at DC, codes 0 and 63, both ranges, from a 1 mV kick, 15 ns | all four |
 | dac | deck and post script | full-scale code steps both ways onto the core's varactors | all four |
 | offset | command, benches/offset.py | one whole lane a sample: free-running f0 with its own DAC and follower, then the injection strength at the tank once the reference starts, through equation 2.15 at the typical code nearest zero phase | tt, 30 samples at three temperatures, and a nominal run at each |
@@ -126,7 +128,7 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 
 Until the Verilog-A model exists, the lane bench places its codes with a stand-in, which puts the block figures of its own corner (DAC output per code, f0 against tune, the locked fL and Iinj/Iosc) through equation 2.15. Its code-dependent figures are printed under names of their own (locked_pm60_est, apart_pm60_est_deg, relock_est_ns, standin_error_est_deg) for rows that gate nothing, and the specification's rows locked_pm60, apart_pm60, relock and model_error stay on the pending list until the model chooses the codes.
 
-Every bench that measures a frequency or a phase integrates trapezoidally. The locked bench's f0 moved 0.004 fL when its 1 ps step was halved (tt, 10.5 GHz range). The offset bench runs at 2 ps, because only differences between samples enter its sigma. `make halving` compares the lane at 1 and 0.5 ps and the core's f0 at 1 and 0.5 ps; it has not been run on the present lane yet, so the step-halving item is not closed.
+Every bench that measures a frequency or a phase integrates trapezoidally. `make halving` runs the lane's 10.5 GHz transient at 1 and 0.5 ps, and the core_tune bench at 1 and 0.5 ps, at tt on the extracted core. Its run on this tree's cells (lane codes in the order -60, 0, +30 and +60 deg with the tank started from an initial condition, the lane bench's order before its last change) moved the lane's phase at the +30, +60 and -60 deg codes relative to the 0 deg code by 0.05, 0.35 and 0.01 deg, against 0.5 deg, and the core's free-running f0 by at most 0.0032 fL (8.5 GHz range) and 0.0041 fL (10.5 GHz range), against 0.02 fL, so the 1 ps step stands. The offset bench runs at 3 ps, because only differences between samples enter its sigma; the integration error (about 0.33% of f0 at 10.5 GHz) moves every sample alike and is taken up by the typical codes of its nominal runs.
 
 ### Run time
 
