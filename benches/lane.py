@@ -170,6 +170,7 @@ def main():
     relocks = [item[5] for item in outcome.values()]
     print(f"relock_est_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
     print(f"standin_error_est_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
     return 0
 
 

@@ -149,6 +149,7 @@ def main():
         return 1
     phases = dict(zip(tags, lanes))
     print(f"offset_deg = {np.sqrt(2) * phases['10g5']:.4f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
     return 0
 
 

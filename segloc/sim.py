@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -142,3 +143,9 @@ vrefn1 cm srcn1 {high}
 vrefn2 srcn1 srcn {low}
 rsp srcp refp 50
 rsn srcn refn 50"""
+
+
+def cpu_minutes():
+    """CPU minutes of every simulator run that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

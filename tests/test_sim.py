@@ -1,5 +1,9 @@
+import subprocess
+import sys
+
 import pytest
 
+from segloc import sim
 from segloc.sim import SimulationError, scaled_steps, spice_number
 
 
@@ -24,3 +28,11 @@ def test_scaled_steps_halves_step_and_keeps_stop():
 def test_scaled_steps_needs_full_tran(body):
     with pytest.raises(SimulationError):
         scaled_steps(body, 0.5)
+
+
+def test_cpu_minutes_counts_a_finished_child():
+    before = sim.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    after = sim.cpu_minutes()
+    assert after > before
+    assert after - before < 1

@@ -40,7 +40,7 @@ These figures come from one `make test` on a clean clone of this tree, whose `si
 | Swing at the latch, 8.5 GHz range | at least 400 mV | 1069 mV | 1082 mV | 1015 mV | 1028 mV | lane |
 | Power, 8.5 GHz range | at most 14 mW at tt | 11.9 mW | 10.6 mW | 10.9 mW | 13.2 mW | lane |
 | Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 671 mV | 3.06 ns / 664 mV | 4.57 ns / 567 mV | 3.87 ns / 655 mV | startup |
-| DAC settling to 0.2 LSB, worst step | at most 3 ns | 3.33 ns | 4.35 ns | 4.24 ns | 2.69 ns | dac |
+| DAC settling to 0.2 LSB, worst of the full-scale steps | at most 3 ns | 3.33 ns | 4.35 ns | 4.24 ns | 2.69 ns | dac |
 | DAC overshoot | at most 10% | 0.01% | 0.01% | 0.01% | 0.01% | dac |
 
 The lane-to-lane offset from the same run (offset bench, 30 fixed-seed samples a temperature at tt, root two times one lane's spread) is 1.51 to 1.60 deg sigma in the 10.5 GHz range and 1.10 to 1.24 deg in the 8.5 GHz range over -20, 27 and 85 C, against at most 4 deg (and the stretch row's 2 deg). Its nominal runs put the offset bench's constant codes on the codes nearest zero detuning at all three temperatures. The share rows of that run used a per-sample slope that made the tune and core shares read 2.5 to 4 deg each with opposite signs; they now use the typical lane's constant slope and have not been rerun.
