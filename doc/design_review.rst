@@ -115,13 +115,13 @@ The lane plan was reviewed against the specification before design work, and aga
    * - L2
      - gear2 shifts an oscillator's f0 by about (w h)^2 / 3. The 2 ps gear block benches read f0 0.55% low and the stand-in's codes landed 10 to 25 deg off in the lane.
      - serious
-     - Every bench that measures a frequency or phase integrates trapezoidally: the lane at 0.5 ps, the block benches at 1 ps, the offset bench at 2 ps because it uses only differences between samples. ``make halving`` reruns the lane and the core's f0 at half the step.
-     - make halving (result in the README); the locked bench's own halving moved f0 by 0.004 fL.
+     - Every bench that measures a frequency or phase integrates trapezoidally: the lane and the block benches at 1 ps, the offset bench at 3 ps because it uses only differences between samples. ``make halving`` reruns the lane and the core's f0 at half the step.
+     - make halving at tt on the extracted core: the lane's phase at each code relative to the 0 deg code moved at most 0.35 deg and the core's f0 at most 0.0041 fL (README).
    * - L3
      - Six transmission gates in series at taps of 0.43 to 1.03 V gave a time constant near 1 ns, 4.3 ns up and 6.7 ns down at tt, and the DAC netlist came from a generator.
      - serious
-     - A hand-written, hierarchical row and column selection with two switches in series, NMOS, PMOS or transmission gates by tap level, an 80 um2 follower and a 200 uA mirror sink. It settles in 2.98 ns at tt and 4.36 ns at ss_cold. Nine recorded attempts over two architectures leave dac_settling out of reach at the slow corners with the tune and headroom budgets as they are.
-     - Rows dac_settling and dac_overshoot at every corner; dac_settling is pending with its best figure.
+     - A hand-written, hierarchical row and column selection with two switches in series, NMOS, PMOS or transmission gates by tap level, an 80 um2 follower and a 200 uA mirror sink. Its full-scale steps settle in 3.33 ns at tt and 4.35 ns at ss_cold, but steps across the row boundaries take up to 16 ns at ss_cold, where the switches near mid-rail have almost no overdrive. Ten recorded attempts over two architectures leave dac_settling out of reach at the slow corners with the tune and headroom budgets as they are.
+     - Rows dac_settling and dac_overshoot at every corner, the dac bench stepping 0 to 63 and across three row boundaries; dac_settling is pending with its best figure.
    * - L4
      - The lane's 12 MHz f0 sigma against a 1% fL gave 11 to 12 deg of offset sigma, and 1.0 to 1.4 mV of tune sigma came from the follower's current mismatch through the whole bias chain.
      - serious
