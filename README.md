@@ -121,7 +121,7 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 |---|---|---|---|
 | lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the stand-in's codes through equation 2.15, then the whole lane started at the stand-in's 0 deg code from its operating point by the reference alone and stepped to its +30, +60 and -60 deg codes (10, 15, 9 and 10 ns), one 44 ns transient a range at a 1 ps step with both ranges side by side | all four |
 | startup | deck | the whole lane free-running with the reference at DC, codes 0 and 63, both ranges, from a 1 mV kick, 15 ns | all four |
-| dac | deck and post script | full-scale code steps both ways onto the core's varactors | all four |
+| dac | deck and post script | code steps both ways onto the core's varactors, 0 to 63 and across three row boundaries (12 to 20, 20 to 28, 28 to 36) | all four |
 | offset | command, benches/offset.py | one whole lane a sample: free-running f0 with its own DAC and follower, then the injection strength at the tank once the reference starts, through equation 2.15 at the typical code nearest zero phase | tt, 30 samples at three temperatures, and a nominal run at each |
 | outbuf, inbuf | deck | buffer swing, gain and phase with their real loads | all four |
 | core_drawn | deck, signoff/segloc_core.toml | the drawn core with its coil, free-running | tt, ss_hot, ff_hot |
