@@ -28,9 +28,11 @@ def main():
             if (low, high) == PAIRS[0]:
                 full += [up, down]
     settle, overshoot = settling.worst(steps)
+    settle_full, overshoot_full = settling.worst(full)
     print(f"settle_ns = {settle * 1e9:.4f}")
-    print(f"settle_full_scale_ns = {settling.worst(full)[0] * 1e9:.4f}")
-    print(f"overshoot_pct = {overshoot * 100:.3f}")
+    print(f"settle_full_scale_ns = {settle_full * 1e9:.4f}")
+    print(f"overshoot_pct = {overshoot_full * 100:.3f}")
+    print(f"overshoot_any_step_pct = {overshoot * 100:.3f}")
 
 
 if __name__ == "__main__":

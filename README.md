@@ -15,7 +15,7 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, the lane locks in both ranges, and the core and injector are drawn with DRC clean and an LVS match. The locking range now meets its budget at every corner, with the reference minimum at the pins raised to 600 mV peak-to-peak differential. The Verilog-A model, the calibration logic and the datasheet are not built yet. The lane's 8.5 GHz range still fails the lock test at its 0 deg code at every corner, because its phase keeps creeping for several ns after the start, so the function rows are open. Several design budgets are also missed (tuning coverage, DAC settling, tune and core mismatch budgets, mirror headroom, CI time), and signoff/pending lists every open row with its measured value. doc/failures.rst holds what was tried.
+Every block is transistors, and the core and injector are drawn with DRC clean and an LVS match and simulated from their extracted netlists. The lane locks at its 0 deg code in both ranges at every corner, and the locking range meets its budget at every corner with the reference minimum at the pins raised to 600 mV peak-to-peak differential. The Verilog-A model, the calibration logic and the datasheet are not built yet, so the specification's span, step, +-60 deg, re-lock and model rows wait for them. Several design budgets are missed (tuning coverage, DAC settling, tune and core mismatch budgets, mirror headroom, CI time), and signoff/pending lists every open row with its measured value. The DAC settles slowly between middle codes at the slow corners, which will bear on the re-lock and +-60 deg rows. doc/failures.rst holds what was tried.
 
 ## Results
 
@@ -23,29 +23,29 @@ The figures below name their run. "Schematic" means the SPICE netlists with esti
 
 ### Lane bench and block benches at the four corners (extracted core)
 
-These figures come from one `make test` on a clean clone of this tree, whose `signoff run signoff/segloc.toml` simulated the drawn core and injector from their extracted netlists and every other block from its schematic. The lane bench's 48 ns transients ran past the bench's 40-minute limit at tt and ss_hot in that run, so only the 8.5 GHz range's transient finished there, and the figures of those two runs were read from its waveform with the lane bench's own measurement. The 10.5 GHz range's deck of the tt run was then run alone to its end (about 15 minutes of wall time on an idle machine): locked at the 0 deg code, 1002 mV at the latch and 11.6 mW. The limit is now 90 minutes.
+These figures come from one run of `.ci/run` (`make test`) on a clean clone of this tree at commit f691cd0, whose `signoff run signoff/segloc.toml` simulated the drawn core and injector from their extracted netlists and every other block from its schematic. The lane bench starts each range at the stand-in's 0 deg code from its operating point, the reference alone starting the tank, and then steps to the +30, +60 and -60 deg codes.
 
 | Figure | Budget or limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| fL/f0, 8.5 / 10.5 GHz range | at least 2.5% | 6.43 / 8.39% | 7.63 / 10.16% | 5.26 / 6.09% | 5.35 / 6.40% | lane (locked) |
-| Iinj/Iosc at the tank, 8.5 / 10.5 GHz | at least 0.65 | 1.00 / 1.11 | 1.03 / 1.16 | 0.82 / 0.90 | 0.92 / 1.02 | lane (locked) |
-| Coverage low / high margin, 8.5 GHz | at least 0 | -0.77 / -1.05% | -4.92 / +1.18% | +1.70 / -2.87% | +2.85 / -3.22% | lane |
-| Coverage low / high margin, 10.5 GHz | at least 0 | +1.19 / -3.26% | -2.06 / -3.83% | +2.81 / -2.04% | +4.37 / -2.63% | lane |
-| Steepest over mean step k, 8.5 / 10.5 GHz | at most 1.5 | 1.32 / 1.23 | 1.36 / 1.26 | 1.34 / 1.20 | 1.33 / 1.23 | lane |
-| Largest step within 45 deg, stand-in, 8.5 / 10.5 GHz | at most 15 deg | 4.3 / 4.1 deg | 3.8 / 3.6 deg | 3.8 / 4.4 deg | 4.1 / 4.8 deg | lane |
-| Span of the stand-in's locked codes, 8.5 / 10.5 GHz | (model row: 120 deg) | 168 / 168 deg | 139 / 150 deg | 168 / 190 deg | 170 / 187 deg | lane |
-| Codes around +-60 deg apart, 10.5 GHz | at most 9 deg | 3.3 deg | 2.7 deg | 3.8 deg | 4.2 deg | lane |
-| 8.5 GHz range locked at the 0 deg code (drift over the last 5 ns) | locked | no (2.9 deg) | no (3.1 deg) | no (8.6 deg) | no (2.5 deg) | lane |
-| 10.5 GHz range locked at the 0 deg code | locked | yes (0.31 deg) | yes (0.09 deg) | timed out | yes (0.38 deg) | lane |
-| Swing at the latch, 8.5 GHz range | at least 400 mV | 1069 mV | 1082 mV | 1015 mV | 1028 mV | lane |
-| Power, 8.5 GHz range | at most 14 mW at tt | 11.9 mW | 10.6 mW | 10.9 mW | 13.2 mW | lane |
-| Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 671 mV | 3.06 ns / 664 mV | 4.57 ns / 567 mV | 3.87 ns / 655 mV | startup |
-| DAC settling to 0.2 LSB, worst of the full-scale steps | at most 3 ns | 3.33 ns | 4.35 ns | 4.24 ns | 2.69 ns | dac |
-| DAC overshoot | at most 10% | 0.01% | 0.01% | 0.01% | 0.01% | dac |
+| fL/f0, 8.5 / 10.5 GHz range | at least 2.5% | 6.51 / 8.40% | 7.51 / 10.16% | 5.16 / 6.09% | 5.47 / 6.41% | lane (locked) |
+| Iinj/Iosc at the tank, 8.5 / 10.5 GHz | at least 0.65 | 1.00 / 1.11 | 1.03 / 1.16 | 0.81 / 0.90 | 0.92 / 1.02 | lane (locked) |
+| Coverage low / high margin, 8.5 GHz | at least 0 | -1.12 / -1.22% | -5.14 / +1.20% | +1.56 / -2.79% | +2.55 / -3.43% | lane |
+| Coverage low / high margin, 10.5 GHz | at least 0 | +1.26 / -3.47% | -2.00 / -4.04% | +2.89 / -2.24% | +4.44 / -2.85% | lane |
+| Steepest over mean step k, 8.5 / 10.5 GHz | at most 1.5 | 1.28 / 1.22 | 1.31 / 1.25 | 1.28 / 1.20 | 1.30 / 1.23 | lane |
+| Largest step within 45 deg, stand-in, 8.5 / 10.5 GHz | at most 15 deg | 4.0 / 4.0 deg | 3.6 / 3.6 deg | 3.6 / 4.3 deg | 3.8 / 4.7 deg | lane |
+| Codes around +-60 deg apart, stand-in, 10.5 GHz | at most 9 deg | 3.2 deg | 2.6 deg | 3.9 deg | 4.1 deg | lane |
+| Locked at the 0 deg code, 8.5 / 10.5 GHz (drift over the last 5 ns) | locked, under 1 deg | yes / yes (0.09 / 0.05 deg) | yes / yes (0.14 / 0.08 deg) | yes / yes (0.20 / 0.13 deg) | yes / yes (0.06 / 0.04 deg) | lane |
+| Swing at the latch, worst range | at least 400 mV | 1000 mV | 1007 mV | 956 mV | 968 mV | lane |
+| Power | at most 14 mW at tt | 11.9 mW | | | | lane |
+| Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 670 mV | 3.06 ns / 664 mV | 4.57 ns / 570 mV | 3.87 ns / 656 mV | startup |
+| DAC settling to 0.2 LSB, worst step | at most 3 ns | 4.96 ns | 15.99 ns | 8.51 ns | 2.83 ns | dac |
+| DAC settling, full-scale steps alone | | 3.33 ns | 4.34 ns | 4.24 ns | 2.69 ns | dac |
+| DAC overshoot, full-scale steps | at most 10% | 0.01% | 0.01% | 0.01% | 0.01% | dac |
+| Output buffer swing into 30 fF, 8.5 / 10.5 GHz | at least 600 mV | 816 / 755 mV | 845 / 776 mV | 746 / 680 mV | 748 / 697 mV | outbuf |
 
-The lane-to-lane offset from the same run (offset bench, 30 fixed-seed samples a temperature at tt, root two times one lane's spread) is 1.51 to 1.60 deg sigma in the 10.5 GHz range and 1.10 to 1.24 deg in the 8.5 GHz range over -20, 27 and 85 C, against at most 4 deg (and the stretch row's 2 deg). Its nominal runs put the offset bench's constant codes on the codes nearest zero detuning at all three temperatures. The share rows of that run used a per-sample slope that made the tune and core shares read 2.5 to 4 deg each with opposite signs; they now use the typical lane's constant slope and have not been rerun.
+The lane-to-lane offset from the same run (offset bench, one whole lane a sample, 30 fixed-seed samples a temperature at tt, root two times one lane's spread) is 1.30 to 1.31 deg sigma in the 10.5 GHz range and 1.04 to 1.10 deg in the 8.5 GHz range over -20, 27 and 85 C, against at most 4 deg (and the stretch row's 2 deg). Of the 10.5 GHz figure, tune (bias chain, DAC and follower) gives 0.38 to 0.39 deg, the core's own f0 1.15 to 1.25 deg and the injection strength 0.04 to 0.11 deg. The nominal runs put the offset bench's constant codes on the codes nearest zero detuning at all three temperatures.
 
-The span and step of the stand-in (the block figures through equation 2.15) say where the model's rows will land, but they gate nothing. The coverage margins are negative wherever the locking range is large, because the top or bottom codes then lie inside lock. The missed 0 deg lock of the 8.5 GHz range is the slow creep of the lane's phase after its start (doc/failures.rst), and it is on the pending list with the function row.
+The span and step of the stand-in (the block figures through equation 2.15) say where the model's rows will land, but they gate nothing. The coverage margins are negative wherever the locking range is large, because the top or bottom codes then lie inside lock. The stand-in's +-60 deg codes are locked in both ranges only at ff_hot: its -60 deg codes land near -35 deg at tt, the DAC settles slowly between middle codes at ss_cold, and at several corners the +60 deg code is code 63 or lies beyond the lock edge (doc/failures.rst).
 
 ### Block benches on the schematic
 
@@ -132,5 +132,15 @@ Every bench that measures a frequency or a phase integrates trapezoidally. `make
 
 ### Run time
 
-`make test` through `.ci/run` on a clean clone of this tree (8 cores, empty HOME) took about 54 minutes of wall time, of which the spec check of signoff/segloc.toml took 3009 s and signoff/segloc_core.toml about one minute. In that run the lane bench stopped at its 40-minute limit at tt and ss_hot: its three block benches take about 10 minutes side by side, and each range's 48 ns transient on the drawn cells about 14 CPU minutes, which a loaded machine stretched past 27 minutes of wall time. The limit is now 90 minutes, twice what the slowest corner needs on such a machine. The run's CPU minutes per bench were not recorded. The plan's budget of 200 CPU minutes for CI, 25 a corner for the lane and 15 minutes of wall time for `make lane` are not met, and a 2-core machine would not finish inside CI's 120 minutes (pending item ci-time).
+The clean-clone run above took 1771 s of wall time for `make test` on an 8-core machine with an empty HOME, and 229.5 CPU minutes (user and system time of every process that `.ci/run` waited for). The command benches print the CPU minutes of their own simulator runs. The deck benches print none, so the table gives the wall time of each of their single-threaded ngspice runs in that loaded run, which is more than their CPU time, and their CPU time together is the total less the two command benches.
 
+| Bench | Time in that run |
+|---|---|
+| lane, four corners | 99.5 CPU minutes (24.2 to 25.8 a corner) |
+| offset, 90 samples and 3 nominal runs | 94.4 CPU minutes (about 1 a sample) |
+| startup, dac, inbuf, outbuf, the drawn core's configuration, layout, extraction and pytest | 35.6 CPU minutes together |
+| startup, each corner | 8.2 to 8.7 minutes of wall time |
+| dac, each corner | 4.5 to 5.3 minutes of wall time |
+| inbuf and outbuf, each corner | under 0.4 minutes of wall time |
+
+The plan's 200 CPU minutes for CI are not met, and a 2-core machine would need about two hours (pending item ci-time). The lane bench alone at tt on a quiet machine took 22.6 CPU minutes and 11 minutes of wall time (`make lane`). The DAC, with 226 MOS devices and 67 string resistors in the lane's netlist, costs about 83% of a lane transient (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source).
