@@ -145,5 +145,5 @@ The lane plan was reviewed against the specification before design work, and aga
    * - X1
      - The crossed corners (ss at -20 C and 1.26 V, ff at 85 C and 1.14 V, ff at -20 C, and ss, ff and tt with the passive corners swapped) were not run.
      - minor
-     - ``make crossings`` runs the shortest bench of each block there (crossings/segloc_crossings.toml). Every block works at every crossing. dac_settling misses at five of six (up to 3.81 ns), as at the main slow corners. Iinj/Iosc reaches 1.02 at ss, -20 C, 1.26 V, beyond the range where equation 2.15 has a lock edge.
+     - ``make crossings`` runs the shortest bench of each block there (crossings/segloc_crossings.toml). Every block works at every crossing. dac_settling misses at all six (3.12 to 8.38 ns with the steps across the row boundaries), as at the main corners. Iinj/Iosc reaches 1.04 at ss, -20 C, 1.26 V, beyond the range where equation 2.15 has a lock edge, and the smallest margins are at ss with the passive corners swapped (Iinj/Iosc 0.69, outbuf swing 630 mV).
      - The crossings table in the README.

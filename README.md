@@ -53,18 +53,18 @@ Before the drawn cells lost their estimated wire loads, each block bench was run
 
 ### Crossed corners (schematic)
 
-`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow (crossings/segloc_crossings.toml), outside CI. The run below was made on the schematic with estimated wire loads.
+`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow (crossings/segloc_crossings.toml), outside CI. The run below was made on the schematic with estimated wire loads, on this tree's cells (the core with its bank holds) and with the dac bench's steps across the row boundaries.
 
-| Crossing | Process, vdd, temp, res, cap | Start-up (ns, mV) | DAC settling | fL/f0 8.5 / 10.5 GHz | Iinj/Iosc 8.5 / 10.5 GHz | Outbuf swing 8.5 / 10.5 GHz |
+| Crossing | Process, vdd, temp, res, cap | Start-up (ns, mV) | DAC settling, worst step | fL/f0 8.5 / 10.5 GHz | Iinj/Iosc 8.5 / 10.5 GHz | Outbuf swing 8.5 / 10.5 GHz |
 |---|---|---|---|---|---|---|
-| ss_cold_high | ss, 1.26 V, -20 C, wcs, bcs | 3.15, 666 | 3.60 ns | 6.42 / 7.85% | 0.98 / 1.02 | 881 / 809 mV |
-| ff_hot_low | ff, 1.14 V, 85 C, bcs, wcs | 4.28, 588 | 3.00 ns | 5.39 / 6.59% | 0.76 / 0.79 | 726 / 677 mV |
-| ff_cold | ff, 1.26 V, -20 C, bcs, bcs | 2.92, 691 | 2.74 ns | 6.75 / 8.65% | 0.96 / 1.00 | 847 / 794 mV |
-| ss_swapped | ss, 1.14 V, 85 C, bcs, wcs | 4.92, 547 | 3.81 ns | 4.42 / 4.81% | 0.68 / 0.68 | 680 / 630 mV |
-| ff_swapped | ff, 1.26 V, 85 C, wcs, bcs | 3.64, 633 | 3.12 ns | 5.28 / 6.32% | 0.84 / 0.93 | 816 / 757 mV |
-| tt_swapped | tt, 1.2 V, 27 C, wcs, bcs | 3.38, 645 | 3.56 ns | 6.28 / 7.85% | 0.88 / 0.94 | 858 / 791 mV |
+| ss_cold_high | ss, 1.26 V, -20 C, wcs, bcs | 2.98, 674 | 8.01 ns | 6.62 / 8.16% | 1.00 / 1.04 | 881 / 809 mV |
+| ff_hot_low | ff, 1.14 V, 85 C, bcs, wcs | 4.08, 595 | 3.39 ns | 5.59 / 6.93% | 0.78 / 0.80 | 726 / 677 mV |
+| ff_cold | ff, 1.26 V, -20 C, bcs, bcs | 2.88, 697 | 3.13 ns | 7.04 / 8.89% | 0.98 / 1.01 | 847 / 794 mV |
+| ss_swapped | ss, 1.14 V, 85 C, bcs, wcs | 4.58, 554 | 8.38 ns | 4.55 / 5.13% | 0.69 / 0.70 | 680 / 630 mV |
+| ff_swapped | ff, 1.26 V, 85 C, wcs, bcs | 3.46, 640 | 3.12 ns | 5.52 / 6.46% | 0.86 / 0.94 | 816 / 757 mV |
+| tt_swapped | tt, 1.2 V, 27 C, wcs, bcs | 3.21, 652 | 5.06 ns | 6.49 / 8.19% | 0.91 / 0.96 | 858 / 791 mV |
 
-Every block works at every crossing, and every row holds but dac_settling, which misses at five of the six as it does at the slow corners of the limits file (pending). Iinj/Iosc reaches 1.0 at the fast and cold crossings, where every detuning locks in equation 2.15 (the stand-in handles it).
+Every block works at every crossing, and every row holds but dac_settling, which misses at all six (3.12 to 8.38 ns) as it does at the corners of the limits file (pending). The slow crossings' worst DAC steps are those across the row boundaries. Iinj/Iosc reaches 1.04 at ss, -20 C and 1.26 V, where every detuning locks in equation 2.15 (the stand-in handles it), and the smallest margins are at ss with the passive corners swapped (Iinj/Iosc 0.69 against 0.65, outbuf swing 630 mV against 600 mV).
 
 ## Using it
 
