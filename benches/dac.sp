@@ -1,6 +1,6 @@
 * Segloc DAC: full-scale and middle code steps onto the core's varactors and the lane's tune wire
 .param rangev=1
-.param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 b0=1 b1=1 b2=1 b3=1 b4=1 b5=1
+.param codea=0 codeb=63
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -12,15 +12,15 @@ vnc3 nc_core 0 0.6
 vnc4 nc_outbuf 0 0.6
 xcw_bias ib_dac 0 cparasitic c=5f
 
-* code a to code b at 1 ns, back to a at 21 ns, 50 ps edges through 1 kohm
+* codea to codeb at 1 ns, back to codea at 21 ns, 50 ps edges through 1 kohm, each pin its code's bit
 * Each segment lasts 20 ns, so that a slow DAC still settles inside its segment and
 * reads as a slow figure rather than none. The marker steps with the code.
-vc0 c0 0 pwl(0 {vdd*a0} 1n {vdd*a0} 1.05n {vdd*b0} 21n {vdd*b0} 21.05n {vdd*a0})
-vc1 c1 0 pwl(0 {vdd*a1} 1n {vdd*a1} 1.05n {vdd*b1} 21n {vdd*b1} 21.05n {vdd*a1})
-vc2 c2 0 pwl(0 {vdd*a2} 1n {vdd*a2} 1.05n {vdd*b2} 21n {vdd*b2} 21.05n {vdd*a2})
-vc3 c3 0 pwl(0 {vdd*a3} 1n {vdd*a3} 1.05n {vdd*b3} 21n {vdd*b3} 21.05n {vdd*a3})
-vc4 c4 0 pwl(0 {vdd*a4} 1n {vdd*a4} 1.05n {vdd*b4} 21n {vdd*b4} 21.05n {vdd*a4})
-vc5 c5 0 pwl(0 {vdd*a5} 1n {vdd*a5} 1.05n {vdd*b5} 21n {vdd*b5} 21.05n {vdd*a5})
+vc0 c0 0 pwl(0 {vdd*(floor(codea/1)%2)} 1n {vdd*(floor(codea/1)%2)} 1.05n {vdd*(floor(codeb/1)%2)} 21n {vdd*(floor(codeb/1)%2)} 21.05n {vdd*(floor(codea/1)%2)})
+vc1 c1 0 pwl(0 {vdd*(floor(codea/2)%2)} 1n {vdd*(floor(codea/2)%2)} 1.05n {vdd*(floor(codeb/2)%2)} 21n {vdd*(floor(codeb/2)%2)} 21.05n {vdd*(floor(codea/2)%2)})
+vc2 c2 0 pwl(0 {vdd*(floor(codea/4)%2)} 1n {vdd*(floor(codea/4)%2)} 1.05n {vdd*(floor(codeb/4)%2)} 21n {vdd*(floor(codeb/4)%2)} 21.05n {vdd*(floor(codea/4)%2)})
+vc3 c3 0 pwl(0 {vdd*(floor(codea/8)%2)} 1n {vdd*(floor(codea/8)%2)} 1.05n {vdd*(floor(codeb/8)%2)} 21n {vdd*(floor(codeb/8)%2)} 21.05n {vdd*(floor(codea/8)%2)})
+vc4 c4 0 pwl(0 {vdd*(floor(codea/16)%2)} 1n {vdd*(floor(codea/16)%2)} 1.05n {vdd*(floor(codeb/16)%2)} 21n {vdd*(floor(codeb/16)%2)} 21.05n {vdd*(floor(codea/16)%2)})
+vc5 c5 0 pwl(0 {vdd*(floor(codea/32)%2)} 1n {vdd*(floor(codea/32)%2)} 1.05n {vdd*(floor(codeb/32)%2)} 21n {vdd*(floor(codeb/32)%2)} 21.05n {vdd*(floor(codea/32)%2)})
 vcode code_src 0 pwl(0 0 1n 0 1.05n 1 21n 1 21.05n 0)
 rc5 c5 code5 1k
 rc4 c4 code4 1k
@@ -50,70 +50,26 @@ set wr_singlescale
 set wr_vecnames
 foreach r 1 0
   alterparam rangev=$r
-  * codes 0 and 63
-  alterparam a0=0
-  alterparam a1=0
-  alterparam a2=0
-  alterparam a3=0
-  alterparam a4=0
-  alterparam a5=0
-  alterparam b0=1
-  alterparam b1=1
-  alterparam b2=1
-  alterparam b3=1
-  alterparam b4=1
-  alterparam b5=1
+  alterparam codea=0
+  alterparam codeb=63
   reset
   tran 5p 41n 0 10p
   set record = dac_range{$r}_0_63.txt
   wrdata $record v(tune) v(code_src)
-  * codes 12 and 20
-  alterparam a0=0
-  alterparam a1=0
-  alterparam a2=1
-  alterparam a3=1
-  alterparam a4=0
-  alterparam a5=0
-  alterparam b0=0
-  alterparam b1=0
-  alterparam b2=1
-  alterparam b3=0
-  alterparam b4=1
-  alterparam b5=0
+  alterparam codea=12
+  alterparam codeb=20
   reset
   tran 5p 41n 0 10p
   set record = dac_range{$r}_12_20.txt
   wrdata $record v(tune) v(code_src)
-  * codes 20 and 28
-  alterparam a0=0
-  alterparam a1=0
-  alterparam a2=1
-  alterparam a3=0
-  alterparam a4=1
-  alterparam a5=0
-  alterparam b0=0
-  alterparam b1=0
-  alterparam b2=1
-  alterparam b3=1
-  alterparam b4=1
-  alterparam b5=0
+  alterparam codea=20
+  alterparam codeb=28
   reset
   tran 5p 41n 0 10p
   set record = dac_range{$r}_20_28.txt
   wrdata $record v(tune) v(code_src)
-  * codes 28 and 36
-  alterparam a0=0
-  alterparam a1=0
-  alterparam a2=1
-  alterparam a3=1
-  alterparam a4=1
-  alterparam a5=0
-  alterparam b0=0
-  alterparam b1=0
-  alterparam b2=1
-  alterparam b3=0
-  alterparam b4=0
-  alterparam b5=1
+  alterparam codea=28
+  alterparam codeb=36
   reset
   tran 5p 41n 0 10p
   set record = dac_range{$r}_28_36.txt

@@ -64,7 +64,6 @@ xlane vdd 0 refp refn outp outn code5 code4 code3 code2 code1 code0 range iref s
 clatch_p outp 0 30f
 clatch_n outn 0 30f
 
-
 .control
 save v(refp) v(refn) v(outp) v(outn) i(vdd)
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
@@ -84,7 +83,8 @@ def run_range(tag, figures, step):
         raise sim.SimulationError(f"{tag}: the stand-in locks no code, so it places no code")
     name = f"lane_{tag}"
     data = sim.folder(name) / f"{name}.txt"
-    sim.run(name, deck(figures.range_pin, figures.fref, codes, data, step), minutes=40)
+    # A finer step takes proportionally longer, so its limit grows with it.
+    sim.run(name, deck(figures.range_pin, figures.fref, codes, data, step), minutes=40 * STEP / step)
     time, waves = phase.read_wrdata(data, ["reference", "output", "supply"])
     record = phase.cycle_phase(time, waves["reference"], waves["output"])
 
