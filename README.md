@@ -143,4 +143,4 @@ The clean-clone run above took 1771 s of wall time for `make test` on an 8-core 
 | dac, each corner | 4.5 to 5.3 minutes of wall time |
 | inbuf and outbuf, each corner | under 0.4 minutes of wall time |
 
-The plan's 200 CPU minutes for CI are not met, and a 2-core machine would need about two hours (pending item ci-time). The lane bench alone at tt on a quiet machine took 22.6 CPU minutes and 11 minutes of wall time (`make lane`). The DAC, with 226 MOS devices and 67 string resistors in the lane's netlist, costs about 83% of a lane transient (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source).
+A second clean-clone run, on commit 8368cb7 after the dac bench's code pins were rewritten to one code parameter and two bench time limits were raised, printed the same figures and took 1957 s of wall time and 254 CPU minutes (lane 27.4 to 28.9 CPU minutes a corner, offset 101.6), on a machine that was busier during the run. The plan's 200 CPU minutes for CI are not met, and a 2-core machine would need about two hours (pending item ci-time). The lane bench alone at tt on a quiet machine took 22.6 CPU minutes and 11 minutes of wall time (`make lane`). The DAC, with 226 MOS devices and 67 string resistors in the lane's netlist, costs about 83% of a lane transient (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source).
