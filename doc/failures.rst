@@ -731,7 +731,7 @@ In the same tt run, the stand-in's -60 deg codes (11 in the 8.5 GHz range, 22 in
 Offset bench run time (open)
 ----------------------------
 
-One lane a sample, as the offset bench simulates it, costs about 6 ms of device evaluation for each Newton iteration, and a 2 ns run of the lane at 1 ps took 25.7 s with the DAC and 4.3 s with tune driven from a source instead (tt, one core), so the DAC's 226 MOS devices and 67 string resistors hold about 83% of the time. With ideal resistors in place of the string's rppd devices, as a measurement only, the same run took 16.8 s. The bench now runs 4.6 ns a range at a 3 ps step, but the truncation error control, not the step limit, sets most of its time points (3358 for 4.6 ns), and a sample took 0.76 to 1.2 CPU minutes (94.4 CPU minutes for 93 runs in a clean-clone run) against the 0.25 that the plan's 22 CPU minutes for 90 samples allow. Loosening reltol from 1e-4 to 1e-3 saved under 20% of a sample and moved each sample's f0 by 0.2 to 0.9 MHz, so it was not kept. A cheaper DAC netlist is what remains.
+One lane a sample, as the offset bench simulates it, costs about 6 ms of device evaluation for each Newton iteration, and a 2 ns run of the lane at 1 ps took 25.7 s with the DAC and 4.3 s with tune driven from a source instead (tt, one core), so the DAC's 226 MOS devices and 67 string resistors hold about 83% of the time. With ideal resistors in place of the string's rppd devices, as a measurement only, the same run took 16.8 s. The bench now runs 4.6 ns a range at a 3 ps step, but the truncation error control, not the step limit, sets most of its time points (3358 for 4.6 ns), and a sample took 0.76 to 1.2 CPU minutes (94.4 CPU minutes for 93 runs in a clean-clone run) against the 0.25 that the plan's 22 CPU minutes for 90 samples allow. Loosening reltol from 1e-4 to 1e-3 saved under 20% of a sample and moved each sample's f0 by 0.2 to 0.9 MHz, so it was not kept. Raising trtol from 7 to 25 left every figure and the run time as they were, which points to the breakpoints of the reference's 20 ps edges, four a period, setting the time points once the reference runs (not measured further). A cheaper DAC netlist is what remains.
 
 Locked bench shortened too far
 ------------------------------
