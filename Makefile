@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench halving crossings test pytest signoff layout extracted pending clean
+.PHONY: deps model lane bench halving crossings test pytest signoff layout extracted pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -17,23 +17,32 @@ $(VENV)/installed: requirements.txt
 
 deps: $(VENV)/installed
 
+# the Verilog-A model, compiled for ngspice
+OSDI = build/model/segloc_ilo.osdi
+
+$(OSDI): model/segloc_ilo.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI)
+
 # main job: the lane on transistors at one corner, with its phase at the chosen codes
-lane: deps extracted
+lane: deps model extracted
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # any one bench at one corner, as in make bench BENCH=startup CORNER=ss_hot
-bench: deps extracted
+bench: deps model extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # lane and core f0 at the lane's time step and at half of it, tt, 10.5 GHz range
-halving: deps extracted
+halving: deps model extracted
 	signoff sim $(CONFIG) halving --corner tt
 
 # the shortest bench of each block at the crossed corners (crossings/segloc_crossings.toml)
-crossings: deps
+crossings: deps model
 	signoff sim crossings/segloc_crossings.toml startup dac locked inbuf outbuf -j 3
 
-pytest: deps
+pytest: deps model
 	python3 -m pytest -q tests
 
 # the drawn core, built from its script under build/gds
@@ -53,7 +62,7 @@ extracted: deps layout
 	done
 
 # both configurations run even when the first one fails
-signoff: deps extracted
+signoff: deps model extracted
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run signoff/segloc_core.toml || status=1; \

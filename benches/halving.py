@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Time-step halving of the lane and of the block benches' free-running f0, typical corner."""
+"""Time-step halving of the lane's settled run at the model's codes and of the block benches' free-running f0,
+typical corner."""
 
 import sys
 from pathlib import Path
@@ -9,28 +10,33 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import lane  # noqa: E402
-from segloc import phase, sim, standin  # noqa: E402
+from segloc import blocks, model, phase, sim  # noqa: E402
 
 TAG = "10g5"
 PHASE_LIMIT_DEG = 0.5
 F0_LIMIT_FL = 0.02
 
 
-def relative_phases(outcome):
-    """{target: (phase less the 0 deg code's, locked)} of one lane run."""
-    _, _, results, _, _, _ = outcome
-    zero = results[0.0].phase
-    return {target: (phase.wrap_deg(result.phase - zero), result.locked and results[0.0].locked)
-            for target, result in results.items()}
+def relative_phases(run):
+    """{target: (phase less the +30 deg code's, locked)} of the lane's settled run."""
+    results = run.results
+    first = results[30.0]
+    return {target: (phase.wrap_deg(result.phase - first.phase), result.locked and first.locked)
+            for target, result in results.items() if target != 30.0}
 
 
 def main():
     try:
-        figures = standin.measure()
+        figures = blocks.measure()
         range_figures = figures[TAG]
-        coarse, fine = sim.run_all([lambda: lane.run_range(TAG, range_figures, lane.STEP),
-                                    lambda: lane.run_range(f"{TAG}_half", range_figures, lane.STEP / 2)])
-        f0_coarse, f0_fine = sim.run_all([lambda: standin.core_f0(), lambda: standin.core_f0(step_scale=0.5)])
+        _, sweep = model.fit_and_sweep(range_figures)
+        codes = {target: sweep.codes.get(target) for target in lane.TARGETS}
+        if None in codes.values():
+            raise sim.SimulationError("the model locks no code, so it places no code")
+        coarse, fine = sim.run_all([
+            lambda: lane.LaneRun(f"lane_{TAG}_settled", range_figures, codes, lane.SETTLED, lane.STEP),
+            lambda: lane.LaneRun(f"lane_{TAG}_settled_half", range_figures, codes, lane.SETTLED, lane.STEP / 2)])
+        f0_coarse, f0_fine = sim.run_all([lambda: blocks.core_f0(), lambda: blocks.core_f0(step_scale=0.5)])
     except (sim.SimulationError, phase.MeasurementError) as error:
         print(f"halving failed: {error}", file=sys.stderr)
         return 1
@@ -38,9 +44,7 @@ def main():
     # An unlocked code has no locked phase to compare, so it is printed and fails the run.
     worst, unlocked = 0.0, []
     first, second = relative_phases(coarse), relative_phases(fine)
-    for target in lane.TARGETS:
-        if target == 0.0:
-            continue
+    for target in first:
         (a, locked_a), (b, locked_b) = first[target], second[target]
         print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 1e12:g}ps = {a:.3f}")
         print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 0.5e12:g}ps = {b:.3f}")

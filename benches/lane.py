@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Whole lane on transistors, locked at the stand-in's 0, +30, +60 and -60 deg codes, with the
-tuning and locking budgets of its own block benches."""
+"""Whole lane on transistors at the model's -60, 0, +30 and +60 deg codes, with the tuning and
+locking budgets of its own block benches."""
 
 import argparse
 import sys
@@ -10,28 +10,29 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from segloc import phase, sim, standin  # noqa: E402
+from segloc import blocks, model, phase, sim  # noqa: E402
 
-# The lane starts at the 0 deg code from its operating point, so that its first lock does not
-# wait on the DAC, and the reference alone starts the tank. An initial condition on the tank
-# kicked tune and the follower's gate through the varactors' charge, which then settled with
-# a 2 ns time constant at ss_cold. The +30 deg segment holds the re-lock step and a settled
-# window 10 ns after it, and the last segment follows the longest code step.
-TARGETS = (0.0, 30.0, 60.0, -60.0)
-SEGMENTS = (10e-9, 15e-9, 9e-9, 10e-9)
-ZERO = TARGETS.index(0.0)
-STEPPED = TARGETS.index(30.0)
+# Two transients a range, each started at its first code from its operating point, the
+# reference alone starting the tank. An initial condition on the tank kicked tune and the
+# follower's gate through the varactors' charge, which then settled with a 2 ns time
+# constant at ss_cold. The stepped run holds the re-lock step from the 0 to the +30 deg code;
+# the settled run starts at the +30 deg code, so its first window is the re-lock's final phase,
+# and then steps up to +60 and down to -60 deg, the longest step last.
+STEPPED = ((0.0, 10e-9), (30.0, 15e-9))
+SETTLED = ((30.0, 10e-9), (60.0, 9e-9), (-60.0, 10e-9))
+TARGETS = (-60.0, 0.0, 30.0, 60.0)
+NAMES = {-60.0: "m60", 0.0: "0", 30.0: "p30", 60.0: "p60"}
 EDGE = 50e-12
 STEP = 1e-12
 REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
 
 
-def code_sources(codes):
+def code_sources(codes, segments):
     """One PWL source a code pin, stepping through the codes with 50 ps edges."""
     lines = []
     for bit in range(6):
         points, start = [], 0.0
-        for code, length in zip(codes, SEGMENTS):
+        for code, length in zip(codes, segments):
             level = f"{{vdd*{(code >> bit) & 1}}}"
             if points:
                 points.append(f"{start + 1e-12:.6g} {points[-1].split()[1]}")
@@ -45,8 +46,8 @@ def code_sources(codes):
     return "\n".join(lines)
 
 
-def deck(range_pin, fref, codes, data, step):
-    stop = sum(SEGMENTS)
+def deck(range_pin, fref, codes, segments, data, step):
+    stop = sum(segments)
     return f"""
 .include {sim.ROOT / 'cells/segloc_lane.spice'}
 .option method=trap
@@ -56,7 +57,7 @@ iref vdd iref 100u
 * forwarded clock, 100 ohm differential source, 20 ps edges
 {sim.reference(fref, REFERENCE_AMPLITUDE)}
 
-{code_sources(codes)}
+{code_sources(codes, segments)}
 vrange range_src 0 {{vdd*{range_pin}}}
 rrange range_src range 1k
 
@@ -76,39 +77,52 @@ wrdata {data} reference output supply
 """
 
 
-def run_range(tag, figures, step):
-    found = figures.phases()
-    codes = [found.codes[target] for target in TARGETS]
-    if None in codes:
-        raise sim.SimulationError(f"{tag}: the stand-in locks no code, so it places no code")
-    name = f"lane_{tag}"
-    data = sim.folder(name) / f"{name}.txt"
-    # A finer step takes proportionally longer, so its limit grows with it.
-    sim.run(name, deck(figures.range_pin, figures.fref, codes, data, step), minutes=40 * STEP / step)
-    time, waves = phase.read_wrdata(data, ["reference", "output", "supply"])
-    record = phase.cycle_phase(time, waves["reference"], waves["output"])
+class LaneRun:
+    """One transient of the lane through a plan of (target, segment length) pairs."""
 
-    edges = np.cumsum((0.0,) + SEGMENTS)
-    results = {}
-    for target, stop in zip(TARGETS, edges[1:]):
-        results[target] = phase.lock_test(record, stop=stop)
+    def __init__(self, name, figures, codes, plan, step):
+        self.plan = plan
+        self.edges = np.cumsum((0.0,) + tuple(length for _, length in plan))
+        data = sim.folder(name) / f"{name}.txt"
+        segments = [length for _, length in plan]
+        body = deck(figures.range_pin, figures.fref, [codes[target] for target, _ in plan], segments, data, step)
+        # A finer step takes proportionally longer, so its limit grows with it.
+        sim.run(name, body, minutes=40 * STEP / step)
+        self.time, self.waves = phase.read_wrdata(data, ["reference", "output", "supply"])
+        self.record = phase.cycle_phase(self.time, self.waves["reference"], self.waves["output"])
+        self.results = {target: phase.lock_test(self.record, stop=stop)
+                        for (target, _), stop in zip(plan, self.edges[1:])}
 
-    window = (time >= edges[ZERO + 1] - phase.LOCK_WINDOW) & (time <= edges[ZERO + 1])
-    swing = float(np.ptp(waves["output"][window]) * 1e3)
-    vdd = float(sim.setting("SIGNOFF_VDD"))
-    power = float(np.trapezoid(waves["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd * 1e3)
+    def first_window(self):
+        return (self.time >= self.edges[1] - phase.LOCK_WINDOW) & (self.time <= self.edges[1])
+
+
+def run_range(tag, figures, sweep, step, suffix=""):
+    """The stepped and the settled runs of one range at the model's codes."""
+    codes = {target: sweep.codes.get(target) for target in TARGETS}
+    if None in codes.values():
+        raise sim.SimulationError(f"{tag}: the model locks no code, so it places no code")
+    return sim.run_all([lambda: LaneRun(f"lane_{tag}{suffix}_stepped", figures, codes, STEPPED, step),
+                        lambda: LaneRun(f"lane_{tag}{suffix}_settled", figures, codes, SETTLED, step)])
+
+
+def relock(tag, stepped, settled):
+    """Re-lock time of the 0 to +30 deg step against the settled run's +30 deg phase, NaN when the
+    stepped run does not end within 2 deg of it."""
+    final = settled.results[30.0]
+    if not final.locked:
+        print(f"{tag}: the settled run is not locked at the +30 deg code")
+        return np.nan
     try:
-        relock = phase.relock_time(record, edges[STEPPED], stop=edges[STEPPED + 1]) * 1e9
+        return phase.relock_time(stepped.record, stepped.edges[1], stop=stepped.edges[2], final=final.phase) * 1e9
     except phase.MeasurementError as error:
         print(f"{tag}: no re-lock time: {error}")
-        relock = np.nan
-    return codes, found, results, swing, power, relock
+        return np.nan
 
 
 def print_budgets(figures):
     """Tuning and locking budgets of each range from the block benches."""
     for tag, range_figures in figures.items():
-        found, estimates = range_figures.estimates()
         print(f"f0_code0_{tag}_ghz = {range_figures.f0[0] / 1e9:.5f}")
         print(f"f0_code63_{tag}_ghz = {range_figures.f0[-1] / 1e9:.5f}")
         print(f"tune_code0_{tag}_v = {range_figures.tune[0]:.4f}")
@@ -119,9 +133,16 @@ def print_budgets(figures):
         print(f"cover_high_{tag}_pct = {range_figures.cover_high_pct:.4f}")
         print(f"k_{tag} = {range_figures.steepness:.4f}")
         print(f"step_fl_{tag} = {max(range_figures.steps) / range_figures.fl:.4f}")
-        print(f"zero_code_{tag} = {found.zero_code:.3f}")
-        for name, value in estimates.items():
-            print(f"{name}_standin_{tag}_deg = {value:.3f}")
+        print(f"outbuf_phase_{tag}_deg = {range_figures.buffer_phase:.3f}")
+
+
+def print_model(tag, fit, sweep):
+    print(f"model_f0_error_fl_{tag} = {fit.f0_error_fl:.5f}")
+    print(f"model_fl_error_pct_{tag} = {fit.fl_error_pct:.4f}")
+    print(f"zero_code_{tag} = {sweep.zero_code:.3f}")
+    for code in range(len(sweep.f0)):
+        shown = f"{sweep.relative[code]:8.2f}" if sweep.locked[code] else "     off"
+        print(f"model {tag} code {code:2d} phase {shown} deg")
 
 
 def main():
@@ -130,46 +151,58 @@ def main():
     step = parser.parse_args().step
 
     try:
-        figures = standin.measure()
+        figures = blocks.measure()
         print_budgets(figures)
         tags = list(figures)
-        runs = sim.run_all([lambda tag=tag: run_range(tag, figures[tag], step) for tag in tags])
+        models = dict(zip(tags, sim.run_all([lambda tag=tag: model.fit_and_sweep(figures[tag]) for tag in tags])))
+        for tag, (fit, sweep) in models.items():
+            print_model(tag, fit, sweep)
+        runs = sim.run_all([lambda tag=tag: run_range(tag, figures[tag], models[tag][1], step) for tag in tags])
         outcome = dict(zip(tags, runs))
     except (sim.SimulationError, phase.MeasurementError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
 
-    locked_zero = 0
-    errors = []
-    for tag, (codes, found, results, swing, power, relock) in outcome.items():
+    locked_zero, errors, relocks, swings, powers = 0, [], [], [], []
+    for tag, (stepped, settled) in outcome.items():
+        fit, sweep = models[tag]
+        results = {0.0: stepped.results[0.0], 30.0: settled.results[30.0],
+                   60.0: settled.results[60.0], -60.0: settled.results[-60.0]}
         locked_zero += results[0.0].locked
-        for target, code in zip(TARGETS, codes):
-            result = results[target]
-            name = {-60.0: "m60", 0.0: "0", 30.0: "p30", 60.0: "p60"}[target]
+        for target in TARGETS:
+            result, code, name = results[target], sweep.codes[target], NAMES[target]
             print(f"code_{name}_{tag} = {code}")
             print(f"phase_{name}_{tag}_deg = {phase.wrap_deg(result.phase):.3f}")
             print(f"drift_{name}_{tag}_deg = {result.drift:.3f}")
             print(f"locked_{name}_{tag} = {int(result.locked)}")
-            if target != 0.0:
-                # An unlocked code has no phase to compare, so its error stays unknown.
-                lane = phase.wrap_deg(result.phase - results[0.0].phase)
-                estimate = found.phase[code] - found.phase[codes[ZERO]]
-                locked = result.locked and results[0.0].locked
-                errors.append(abs(phase.wrap_deg(lane - estimate)) if locked else np.nan)
-        print(f"swing_{tag}_mvppd = {swing:.1f}")
-        print(f"power_{tag}_mw = {power:.3f}")
-        print(f"relock_{tag}_ns = {relock:.3f}")
+            if target == 30.0:
+                continue
+            # the model's phase at the pins adds the output buffer's at this corner
+            expected = sweep.absolute[code] - figures[tag].buffer_phase
+            error = abs(phase.wrap_deg(result.phase - expected)) if result.locked else np.nan
+            print(f"model_phase_{name}_{tag}_deg = {phase.wrap_deg(expected):.3f}")
+            print(f"model_error_{name}_{tag}_deg = {error:.3f}")
+            errors.append(error)
+        print(f"stepped_p30_{tag}_deg = {phase.wrap_deg(stepped.results[30.0].phase):.3f}")
 
-    codes, found, results, _, _, _ = outcome["10g5"]
+        window = stepped.first_window()
+        time, supply = stepped.time[window], stepped.waves["supply"][window]
+        swings.append(float(np.ptp(stepped.waves["output"][window]) * 1e3))
+        vdd = float(sim.setting("SIGNOFF_VDD"))
+        powers.append(float(np.trapezoid(supply, time) / (time[-1] - time[0]) * vdd * 1e3))
+        relocks.append(relock(tag, stepped, settled))
+        print(f"swing_{tag}_mvppd = {swings[-1]:.1f}")
+        print(f"power_{tag}_mw = {powers[-1]:.3f}")
+        print(f"relock_{tag}_ns = {relocks[-1]:.3f}")
+
+    _, settled = outcome["10g5"]
     print(f"locked_zero = {locked_zero}")
-    print(f"swing_mvppd = {min(item[3] for item in outcome.values()):.1f}")
-    print(f"power_mw = {max(item[4] for item in outcome.values()):.3f}")
-    print(f"locked_pm60_est = {int(results[-60.0].locked) + int(results[60.0].locked)}")
-    apart = phase.wrap_deg(results[60.0].phase - results[-60.0].phase)
-    print(f"apart_pm60_est_deg = {apart:.3f}")
-    relocks = [item[5] for item in outcome.values()]
-    print(f"relock_est_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
-    print(f"standin_error_est_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
+    print(f"swing_mvppd = {min(swings):.1f}")
+    print(f"power_mw = {max(powers):.3f}")
+    print(f"locked_pm60 = {int(settled.results[-60.0].locked) + int(settled.results[60.0].locked)}")
+    print(f"apart_pm60_deg = {phase.wrap_deg(settled.results[60.0].phase - settled.results[-60.0].phase):.3f}")
+    print(f"relock_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
+    print(f"model_error_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
     return 0
 

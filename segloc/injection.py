@@ -54,6 +54,7 @@ class RangeResult:
     amplitude: float      # locked swing, V peak differential, mean of the two runs
     phases: tuple         # locked phases at f0 (1 - d) and f0 (1 + d), deg
     locked: bool
+    offset: float = np.nan  # tank phase at zero detuning against the reference at the pins, deg
 
     @property
     def fl_pct(self):
@@ -153,10 +154,10 @@ def range_result(free, low, high):
     phases = (points[0].phase, points[1].phase)
     if not all(point.locked for point in points):
         return RangeResult(f0, np.nan, k, amplitude, phases, False)
-    fl, _, _ = solve_locking_range(f0, *points)
+    fl, psi_low, _ = solve_locking_range(f0, *points)
     if not fl > 0:
         raise phase.MeasurementError(f"equation 2.15 gives fL {fl:.4g} Hz")
-    return RangeResult(f0, fl, k, amplitude, phases, True)
+    return RangeResult(f0, fl, k, amplitude, phases, True, float(phase.wrap_deg(phases[0] - psi_low)))
 
 
 def read_runs(folder, range_pin):

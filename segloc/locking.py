@@ -1,4 +1,4 @@
-"""Steady state of the injection-locked tank, used to choose codes before the model lands.
+"""Steady state of the injection-locked tank, for the offset bench's samples and the model's zero-detuning code.
 
 The locked state follows equation 2.15 of Ebrahimiseraji, "Enabling
 Millimeter-wave Circuit Techniques for High Data Rate Communication",
@@ -11,13 +11,7 @@ so a tank tuned above the reference leads it, and a higher code (higher f0)
 gives a positive phase. Phases are in degrees and frequencies in Hz.
 """
 
-from dataclasses import dataclass
-
 import numpy as np
-
-from segloc.phase import nearest_code
-
-TARGETS_DEG = (-60.0, 0.0, 30.0, 60.0)
 
 
 def effective_injection(k, q, cp_ratio=0.0):
@@ -88,30 +82,3 @@ def zero_detuning_code(f0, fref):
     if len(codes) > 1:
         raise ValueError(f"f0 meets fref at codes {sorted(codes)}, not once")
     return float(codes[0])
-
-
-@dataclass
-class CodePhases:
-    """Stand-in phase per code.
-
-    phase is the tank against the injected current, so it is 0 at zero
-    detuning and compares with phases at the pins only after their own
-    zero-detuning phase is taken off. It is NaN where a code does not lock.
-    codes maps each target phase to the nearest locked code, or to None
-    when no code locks.
-    """
-
-    phase: np.ndarray
-    locked: np.ndarray
-    zero_code: float
-    codes: dict
-
-
-def code_phases(f0, fref, q, k, cp_ratio=0.0, targets=TARGETS_DEG):
-    """Phase, lock flag, zero-detuning code and target codes from f0 per code."""
-    f0 = np.asarray(f0, dtype=float)
-    phase = np.atleast_1d(phase_for_detuning(f0 - fref, f0, q, k, cp_ratio))
-    locked = np.isfinite(phase)
-    codes = {target: (nearest_code(phase, target, locked) if locked.any() else None)
-             for target in targets}
-    return CodePhases(phase, locked, zero_detuning_code(f0, fref), codes)

@@ -126,23 +126,24 @@ def scaled_steps(body, scale):
     return "\n".join(lines)
 
 
-def reference(fref, amplitude, start=0.0):
+def reference(fref, amplitude, start=0.0, suffix=""):
     """The forwarded clock, 100 ohm differential with 20 ps edges, onto refp and refn.
 
     Each side sits at 0.9 V until start and then swings amplitude either way (open circuit),
     so the operating point sees a balanced input and the input buffer's coupling capacitors
-    start charged as they run."""
+    start charged as they run. suffix is added to every name, for several sources in a deck."""
     period = 1 / fref
     width = period / 2 - 20e-12
     high = f"pulse(0 {amplitude} {start:.6g} 20p 20p {width:.6g} {period:.6g})"
     low = f"pulse(0 {-amplitude} {start + period / 2:.6g} 20p 20p {width:.6g} {period:.6g})"
-    return f"""vcm cm 0 0.9
-vrefp1 srcp1 cm {high}
-vrefp2 srcp srcp1 {low}
-vrefn1 cm srcn1 {high}
-vrefn2 srcn1 srcn {low}
-rsp srcp refp 50
-rsn srcn refn 50"""
+    s = suffix
+    return f"""vcm{s} cm{s} 0 0.9
+vrefp1{s} srcp1{s} cm{s} {high}
+vrefp2{s} srcp{s} srcp1{s} {low}
+vrefn1{s} cm{s} srcn1{s} {high}
+vrefn2{s} srcn1{s} srcn{s} {low}
+rsp{s} srcp{s} refp{s} 50
+rsn{s} srcn{s} refn{s} 50"""
 
 
 def cpu_minutes():

@@ -123,13 +123,15 @@ def test_range_result_unlocked_gives_no_locking_range():
     assert np.isnan(result.fl)
 
 
-def test_range_result_locked():
+@pytest.mark.parametrize("offset", [-131.0, 150.0])
+def test_range_result_locked(offset):
     fl, k = 0.028 * F0, 0.7
-    low, high = locked_pair(fl, k, 25.0)
+    low, high = locked_pair(fl, k, 25.0, offset)
     result = injection.range_result(run(F0, 0.0), low, high)
     assert result.locked
     assert result.fl_pct == pytest.approx(2.8, rel=5e-3)
     assert result.k == pytest.approx(k, rel=5e-3)
+    assert result.offset == pytest.approx(offset, abs=0.3)
 
 
 # waveform files

@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from segloc.locking import (
-    code_phases,
     detuning_for_phase,
     effective_injection,
     lock_edge,
@@ -82,35 +81,6 @@ def test_sign_higher_f0_leads():
     assert phase_for_detuning(+100e6, F0, Q, K) > 0
     assert phase_for_detuning(-100e6, F0, Q, K) < 0
     assert detuning_for_phase(30.0, F0, Q, K) > 0
-
-
-def test_code_phases():
-    fref = 10.5e9
-    step = 0.004 * fref
-    f0 = fref + (np.arange(64) - 31.25) * step
-    result = code_phases(f0, fref, Q, K, 0.005)
-
-    assert result.zero_code == pytest.approx(31.25)
-    locked = np.flatnonzero(result.locked)
-    assert not result.locked[0] and not result.locked[63]
-    assert np.all(np.diff(locked) == 1)
-    assert np.all(np.diff(result.phase[locked]) > 0)
-
-    codes = result.codes
-    assert codes[-60.0] < codes[0.0] < codes[30.0] < codes[60.0]
-    assert codes[0.0] == 31
-    for target, code in codes.items():
-        error = abs(result.phase[code] - target)
-        assert error <= abs(result.phase[code - 1] - target)
-        assert error <= abs(result.phase[code + 1] - target)
-
-
-def test_code_phases_without_lock():
-    f0 = np.linspace(11.2e9, 12e9, 64)
-    result = code_phases(f0, 10.5e9, Q, K)
-    assert not result.locked.any()
-    assert np.isnan(result.zero_code)
-    assert result.codes[0.0] is None
 
 
 def test_zero_detuning_code():

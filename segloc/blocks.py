@@ -1,11 +1,11 @@
-"""Block figures of one corner, and the codes that equation 2.15 gives from them."""
+"""Block figures of one corner: tune and f0 per code, the locked core and injector, and the buffers' phase."""
 
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from segloc import injection, locking, phase, sim
+from segloc import injection, sim
 
 RANGES = {"8g5": (1, 8.5e9), "10g5": (0, 10.5e9)}
 CODES = 64
@@ -18,14 +18,17 @@ class RangeFigures:
     fref: float
     tune: np.ndarray          # tune per code, volts
     f0: np.ndarray            # free-running f0 per code, Hz
-    fl: float                 # locking range, Hz, measured locked
-    injection_ratio: float    # Iinj / Iosc at the tank
+    locked: injection.RangeResult  # the locked core and injector
+    buffer_phase: float       # output buffer delay as a phase at fref, deg
 
     @property
-    def q(self):
-        # Effective loaded Q that gives the measured fL at the measured K, so the
-        # injector capacitance term is folded in.
-        return self.injection_ratio * self.fref / (2 * self.fl)
+    def fl(self):
+        """Locking range, Hz, as a fraction of f0 measured locked and taken at fref."""
+        return self.locked.fl / self.locked.f0 * self.fref
+
+    @property
+    def injection_ratio(self):
+        return self.locked.k
 
     @property
     def steps(self):
@@ -43,31 +46,6 @@ class RangeFigures:
     @property
     def cover_high_pct(self):
         return float((self.f0[-1] - self.fref - self.fl - np.max(self.steps)) / self.fref * 100)
-
-    def phases(self):
-        return locking.code_phases(self.f0, self.fref, self.q, self.injection_ratio)
-
-    def estimates(self):
-        """Stand-in span, step and the gap between codes around -60 and +60 deg."""
-        found = self.phases()
-        figures = {"span": np.nan, "step": np.nan, "gap60": np.nan}
-        if not np.isfinite(found.zero_code):
-            return found, figures
-        relative = np.where(found.locked, found.phase, 0.0)
-        figures["span"] = phase.span(relative, found.locked, found.zero_code)
-        try:
-            figures["step"] = phase.largest_step(relative, found.locked)
-        except phase.MeasurementError as error:
-            # no step to judge: the figure stays NaN, which its row reads as no value
-            print(f"{self.tag}: no code step: {error}")
-        gaps = []
-        for target in (-60.0, 60.0):
-            for code in range(CODES - 1):
-                low, high = sorted(found.phase[code:code + 2])
-                if found.locked[code] and found.locked[code + 1] and low <= target <= high:
-                    gaps.append(high - low)
-        figures["gap60"] = max(gaps) if gaps else np.nan
-        return found, figures
 
 
 def dac_tune():
@@ -103,18 +81,29 @@ def core_f0(step_scale=1.0):
 
 
 def locked_figures():
-    """{range tag: (fL/f0, Iinj/Iosc)} from the locked core-and-injector bench."""
-    found = {}
-    for tag, result in injection.measure().items():
+    """{range tag: RangeResult} from the locked core-and-injector bench."""
+    found = injection.measure()
+    for tag, result in found.items():
         if not result.locked or not np.isfinite(result.fl):
             raise sim.SimulationError(f"the locked bench did not lock on both sides of f0 in range {tag}")
-        found[tag] = (result.fl / result.f0, result.k)
     return found
 
 
+def buffer_phases():
+    """{range tag: output buffer delay as a phase, deg} from the output buffer's bench with its latch load."""
+    found = sim.values(sim.run("outbuf", sim.deck_body("benches/outbuf.sp")))
+    phases = {}
+    for tag in RANGES:
+        value = found.get(f"phase_deg_{tag}")
+        if value is None or not np.isfinite(value):
+            raise sim.SimulationError(f"the output buffer bench gave no phase_deg_{tag}")
+        phases[tag] = value
+    return phases
+
+
 def measure():
-    """RangeFigures for both ranges at the bench's corner, from the three block benches run side by side."""
-    tune, curves, locked = sim.run_all([dac_tune, core_f0, locked_figures], workers=3)
+    """RangeFigures for both ranges at the bench's corner, from the four block benches run side by side."""
+    tune, curves, locked, buffers = sim.run_all([dac_tune, core_f0, locked_figures, buffer_phases], workers=4)
     figures = {}
     for tag, (pin, fref) in RANGES.items():
         points, frequencies = curves[pin]
@@ -122,6 +111,5 @@ def measure():
             raise sim.SimulationError(f"range {pin}: tune {tune[pin].min():.3f} to {tune[pin].max():.3f} V "
                                       f"runs outside the core's sampled {points.min():.3f} to {points.max():.3f} V")
         f0 = PchipInterpolator(points, frequencies)(tune[pin])
-        fl_ratio, injection_ratio = locked[tag]
-        figures[tag] = RangeFigures(tag, pin, fref, tune[pin], f0, fl_ratio * fref, injection_ratio)
+        figures[tag] = RangeFigures(tag, pin, fref, tune[pin], f0, locked[tag], buffers[tag])
     return figures
