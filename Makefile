@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench halving crossings test pytest signoff layout extracted pending clean
+.PHONY: deps lane bench flow halving crossings test pytest signoff layout extracted pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -24,6 +24,10 @@ lane: deps extracted
 # any one bench at one corner, as in make bench BENCH=startup CORNER=ss_hot
 bench: deps extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the calibration logic routed by the stock flow, with its worst slack and violations
+flow: deps
+	signoff sim $(CONFIG) flow
 
 # lane and core f0 at the lane's time step and at half of it, tt, 10.5 GHz range
 halving: deps extracted
