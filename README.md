@@ -68,7 +68,7 @@ Every block works at every crossing, and every row holds but dac_settling, which
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, KLayout, Magic and Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, KLayout, Magic and Netgen and the IHP SG13G2 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` for the calibration logic's flow. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
@@ -77,6 +77,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make bench BENCH=startup CORNER=ss_hot` | any one bench at one corner |
 | `make halving` | the lane and the core's f0 at the lane's time step and at half of it (tt, 10.5 GHz range) |
 | `make crossings` | the shortest bench of each block at the crossed corners |
+| `make flow` | routes the calibration logic through the stock OpenROAD flow and prints its worst setup and hold slack and its routing and antenna violations |
 
 The Python packages are numpy, scipy and pytest (requirements.txt), which `make` installs in build/venv.
 
@@ -125,6 +126,9 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 | offset | command, benches/offset.py | one whole lane a sample: free-running f0 with its own DAC and follower, then the injection strength at the tank once the reference starts, through equation 2.15 at the typical code nearest zero phase | tt, 30 samples at three temperatures, and a nominal run at each |
 | outbuf, inbuf | deck | buffer swing, gain and phase with their real loads | all four |
 | core_drawn | deck, signoff/segloc_core.toml | the drawn core with its coil, free-running | tt, ss_hot, ff_hot |
+| flow | command, benches/flow.py | flow/run.sh, OpenROAD-flow-scripts from synthesis to a routed and filled block, then the worst slack of each corner and the detailed router's DRC and antenna counts from the final reports | the standard cells' slow and fast Liberty, once |
+
+The flow bench runs OpenROAD-flow-scripts (platform ihp-sg13g2) on rtl/segloc_cal.sv with flow/config.mk and flow/segloc_cal.sdc, in a work folder under the bench's own output folder. It repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% derates early and late on cells and nets. The static pins are timed against clk with a quarter period of outside delay. Sample and the release of rst_n are asynchronous and land on the first flop of their own two-flop synchronisers, so they have no hold check and only a bound of half a period on their wires. The bench fails when the flow fails, when a report is missing or unreadable, or when the flow's own worst slack disagrees with its per-corner report.
 
 Until the Verilog-A model exists, the lane bench places its codes with a stand-in, which puts the block figures of its own corner (DAC output per code, f0 against tune, the locked fL and Iinj/Iosc) through equation 2.15. Its code-dependent figures are printed under names of their own (locked_pm60_est, apart_pm60_est_deg, relock_est_ns, standin_error_est_deg) for rows that gate nothing, and the specification's rows locked_pm60, apart_pm60, relock and model_error stay on the pending list until the model chooses the codes.
 
