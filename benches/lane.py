@@ -133,7 +133,7 @@ def print_budgets(figures):
         print(f"cover_high_{tag}_pct = {range_figures.cover_high_pct:.4f}")
         print(f"k_{tag} = {range_figures.steepness:.4f}")
         print(f"step_fl_{tag} = {max(range_figures.steps) / range_figures.fl:.4f}")
-        print(f"outbuf_phase_{tag}_deg = {range_figures.buffer_phase:.3f}")
+        print(f"buffer_phase_{tag}_deg = {range_figures.buffer_phase:.3f}")
 
 
 def print_model(tag, fit, sweep):

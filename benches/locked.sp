@@ -45,7 +45,7 @@ ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
 * Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3. At 1 ps,
 * halving the step moved f0 by 0.004 fL at tt in the 10.5 GHz range.
 .option method=trap
-.save v(tank_p) v(tank_n) v(refp) v(refn)
+.save v(tank_p) v(tank_n) v(refp) v(refn) v(outp) v(outn)
 .save @n.xinj.xm3.nsg13_lv_nmos[ids] @n.xinj.xm4.nsg13_lv_nmos[ids]
 .save @n.xcore.xm1.nsg13_lv_nmos[ids] @n.xcore.xm2.nsg13_lv_nmos[ids]
 
@@ -71,7 +71,7 @@ foreach r 1 0
   echo "free_point $r $&f0"
   let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
   let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]
-  wrdata free$r v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc
+  wrdata free$r v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc v(outp) v(outn)
 
   foreach side 0 1
     if $side = 0
@@ -87,7 +87,7 @@ foreach r 1 0
     let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
     let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]
     echo "locked_point $r $side $frvalue"
-    wrdata lock$r$side v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc
+    wrdata lock$r$side v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc v(outp) v(outn)
   end
 end
 .endc

@@ -1,4 +1,4 @@
-"""Block figures of one corner: tune and f0 per code, the locked core and injector, and the buffers' phase."""
+"""Block figures of one corner: tune and f0 per code, and the locked core and injector with the output buffer."""
 
 from dataclasses import dataclass
 
@@ -18,8 +18,12 @@ class RangeFigures:
     fref: float
     tune: np.ndarray          # tune per code, volts
     f0: np.ndarray            # free-running f0 per code, Hz
-    locked: injection.RangeResult  # the locked core and injector
-    buffer_phase: float       # output buffer delay as a phase at fref, deg
+    locked: injection.RangeResult  # the locked core and injector, with the output buffer and its latch loads
+
+    @property
+    def buffer_phase(self):
+        """Output buffer delay as a phase, deg, measured on the locked tank."""
+        return self.locked.buffer_delay
 
     @property
     def fl(self):
@@ -86,24 +90,14 @@ def locked_figures():
     for tag, result in found.items():
         if not result.locked or not np.isfinite(result.fl):
             raise sim.SimulationError(f"the locked bench did not lock on both sides of f0 in range {tag}")
+        if not np.isfinite(result.buffer_delay):
+            raise sim.SimulationError(f"the locked bench's outputs did not lock to the tank in range {tag}")
     return found
 
 
-def buffer_phases():
-    """{range tag: output buffer delay as a phase, deg} from the output buffer's bench with its latch load."""
-    found = sim.values(sim.run("outbuf", sim.deck_body("benches/outbuf.sp")))
-    phases = {}
-    for tag in RANGES:
-        value = found.get(f"phase_deg_{tag}")
-        if value is None or not np.isfinite(value):
-            raise sim.SimulationError(f"the output buffer bench gave no phase_deg_{tag}")
-        phases[tag] = value
-    return phases
-
-
 def measure():
-    """RangeFigures for both ranges at the bench's corner, from the four block benches run side by side."""
-    tune, curves, locked, buffers = sim.run_all([dac_tune, core_f0, locked_figures, buffer_phases], workers=4)
+    """RangeFigures for both ranges at the bench's corner, from the three block benches run side by side."""
+    tune, curves, locked = sim.run_all([dac_tune, core_f0, locked_figures], workers=3)
     figures = {}
     for tag, (pin, fref) in RANGES.items():
         points, frequencies = curves[pin]
@@ -111,5 +105,5 @@ def measure():
             raise sim.SimulationError(f"range {pin}: tune {tune[pin].min():.3f} to {tune[pin].max():.3f} V "
                                       f"runs outside the core's sampled {points.min():.3f} to {points.max():.3f} V")
         f0 = PchipInterpolator(points, frequencies)(tune[pin])
-        figures[tag] = RangeFigures(tag, pin, fref, tune[pin], f0, locked[tag], buffers[tag])
+        figures[tag] = RangeFigures(tag, pin, fref, tune[pin], f0, locked[tag])
     return figures

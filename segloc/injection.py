@@ -22,6 +22,8 @@ from segloc import phase, probes, sim
 
 RANGES = {"8g5": 1, "10g5": 0}
 VECTORS = ("refp", "refn", "tank_p", "tank_n", "iinj", "iosc")
+# the output buffer with its latch loads, driven by the locked tank
+OUTPUTS = ("outp", "outn")
 FREE_WINDOW = 5e-9
 MIN_FREE_CYCLES = 20
 
@@ -40,6 +42,7 @@ class LockedPoint:
     injected: complex     # fundamental of Iinj over whole reference cycles, A
     core: complex         # fundamental of Iosc, A
     amplitude: float      # peak differential tank swing, V
+    buffer_delay: float = np.nan  # output behind the tank, deg, when the run holds the outputs
 
     @property
     def ratio(self):
@@ -55,6 +58,7 @@ class RangeResult:
     phases: tuple         # locked phases at f0 (1 - d) and f0 (1 + d), deg
     locked: bool
     offset: float = np.nan  # tank phase at zero detuning against the reference at the pins, deg
+    buffer_delay: float = np.nan  # output buffer delay as a phase, mean of the locked runs, deg
 
     @property
     def fl_pct(self):
@@ -100,7 +104,12 @@ def locked_point(time, waves):
     if abs(core) == 0:
         raise phase.MeasurementError("the core current has no fundamental")
     locked = bool(test.locked and amplitude >= MIN_LOCKED_SWING)
-    return LockedPoint(fref, test.phase, test.drift, locked, injected, core, amplitude)
+    delay = np.nan
+    if all(name in waves for name in OUTPUTS):
+        output = phase.lock_test(phase.cycle_phase(time, reference, waves["outp"] - waves["outn"]))
+        if output.locked:
+            delay = float(phase.wrap_deg(test.phase - output.phase))
+    return LockedPoint(fref, test.phase, test.drift, locked, injected, core, amplitude, delay)
 
 
 def solve_locking_range(f0, low, high):
@@ -157,13 +166,14 @@ def range_result(free, low, high):
     fl, psi_low, _ = solve_locking_range(f0, *points)
     if not fl > 0:
         raise phase.MeasurementError(f"equation 2.15 gives fL {fl:.4g} Hz")
-    return RangeResult(f0, fl, k, amplitude, phases, True, float(phase.wrap_deg(phases[0] - psi_low)))
+    delay = float(np.mean([point.buffer_delay for point in points]))
+    return RangeResult(f0, fl, k, amplitude, phases, True, float(phase.wrap_deg(phases[0] - psi_low)), delay)
 
 
 def read_runs(folder, range_pin):
     folder = Path(folder)
     runs = [folder / f"free{range_pin}", folder / f"lock{range_pin}0", folder / f"lock{range_pin}1"]
-    return [phase.read_wrdata(path, VECTORS) for path in runs]
+    return [phase.read_wrdata(path, VECTORS + OUTPUTS) for path in runs]
 
 
 def results_from(folder):

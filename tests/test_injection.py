@@ -15,8 +15,9 @@ def uneven_time(stop=STOP, low=1e-12, high=3e-12, seed=5):
 
 
 def run(frequency, tank_phase_deg, swing=0.8, injected=0.6e-3, core=1.0e-3, reference=0.15,
-        tank_frequency=None, seed=5):
-    """Waveforms of one run: reference edges, a tank at the given phase, sine currents."""
+        tank_frequency=None, seed=5, buffer_delay=None):
+    """Waveforms of one run: reference edges, a tank at the given phase, sine currents, and the
+    outputs buffer_delay deg behind the tank when it is given."""
     time = uneven_time(seed=seed)
     angle = 2 * np.pi * frequency * time
     tank_angle = 2 * np.pi * (tank_frequency or frequency) * time + np.radians(tank_phase_deg)
@@ -29,6 +30,9 @@ def run(frequency, tank_phase_deg, swing=0.8, injected=0.6e-3, core=1.0e-3, refe
         "iinj": injected * np.sin(angle - 0.4),
         "iosc": core * np.sin(tank_angle) + 0.1 * core * np.sin(3 * tank_angle),
     }
+    if buffer_delay is not None:
+        output = 0.4 * np.tanh(3 * np.sin(tank_angle - np.radians(buffer_delay)))
+        waves["outp"], waves["outn"] = 0.9 + output / 2, 0.9 - output / 2
     return time, waves
 
 
@@ -37,11 +41,11 @@ def detuning(psi_deg, fl, k):
     return fl * np.sin(psi) / (1 + k * np.cos(psi))
 
 
-def locked_pair(fl=0.03 * F0, k=0.6, psi=28.0, offset=-131.0):
+def locked_pair(fl=0.03 * F0, k=0.6, psi=28.0, offset=-131.0, buffer_delay=None):
     # phases of the same |psi| on both sides put fref symmetric about f0
     d = detuning(psi, fl, k)
-    low = run(F0 - d, psi + offset, injected=k * 1e-3)
-    high = run(F0 + d, -psi + offset, injected=k * 1e-3)
+    low = run(F0 - d, psi + offset, injected=k * 1e-3, buffer_delay=buffer_delay)
+    high = run(F0 + d, -psi + offset, injected=k * 1e-3, buffer_delay=buffer_delay)
     return low, high
 
 
@@ -70,6 +74,13 @@ def test_locked_point_phase_sign_and_ratio():
     assert point.ratio == pytest.approx(0.6, rel=2e-3)
     assert point.amplitude == pytest.approx(0.8, rel=1e-3)
     assert point.fref == pytest.approx(10.0e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("delay", [40.0, 170.0])
+def test_locked_point_buffer_delay(delay):
+    point = injection.locked_point(*run(10.0e9, 30.0, buffer_delay=delay))
+    assert point.buffer_delay == pytest.approx(delay, abs=0.5)
+    assert np.isnan(injection.locked_point(*run(10.0e9, 30.0)).buffer_delay)
 
 
 def test_beating_tank_is_not_locked():
@@ -137,20 +148,21 @@ def test_range_result_locked(offset):
 # waveform files
 
 def write_wrdata(path, time, waves):
-    columns = [time] + [waves[name] for name in injection.VECTORS]
+    columns = [time] + [waves[name] for name in injection.VECTORS + injection.OUTPUTS]
     path.write_text("".join(" ".join(f"{value: .10e}" for value in row) + " \n" for row in zip(*columns)))
 
 
 def test_results_from_files(tmp_path):
     fl, k = 0.03 * F0, 0.6
-    low, high = locked_pair(fl, k)
+    low, high = locked_pair(fl, k, buffer_delay=42.0)
     for pin in injection.RANGES.values():
-        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0))
+        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0, buffer_delay=42.0))
         write_wrdata(tmp_path / f"lock{pin}0", *low)
         write_wrdata(tmp_path / f"lock{pin}1", *high)
     results = injection.results_from(tmp_path)
     assert set(results) == {"8g5", "10g5"}
     assert results["10g5"].fl == pytest.approx(fl, rel=5e-3)
+    assert results["10g5"].buffer_delay == pytest.approx(42.0, abs=0.5)
 
 
 def test_missing_file_raises(tmp_path):
@@ -159,9 +171,9 @@ def test_missing_file_raises(tmp_path):
 
 
 def test_garbled_file_raises(tmp_path):
-    low, high = locked_pair()
+    low, high = locked_pair(buffer_delay=42.0)
     for pin in injection.RANGES.values():
-        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0))
+        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0, buffer_delay=42.0))
         write_wrdata(tmp_path / f"lock{pin}0", *low)
         write_wrdata(tmp_path / f"lock{pin}1", *high)
     path = tmp_path / "lock11"
