@@ -6,7 +6,7 @@
 // too short to be a lock or touches code 0 or 63, as it does when the sample never toggles.
 module segloc_cal #(
   parameter int SETTLE_CYCLES = 16,    // 64 ns against 26 ns of DAC settling and re-lock, plus the synchroniser
-  parameter int COUNT_CYCLES  = 1024,  // a beat aliased to within about 0.3 MHz of DC still reads unlocked
+  parameter int COUNT_CYCLES  = 512,   // a beat aliased to within about 0.5 MHz of DC reads as locked
   parameter int TOGGLE_LIMIT  = 2
 ) (
   input  logic       clk,
