@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed against the specification before design work, and again later from the specification and the plan alone. Each finding below holds a failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R14 come from the first review, rows S1 to S5 from the second, rows L1 to L7 from the review of the first cut, and row X1 from the runs at crossed corners.
+The lane plan was reviewed against the specification before design work, and again later from the specification and the plan alone. Each finding below holds a failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R14 come from the first review, rows S1 to S5 from the second, rows L1 to L7 from the review of the first cut, row X1 from the runs at crossed corners, and rows C1 and C2 from the calibration bench.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The lane plan was reviewed against the specification before design work, and aga
      - A locked phase within the latch aperture can toggle two adjacent codes and split the calibration's run.
      - minor
      - Holes of up to two codes are bridged.
-     - Calibration bench. The calibration logic is not built yet (pending list).
+     - Row cal_centred of the calibration bench, whose 200 random lanes hold 25 with a two-code hole inside the run. The fault tests/faults/cal_bridge_one.patch, which bridges one code, brings them to 87%.
    * - R12
      - The offset row is specified on the schematic, but the drawn core would replace its schematic in the offset bench.
      - minor
@@ -86,7 +86,7 @@ The lane plan was reviewed against the specification before design work, and aga
      - At power-up with no forwarded clock, the latch output never toggles, every code reads locked and calibration picks about code 31 with fail low.
      - serious
      - Calibration raises fail when the longest run includes code 0 or 63, restarts when the reference arrives, and its bench holds static-sample cases.
-     - Calibration bench. Not built yet; the rule stands in the pending row of the calibration logic.
+     - Row cal_cases of the calibration bench: cases stuck_low, stuck_high, dead_oscillator, late_reference, run_touches_low and run_touches_high.
    * - S2
      - With AC-coupled varactor gates, a 25% drag of the gate that decays in 20 ns passes a re-lock measured against a window that is still settling.
      - serious
@@ -147,3 +147,13 @@ The lane plan was reviewed against the specification before design work, and aga
      - minor
      - ``make crossings`` runs the shortest bench of each block there (crossings/segloc_crossings.toml). Every block works at every crossing. dac_settling misses at all six (3.12 to 8.38 ns with the steps across the row boundaries), as at the main corners. Iinj/Iosc reaches 1.04 at ss, -20 C, 1.26 V, beyond the range where equation 2.15 has a lock edge, and the smallest margins are at ss with the passive corners swapped (Iinj/Iosc 0.69, outbuf swing 630 mV).
      - The crossings table in the README.
+   * - C1
+     - With no code locked, an unlocked code whose beat is a multiple of 250 MHz (code 40 beating at exactly 2 GHz) gives a steady sample at the synchroniser. It is the longest run, one code long, and the search ends on it with fail low.
+     - serious
+     - The search also fails when its longest run spans fewer than 8 codes. The narrowest locked run of the bench's lanes spans 22 codes, and the steepest step with the weakest locking allowed gives about 16.
+     - Case no_lock_aliased of the calibration bench, which ended on code 40 with fail low when the rule was taken out.
+   * - C2
+     - False locks from aliasing were expected at least about 3.7 codes outside the locked run. With a lock edge of 4 to 7% of f0 the beat can reach 250 MHz 3 codes past the edge, so a false lock there is bridged into the run and the centre moves by 1.5 codes.
+     - minor
+     - None in the logic, because any sampling rate taken from clk aliases the same beats. The 512-cycle window narrows the band that reads as locked to about 0.5 MHz. Over 1000 random lanes 7 missed this way, and a 1024-cycle window, at twice the search time, left 2.
+     - Row cal_centred. Every miss of the calibration bench is printed with its aperture codes and aliased codes.

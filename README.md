@@ -15,7 +15,7 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, and the core and injector are drawn with DRC clean and an LVS match and simulated from their extracted netlists. The lane locks at its 0 deg code in both ranges at every corner, and the locking range meets its budget at every corner with the reference minimum at the pins raised to 600 mV peak-to-peak differential. The Verilog-A model, the calibration logic and the datasheet are not built yet, so the specification's span, step, +-60 deg, re-lock and model rows wait for them. Several design budgets are missed (tuning coverage, DAC settling, tune and core mismatch budgets, mirror headroom, CI time), and signoff/pending lists every open row with its measured value. The DAC settles slowly between middle codes at the slow corners, which will bear on the re-lock and +-60 deg rows. doc/failures.rst holds what was tried.
+Every block is transistors, and the core and injector are drawn with DRC clean and an LVS match and simulated from their extracted netlists. The lane locks at its 0 deg code in both ranges at every corner, and the locking range meets its budget at every corner with the reference minimum at the pins raised to 600 mV peak-to-peak differential. The Verilog-A model and the datasheet are not built yet, so the specification's span, step, +-60 deg, re-lock and model rows wait for them. The calibration search logic and its bench are built and meet their rows, and the flow rows of the logic are still on the pending list. Several design budgets are missed (tuning coverage, DAC settling, tune and core mismatch budgets, mirror headroom, CI time), and signoff/pending lists every open row with its measured value. The DAC settles slowly between middle codes at the slow corners, which will bear on the re-lock and +-60 deg rows. doc/failures.rst holds what was tried.
 
 ## Results
 
@@ -66,6 +66,12 @@ Before the drawn cells lost their estimated wire loads, each block bench was run
 
 Every block works at every crossing, and every row holds but dac_settling, which misses at all six (3.12 to 8.38 ns) as it does at the corners of the limits file (pending). The slow crossings' worst DAC steps are those across the row boundaries. Iinj/Iosc reaches 1.04 at ss, -20 C and 1.26 V, where every detuning locks in equation 2.15 (the stand-in handles it), and the smallest margins are at ss with the passive corners swapped (Iinj/Iosc 0.69 against 0.65, outbuf swing 630 mV against 600 mV).
 
+### Calibration logic (Icarus)
+
+`signoff sim signoff/segloc.toml calbench` ran the search (rtl/segloc_cal.sv) against 200 random lanes of the bench's lane model and 11 named cases, and then the reset test. 99% of the lanes ended within one code of the centre of their locked run plus the offset, against at least 95% (row cal_centred). The two misses ended 1.5 codes off, one where two codes at the run's end fell within the latch's aperture and one where a code just past the lock edge read as locked while a code at the other end fell within the aperture. Every named case passed (row cal_cases), and no output bit was X or Z after reset in 67633 checks (row cal_reset). With holes of one code bridged instead of two (tests/faults/cal_bridge_one.patch, run on a copy of the tree) the same lanes gave 87%, because 25 of them hold a two-code hole inside the run.
+
+A run over 1000 other seeds gave 99.1% with the 512-cycle window and 99.6% with a 1024-cycle window, which doubles the search time. Seven of the nine misses at 512 cycles held an unlocked code 3 codes outside the run whose beat lies within 1 MHz of a multiple of 250 MHz, which the two-code bridging joins to the run, and the other two held a hole of three codes within the aperture.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, KLayout, Magic and Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
@@ -77,8 +83,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make bench BENCH=startup CORNER=ss_hot` | any one bench at one corner |
 | `make halving` | the lane and the core's f0 at the lane's time step and at half of it (tt, 10.5 GHz range) |
 | `make crossings` | the shortest bench of each block at the crossed corners |
+| `make calbench` | the calibration search against 200 random lanes and the named cases, and its reset test, in Icarus |
 
-The Python packages are numpy, scipy and pytest (requirements.txt), which `make` installs in build/venv.
+The Python packages are numpy, scipy and pytest (requirements.txt), which `make` installs in build/venv. The calibration bench needs Icarus Verilog (iverilog and vvp).
 
 ## Pins
 
@@ -113,6 +120,26 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 
 ![Drawn core](doc/layout_core.png)
 
+### Calibration logic
+
+rtl/segloc_cal.sv runs once at power-up on the 250 MHz logic clock and picks the code that the lane keeps. It steps the code from 0 to 63. At each code it waits 16 cycles (64 ns) for the DAC and the re-lock, which take up to 16 ns and 10 ns, and then counts toggles of the latch sample over 512 cycles through a two-flop synchroniser. A code with at most two toggles reads as locked. A locked code gives a steady sample and an unlocked one beats, but the 250 MHz sampling aliases a beat near a multiple of 250 MHz to almost DC. With a 512-cycle window, a beat within about 0.5 MHz of such a multiple reads as locked.
+
+The longest run of locked codes is kept as the codes go by, with holes of up to two codes bridged, because a locked phase within the latch's aperture of its threshold toggles the sample too. The final code is the run's centre, rounded down, plus the signed offset, saturated to 0..63. Fail is raised, with the code at 32, when the run spans fewer than 8 codes or touches code 0 or 63. A missing reference or a dead oscillator gives a sample that never toggles, so every code reads as locked and the search fails instead of settling near code 31. A search takes 64 x 528 cycles, about 135 us, and a restart pulse runs it again, as when the reference arrives.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 250 MHz logic clock |
+| rst_n | input | reset, asserted low asynchronously and released through two flops |
+| restart | input | synchronous to clk, high for at least one cycle to restart the search at code 0 |
+| sample | input | the receiver's latch output, asynchronous to clk |
+| offset[5:0] | input | two's complement, -32 to 31, added to the centre |
+| code[5:0] | output | to the DAC, the scanned code during the search and then the result |
+| busy | output | high from reset or restart until the search ends |
+| done | output | high once the search has ended, with or without fail |
+| fail | output | valid while done is high |
+
+In reset the outputs are code 0, busy high, done and fail low. The parameters are SETTLE_CYCLES (16), COUNT_CYCLES (512) and TOGGLE_LIMIT (2).
+
 ## Verification
 
 `make test` is what CI runs. The measurement code (segloc/phase.py, segloc/locking.py, segloc/injection.py, segloc/settling.py, segloc/probes.py, segloc/fingers.py and segloc/sim.py) has its own pytest suite of signals with known answers. `signoff run signoff/segloc.toml` then runs every bench at the corners of the specification (tt, ss_cold, ss_hot and ff_hot), and 30 fixed-seed mismatch samples at -20, 27 and 85 C for the offset rows.
@@ -125,8 +152,11 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 | offset | command, benches/offset.py | one whole lane a sample: free-running f0 with its own DAC and follower, then the injection strength at the tank once the reference starts, through equation 2.15 at the typical code nearest zero phase | tt, 30 samples at three temperatures, and a nominal run at each |
 | outbuf, inbuf | deck | buffer swing, gain and phase with their real loads | all four |
 | core_drawn | deck, signoff/segloc_core.toml | the drawn core with its coil, free-running | tt, ss_hot, ff_hot |
+| calbench | command, benches/calbench.py | the calibration search in Icarus against 200 random lanes of a lane model (seeds in tests/cases/cal_seeds.txt) and 11 named cases, and the reset test with unknown and random inputs during reset | none |
 
 Until the Verilog-A model exists, the lane bench places its codes with a stand-in, which puts the block figures of its own corner (DAC output per code, f0 against tune, the locked fL and Iinj/Iosc) through equation 2.15. Its code-dependent figures are printed under names of their own (locked_pm60_est, apart_pm60_est_deg, relock_est_ns, standin_error_est_deg) for rows that gate nothing, and the specification's rows locked_pm60, apart_pm60, relock and model_error stay on the pending list until the model chooses the codes.
+
+The calibration bench's lane model (benches/calbench/segloc_lane_model.sv) gives the latch sample as a function of time. A lane draws its range (8.5 or 10.5 GHz), an f0 curve over the 64 codes of 12 to 16% of fref end to end with a steepest over mean step of up to 1.5, the code of zero detuning 31.5 +- 4, fL/f0 of 2.5 to 10%, Iinj/Iosc of 0.6 to 0.95, a latch phase of 0 to 360 deg and an aperture of 2 to 8 deg. A code within the lock edge of equation 2.15 holds the locked phase, which the latch turns into a steady level, or a random one within the aperture. An unlocked code slips by Adler's beat, sqrt(d^2 - e^2) for a detuning d and lock edge e, with the phase lingering where the injection pulls hardest. The model is evaluated just before each clock edge, so aliasing comes from the sampling itself, and every code change draws a settling time of up to 26 ns with a random sample. Draws whose locked run reaches code 0, 1, 62 or 63 are drawn again, so the lanes kept have fL/f0 of 2.5 to 5.3% and Iinj/Iosc up to 0.92 (about one draw in seven is kept), with locked runs of 22 to 60 codes. The transistor lane, with fL/f0 of 5.2 to 10.2% and Iinj/Iosc of 0.81 to 1.16, locks past code 0 or 63 wherever a coverage row misses, and there the search raises fail. A lane passes when the search ends with fail low within one code of the centre of its true locked run plus the offset, saturated. The named cases are a sample stuck low and stuck high, a dead oscillator, no lock, no lock with one code aliased to DC, a late reference with a restart, a restart in the middle of a search, offsets of -32 and +31 that saturate, and locked runs that reach code 0 and code 63.
 
 Every bench that measures a frequency or a phase integrates trapezoidally. `make halving` runs the lane's 10.5 GHz transient at 1 and 0.5 ps, and the core_tune bench at 1 and 0.5 ps, at tt on the extracted core. Its run on this tree's cells (lane codes in the order -60, 0, +30 and +60 deg with the tank started from an initial condition, the lane bench's order before its last change) moved the lane's phase at the +30, +60 and -60 deg codes relative to the 0 deg code by 0.05, 0.35 and 0.01 deg, against 0.5 deg, and the core's free-running f0 by at most 0.0032 fL (8.5 GHz range) and 0.0041 fL (10.5 GHz range), against 0.02 fL, so the 1 ps step stands. The offset bench runs at 3 ps, because only differences between samples enter its sigma; the integration error (about 0.33% of f0 at 10.5 GHz) moves every sample alike and is taken up by the typical codes of its nominal runs.
 
@@ -144,3 +174,5 @@ The clean-clone run above took 1771 s of wall time for `make test` on an 8-core 
 | inbuf and outbuf, each corner | under 0.4 minutes of wall time |
 
 A second clean-clone run, on commit 8368cb7 after the dac bench's code pins were rewritten to one code parameter and two bench time limits were raised, printed the same figures and took 1957 s of wall time and 254 CPU minutes (lane 27.4 to 28.9 CPU minutes a corner, offset 101.6), on a machine that was busier during the run. The plan's 200 CPU minutes for CI are not met, and a 2-core machine would need about two hours (pending item ci-time). The lane bench alone at tt on a quiet machine took 22.6 CPU minutes and 11 minutes of wall time (`make lane`). The DAC, with 226 MOS devices and 67 string resistors in the lane's netlist, costs about 83% of a lane transient (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source).
+
+The calibration bench, which is not yet part of a clean-clone run, took 35 s of wall time and 0.58 CPU minutes of Icarus in its own `signoff sim` run, with its search and its reset test side by side.
