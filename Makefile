@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps model datasheet phase-tables lane bench flow halving calbench crossings test pytest signoff layout extracted pending clean
+.PHONY: deps model datasheet lane bench flow halving calbench crossings test pytest signoff layout extracted pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -50,20 +50,13 @@ calbench: deps
 crossings: deps model
 	signoff sim crossings/segloc_crossings.toml startup dac locked inbuf outbuf -j 3
 
-# the model bench at every corner, with its phase-versus-code tables for the datasheet
-CORNERS = tt ss_cold ss_hot ff_hot
-
-phase-tables: deps model extracted
+# Tables and plots of the datasheet from the last sign-off run (make test or make signoff):
+# the model bench's phase against code at every corner, a re-lock of the lane at tt and the
+# drawn core.
+datasheet: deps
 	$(VENV)/bin/python -m pip install --quiet -r doc/requirements.txt
-	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
-	done
-	python3 doc/figures.py tables build/signoff doc/phase_tables.rst doc/phase_code.png
-
-# tables and plots of the datasheet: the phase tables, a re-lock at tt and the drawn core
-datasheet: phase-tables
-	signoff sim $(CONFIG) lane --corner tt --out build/signoff/lane_tt
-	python3 doc/figures.py relock build/signoff doc/relock.png
+	python3 doc/figures.py tables build/signoff/segloc doc/phase_tables.rst doc/phase_code.png
+	python3 doc/figures.py relock build/signoff/segloc doc/relock.png
 	$(PYTHON_EXE) layout/picture.py build/gds/segloc_core.gds doc/layout_core.png
 
 pytest: deps model

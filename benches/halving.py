@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Time-step halving of the lane's settled run at the model's codes and of the block benches' free-running f0,
+"""Time-step halving of the lane's stepped run at the model's codes and of the block benches' free-running f0,
 typical corner."""
 
 import sys
@@ -18,7 +18,7 @@ F0_LIMIT_FL = 0.02
 
 
 def relative_phases(run):
-    """{target: (phase less the +30 deg code's, locked)} of the lane's settled run."""
+    """{target: (phase less the +30 deg code's, locked)} of the lane's stepped run."""
     results = run.results
     first = results[30.0]
     return {target: (phase.wrap_deg(result.phase - first.phase), result.locked and first.locked)
@@ -34,8 +34,8 @@ def main():
         if None in codes.values():
             raise sim.SimulationError("the model locks no code, so it places no code")
         coarse, fine = sim.run_all([
-            lambda: lane.LaneRun(f"lane_{TAG}_settled", range_figures, codes, lane.SETTLED, lane.STEP),
-            lambda: lane.LaneRun(f"lane_{TAG}_settled_half", range_figures, codes, lane.SETTLED, lane.STEP / 2)])
+            lambda: lane.LaneRun(f"lane_{TAG}_stepped", range_figures, codes, lane.STEPPED, lane.STEP),
+            lambda: lane.LaneRun(f"lane_{TAG}_stepped_half", range_figures, codes, lane.STEPPED, lane.STEP / 2)])
         f0_coarse, f0_fine = sim.run_all([lambda: blocks.core_f0(), lambda: blocks.core_f0(step_scale=0.5)])
     except (sim.SimulationError, phase.MeasurementError) as error:
         print(f"halving failed: {error}", file=sys.stderr)

@@ -15,11 +15,12 @@ from segloc import blocks, model, phase, sim  # noqa: E402
 # Two transients a range, each started at its first code from its operating point, the
 # reference alone starting the tank. An initial condition on the tank kicked tune and the
 # follower's gate through the varactors' charge, which then settled with a 2 ns time
-# constant at ss_cold. The stepped run holds the re-lock step from the 0 to the +30 deg code;
-# the settled run starts at the +30 deg code, so its first window is the re-lock's final phase,
-# and then steps up to +60 and down to -60 deg, the longest step last.
-STEPPED = ((0.0, 10e-9), (30.0, 15e-9))
-SETTLED = ((30.0, 10e-9), (60.0, 9e-9), (-60.0, 10e-9))
+# constant at ss_cold. Every code step is upward, because the follower's sink settles a step
+# down with a 2 ns time constant at ss_hot. The stepped run goes from the -60 to the 0 deg
+# code and then holds the re-lock step to the +30 deg code; the settled run starts at the
+# +30 deg code, so its first window is the re-lock's final phase, and then steps to +60 deg.
+STEPPED = ((-60.0, 10e-9), (0.0, 10e-9), (30.0, 15e-9))
+SETTLED = ((30.0, 10e-9), (60.0, 9e-9))
 TARGETS = (-60.0, 0.0, 30.0, 60.0)
 NAMES = {-60.0: "m60", 0.0: "0", 30.0: "p30", 60.0: "p60"}
 EDGE = 50e-12
@@ -93,8 +94,10 @@ class LaneRun:
         self.results = {target: phase.lock_test(self.record, stop=stop)
                         for (target, _), stop in zip(plan, self.edges[1:])}
 
-    def first_window(self):
-        return (self.time >= self.edges[1] - phase.LOCK_WINDOW) & (self.time <= self.edges[1])
+    def window(self, target):
+        """The lock window of the target's segment."""
+        stop = self.edges[1 + [code for code, _ in self.plan].index(target)]
+        return (self.time >= stop - phase.LOCK_WINDOW) & (self.time <= stop)
 
 
 def run_range(tag, figures, sweep, step, suffix=""):
@@ -114,7 +117,7 @@ def relock(tag, stepped, settled):
         print(f"{tag}: the settled run is not locked at the +30 deg code")
         return np.nan
     try:
-        return phase.relock_time(stepped.record, stepped.edges[1], stop=stepped.edges[2], final=final.phase) * 1e9
+        return phase.relock_time(stepped.record, stepped.edges[2], stop=stepped.edges[3], final=final.phase) * 1e9
     except phase.MeasurementError as error:
         print(f"{tag}: no re-lock time: {error}")
         return np.nan
@@ -134,6 +137,8 @@ def print_budgets(figures):
         print(f"k_{tag} = {range_figures.steepness:.4f}")
         print(f"step_fl_{tag} = {max(range_figures.steps) / range_figures.fl:.4f}")
         print(f"buffer_phase_{tag}_deg = {range_figures.buffer_phase:.3f}")
+        for tune, shift in range_figures.locked.shifts:
+            print(f"locked_shift_{tag}_{int(round(tune * 100)):02d}_mhz = {shift / 1e6:.2f}")
 
 
 def print_model(tag, fit, sweep):
@@ -167,7 +172,7 @@ def main():
     for tag, (stepped, settled) in outcome.items():
         fit, sweep = models[tag]
         results = {0.0: stepped.results[0.0], 30.0: settled.results[30.0],
-                   60.0: settled.results[60.0], -60.0: settled.results[-60.0]}
+                   60.0: settled.results[60.0], -60.0: stepped.results[-60.0]}
         locked_zero += results[0.0].locked
         for target in TARGETS:
             result, code, name = results[target], sweep.codes[target], NAMES[target]
@@ -185,7 +190,7 @@ def main():
             errors.append(error)
         print(f"stepped_p30_{tag}_deg = {phase.wrap_deg(stepped.results[30.0].phase):.3f}")
 
-        window = stepped.first_window()
+        window = stepped.window(0.0)
         time, supply = stepped.time[window], stepped.waves["supply"][window]
         swings.append(float(np.ptp(stepped.waves["output"][window]) * 1e3))
         vdd = float(sim.setting("SIGNOFF_VDD"))
@@ -195,12 +200,13 @@ def main():
         print(f"power_{tag}_mw = {powers[-1]:.3f}")
         print(f"relock_{tag}_ns = {relocks[-1]:.3f}")
 
-    _, settled = outcome["10g5"]
+    stepped, settled = outcome["10g5"]
     print(f"locked_zero = {locked_zero}")
     print(f"swing_mvppd = {min(swings):.1f}")
     print(f"power_mw = {max(powers):.3f}")
-    print(f"locked_pm60 = {int(settled.results[-60.0].locked) + int(settled.results[60.0].locked)}")
-    print(f"apart_pm60_deg = {phase.wrap_deg(settled.results[60.0].phase - settled.results[-60.0].phase):.3f}")
+    print(f"locked_pm60 = {int(stepped.results[-60.0].locked) + int(settled.results[60.0].locked)}")
+    # from two runs, so only the wrapped difference of their phases at the pins counts
+    print(f"apart_pm60_deg = {phase.wrap_deg(settled.results[60.0].phase - stepped.results[-60.0].phase):.3f}")
     print(f"relock_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
     print(f"model_error_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")

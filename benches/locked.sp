@@ -39,8 +39,8 @@ rrange range_src range 1k
 vtune tune_src 0 {tunev}
 rtune tune_src tune 1k
 
-* 1 mV kick: 25 uA for 10 ps into the differential tank capacitance
-ikick tank_n tank_p pulse(0 25u 0.1n 1p 1p 10p 1)
+* tank started near its free-running swing, released after the operating point
+.ic v(tank_p)={vdd+0.4} v(tank_n)={vdd-0.4}
 
 * Trapezoidal integration, since gear shifts an oscillator's f0 by (w h)^2 / 3. At 1 ps,
 * halving the step moved f0 by 0.004 fL at tt in the 10.5 GHz range.
@@ -54,40 +54,55 @@ set wr_singlescale
 set detune = 0.012
 set reflevel = 0.3
 
-* The free-running f0 of each range comes first, then the locked runs at
-* fref = f0 (1 - detune) and f0 (1 + detune), 0.15 to 0.3 fL over the corners.
-* The f0 here only places fref; the figures come from the waveforms.
+* Each range runs at three tunes, 0.35 V first. At each tune the free-running f0 comes
+* first, and the locked runs follow: at fref = f0 (1 - detune), f0 (1 + detune) and f0 at
+* 0.35 V (0.15 to 0.3 fL apart over the corners), and at fref = f0 alone at the others,
+* for the shift of the locked tank's f0 with tune. The f0 here only places fref; the
+* figures come from the waveforms.
 foreach r 1 0
   alterparam rangev=$r
-  alterparam refamp=0
-  alterparam fref=10e9
-  reset
-  tran 1p 16n 0 1p
-  let vd = v(tank_p) - v(tank_n)
-  meas tran tfirst when vd=0 rise=60
-  meas tran tlast when vd=0 rise=110
-  let f0 = 50/(tlast - tfirst)
-  set f0value = $&f0
-  echo "free_point $r $&f0"
-  let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
-  let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]
-  wrdata free$r v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc v(outp) v(outn)
-
-  foreach side 0 1
-    if $side = 0
-      let fr = $f0value*(1 - $detune)
-    else
-      let fr = $f0value*(1 + $detune)
-    end
-    set frvalue = $&fr
-    alterparam fref=$frvalue
-    alterparam refamp=$reflevel
+  set point = 0
+  foreach t 0.35 0.12 0.65
+    alterparam tunev=$t
+    alterparam refamp=0
+    alterparam fref=10e9
     reset
-    tran 1p 16n 0 1p
+    tran 1p 9n 0 1p
+    let vd = v(tank_p) - v(tank_n)
+    meas tran tfirst when vd=0 rise=25
+    meas tran tlast when vd=0 rise=65
+    let f0 = 40/(tlast - tfirst)
+    set f0value = $&f0
+    echo "free_point $r $t $&f0"
     let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
     let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]
-    echo "locked_point $r $side $frvalue"
-    wrdata lock$r$side v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc v(outp) v(outn)
+    wrdata free$r$point v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc v(outp) v(outn)
+
+    if $point = 0
+      set sides = ( 0 1 2 )
+    else
+      set sides = ( 2 )
+    end
+    foreach side $sides
+      let fr = $f0value
+      if $side = 0
+        let fr = $f0value*(1 - $detune)
+      end
+      if $side = 1
+        let fr = $f0value*(1 + $detune)
+      end
+      set frvalue = $&fr
+      alterparam fref=$frvalue
+      alterparam refamp=$reflevel
+      reset
+      tran 1p 12n 0 1p
+      let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
+      let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]
+      echo "locked_point $r $t $side $frvalue"
+      wrdata lock$r$point$side v(refp) v(refn) v(tank_p) v(tank_n) iinj iosc v(outp) v(outn)
+    end
+    let next = $point + 1
+    set point = "$&next"
   end
 end
 .endc

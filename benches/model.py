@@ -44,6 +44,8 @@ def main():
         print(f"model_k_{tag} = {fit.found.k:.4f}")
         print(f"model_offset_{tag}_deg = {fit.found.offset:.2f}")
         print(f"buffer_phase_{tag}_deg = {figures[tag].buffer_phase:.2f}")
+        for tune, shift in figures[tag].locked.shifts:
+            print(f"locked_shift_{tag}_{int(round(tune * 100)):02d}_mhz = {shift / 1e6:.2f}")
         print(f"zero_code_{tag} = {found.zero_code:.3f}")
         print(f"locked_codes_{tag} = {int(np.count_nonzero(found.locked))}")
         for target, code in found.codes.items():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet tables and plots from the runs of make datasheet (model bench at every corner, lane at tt)."""
+"""Datasheet tables and plots from a sign-off run: the model bench at every corner and the lane at tt."""
 
 import argparse
 import csv
@@ -19,15 +19,16 @@ from segloc import phase  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RANGES = {"8g5": "8.5 GHz range", "10g5": "10.5 GHz range"}
 MARK = "Made by doc/figures.py (make datasheet)"
+STEP_TIME = 20e-9  # the lane's stepped run: -60 deg code 10 ns, 0 deg code 10 ns, then +30 deg
 
 
 def read_tables(runs):
     """{corner: {range: (phase per code, locked per code)}} from the model bench's CSV of each corner."""
     tables = {}
     for corner in CORNERS:
-        path = Path(runs) / f"model_{corner}" / "spec" / "model" / corner / "model_phases.csv"
+        path = Path(runs) / "spec" / "model" / corner / "model_phases.csv"
         if not path.exists():
-            raise SystemExit(f"no model bench table at {path}: run make datasheet")
+            raise SystemExit(f"no model bench table at {path}: run make test first")
         by_range = {}
         with open(path) as table:
             for row in csv.DictReader(table):
@@ -44,7 +45,7 @@ def read_tables(runs):
 
 
 def write_rst(tables, path):
-    lines = [f".. {MARK} from the model bench's run at each corner; do not edit.", ""]
+    lines = [f".. {MARK} from the model bench's run at each corner in a sign-off run; do not edit.", ""]
     for tag, title in RANGES.items():
         lines += [title, "-" * len(title), "",
                   f"Model phase in degrees against the phase at zero detuning, reference at the range centre. "
@@ -84,14 +85,14 @@ def plot_relock(run, path):
     for tag, title in RANGES.items():
         data = folder / f"lane_{tag}_stepped" / f"lane_{tag}_stepped.txt"
         if not data.exists():
-            raise SystemExit(f"no lane waveform at {data}: run make datasheet")
+            raise SystemExit(f"no lane waveform at {data}: run make test first")
         time, waves = phase.read_wrdata(data, ["reference", "output", "supply"])
         record = phase.cycle_phase(time, waves["reference"], waves["output"])
-        before = phase.lock_test(record, stop=10e-9)
+        before = phase.lock_test(record, stop=STEP_TIME)
         axis.plot(record.time * 1e9, phase.wrap_deg(record.phase - before.phase), label=title, linewidth=1.2)
-    axis.axvline(10, color="0.5", linestyle="--", linewidth=0.8)
-    axis.set_xlim(8, 25)
-    axis.set_xlabel("time (ns), code step at 10 ns")
+    axis.axvline(STEP_TIME * 1e9, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_xlim(STEP_TIME * 1e9 - 2, STEP_TIME * 1e9 + 15)
+    axis.set_xlabel(f"time (ns), code step at {STEP_TIME * 1e9:.0f} ns")
     axis.set_ylabel("phase against the 0 deg code (deg)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
@@ -103,7 +104,7 @@ def plot_relock(run, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["tables", "relock"])
-    parser.add_argument("runs", help="folder of the runs (build/signoff)")
+    parser.add_argument("runs", help="folder of the sign-off run (build/signoff/segloc)")
     parser.add_argument("outputs", nargs="+")
     arguments = parser.parse_args()
     if arguments.what == "tables":
@@ -111,7 +112,7 @@ def main():
         write_rst(tables, arguments.outputs[0])
         plot_phases(tables, arguments.outputs[1])
     else:
-        plot_relock(Path(arguments.runs) / "lane_tt", arguments.outputs[0])
+        plot_relock(arguments.runs, arguments.outputs[0])
     return 0
 
 

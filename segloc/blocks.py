@@ -35,6 +35,13 @@ class RangeFigures:
         return self.locked.k
 
     @property
+    def f0_locked(self):
+        """Where each code's locked tank puts its zero-detuning phase, Hz: the free-running f0 less
+        the locked bench's shift at that tune, a parabola through its three tunes."""
+        tunes, shifts = zip(*self.locked.shifts)
+        return self.f0 - np.polyval(np.polyfit(tunes, shifts, 2), self.tune)
+
+    @property
     def steps(self):
         return np.diff(self.f0)
 

@@ -59,6 +59,8 @@ class RangeResult:
     locked: bool
     offset: float = np.nan  # tank phase at zero detuning against the reference at the pins, deg
     buffer_delay: float = np.nan  # output buffer delay as a phase, mean of the locked runs, deg
+    f0_locked: float = np.nan  # where the locked tank puts its f0 at the first tune, Hz
+    shifts: tuple = ()     # (tune, free-running f0 less the locked tank's f0) of each tune, V and Hz
 
     @property
     def fl_pct(self):
@@ -150,10 +152,26 @@ def solve_locking_range(f0, low, high):
     return fl, float(psi[0]), float(psi[1])
 
 
-def range_result(free, low, high):
+def locked_f0(point, fl, offset):
+    """Where a locked point puts the tank's f0 by equation 2.15, with fL and the offset of the
+    runs around f0 at the first tune.
+
+    The locked tank swings more than the free-running one and its varactors follow the swing,
+    so a reference at the free-running f0 does not find the tank at the offset. Near zero
+    detuning a shift of f0 and a change of the offset give the same phase, so only the shift
+    at each tune against the first can be told, and that is what the model needs.
+    """
+    psi = np.radians(phase.wrap_deg(point.phase - offset))
+    return point.fref + fl * np.sin(psi) / (1 + point.ratio * np.cos(psi))
+
+
+def range_result(free, low, high, centre=None, tunes=()):
     """RangeResult from the free-running run and the locked runs below and above f0.
 
-    Each run is (time, waves) as read_wrdata returns them.
+    Each run is (time, waves) as read_wrdata returns them. centre is a locked run at the
+    free-running f0, and tunes holds (tune, free run, locked run at its free-running f0) of
+    further tunes; the first tune is that of the other runs, with free and centre, so that
+    shifts holds the locked tank's f0 against the free-running one at every tune.
     """
     time, waves = free
     f0 = free_running_f0(time, waves["tank_p"] - waves["tank_n"])
@@ -163,22 +181,52 @@ def range_result(free, low, high):
     phases = (points[0].phase, points[1].phase)
     if not all(point.locked for point in points):
         return RangeResult(f0, np.nan, k, amplitude, phases, False)
+    delay = float(np.mean([point.buffer_delay for point in points]))
     fl, psi_low, _ = solve_locking_range(f0, *points)
     if not fl > 0:
         raise phase.MeasurementError(f"equation 2.15 gives fL {fl:.4g} Hz")
-    delay = float(np.mean([point.buffer_delay for point in points]))
-    return RangeResult(f0, fl, k, amplitude, phases, True, float(phase.wrap_deg(phases[0] - psi_low)), delay)
+    offset = float(phase.wrap_deg(phases[0] - psi_low))
+
+    shifts = []
+    for index, (tune, tune_free, tune_locked) in enumerate(tunes):
+        free_f0 = f0
+        if index:
+            time, waves = tune_free
+            free_f0 = free_running_f0(time, waves["tank_p"] - waves["tank_n"])
+        point = locked_point(*(centre if index == 0 else tune_locked))
+        if not point.locked:
+            raise phase.MeasurementError(f"the locked run at tune {tune} V and its free-running f0 did not lock")
+        shifts.append((tune, free_f0 - locked_f0(point, fl, offset)))
+    f0_locked = f0 - shifts[0][1] if shifts else f0
+    return RangeResult(f0, fl, k, amplitude, phases, True, offset, delay, f0_locked, tuple(shifts))
+
+
+# tunes of the locked bench, the first that of the runs around f0
+TUNES = (0.35, 0.12, 0.65)
 
 
 def read_runs(folder, range_pin):
+    """Free-running, below, above and at f0 at the first tune, and the free and locked runs of the others."""
     folder = Path(folder)
-    runs = [folder / f"free{range_pin}", folder / f"lock{range_pin}0", folder / f"lock{range_pin}1"]
-    return [phase.read_wrdata(path, VECTORS + OUTPUTS) for path in runs]
+
+    def read(name):
+        return phase.read_wrdata(folder / name, VECTORS + OUTPUTS)
+
+    main = [read(f"free{range_pin}0"), read(f"lock{range_pin}00"), read(f"lock{range_pin}01"),
+            read(f"lock{range_pin}02")]
+    tunes = [(TUNES[0], None, None)]
+    tunes += [(tune, read(f"free{range_pin}{index}"), read(f"lock{range_pin}{index}2"))
+              for index, tune in enumerate(TUNES) if index]
+    return main, tunes
 
 
 def results_from(folder):
     """{range tag: RangeResult} from the waveform files of one locked bench run."""
-    return {tag: range_result(*read_runs(folder, pin)) for tag, pin in RANGES.items()}
+    results = {}
+    for tag, pin in RANGES.items():
+        main, tunes = read_runs(folder, pin)
+        results[tag] = range_result(*main, tunes=tunes)
+    return results
 
 
 def with_probes(body, netlist):

@@ -65,7 +65,7 @@ class Parameters:
 @dataclass
 class Target:
     """Figures of the locked transistors that the model must give."""
-    f0: float             # free-running, Hz
+    f0: float             # the locked tank's, Hz
     fl: float             # Hz
     k: float              # Iinj / Iosc at the tank
     amplitude: float      # locked, V peak differential
@@ -75,7 +75,7 @@ class Target:
     def from_result(cls, result):
         if not result.locked or not np.isfinite(result.offset):
             raise sim.SimulationError("the locked block bench did not lock, so there is nothing to fit")
-        return cls(result.f0, result.fl, result.k, result.amplitude, result.offset)
+        return cls(result.f0_locked, result.fl, result.k, result.amplitude, result.offset)
 
 
 @dataclass
@@ -269,4 +269,4 @@ def sweep(tag, fit_result, f0, fref, targets=(-60.0, 0.0, 30.0, 60.0)):
 def fit_and_sweep(figures):
     """Fit and sweep of one range from its block figures (blocks.RangeFigures)."""
     fitted = fit(figures.tag, Target.from_result(figures.locked))
-    return fitted, sweep(figures.tag, fitted, figures.f0, figures.fref)
+    return fitted, sweep(figures.tag, fitted, figures.f0_locked, figures.fref)

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from segloc import injection
 from segloc.phase import MeasurementError, WaveformError
@@ -152,17 +153,39 @@ def write_wrdata(path, time, waves):
     path.write_text("".join(" ".join(f"{value: .10e}" for value in row) + " \n" for row in zip(*columns)))
 
 
-def test_results_from_files(tmp_path):
-    fl, k = 0.03 * F0, 0.6
-    low, high = locked_pair(fl, k, buffer_delay=42.0)
+def locked_run(fref, centre, fl, k, offset, **options):
+    """A locked run at fref of a tank whose locked f0 is centre, by equation 2.15."""
+    psi = brentq(lambda angle: fl * np.sin(angle) / (1 + k * np.cos(angle)) - (centre - fref), -1.5, 1.5)
+    return run(fref, np.degrees(psi) + offset, injected=k * 1e-3, **options)
+
+
+def write_bench(folder, free, centre, fl=0.03 * F0, k=0.6, offset=-131.0, tunes=((9.8e9, 50e6), (10.8e9, 20e6))):
+    """The locked bench's files of both ranges: the locked f0 lies centre below the free-running f0
+    at the first tune, and each further tune has its own (free f0, shift)."""
     for pin in injection.RANGES.values():
-        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0, buffer_delay=42.0))
-        write_wrdata(tmp_path / f"lock{pin}0", *low)
-        write_wrdata(tmp_path / f"lock{pin}1", *high)
+        write_wrdata(folder / f"free{pin}0", *run(free, 0.0, buffer_delay=42.0))
+        for side, fref in enumerate((free * 0.988, free * 1.012, free)):
+            write_wrdata(folder / f"lock{pin}0{side}", *locked_run(fref, free - centre, fl, k, offset, buffer_delay=42.0))
+        for index, (tune_f0, shift) in enumerate(tunes, start=1):
+            write_wrdata(folder / f"free{pin}{index}", *run(tune_f0, 0.0, buffer_delay=42.0))
+            write_wrdata(folder / f"lock{pin}{index}2", *locked_run(tune_f0, tune_f0 - shift, fl, k, offset, buffer_delay=42.0))
+
+
+@pytest.mark.parametrize("shifts", [(50e6, 20e6), (-30e6, 60e6)])
+def test_results_from_files(tmp_path, shifts):
+    fl = 0.03 * F0
+    write_bench(tmp_path, F0, 0.0, fl, tunes=((9.8e9, shifts[0]), (10.8e9, shifts[1])))
     results = injection.results_from(tmp_path)
     assert set(results) == {"8g5", "10g5"}
-    assert results["10g5"].fl == pytest.approx(fl, rel=5e-3)
-    assert results["10g5"].buffer_delay == pytest.approx(42.0, abs=0.5)
+    result = results["10g5"]
+    assert result.fl == pytest.approx(fl, rel=5e-3)
+    assert result.offset == pytest.approx(-131.0, abs=0.3)
+    assert result.buffer_delay == pytest.approx(42.0, abs=0.5)
+    assert result.f0_locked == pytest.approx(F0, abs=1e6)
+    tunes = [tune for tune, _ in result.shifts]
+    found = [value for _, value in result.shifts]
+    assert tunes == list(injection.TUNES)
+    assert found == pytest.approx([0.0, *shifts], abs=1.5e6)
 
 
 def test_missing_file_raises(tmp_path):
@@ -171,35 +194,10 @@ def test_missing_file_raises(tmp_path):
 
 
 def test_garbled_file_raises(tmp_path):
-    low, high = locked_pair(buffer_delay=42.0)
-    for pin in injection.RANGES.values():
-        write_wrdata(tmp_path / f"free{pin}", *run(F0, 0.0, buffer_delay=42.0))
-        write_wrdata(tmp_path / f"lock{pin}0", *low)
-        write_wrdata(tmp_path / f"lock{pin}1", *high)
-    path = tmp_path / "lock11"
+    write_bench(tmp_path, F0, 30e6)
+    path = tmp_path / "lock102"
     lines = path.read_text().split("\n")
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines))
     with pytest.raises(WaveformError):
         injection.results_from(tmp_path)
-
-
-def test_probes_follow_the_netlist():
-    body = """.save v(tank_p)
-.save @n.xinj.xm3.nsg13_lv_nmos[ids]
-  let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
-  let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]"""
-    netlist = """.subckt segloc_inj vdd vss inp inn tank_p tank_n ibias
-X4 fold_a cas tank_n vss sg13_lv_nmos w=2u l=0.2u
-X9 tank_p cas fold_b vss sg13_lv_nmos w=2u l=0.2u
-.ends
-.subckt segloc_core vdd vss tank_p tank_n tune range ibias
-X1 tank_p tank_n tail vss sg13_lv_nmos w=2u l=0.13u
-X2 tank_n tank_p tail vss sg13_lv_nmos w=2u l=0.13u
-.ends
-"""
-    lines = injection.with_probes(body, netlist).split("\n")
-    assert lines[0] == ".save v(tank_p)"
-    assert lines[1] == "  let iinj = (@n.xinj.x9.nsg13_lv_nmos[ids]) - (-@n.xinj.x4.nsg13_lv_nmos[ids])"
-    assert lines[2] == "  let iosc = (@n.xcore.x1.nsg13_lv_nmos[ids]) - (@n.xcore.x2.nsg13_lv_nmos[ids])"
-    assert lines[3].split()[0] == ".save" and "@n.xinj.x4.nsg13_lv_nmos[ids]" in lines[3]
