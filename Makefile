@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps lane bench halving crossings test pytest signoff layout extracted pending clean
+.PHONY: deps lane bench halving shares crossings test pytest signoff layout extracted pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -28,6 +28,10 @@ bench: deps extracted
 # lane and core f0 at the lane's time step and at half of it, tt, 10.5 GHz range
 halving: deps extracted
 	signoff sim $(CONFIG) halving --corner tt
+
+# offset shares of the core's device groups from f0 sensitivities, tt, both ranges
+shares: deps extracted
+	signoff sim $(CONFIG) shares --corner tt
 
 # the shortest bench of each block at the crossed corners (crossings/segloc_crossings.toml)
 crossings: deps
