@@ -737,3 +737,8 @@ Locked bench shortened too far
 ------------------------------
 
 To save lane time, the locked bench was cut from 16 to 10 ns a run with the tank started at its locked swing. The 8.5 GHz range then failed the lock test on at least one side of f0 at tt, ss_cold and ff_hot, and the free-running window at ss_hot held only 20 tank cycles against the 21 that the measurement needs, so the lane bench stopped at every corner of a clean-clone run. The bench went back to 16 ns runs from a 1 mV kick, which lock at tt and ss_hot on the drawn cells (fL/f0 6.43 and 8.39% at tt, 5.26 and 6.09% at ss_hot).
+
+Offset shares: tune from a source, and too slow for CI
+-------------------------------------------------------
+
+The first split of the core's offset share ran the lane's blocks with tune from an ideal source at its operating point behind the follower's output resistance (186 ohm), to save the DAC's transient time. Against the whole lane with its DAC at 10.5 GHz it gave the same change of f0 within 3% for the pair's and the varactors' draws, but 21% less for the threshold of the core's tail mirror diode, whose share comes through the swing. The split now keeps the DAC's output stage (the follower and its sink, with the gate held behind the selection's resistance), which matched the whole lane within 1% for those draws. Its 142 transients a range take 9.7 CPU minutes, against the 5 that CI could spend on it, so it runs as ``make shares`` outside CI and its figures are recorded in the note "Offset shares of the core's device groups".

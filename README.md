@@ -45,6 +45,22 @@ These figures come from one run of `.ci/run` (`make test`) on a clean clone of t
 
 The lane-to-lane offset from the same run (offset bench, one whole lane a sample, 30 fixed-seed samples a temperature at tt, root two times one lane's spread) is 1.30 to 1.31 deg sigma in the 10.5 GHz range and 1.04 to 1.10 deg in the 8.5 GHz range over -20, 27 and 85 C, against at most 4 deg (and the stretch row's 2 deg). Of the 10.5 GHz figure, tune (bias chain, DAC and follower) gives 0.38 to 0.39 deg, the core's own f0 1.15 to 1.25 deg and the injection strength 0.04 to 0.11 deg. The nominal runs put the offset bench's constant codes on the codes nearest zero detuning at all three temperatures.
 
+The core's share is split by device group with `make shares`, whose method and checks are in the note "Offset shares of the core's device groups". Its figures are not sampled: the free-running f0 of the offset bench's deck, with the DAC cut to its output stage, is moved by every mismatch parameter of the kit in turn, and each group's sensitivities times the kit's sigmas add in quadrature. The run below was made on commit 91775a6 at tt and 27 C, at the offset bench's typical codes.
+
+| Group | Share, 10.5 GHz range | Share, 8.5 GHz range |
+|---|---|---|
+| Varactors | 0.36 deg | 0.35 deg |
+| Cross-coupled pair and its tail mirror | 0.94 deg | 0.80 deg |
+| Bank (capacitors, switches, bias resistors, range inverter) | 0.05 deg | 0.42 deg |
+| Injector | 0.16 deg | 0.15 deg |
+| The four above, in quadrature | 1.02 deg | 0.98 deg |
+| Output buffer | 0.58 deg | 0.53 deg |
+| Bias block, through the block currents | 0.41 deg | 0.28 deg |
+| Input buffer | 0.00 deg | 0.00 deg |
+| Every group, in quadrature | 1.24 deg | 1.15 deg |
+
+At 10.5 GHz the sum of every group lies within the offset bench's core share of 1.15 to 1.25 deg, while the four groups of the drawn cells alone fall 0.13 to 0.23 deg short of it. A 200-seed Monte Carlo run of the same deck gave 11% (10.5 GHz) and 7% (8.5 GHz) less than the sums, about 2 and 1.3 times its own standard error of 5%. The largest part is the length draw of the 0.13 um cross-coupled pair, which the kit makes once for each instance whatever its width.
+
 The span and step of the stand-in (the block figures through equation 2.15) say where the model's rows will land, but they gate nothing. The coverage margins are negative wherever the locking range is large, because the top or bottom codes then lie inside lock. The stand-in's +-60 deg codes are locked in both ranges only at ff_hot: its -60 deg codes land near -35 deg at tt, the DAC settles slowly between middle codes at ss_cold, and at several corners the +60 deg code is code 63 or lies beyond the lock edge (doc/failures.rst).
 
 ### Block benches on the schematic
@@ -76,6 +92,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make test` | runs the measurement tests (pytest), builds the layout and its extraction, then `signoff run` on signoff/segloc.toml and signoff/segloc_core.toml, then prints signoff/pending |
 | `make bench BENCH=startup CORNER=ss_hot` | any one bench at one corner |
 | `make halving` | the lane and the core's f0 at the lane's time step and at half of it (tt, 10.5 GHz range) |
+| `make shares` | the split of the offset's core share by device group, from f0 sensitivities at tt (outside CI) |
 | `make crossings` | the shortest bench of each block at the crossed corners |
 
 The Python packages are numpy, scipy and pytest (requirements.txt), which `make` installs in build/venv.
@@ -123,6 +140,7 @@ layout/segloc_core.py places the kit's PCells one at a time: the pair and the va
 | startup | deck | the whole lane free-running with the reference at DC, codes 0 and 63, both ranges, from a 1 mV kick, 15 ns | all four |
 | dac | deck and post script | code steps both ways onto the core's varactors, 0 to 63 and across three row boundaries (12 to 20, 20 to 28, 28 to 36) | all four |
 | offset | command, benches/offset.py | one whole lane a sample: free-running f0 with its own DAC and follower, then the injection strength at the tank once the reference starts, through equation 2.15 at the typical code nearest zero phase | tt, 30 samples at three temperatures, and a nominal run at each |
+| shares | command, benches/shares.py | the offset bench's free-running lane with the DAC cut to its output stage, once nominal and once for every lump of devices with one kit mismatch parameter moved by two sigmas, 142 transients of 2.5 ns a range | tt at 27 C, outside CI (`make shares`) |
 | outbuf, inbuf | deck | buffer swing, gain and phase with their real loads | all four |
 | core_drawn | deck, signoff/segloc_core.toml | the drawn core with its coil, free-running | tt, ss_hot, ff_hot |
 
@@ -143,4 +161,4 @@ The clean-clone run above took 1771 s of wall time for `make test` on an 8-core 
 | dac, each corner | 4.5 to 5.3 minutes of wall time |
 | inbuf and outbuf, each corner | under 0.4 minutes of wall time |
 
-A second clean-clone run, on commit 8368cb7 after the dac bench's code pins were rewritten to one code parameter and two bench time limits were raised, printed the same figures and took 1957 s of wall time and 254 CPU minutes (lane 27.4 to 28.9 CPU minutes a corner, offset 101.6), on a machine that was busier during the run. The plan's 200 CPU minutes for CI are not met, and a 2-core machine would need about two hours (pending item ci-time). The lane bench alone at tt on a quiet machine took 22.6 CPU minutes and 11 minutes of wall time (`make lane`). The DAC, with 226 MOS devices and 67 string resistors in the lane's netlist, costs about 83% of a lane transient (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source).
+A second clean-clone run, on commit 8368cb7 after the dac bench's code pins were rewritten to one code parameter and two bench time limits were raised, printed the same figures and took 1957 s of wall time and 254 CPU minutes (lane 27.4 to 28.9 CPU minutes a corner, offset 101.6), on a machine that was busier during the run. The plan's 200 CPU minutes for CI are not met, and a 2-core machine would need about two hours (pending item ci-time). The lane bench alone at tt on a quiet machine took 22.6 CPU minutes and 11 minutes of wall time (`make lane`). The DAC, with 226 MOS devices and 67 string resistors in the lane's netlist, costs about 83% of a lane transient (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source). `make shares` is not part of CI, and it took 9.7 CPU minutes and 5.0 minutes of wall time on a shared machine.
