@@ -7,7 +7,7 @@ VENV = build/venv
 # The command benches call python3, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps model datasheet lane bench flow halving calbench crossings test pytest signoff layout extracted pending clean
+.PHONY: deps model datasheet lane bench flow halving calbench shares crossings test pytest signoff layout extracted pending clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -45,6 +45,10 @@ halving: deps model extracted
 # the calibration search against random lanes and named cases, and its reset test (Icarus)
 calbench: deps
 	signoff sim $(CONFIG) calbench
+
+# offset shares of the core's device groups from f0 sensitivities, tt, both ranges
+shares: deps extracted
+	signoff sim $(CONFIG) shares --corner tt
 
 # the shortest bench of each block at the crossed corners (crossings/segloc_crossings.toml)
 crossings: deps model
