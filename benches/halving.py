@@ -17,12 +17,9 @@ PHASE_LIMIT_DEG = 0.5
 F0_LIMIT_FL = 0.02
 
 
-def relative_phases(run):
-    """{target: (phase less the +30 deg code's, locked)} of the lane's stepped run."""
-    results = run.results
-    first = results[30.0]
-    return {target: (phase.wrap_deg(result.phase - first.phase), result.locked and first.locked)
-            for target, result in results.items() if target != 30.0}
+def phases(run):
+    """{target: (phase at the pins, locked)} of the lane's stepped run."""
+    return {target: (result.phase, result.locked) for target, result in run.results.items()}
 
 
 def main():
@@ -43,7 +40,7 @@ def main():
 
     # An unlocked code has no locked phase to compare, so it is printed and fails the run.
     worst, unlocked = 0.0, []
-    first, second = relative_phases(coarse), relative_phases(fine)
+    first, second = phases(coarse), phases(fine)
     for target in first:
         (a, locked_a), (b, locked_b) = first[target], second[target]
         print(f"lane_{int(target):+d}_deg_at_{lane.STEP * 1e12:g}ps = {a:.3f}")

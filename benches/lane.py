@@ -12,15 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from segloc import blocks, model, phase, sim  # noqa: E402
 
-# Two transients a range, each started at its first code from its operating point, the
+# Three transients a range, each started at its first code from its operating point, the
 # reference alone starting the tank. An initial condition on the tank kicked tune and the
 # follower's gate through the varactors' charge, which then settled with a 2 ns time
-# constant at ss_cold. Every code step is upward, because the follower's sink settles a step
-# down with a 2 ns time constant at ss_hot. The stepped run goes from the -60 to the 0 deg
-# code and then holds the re-lock step to the +30 deg code; the settled run starts at the
-# +30 deg code, so its first window is the re-lock's final phase, and then steps to +60 deg.
-STEPPED = ((-60.0, 10e-9), (0.0, 10e-9), (30.0, 15e-9))
-SETTLED = ((30.0, 10e-9), (60.0, 9e-9))
+# constant at ss_cold. The stepped run holds the re-lock step from the 0 to the +30 deg
+# code; the settled run starts at the +30 deg code, so its first window is the re-lock's
+# final phase, and then steps up to +60 deg; the -60 deg code has a run of its own, because
+# the follower's sink settles a long step down with a 2 ns time constant at ss_hot.
+STEPPED = ((0.0, 10e-9), (30.0, 15e-9))
+SETTLED = ((30.0, 10e-9), (60.0, 11e-9))
+LOW = ((-60.0, 10e-9),)
 TARGETS = (-60.0, 0.0, 30.0, 60.0)
 NAMES = {-60.0: "m60", 0.0: "0", 30.0: "p30", 60.0: "p60"}
 EDGE = 50e-12
@@ -100,13 +101,14 @@ class LaneRun:
         return (self.time >= stop - phase.LOCK_WINDOW) & (self.time <= stop)
 
 
-def run_range(tag, figures, sweep, step, suffix=""):
-    """The stepped and the settled runs of one range at the model's codes."""
+def run_range(tag, figures, sweep, step):
+    """The stepped, settled and low runs of one range at the model's codes."""
     codes = {target: sweep.codes.get(target) for target in TARGETS}
     if None in codes.values():
         raise sim.SimulationError(f"{tag}: the model locks no code, so it places no code")
-    return sim.run_all([lambda: LaneRun(f"lane_{tag}{suffix}_stepped", figures, codes, STEPPED, step),
-                        lambda: LaneRun(f"lane_{tag}{suffix}_settled", figures, codes, SETTLED, step)])
+    return sim.run_all([lambda: LaneRun(f"lane_{tag}_stepped", figures, codes, STEPPED, step),
+                        lambda: LaneRun(f"lane_{tag}_settled", figures, codes, SETTLED, step),
+                        lambda: LaneRun(f"lane_{tag}_low", figures, codes, LOW, step)], workers=3)
 
 
 def relock(tag, stepped, settled):
@@ -117,7 +119,7 @@ def relock(tag, stepped, settled):
         print(f"{tag}: the settled run is not locked at the +30 deg code")
         return np.nan
     try:
-        return phase.relock_time(stepped.record, stepped.edges[2], stop=stepped.edges[3], final=final.phase) * 1e9
+        return phase.relock_time(stepped.record, stepped.edges[1], stop=stepped.edges[2], final=final.phase) * 1e9
     except phase.MeasurementError as error:
         print(f"{tag}: no re-lock time: {error}")
         return np.nan
@@ -169,10 +171,10 @@ def main():
         return 1
 
     locked_zero, errors, relocks, swings, powers = 0, [], [], [], []
-    for tag, (stepped, settled) in outcome.items():
+    for tag, (stepped, settled, low) in outcome.items():
         fit, sweep = models[tag]
         results = {0.0: stepped.results[0.0], 30.0: settled.results[30.0],
-                   60.0: settled.results[60.0], -60.0: stepped.results[-60.0]}
+                   60.0: settled.results[60.0], -60.0: low.results[-60.0]}
         locked_zero += results[0.0].locked
         for target in TARGETS:
             result, code, name = results[target], sweep.codes[target], NAMES[target]
@@ -200,13 +202,13 @@ def main():
         print(f"power_{tag}_mw = {powers[-1]:.3f}")
         print(f"relock_{tag}_ns = {relocks[-1]:.3f}")
 
-    stepped, settled = outcome["10g5"]
+    _, settled, low = outcome["10g5"]
     print(f"locked_zero = {locked_zero}")
     print(f"swing_mvppd = {min(swings):.1f}")
     print(f"power_mw = {max(powers):.3f}")
-    print(f"locked_pm60 = {int(stepped.results[-60.0].locked) + int(settled.results[60.0].locked)}")
+    print(f"locked_pm60 = {int(low.results[-60.0].locked) + int(settled.results[60.0].locked)}")
     # from two runs, so only the wrapped difference of their phases at the pins counts
-    print(f"apart_pm60_deg = {phase.wrap_deg(settled.results[60.0].phase - stepped.results[-60.0].phase):.3f}")
+    print(f"apart_pm60_deg = {phase.wrap_deg(settled.results[60.0].phase - low.results[-60.0].phase):.3f}")
     print(f"relock_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
     print(f"model_error_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")

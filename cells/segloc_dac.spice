@@ -187,18 +187,8 @@ xr63 t63 t62 vss rppd w=6u l=0.6u b=0 m=1
 
 .subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range tune ibias
 
-* follower sink
-* tt DC: ibias 0.38 V
-xmd ibias ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u $ 50 uA diode, 20 um2 for matching
-xmk1 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u $ four separate copies of the diode, 200 uA
-xmk2 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u
-xmk3 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u
-xmk4 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 as=4.896p ad=2.448p ps=30.16u pd=15.08u
-xcd ibias vss cap_cmim w=63.2u l=63.2u $ 6 pF holds the sink gates against the tune step
-
-* source follower
-* tt DC, 8.5 GHz range: gate 0.323 V and tune 0.080 V at code 0, gate 1.161 V and tune 0.800 V at code 63
-xmf vdd gate tune vss sg13_lv_nmos w=200u l=0.4u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u $ 80 um2 for Vt matching, W/L 500 keeps Vgs at 0.36 V at tune 0.8 V
+* follower and its sink
+xout vdd vss gate tune ibias segloc_dac_output
 
 * range set points
 * The string's ends sit at ratios of vdd set by four parts, one a window edge. At tt
@@ -258,8 +248,6 @@ xmb6 gate row_b6 bus6 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 xmb7 gate row_b7 bus7 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
-xcw1 tune vss cparasitic c=20f
-xcw2 gate vss cparasitic c=5f
 xcwb0 bus0 vss cparasitic c=2f
 xcwb1 bus1 vss cparasitic c=2f
 xcwb2 bus2 vss cparasitic c=2f

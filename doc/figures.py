@@ -19,7 +19,7 @@ from segloc import phase  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RANGES = {"8g5": "8.5 GHz range", "10g5": "10.5 GHz range"}
 MARK = "Made by doc/figures.py (make datasheet)"
-STEP_TIME = 20e-9  # the lane's stepped run: -60 deg code 10 ns, 0 deg code 10 ns, then +30 deg
+STEP_TIME = 10e-9  # the lane's stepped run: the 0 deg code for 10 ns, then the +30 deg code
 
 
 def read_tables(runs):

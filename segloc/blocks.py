@@ -36,10 +36,10 @@ class RangeFigures:
 
     @property
     def f0_locked(self):
-        """Where each code's locked tank puts its zero-detuning phase, Hz: the free-running f0 less
-        the locked bench's shift at that tune, a parabola through its three tunes."""
-        tunes, shifts = zip(*self.locked.shifts)
-        return self.f0 - np.polyval(np.polyfit(tunes, shifts, 2), self.tune)
+        """Where each code's locked tank puts its f0, Hz: the free-running f0 less the locked
+        bench's shift at that tune, through the bench's tune levels."""
+        tunes, shifts = zip(*sorted(self.locked.shifts))
+        return self.f0 - PchipInterpolator(tunes, shifts)(self.tune)
 
     @property
     def steps(self):

@@ -22,8 +22,9 @@ from segloc import phase, probes, sim
 
 RANGES = {"8g5": 1, "10g5": 0}
 VECTORS = ("refp", "refn", "tank_p", "tank_n", "iinj", "iosc")
-# the output buffer with its latch loads, driven by the locked tank
+# the output buffer with its latch loads, driven by the locked tank, and tune
 OUTPUTS = ("outp", "outn")
+TUNE = "tune"
 FREE_WINDOW = 5e-9
 MIN_FREE_CYCLES = 20
 
@@ -169,9 +170,10 @@ def range_result(free, low, high, centre=None, tunes=()):
     """RangeResult from the free-running run and the locked runs below and above f0.
 
     Each run is (time, waves) as read_wrdata returns them. centre is a locked run at the
-    free-running f0, and tunes holds (tune, free run, locked run at its free-running f0) of
-    further tunes; the first tune is that of the other runs, with free and centre, so that
-    shifts holds the locked tank's f0 against the free-running one at every tune.
+    free-running f0, and tunes holds (level, free run, locked run at its free-running f0) of
+    further tune levels; the first level is that of the other runs, with free and centre, so
+    that shifts holds the locked tank's f0 against the free-running one at the mean tune of
+    each level's locked run.
     """
     time, waves = free
     f0 = free_running_f0(time, waves["tank_p"] - waves["tank_n"])
@@ -188,35 +190,42 @@ def range_result(free, low, high, centre=None, tunes=()):
     offset = float(phase.wrap_deg(phases[0] - psi_low))
 
     shifts = []
-    for index, (tune, tune_free, tune_locked) in enumerate(tunes):
+    for index, (level, tune_free, tune_locked) in enumerate(tunes):
         free_f0 = f0
         if index:
             time, waves = tune_free
             free_f0 = free_running_f0(time, waves["tank_p"] - waves["tank_n"])
-        point = locked_point(*(centre if index == 0 else tune_locked))
+        run = centre if index == 0 else tune_locked
+        point = locked_point(*run)
         if not point.locked:
-            raise phase.MeasurementError(f"the locked run at tune {tune} V and its free-running f0 did not lock")
-        shifts.append((tune, free_f0 - locked_f0(point, fl, offset)))
+            raise phase.MeasurementError(f"the locked run at level {level} and its free-running f0 did not lock")
+        shifts.append((mean_tune(*run), free_f0 - locked_f0(point, fl, offset)))
     f0_locked = f0 - shifts[0][1] if shifts else f0
     return RangeResult(f0, fl, k, amplitude, phases, True, offset, delay, f0_locked, tuple(shifts))
 
 
-# tunes of the locked bench, the first that of the runs around f0
-TUNES = (0.35, 0.12, 0.65)
+def mean_tune(time, waves):
+    """Tune over the lock window at the end of a run, V."""
+    window = time >= time[-1] - phase.LOCK_WINDOW
+    return float(np.trapezoid(waves[TUNE][window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+# follower gate levels of the locked bench as fractions of vdd, the first that of the runs around f0
+GATES = (0.525, 0.27, 0.4, 0.68, 0.95)
 
 
 def read_runs(folder, range_pin):
-    """Free-running, below, above and at f0 at the first tune, and the free and locked runs of the others."""
+    """Free-running, below, above and at f0 at the first gate level, and the free and locked runs of the others."""
     folder = Path(folder)
 
     def read(name):
-        return phase.read_wrdata(folder / name, VECTORS + OUTPUTS)
+        return phase.read_wrdata(folder / name, VECTORS + OUTPUTS + (TUNE,))
 
     main = [read(f"free{range_pin}0"), read(f"lock{range_pin}00"), read(f"lock{range_pin}01"),
             read(f"lock{range_pin}02")]
-    tunes = [(TUNES[0], None, None)]
-    tunes += [(tune, read(f"free{range_pin}{index}"), read(f"lock{range_pin}{index}2"))
-              for index, tune in enumerate(TUNES) if index]
+    tunes = [(GATES[0], None, None)]
+    tunes += [(level, read(f"free{range_pin}{index}"), read(f"lock{range_pin}{index}2"))
+              for index, level in enumerate(GATES) if index]
     return main, tunes
 
 
@@ -250,7 +259,17 @@ def with_probes(body, netlist):
 
 
 def measure():
-    """Run the locked block bench at the bench's corner and measure both ranges."""
+    """Run the locked block bench at the bench's corner, one range a run side by side, and measure both."""
     netlist = Path(sim.setting("SIGNOFF_NETLIST")).read_text()
-    sim.run("locked", with_probes(sim.deck_body("benches/locked.sp"), netlist))
-    return results_from(sim.folder("locked"))
+    body = with_probes(sim.deck_body("benches/locked.sp"), netlist)
+    if body.count("foreach r 1 0") != 1:
+        raise sim.SimulationError("the locked bench's range loop is not 'foreach r 1 0'")
+
+    def one(tag, pin):
+        name = f"locked_{tag}"
+        sim.run(name, body.replace("foreach r 1 0", f"foreach r {pin}"))
+        main, tunes = read_runs(sim.folder(name), pin)
+        return range_result(*main, tunes=tunes)
+
+    results = sim.run_all([lambda tag=tag, pin=pin: one(tag, pin) for tag, pin in RANGES.items()])
+    return dict(zip(RANGES, results))

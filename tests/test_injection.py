@@ -16,7 +16,7 @@ def uneven_time(stop=STOP, low=1e-12, high=3e-12, seed=5):
 
 
 def run(frequency, tank_phase_deg, swing=0.8, injected=0.6e-3, core=1.0e-3, reference=0.15,
-        tank_frequency=None, seed=5, buffer_delay=None):
+        tank_frequency=None, seed=5, buffer_delay=None, tune=0.35):
     """Waveforms of one run: reference edges, a tank at the given phase, sine currents, and the
     outputs buffer_delay deg behind the tank when it is given."""
     time = uneven_time(seed=seed)
@@ -30,6 +30,8 @@ def run(frequency, tank_phase_deg, swing=0.8, injected=0.6e-3, core=1.0e-3, refe
         "tank_n": 1.2 - swing / 2 * np.sin(tank_angle),
         "iinj": injected * np.sin(angle - 0.4),
         "iosc": core * np.sin(tank_angle) + 0.1 * core * np.sin(3 * tank_angle),
+        # tune at its level with a ripple at twice the tank's frequency
+        "tune": tune + 0.02 * np.sin(2 * tank_angle),
     }
     if buffer_delay is not None:
         output = 0.4 * np.tanh(3 * np.sin(tank_angle - np.radians(buffer_delay)))
@@ -149,7 +151,7 @@ def test_range_result_locked(offset):
 # waveform files
 
 def write_wrdata(path, time, waves):
-    columns = [time] + [waves[name] for name in injection.VECTORS + injection.OUTPUTS]
+    columns = [time] + [waves[name] for name in injection.VECTORS + injection.OUTPUTS + (injection.TUNE,)]
     path.write_text("".join(" ".join(f"{value: .10e}" for value in row) + " \n" for row in zip(*columns)))
 
 
@@ -159,22 +161,27 @@ def locked_run(fref, centre, fl, k, offset, **options):
     return run(fref, np.degrees(psi) + offset, injected=k * 1e-3, **options)
 
 
-def write_bench(folder, free, centre, fl=0.03 * F0, k=0.6, offset=-131.0, tunes=((9.8e9, 50e6), (10.8e9, 20e6))):
+LEVELS = ((9.7e9, 50e6, 0.06), (10.0e9, -10e6, 0.2), (10.6e9, 20e6, 0.5), (10.9e9, 35e6, 0.8))
+
+
+def write_bench(folder, free, centre, fl=0.03 * F0, k=0.6, offset=-131.0, tunes=LEVELS):
     """The locked bench's files of both ranges: the locked f0 lies centre below the free-running f0
-    at the first tune, and each further tune has its own (free f0, shift)."""
+    at the first level (tune 0.35 V), and each further level has its own (free f0, shift, tune)."""
     for pin in injection.RANGES.values():
         write_wrdata(folder / f"free{pin}0", *run(free, 0.0, buffer_delay=42.0))
         for side, fref in enumerate((free * 0.988, free * 1.012, free)):
             write_wrdata(folder / f"lock{pin}0{side}", *locked_run(fref, free - centre, fl, k, offset, buffer_delay=42.0))
-        for index, (tune_f0, shift) in enumerate(tunes, start=1):
-            write_wrdata(folder / f"free{pin}{index}", *run(tune_f0, 0.0, buffer_delay=42.0))
-            write_wrdata(folder / f"lock{pin}{index}2", *locked_run(tune_f0, tune_f0 - shift, fl, k, offset, buffer_delay=42.0))
+        for index, (tune_f0, shift, tune) in enumerate(tunes, start=1):
+            write_wrdata(folder / f"free{pin}{index}", *run(tune_f0, 0.0, buffer_delay=42.0, tune=tune))
+            write_wrdata(folder / f"lock{pin}{index}2",
+                         *locked_run(tune_f0, tune_f0 - shift, fl, k, offset, buffer_delay=42.0, tune=tune))
 
 
-@pytest.mark.parametrize("shifts", [(50e6, 20e6), (-30e6, 60e6)])
+@pytest.mark.parametrize("shifts", [(50e6, -10e6, 20e6, 35e6), (-30e6, 60e6, 0.0, -45e6)])
 def test_results_from_files(tmp_path, shifts):
     fl = 0.03 * F0
-    write_bench(tmp_path, F0, 0.0, fl, tunes=((9.8e9, shifts[0]), (10.8e9, shifts[1])))
+    levels = [(f0, shift, tune) for (f0, _, tune), shift in zip(LEVELS, shifts)]
+    write_bench(tmp_path, F0, 0.0, fl, tunes=levels)
     results = injection.results_from(tmp_path)
     assert set(results) == {"8g5", "10g5"}
     result = results["10g5"]
@@ -184,7 +191,7 @@ def test_results_from_files(tmp_path, shifts):
     assert result.f0_locked == pytest.approx(F0, abs=1e6)
     tunes = [tune for tune, _ in result.shifts]
     found = [value for _, value in result.shifts]
-    assert tunes == list(injection.TUNES)
+    assert tunes == pytest.approx([0.35, 0.06, 0.2, 0.5, 0.8], abs=2e-3)
     assert found == pytest.approx([0.0, *shifts], abs=1.5e6)
 
 
