@@ -101,7 +101,7 @@ foreach r 1 0
       alterparam fref=$frvalue
       alterparam refamp=$reflevel
       reset
-      tran 1p 10n 0 1p
+      tran 1p 14n 0 1p
       let iinj = @n.xinj.xm4.nsg13_lv_nmos[ids] - @n.xinj.xm3.nsg13_lv_nmos[ids]
       let iosc = @n.xcore.xm1.nsg13_lv_nmos[ids] - @n.xcore.xm2.nsg13_lv_nmos[ids]
       echo "locked_point $r $g $side $frvalue"

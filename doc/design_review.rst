@@ -100,8 +100,8 @@ The lane plan was reviewed against the specification before design work, and aga
    * - S4
      - The budgets used the weak-injection law. At K = 0.65, equation 2.15 makes a 0.13 fL step about 16 deg.
      - serious
-     - The stand-in and the offset bench use equation 2.15 at the measured injection ratio, and the step is judged in degrees through it.
-     - Rows step_standin_* at every corner; tests/test_locking.py.
+     - The model runs in transient, so it settles where equation 2.15 puts it at any injection ratio, and the offset bench uses equation 2.15 at the measured injection ratio. The step is judged in degrees.
+     - Rows step_8g5 and step_10g5 of the model bench at every corner; tests/test_model.py; tests/test_locking.py.
    * - S5
      - The offset bench named no range, so the less sensitive 8.5 GHz range could pass the row.
      - serious
@@ -157,3 +157,34 @@ The lane plan was reviewed against the specification before design work, and aga
      - minor
      - None in the logic, because any sampling rate taken from clk aliases the same beats. The 512-cycle window narrows the band that reads as locked to about 0.5 MHz. Over 1000 random lanes 7 missed this way, and a 1024-cycle window, at twice the search time, left 2.
      - Row cal_centred. Every miss of the calibration bench is printed with its aperture codes and aliased codes.
+   * - M1
+     - A linear Cp on the tank of a transient model takes nothing off the locking range. With the model's Cp at 5.7% of C, its locked runs gave fL within 10% of equation 2.17 without the Cp/C term, where equation 2.24 would take off two thirds of it. Equation 2.24 counts the injected current at the device, before Cp takes its share.
+     - minor
+     - The model keeps Cp as a capacitance of the tank beside the injection transconductor, and its fit matches fL measured from two locked runs by the same code as the transistors', so whatever Cp takes is carried in the fitted loss.
+     - tests/test_model.py (fL of a known model against equation 2.17); rows model_fl_fit_* at every corner.
+   * - M2
+     - The model's f0 per code came from the free-running core, but the locked tank swings more and its varactors follow the swing. At tt the lane's -60 deg codes landed at -41 and -37 deg, and the model missed the lane by up to 13 deg at the pins.
+     - serious
+     - The locked bench adds a locked run at the free-running f0 at four more tune levels, whose phases give the locked tank's shift of f0 against the 0.35 V level, and the model's f0 per code is the free-running f0 less that shift. Near zero detuning a shift of f0 and a change of the injection path's phase look the same, so only shifts against one level can be told.
+     - Row model_error at every corner; tests/test_injection.py (shifts recovered from known runs); doc/failures.rst holds the attempts.
+   * - M3
+     - The core_tune and locked benches drove tune from a source through 1 kohm, an ideal stand-in for the DAC. The lane's free-running f0 at code 37 read 35 MHz under core_tune's at the same tune, and the output buffer's bench, driven from a source, read 46.8 deg where the buffer on the locked tank gave 41 deg.
+     - serious
+     - Both benches drive tune from the DAC's own output stage (cells/segloc_dac_output.spice, the follower and its sink), with the follower's gate behind the selection switches' resistance, and the buffer's phase comes from the locked bench's outputs with their latch loads.
+     - Row model_error; the block benches themselves.
+   * - M4
+     - With Iinj/Iosc at or above 1 (tt and ss_cold), equation 2.15 locks every detuning, so all 64 codes lock, the span is set by the ends of the code range, and the calibration search, which fails a run that touches code 0 or 63, fails the lane.
+     - serious
+     - None in the model or the logic. Both follow the transistors, and the coverage rows, which are open, hold the tuning that would put both ends outside lock.
+     - Rows cover_* (pending); the calibration bench's named cases with runs at code 0 and 63.
+   * - M5
+     - The lane bench stepped through its codes with steps down, which the follower's sink settles with a 2 ns time constant at ss_hot, and the -60 deg code of the 10.5 GHz range had not locked 10 ns after a step down from +60 deg at tt.
+     - minor
+     - Each lane transient starts at its first code from the operating point and steps only up: 0 to +30 deg (the re-lock), +30 to +60 deg, and -60 deg in a run of its own. The re-lock's final phase comes from the run that starts settled at the +30 deg code.
+     - Rows relock, locked_pm60 and apart_pm60 at every corner.
+   * - F1
+     - The flow repairs one corner by default, and the stock platform leaves about 1 um between the die edge and the power ring, where the clock pin's via met the ring.
+     - minor
+     - flow/config.mk sets the slow and fast corners with their Liberty, hold and setup margins, the clock tree's cluster size and buffer distance, the track pitches and a core margin of 20 um. The SDC derates cells and nets by 5% early and late.
+     - Rows flow_setup, flow_hold and flow_clean.
+

@@ -742,3 +742,14 @@ Offset shares: tune from a source, and too slow for CI
 -------------------------------------------------------
 
 The first split of the core's offset share ran the lane's blocks with tune from an ideal source at its operating point behind the follower's output resistance (186 ohm), to save the DAC's transient time. Against the whole lane with its DAC at 10.5 GHz it gave the same change of f0 within 3% for the pair's and the varactors' draws, but 21% less for the threshold of the core's tail mirror diode, whose share comes through the swing. The split now keeps the DAC's output stage (the follower and its sink, with the gate held behind the selection's resistance), which matched the whole lane within 1% for those draws. Its 142 transients a range take 9.7 CPU minutes, against the 5 that CI could spend on it, so it runs as ``make shares`` outside CI and its figures are recorded in the note "Offset shares of the core's device groups".
+
+Model against the transistor lane (model_error)
+-----------------------------------------------
+
+The model takes f0 per code, fL, Iinj/Iosc, the tank's phase at zero detuning and the output buffer's phase from its own corner's block benches, and the lane bench compares it with the whole lane (extracted core) at the model's -60, 0 and +60 deg codes, at the pins. The limit is 5 deg. Each attempt below ran the lane bench at tt.
+
+1. f0 per code from the core_tune bench (free-running, tune from a source through 1 kohm), the buffer's phase from the output buffer bench: the errors were 13.4, 8.5 and (unlocked) deg in the 8.5 GHz range and (unlocked), 12.6 and 6.9 deg in the 10.5 GHz range, at -60, 0 and +60 deg. The -60 deg codes landed at -41 and -37 deg from the 0 deg code. Three causes were found. On the locked tank the output buffer's phase was 40.4 to 41.8 deg, where its own bench, driven from a source, read 46.8 deg (10.5 GHz). The locked bench run at the lane's tune and reference put the tank within 4.3 deg of the lane, but 17 deg behind where the model put it, because the locked tank swings more than the free-running one and its varactors follow the swing. And the lane's free-running f0 at code 37 was 35 MHz under core_tune's at the same tune, because the 1 kohm source is not the follower (100 ohm moved core_tune's f0 by 12 MHz).
+2. Three locked runs around f0 solved for fL, the offset and a locked f0 together. The solve put the locked f0 2.5 to 3.3% under the free-running one, which the lane contradicts: near zero detuning a shift of f0 and a change of the offset give the same phase, so the three points cannot tell them apart. Dropped.
+3. The buffer's phase taken from the locked bench's own outputs with their latch loads, and a locked run at the free-running f0 at two more tunes (0.12 and 0.65 V) for the shift of the locked tank's f0 with tune, against 0.35 V, through a parabola: 4.5, 7.9 and 2.2 deg in the 10.5 GHz range. In the 8.5 GHz range the -60 deg code became code 0 (16.0 deg), and the 0 deg code, then reached by a step up from the -60 deg code, had not settled in 10 ns.
+4. As 3, with tune in core_tune and the locked bench driven by the DAC's own follower and sink (its gate behind 4 kohm, the two selection switches), and the -60 deg code in a run of its own: 2.0, 2.5 and 12.3 deg in the 10.5 GHz range, and 12.3, 0.7 and 52.5 deg in the 8.5 GHz range. The +60 deg codes are code 63 in both ranges, at 0.75 and 0.80 V of tune, where the parabola ran past its highest tune. In the 8.5 GHz range the lane leads by 107 deg at code 63, with Iinj/Iosc at 1.0, where equation 2.15 allows up to 180 deg.
+5. Five tune levels, near 0.06, 0.2, 0.35, 0.5 and 0.8 V at tt, covering the codes' window, through a monotone cubic. With the locked runs cut from 16 to 10 ns, the 8.5 GHz range failed the lock test below f0 at tt (1.27 deg of drift, still settling), as before (section on the locked bench shortened too far); they are 14 ns now.
