@@ -57,7 +57,7 @@ op
 let supplyv = v(vdd)
 set supply = "$&supplyv"
 
-* Each range runs at five follower gate levels, tune near 0.35, 0.06, 0.2, 0.5 and 0.8 V at
+* Each range runs at five follower gate levels, tune near 0.35, 0.06, 0.2, 0.5 and 0.84 V at
 * tt, so that the codes' whole window is covered. At each the free-running f0 comes first,
 * and the locked runs follow: at fref = f0 (1 - detune), f0 (1 + detune) and f0 at the
 * first level (0.15 to 0.3 fL apart over the corners), and at fref = f0 alone at the others,
@@ -66,7 +66,7 @@ set supply = "$&supplyv"
 foreach r 1 0
   alterparam rangev=$r
   set point = 0
-  foreach g 0.525 0.27 0.4 0.68 0.95
+  foreach g 0.525 0.27 0.4 0.68 1.0
     let level = $g*$supply
     set gatevalue = "$&level"
     alterparam gatev=$gatevalue

@@ -752,4 +752,6 @@ The model takes f0 per code, fL, Iinj/Iosc, the tank's phase at zero detuning an
 2. Three locked runs around f0 solved for fL, the offset and a locked f0 together. The solve put the locked f0 2.5 to 3.3% under the free-running one, which the lane contradicts: near zero detuning a shift of f0 and a change of the offset give the same phase, so the three points cannot tell them apart. Dropped.
 3. The buffer's phase taken from the locked bench's own outputs with their latch loads, and a locked run at the free-running f0 at two more tunes (0.12 and 0.65 V) for the shift of the locked tank's f0 with tune, against 0.35 V, through a parabola: 4.5, 7.9 and 2.2 deg in the 10.5 GHz range. In the 8.5 GHz range the -60 deg code became code 0 (16.0 deg), and the 0 deg code, then reached by a step up from the -60 deg code, had not settled in 10 ns.
 4. As 3, with tune in core_tune and the locked bench driven by the DAC's own follower and sink (its gate behind 4 kohm, the two selection switches), and the -60 deg code in a run of its own: 2.0, 2.5 and 12.3 deg in the 10.5 GHz range, and 12.3, 0.7 and 52.5 deg in the 8.5 GHz range. The +60 deg codes are code 63 in both ranges, at 0.75 and 0.80 V of tune, where the parabola ran past its highest tune. In the 8.5 GHz range the lane leads by 107 deg at code 63, with Iinj/Iosc at 1.0, where equation 2.15 allows up to 180 deg.
-5. Five tune levels, near 0.06, 0.2, 0.35, 0.5 and 0.8 V at tt, covering the codes' window, through a monotone cubic. With the locked runs cut from 16 to 10 ns, the 8.5 GHz range failed the lock test below f0 at tt (1.27 deg of drift, still settling), as before (section on the locked bench shortened too far); they are 14 ns now.
+5. Five tune levels, near 0.06, 0.2, 0.35, 0.5 and 0.78 V at tt, covering the codes' window, through a monotone cubic. The top level has since moved to the follower's gate at vdd (about 0.84 V at tt), because at ss_cold code 63 lay 0.06 V above the old one. With the locked runs cut from 16 to 10 ns, the 8.5 GHz range failed the lock test below f0 at tt (1.27 deg of drift, still settling), as before (section on the locked bench shortened too far), so they are 14 ns from the tank's initial condition. At tt the errors were 3.7, 2.3 and 11.7 deg (10.5 GHz range) and 10.5, 0.6 and 49.6 deg (8.5 GHz range); at ss_cold 9.6, 1.7 and 65.0 deg and 5.6, 2.0 and 43.9 deg.
+
+The model now meets the lane within 2.5 deg at the 0 deg codes at both corners, but not at the ends. The lane leads at its +60 deg codes by 104 to 107 deg in the 8.5 GHz range and by more at ss_cold in the 10.5 GHz range, where the model, fitted 0.15 fL either side of f0, puts 60 deg. With Iinj/Iosc near 1, equation 2.15 gives that much phase only at a detuning the model does not see there, and the transistors' phase is not symmetric about zero detuning: the errors at -60 deg are a fifth of those at +60 deg. The common-gate devices' drains are the tank nodes, so a device whose tank node swings low near its current peak leaves saturation and injects less, which depends on the tank's phase against the injection. The next attempts are to fit the model from locked runs near 0.6 fL either side, where the +-60 deg codes lie, and to give the model's injected current a dependence on its receiving tank node's voltage. The row model_error stays on the pending list, with apart_pm60, which follows it.

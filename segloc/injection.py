@@ -211,7 +211,7 @@ def mean_tune(time, waves):
 
 
 # follower gate levels of the locked bench as fractions of vdd, the first that of the runs around f0
-GATES = (0.525, 0.27, 0.4, 0.68, 0.95)
+GATES = (0.525, 0.27, 0.4, 0.68, 1.0)
 
 
 def read_runs(folder, range_pin):
