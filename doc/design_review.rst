@@ -41,12 +41,12 @@ The lane plan was reviewed against the specification before design work, and aga
      - A model fitted to a free-running tank misses the locked swing, and 0.5% of f0 error is 10 deg at 0 deg.
      - serious
      - The model is fitted from the locked core-and-injector bench and runs in transient through equation 2.15.
-     - Row model_error. The model is not built yet, so this item waits for it (pending list).
+     - Row model_error and rows model_f0_fit_* and model_fl_fit_* at every corner (see also M2).
    * - R7
      - Lane rows met at stand-in codes would count as met, and fail CI when the model moves the codes by two.
      - serious
-     - The lane bench prints its code-dependent figures under names of its own for non-binding rows, and locked_pm60, apart_pm60, relock and model_error stay pending until the model chooses the codes.
-     - signoff/pending and the rows locked_pm60_est, apart_pm60_est, relock_est and standin_error_est.
+     - Until the model chose the codes, the lane bench printed its code-dependent figures under names of its own for non-binding rows, and locked_pm60, apart_pm60, relock and model_error stayed pending. The model now chooses the codes, and those rows are judged.
+     - Rows locked_pm60, apart_pm60, relock and model_error at every corner; signoff/pending for those not met.
    * - R8
      - The CPU time of the lane bench, the offset samples and four faults came to about 213 CPU minutes.
      - serious

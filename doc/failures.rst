@@ -723,10 +723,10 @@ DAC settling between middle codes at the slow corners (open)
 
 The dac bench stepped only between codes 0 and 63, whose taps sit where the row and bus switches conduct well. A bench of the DAC alone at ss_cold (8.5 GHz range, onto the core's varactors as in the dac bench, settling to 0.2 LSB of the step's own mean code step) gave 12.3 ns up and 6.3 ns down between codes 15 and 24, 10.2 and 4.2 ns between codes 10 and 20, and 6.6 and 12.4 ns between codes 24 and 35. At -20 C and 1.14 V these taps lie near 0.45 to 0.75 V, where the NMOS switches of rows 0 to 2 and the PMOS switches of rows 4 to 7 have almost no overdrive, and even row 3's transmission gates are weak. With row 3's switches and its bus switches four times as wide (16 um NMOS and PMOS in the row, 12 um and 16 um on the bus), the step between codes 15 and 24 settled in 3.5 ns up and 5.3 ns down, but the steps between codes 10 and 20 and between 24 and 35 stayed at 9.2 and 8.8 ns up, so wider switches on one row move the slow step to the next row boundary. That change was not kept. The dac bench now also steps across the row boundaries (codes 12 and 20, 20 and 28, 28 and 36, both ways, both ranges), so dac_settling reads the worst step: 16.0 ns at ss_cold (10.5 GHz range, codes 20 to 28), against 4.3 ns for the full-scale steps alone. Mid-rail switches that conduct at the slow corners need either much wider transmission gates on every row with the bus capacitance that they bring, or taps moved away from mid-rail, which the NMOS follower's 0.3 V of Vgs does not allow at the present tune window.
 
-Stand-in's -60 deg codes land near -37 deg (open)
--------------------------------------------------
+Stand-in's -60 deg codes land near -37 deg
+------------------------------------------
 
-In the same tt run, the stand-in's -60 deg codes (11 in the 8.5 GHz range, 22 in the 10.5 GHz range) locked at -38.6 and about -35 deg from the 0 deg code, while its +60 deg codes landed at +52.5 and +57.3 deg. The stand-in takes f0 from the core_tune bench, whose tune comes from an ideal source through 1 kohm, and the lane's tune comes from the follower, whose sink is near triode at the lowest codes and which sees the tank's second harmonic through the varactors, so tune in the lane can differ from the DAC bench's DC value where the codes are low. The locking equation's symmetry about zero detuning is the other suspect, since Iinj/Iosc is near 1 here. Neither has been measured yet; the model's fit will meet the same question in its model_error row.
+In the same tt run, the stand-in's -60 deg codes (11 in the 8.5 GHz range, 22 in the 10.5 GHz range) locked at -38.6 and about -35 deg from the 0 deg code, while its +60 deg codes landed at +52.5 and +57.3 deg. The stand-in takes f0 from the core_tune bench, whose tune comes from an ideal source through 1 kohm, and the lane's tune comes from the follower, whose sink is near triode at the lowest codes and which sees the tank's second harmonic through the varactors, so tune in the lane can differ from the DAC bench's DC value where the codes are low. The locking equation's symmetry about zero detuning is the other suspect, since Iinj/Iosc is near 1 here. Neither has been measured yet; the model's fit will meet the same question in its model_error row. The stand-in is gone, and the model's codes met the same effect: the section on the model against the transistor lane holds what followed.
 
 Offset bench run time (open)
 ----------------------------

@@ -24,7 +24,6 @@ DETUNE = 0.012           # as the locked block bench
 SWEEP_RUN = 60e-9
 SAVED = 6e-9             # the lock window and a cycle before it
 REFERENCE_AMPLITUDE = 0.3  # per side, open circuit, as the lane bench
-CODES = 64
 
 # Fixed parts of the model, from the schematic
 COIL = 2.4e-9            # segloc_coil, two 1.2 nH halves

@@ -15,37 +15,47 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, and the core and injector are drawn with DRC clean and an LVS match and simulated from their extracted netlists. The lane locks at its 0 deg code in both ranges at every corner, and the locking range meets its budget at every corner with the reference minimum at the pins raised to 600 mV peak-to-peak differential. The Verilog-A model and the datasheet are not built yet, so the specification's span, step, +-60 deg, re-lock and model rows wait for them. The calibration search logic and its bench are built and meet their rows, and the flow rows of the logic are still on the pending list. Several design budgets are missed (tuning coverage, DAC settling, tune and core mismatch budgets, mirror headroom, CI time), and signoff/pending lists every open row with its measured value. The DAC settles slowly between middle codes at the slow corners, which will bear on the re-lock and +-60 deg rows. doc/failures.rst holds what was tried.
+Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The lane locks at its 0 deg code and at the model's -60 and +60 deg codes in both ranges at every corner, its step is under 3.4 deg, its offset sigma 1.0 to 1.3 deg and its power 11.9 mW. The specification's rows that are not met are the span of the 8.5 GHz range (100 to 118 deg at tt, ss_cold and ff_hot, model), the model against the transistors at the range ends, the phase between the +-60 deg codes and the re-lock at ss_cold. Each is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). The tuning window does not cover fL and the corners' f0 spread, which cuts the 8.5 GHz range's locked run at code 0 or 63, and where Iinj/Iosc is 1 or more the lane's phase at the range ends runs far past what the model gives. doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
 
 ## Results
 
-The figures below name their run. "Schematic" means the SPICE netlists with estimated wire loads, "extracted" the drawn core and injector from their extracted netlists (capacitance only, parallel fingers merged) with the other blocks on their schematics. None comes from the model, which does not exist yet. The run of `signoff run` that CI makes prints every row with its status and corner, and leaves build/signoff/segloc/spec/table.md.
+Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. Unless stated, figures come from the clean-clone run of `.ci/run` at commit 2271dbd, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on the one row that was not yet on the pending list (span_8g5), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic.
 
-### Lane bench and block benches at the four corners (extracted core)
+| Row (specification) | Limit | Model | Schematic | Extracted |
+|---|---|---|---|---|
+| Locked span, 8.5 GHz range | at least 120 deg | 100.2 deg (ss_cold), 116.6 at tt: missed | not run | not run |
+| Locked span, 10.5 GHz range | at least 120 deg | 122.7 deg (ss_cold), 123.2 at tt | not run | not run |
+| Largest step within +-45 deg, 8.5 / 10.5 GHz | at most 15 deg | 2.78 / 3.33 deg (ss_hot) | not run | not run |
+| Model's -60 and +60 deg codes locked, 10.5 GHz | both | | not run | both, every corner |
+| Phase between them, 10.5 GHz | at least 110 deg | | not run | -177 deg (ss_cold), 113.0 at tt: missed |
+| Re-lock, 0 to +30 deg code, worst range | at most 10 ns | | not run | no re-lock within 2 deg (ss_cold, 8.5 GHz range), 3.19 ns at tt: missed |
+| Model against transistors at -60, 0, +60 deg | at most 5 deg | | not run | 64.4 deg (ss_cold), 4.53 at ff_hot: missed |
+| Lane-to-lane offset, sigma, untrimmed | at most 4 deg (2 stretch) | | not run | 1.31 deg (tt, -20 C, 10.5 GHz range) |
+| Power | at most 14 mW at tt | | not run | 11.88 mW |
+| Locked at the 0 deg code, both ranges | both | | | both, every corner |
+| Swing at the latch | at least 400 mV | | | 968 mV (ss_hot) |
+| Start-up, injection off | at most 20 ns, at least 400 mV | | 4.58 ns, 554 mV (ss_swapped) | 4.57 ns, 570 mV (ss_hot) |
+| DAC overshoot | at most 10% | | | 0.01% |
+| Calibration: lanes centred, unknown outputs after reset | at least 95%, 0 | 99% and 0 (Icarus, lane model) | | |
+| Calibration flow: setup, hold slack, violations | at least 0, 0, 0 | | | 0.476 ns, 0.098 ns, 0 (routed logic) |
 
-These figures come from one run of `.ci/run` (`make test`) on a clean clone of this tree at commit f691cd0, whose `signoff run signoff/segloc.toml` simulated the drawn core and injector from their extracted netlists and every other block from its schematic. The lane bench starts each range at the stand-in's 0 deg code from its operating point, the reference alone starting the tank, and then steps to the +30, +60 and -60 deg codes.
+The offset row is specified on the schematic. Its bench simulates the extracted core, as every bench of the configuration does, and adds only the core's wire capacitance (design review R12).
 
-| Figure | Budget or limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+| Project row or budget | Limit | tt | ss_cold | ss_hot | ff_hot | View |
 |---|---|---|---|---|---|---|
-| fL/f0, 8.5 / 10.5 GHz range | at least 2.5% | 6.51 / 8.40% | 7.51 / 10.16% | 5.16 / 6.09% | 5.47 / 6.41% | lane (locked) |
-| Iinj/Iosc at the tank, 8.5 / 10.5 GHz | at least 0.65 | 1.00 / 1.11 | 1.03 / 1.16 | 0.81 / 0.90 | 0.92 / 1.02 | lane (locked) |
-| Coverage low / high margin, 8.5 GHz | at least 0 | -1.12 / -1.22% | -5.14 / +1.20% | +1.56 / -2.79% | +2.55 / -3.43% | lane |
-| Coverage low / high margin, 10.5 GHz | at least 0 | +1.26 / -3.47% | -2.00 / -4.04% | +2.89 / -2.24% | +4.44 / -2.85% | lane |
-| Steepest over mean step k, 8.5 / 10.5 GHz | at most 1.5 | 1.28 / 1.22 | 1.31 / 1.25 | 1.28 / 1.20 | 1.30 / 1.23 | lane |
-| Largest step within 45 deg, stand-in, 8.5 / 10.5 GHz | at most 15 deg | 4.0 / 4.0 deg | 3.6 / 3.6 deg | 3.6 / 4.3 deg | 3.8 / 4.7 deg | lane |
-| Codes around +-60 deg apart, stand-in, 10.5 GHz | at most 9 deg | 3.2 deg | 2.6 deg | 3.9 deg | 4.1 deg | lane |
-| Locked at the 0 deg code, 8.5 / 10.5 GHz (drift over the last 5 ns) | locked, under 1 deg | yes / yes (0.09 / 0.05 deg) | yes / yes (0.14 / 0.08 deg) | yes / yes (0.20 / 0.13 deg) | yes / yes (0.06 / 0.04 deg) | lane |
-| Swing at the latch, worst range | at least 400 mV | 1000 mV | 1007 mV | 956 mV | 968 mV | lane |
-| Power | at most 14 mW at tt | 11.9 mW | | | | lane |
-| Start-up time / amplitude, injection off | at most 20 ns / at least 400 mV | 3.39 ns / 670 mV | 3.06 ns / 664 mV | 4.57 ns / 570 mV | 3.87 ns / 656 mV | startup |
-| DAC settling to 0.2 LSB, worst step | at most 3 ns | 4.96 ns | 15.99 ns | 8.51 ns | 2.83 ns | dac |
-| DAC settling, full-scale steps alone | | 3.33 ns | 4.34 ns | 4.24 ns | 2.69 ns | dac |
-| DAC overshoot, full-scale steps | at most 10% | 0.01% | 0.01% | 0.01% | 0.01% | dac |
-| Output buffer swing into 30 fF, 8.5 / 10.5 GHz | at least 600 mV | 816 / 755 mV | 845 / 776 mV | 746 / 680 mV | 748 / 697 mV | outbuf |
+| fL/f0, 8.5 / 10.5 GHz | at least 2.5% | 7.19 / 9.06% | 7.29 / 8.91% | 5.33 / 6.29% | 6.42 / 8.20% | extracted (lane) |
+| Iinj/Iosc, 8.5 / 10.5 GHz | at least 0.65 | 0.98 / 1.06 | 1.02 / 1.11 | 0.82 / 0.92 | 0.88 / 0.97 | extracted (lane) |
+| Coverage low / high, 8.5 GHz | at least 0 | -1.86 / -1.88% | -5.02 / +1.45% | +1.30 / -2.93% | +1.56 / -4.37% | extracted (lane) |
+| Coverage low / high, 10.5 GHz | at least 0 | +0.63 / -4.31% | -0.73 / -2.99% | +2.74 / -2.60% | +2.70 / -4.77% | extracted (lane) |
+| Steepest over mean step, 8.5 / 10.5 GHz | at most 1.5 | 1.26 / 1.20 | 1.29 / 1.23 | 1.26 / 1.19 | 1.28 / 1.21 | extracted (lane) |
+| Model f0 against the locked bench, worse range | at most 0.01 fL | 0.0025 | 0.0003 | 0.0014 | 0.0023 | model |
+| Model fL against the locked bench, worse range | at most 2% | 0.79% | 0.13% | 0.61% | 0.72% | model |
+| DAC settling to 0.2 LSB, worst step | at most 3 ns | 4.96 ns | 15.99 ns | 8.51 ns | 2.83 ns | extracted (dac) |
+| Output buffer swing, 8.5 / 10.5 GHz | at least 600 mV | 816 / 755 mV | 845 / 776 mV | 746 / 680 mV | 748 / 697 mV | schematic (outbuf) |
 
-The lane-to-lane offset from the same run (offset bench, one whole lane a sample, 30 fixed-seed samples a temperature at tt, root two times one lane's spread) is 1.30 to 1.31 deg sigma in the 10.5 GHz range and 1.04 to 1.10 deg in the 8.5 GHz range over -20, 27 and 85 C, against at most 4 deg (and the stretch row's 2 deg). Of the 10.5 GHz figure, tune (bias chain, DAC and follower) gives 0.38 to 0.39 deg, the core's own f0 1.15 to 1.25 deg and the injection strength 0.04 to 0.11 deg. The nominal runs put the offset bench's constant codes on the codes nearest zero detuning at all three temperatures.
+The model puts the 8.5 GHz range's zero detuning at code 30.8 at tt, 11.6 at ss_cold, 46.5 at ss_hot and 49.5 at ff_hot, so at three corners its locked run is cut by code 0 or 63 short of 60 deg on one side. The model meets the lane within 3.6 deg at every 0 deg code and within 4.6 deg at every code at ff_hot, but where Iinj/Iosc is 1 or more (tt and ss_cold) the lane leads at its +60 deg codes by far more (107 deg at code 63 of the 8.5 GHz range at tt, where the model puts 57 deg). In the 8.5 GHz range at tt the lane's phase runs from -67 deg at code 0 to +107 deg at code 63 against its 0 deg code, both locked; the codes between were not run on transistors.
 
-The core's share is split by device group with `make shares`, whose method and checks are in the note "Offset shares of the core's device groups". Its figures are not sampled: the free-running f0 of the offset bench's deck, with the DAC cut to its output stage, is moved by every mismatch parameter of the kit in turn, and each group's sensitivities times the kit's sigmas add in quadrature. The run below was made on commit 91775a6 at tt and 27 C, at the offset bench's typical codes.
+Of the offset sigma in the 10.5 GHz range, tune (bias chain, DAC and follower) gives 0.38 to 0.39 deg, the core's own f0 1.15 to 1.25 deg and the injection strength 0.04 to 0.11 deg over -20, 27 and 85 C. `make shares` splits the core's share by device group from the f0 sensitivities at tt, 27 C (run on commit 91775a6, before the DAC's output stage became a cell of its own, and not run since). Its method and checks are in the note "Offset shares of the core's device groups".
 
 | Group | Share, 10.5 GHz range | Share, 8.5 GHz range |
 |---|---|---|
@@ -59,17 +69,9 @@ The core's share is split by device group with `make shares`, whose method and c
 | Input buffer | 0.00 deg | 0.00 deg |
 | Every group, in quadrature | 1.24 deg | 1.15 deg |
 
-At 10.5 GHz the sum of every group lies within the offset bench's core share of 1.15 to 1.25 deg, while the four groups of the drawn cells alone fall 0.13 to 0.23 deg short of it. A 200-seed Monte Carlo run of the same deck gave 11% (10.5 GHz) and 7% (8.5 GHz) less than the sums, about 2 and 1.3 times its own standard error of 5%. The largest part is the length draw of the 0.13 um cross-coupled pair, which the kit makes once for each instance whatever its width.
-
-The span and step of the stand-in (the block figures through equation 2.15) say where the model's rows will land, but they gate nothing. The coverage margins are negative wherever the locking range is large, because the top or bottom codes then lie inside lock. The stand-in's +-60 deg codes are locked in both ranges only at ff_hot: its -60 deg codes land near -35 deg at tt, the DAC settles slowly between middle codes at ss_cold, and at several corners the +60 deg code is code 63 or lies beyond the lock edge (doc/failures.rst).
-
-### Block benches on the schematic
-
-Before the drawn cells lost their estimated wire loads, each block bench was run on its own with `make bench BENCH=... CORNER=...`: the output buffer gave 786 / 727 mV (tt), 804 / 739 mV (ss_cold), 701 / 639 mV (ss_hot) and 730 / 680 mV (ff_hot) peak-to-peak differential into 30 fF in the 8.5 / 10.5 GHz ranges, against at least 600 mV, and the locked bench gave fL/f0 of 4.6 to 8.1% and Iinj/Iosc of 0.74 to 0.92 over the four corners.
-
 ### Crossed corners (schematic)
 
-`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow (crossings/segloc_crossings.toml), outside CI. The run below was made on the schematic with estimated wire loads, on this tree's cells (the core with its bank holds) and with the dac bench's steps across the row boundaries.
+`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow (crossings/segloc_crossings.toml), outside CI. The run below was made at commit a748bc8 on the schematic with estimated wire loads, with the core's bank holds and the dac bench's steps across the row boundaries, before the model and the locked bench's tune levels; it was not repeated on this tree.
 
 | Crossing | Process, vdd, temp, res, cap | Start-up (ns, mV) | DAC settling, worst step | fL/f0 8.5 / 10.5 GHz | Iinj/Iosc 8.5 / 10.5 GHz | Outbuf swing 8.5 / 10.5 GHz |
 |---|---|---|---|---|---|---|
@@ -80,11 +82,11 @@ Before the drawn cells lost their estimated wire loads, each block bench was run
 | ff_swapped | ff, 1.26 V, 85 C, wcs, bcs | 3.46, 640 | 3.12 ns | 5.52 / 6.46% | 0.86 / 0.94 | 816 / 757 mV |
 | tt_swapped | tt, 1.2 V, 27 C, wcs, bcs | 3.21, 652 | 5.06 ns | 6.49 / 8.19% | 0.91 / 0.96 | 858 / 791 mV |
 
-Every block works at every crossing, and every row holds but dac_settling, which misses at all six (3.12 to 8.38 ns) as it does at the corners of the limits file (pending). The slow crossings' worst DAC steps are those across the row boundaries. Iinj/Iosc reaches 1.04 at ss, -20 C and 1.26 V, where every detuning locks in equation 2.15 (the stand-in handles it), and the smallest margins are at ss with the passive corners swapped (Iinj/Iosc 0.69 against 0.65, outbuf swing 630 mV against 600 mV).
+Every block works at every crossing, and every row holds but dac_settling, which misses at all six (3.12 to 8.38 ns) as it does at the corners of the limits file (pending). The slow crossings' worst DAC steps are those across the row boundaries. Iinj/Iosc reaches 1.04 at ss, -20 C and 1.26 V, where every detuning locks in equation 2.15, and the smallest margins are at ss with the passive corners swapped (Iinj/Iosc 0.69 against 0.65, outbuf swing 630 mV against 600 mV).
 
 ### Calibration logic (Icarus)
 
-`signoff sim signoff/segloc.toml calbench` ran the search (rtl/segloc_cal.sv) against 200 random lanes of the bench's lane model and 11 named cases, and then the reset test. 99% of the lanes ended within one code of the centre of their locked run plus the offset, against at least 95% (row cal_centred). The two misses ended 1.5 codes off, one where two codes at the run's end fell within the latch's aperture and one where a code just past the lock edge read as locked while a code at the other end fell within the aperture. Every named case passed (row cal_cases), and no output bit was X or Z after reset in 67633 checks (row cal_reset). With holes of one code bridged instead of two (tests/faults/cal_bridge_one.patch, run on a copy of the tree) the same lanes gave 87%, because 25 of them hold a two-code hole inside the run.
+The clean-clone run at 2271dbd gave the same figures as this section's own `signoff sim signoff/segloc.toml calbench` run, which ran the search (rtl/segloc_cal.sv) against 200 random lanes of the bench's lane model and 11 named cases, and then the reset test. 99% of the lanes ended within one code of the centre of their locked run plus the offset, against at least 95% (row cal_centred). The two misses ended 1.5 codes off, one where two codes at the run's end fell within the latch's aperture and one where a code just past the lock edge read as locked while a code at the other end fell within the aperture. Every named case passed (row cal_cases), and no output bit was X or Z after reset in 67633 checks (row cal_reset). With holes of one code bridged instead of two (tests/faults/cal_bridge_one.patch, run on a copy of the tree) the same lanes gave 87%, because 25 of them hold a two-code hole inside the run.
 
 A run over 1000 other seeds gave 99.1% with the 512-cycle window and 99.6% with a 1024-cycle window, which doubles the search time. Seven of the nine misses at 512 cycles held an unlocked code 3 codes outside the run whose beat lies within 1 MHz of a multiple of 250 MHz, which the two-code bridging joins to the run, and the other two held a hole of three codes within the aperture.
 
@@ -94,16 +96,17 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make lane` | draws and extracts the core, then runs the whole lane at the typical corner and prints its phase at the stand-in's -60, 0, +30 and +60 deg codes in both ranges, with the tuning and locking budgets of its block benches |
+| `make lane` | draws and extracts the core, compiles the model, then runs the lane bench at the typical corner: its block benches, the model's phase at every code of both ranges, and the whole lane's phase at the model's -60, 0, +30 and +60 deg codes, with the tuning and locking budgets of its block benches |
 | `make test` | runs the measurement tests (pytest), builds the layout and its extraction, then `signoff run` on signoff/segloc.toml and signoff/segloc_core.toml, then prints signoff/pending |
 | `make bench BENCH=startup CORNER=ss_hot` | any one bench at one corner |
-| `make halving` | the lane and the core's f0 at the lane's time step and at half of it (tt, 10.5 GHz range) |
+| `make halving` | the lane's stepped run and the core's f0 at the lane's time step and at half of it (tt, 10.5 GHz range) |
+| `make datasheet` | the phase-versus-code tables and plots of doc/datasheet.rst from the last sign-off run, and the layout picture |
 | `make shares` | the split of the offset's core share by device group, from f0 sensitivities at tt (outside CI) |
 | `make crossings` | the shortest bench of each block at the crossed corners |
 | `make flow` | routes the calibration logic through the stock OpenROAD flow and prints its worst setup and hold slack and its routing and antenna violations |
 | `make calbench` | the calibration search against 200 random lanes and the named cases, and its reset test, in Icarus |
 
-The Python packages are numpy, scipy and pytest (requirements.txt), which `make` installs in build/venv. The calibration bench needs Icarus Verilog (iverilog and vvp).
+The Python packages are numpy, scipy and pytest (requirements.txt), which `make` installs in build/venv, and matplotlib for `make datasheet` (doc/requirements.txt). The model needs OpenVAF, the calibration bench Icarus Verilog (iverilog and vvp), and the flow Yosys and OpenROAD.
 
 ## Pins
 
@@ -131,6 +134,12 @@ The locking range spreads about 1.8 times over the corners, because the injected
 ### Tuning DAC
 
 The DAC is a uniform rppd string whose range set points are resistor ratios of vdd, a row and column selection of its 64 taps with two switches in series (one-hot decodes of the lower and upper three bits), and an 80 um2 NMOS follower onto tune with a 200 uA mirror sink. At tt the windows are 0.08 to 0.80 V (8.5 GHz range) and 0.08 to 0.75 V (10.5 GHz range).
+
+### Model
+
+model/segloc_ilo.va models the locked tank for OpenVAF: the coil and the code's tank capacitance with a parallel loss, a tanh pair, and an injection transconductor made of two buffer poles, a tanh steering stage, the fold node's pole and the common-gate device's capacitance on the tank. It uses only continuous-time terms, so in transient it settles where the tank's own equation puts it at any injection ratio, not on the weak-injection arcsine. The Makefile compiles it into build/model, and signoff loads it into every simulation.
+
+segloc/model.py fits it at each corner to that corner's block benches. The locked bench's free-running and locked runs (0.15 fL either side of f0) give fL, Iinj/Iosc, the swing and the tank's phase at zero detuning, and the model runs the same protocol through the same measurement code while its loss, currents and buffer pole are adjusted, until its f0 is within 0.004 fL and its fL within 0.8% of the transistors'. The locked tank swings more than the free-running one and its varactors follow the swing, so the locked bench also locks the tank at its free-running f0 at five tune levels. Each level's phase gives the locked tank's shift of f0 against the first level, and the model's tank capacitance per code is set from the free-running f0 (DAC bench and core_tune bench) less that shift. All 64 codes of a range then run side by side through the model for 60 ns, reference at the range centre, with the lane's lock test over the last 5 ns, and a run at zero detuning gives the phase that span, step and the chosen codes are measured from. The output buffer's phase, which the model adds when it is compared with the lane at the pins, comes from the locked bench's outputs with their latch loads.
 
 ### Drawn core
 
@@ -160,11 +169,12 @@ In reset the outputs are code 0, busy high, done and fail low. The parameters ar
 
 ## Verification
 
-`make test` is what CI runs. The measurement code (segloc/phase.py, segloc/locking.py, segloc/injection.py, segloc/settling.py, segloc/probes.py, segloc/fingers.py and segloc/sim.py) has its own pytest suite of signals with known answers. `signoff run signoff/segloc.toml` then runs every bench at the corners of the specification (tt, ss_cold, ss_hot and ff_hot), and 30 fixed-seed mismatch samples at -20, 27 and 85 C for the offset rows.
+`make test` is what CI runs. The measurement code (segloc/phase.py, segloc/locking.py, segloc/injection.py, segloc/model.py, segloc/blocks.py, segloc/settling.py, segloc/probes.py, segloc/fingers.py, segloc/shares.py, segloc/flowreports.py, segloc/icarus.py and segloc/sim.py) has its own pytest suite of signals with known answers. `signoff run signoff/segloc.toml` then runs every bench at the corners of the specification (tt, ss_cold, ss_hot and ff_hot), and 30 fixed-seed mismatch samples at -20, 27 and 85 C for the offset rows.
 
 | Bench | Kind | What it runs | Corners |
 |---|---|---|---|
-| lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the stand-in's codes through equation 2.15, then the whole lane started at the stand-in's 0 deg code from its operating point by the reference alone and stepped to its +30, +60 and -60 deg codes (10, 15, 9 and 10 ns), one 44 ns transient a range at a 1 ps step with both ranges side by side | all four |
+| lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the model fitted to them and run at every code of both ranges, then the whole lane in three transients a range at the model's codes, each started from its operating point by the reference alone: 0 then +30 deg (10 and 15 ns, the re-lock), +30 then +60 deg (10 and 11 ns, the re-lock's final phase), and -60 deg (10 ns), at a 1 ps step | all four |
+| model | command, benches/model.py | the same block benches, the model's fit to them, and all 64 codes of both ranges through the model, 60 ns a code, reference at the range centre | all four |
 | startup | deck | the whole lane free-running with the reference at DC, codes 0 and 63, both ranges, from a 1 mV kick, 15 ns | all four |
 | dac | deck and post script | code steps both ways onto the core's varactors, 0 to 63 and across three row boundaries (12 to 20, 20 to 28, 28 to 36) | all four |
 | offset | command, benches/offset.py | one whole lane a sample: free-running f0 with its own DAC and follower, then the injection strength at the tank once the reference starts, through equation 2.15 at the typical code nearest zero phase | tt, 30 samples at three temperatures, and a nominal run at each |
@@ -172,11 +182,9 @@ In reset the outputs are code 0, busy high, done and fail low. The parameters ar
 | outbuf, inbuf | deck | buffer swing, gain and phase with their real loads | all four |
 | core_drawn | deck, signoff/segloc_core.toml | the drawn core with its coil, free-running | tt, ss_hot, ff_hot |
 | flow | command, benches/flow.py | flow/run.sh, OpenROAD-flow-scripts from synthesis to a routed and filled block, then the worst slack of each corner and the detailed router's DRC and antenna counts from the final reports | the standard cells' slow and fast Liberty, once |
-
-The flow bench runs OpenROAD-flow-scripts (platform ihp-sg13g2) on rtl/segloc_cal.sv with flow/config.mk and flow/segloc_cal.sdc, in a work folder under the bench's own output folder. It repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% derates early and late on cells and nets. The static pins are timed against clk with a quarter period of outside delay. Sample and the release of rst_n are asynchronous and land on the first flop of their own two-flop synchronisers, so they have no hold check and only a bound of half a period on their wires. The bench fails when the flow fails, when a report is missing or unreadable, or when the flow's own worst slack disagrees with its per-corner report.
 | calbench | command, benches/calbench.py | the calibration search in Icarus against 200 random lanes of a lane model (seeds in tests/cases/cal_seeds.txt) and 11 named cases, and the reset test with unknown and random inputs during reset | none |
 
-Until the Verilog-A model exists, the lane bench places its codes with a stand-in, which puts the block figures of its own corner (DAC output per code, f0 against tune, the locked fL and Iinj/Iosc) through equation 2.15. Its code-dependent figures are printed under names of their own (locked_pm60_est, apart_pm60_est_deg, relock_est_ns, standin_error_est_deg) for rows that gate nothing, and the specification's rows locked_pm60, apart_pm60, relock and model_error stay on the pending list until the model chooses the codes.
+The flow bench runs OpenROAD-flow-scripts (platform ihp-sg13g2) on rtl/segloc_cal.sv with flow/config.mk and flow/segloc_cal.sdc, in a work folder under the bench's own output folder. It repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% derates early and late on cells and nets. The static pins are timed against clk with a quarter period of outside delay. Sample and the release of rst_n are asynchronous and land on the first flop of their own two-flop synchronisers, so they have no hold check and only a bound of half a period on their wires. The bench fails when the flow fails, when a report is missing or unreadable, or when the flow's own worst slack disagrees with its per-corner report.
 
 The calibration bench's lane model (benches/calbench/segloc_lane_model.sv) gives the latch sample as a function of time. A lane draws its range (8.5 or 10.5 GHz), an f0 curve over the 64 codes of 12 to 16% of fref end to end with a steepest over mean step of up to 1.5, the code of zero detuning 31.5 +- 4, fL/f0 of 2.5 to 10%, Iinj/Iosc of 0.6 to 0.95, a latch phase of 0 to 360 deg and an aperture of 2 to 8 deg. A code within the lock edge of equation 2.15 holds the locked phase, which the latch turns into a steady level, or a random one within the aperture. An unlocked code slips by Adler's beat, sqrt(d^2 - e^2) for a detuning d and lock edge e, with the phase lingering where the injection pulls hardest. The model is evaluated just before each clock edge, so aliasing comes from the sampling itself, and every code change draws a settling time of up to 26 ns with a random sample. Draws whose locked run reaches code 0, 1, 62 or 63 are drawn again, so the lanes kept have fL/f0 of 2.5 to 5.3% and Iinj/Iosc up to 0.92 (about one draw in seven is kept), with locked runs of 22 to 60 codes. The transistor lane, with fL/f0 of 5.2 to 10.2% and Iinj/Iosc of 0.81 to 1.16, locks past code 0 or 63 wherever a coverage row misses, and there the search raises fail. A lane passes when the search ends with fail low within one code of the centre of its true locked run plus the offset, saturated. The named cases are a sample stuck low and stuck high, a dead oscillator, no lock, no lock with one code aliased to DC, a late reference with a restart, a restart in the middle of a search, offsets of -32 and +31 that saturate, and locked runs that reach code 0 and code 63.
 
