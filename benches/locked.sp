@@ -73,7 +73,7 @@ foreach r 1 0
     alterparam refamp=0
     alterparam fref=10e9
     reset
-    tran 1p 7n 0 1p
+    tran 1p 8n 0 1p
     let vd = v(tank_p) - v(tank_n)
     meas tran tfirst when vd=0 rise=15
     meas tran tlast when vd=0 rise=50
