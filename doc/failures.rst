@@ -755,3 +755,8 @@ The model takes f0 per code, fL, Iinj/Iosc, the tank's phase at zero detuning an
 5. Five tune levels, near 0.06, 0.2, 0.35, 0.5 and 0.78 V at tt, covering the codes' window, through a monotone cubic. The top level has since moved to the follower's gate at vdd (about 0.84 V at tt), because at ss_cold code 63 lay 0.06 V above the old one. With the locked runs cut from 16 to 10 ns, the 8.5 GHz range failed the lock test below f0 at tt (1.27 deg of drift, still settling), as before (section on the locked bench shortened too far), so they are 14 ns from the tank's initial condition. At tt the errors were 3.7, 2.3 and 11.7 deg (10.5 GHz range) and 10.5, 0.6 and 49.6 deg (8.5 GHz range); at ss_cold 9.6, 1.7 and 65.0 deg and 5.6, 2.0 and 43.9 deg.
 
 The model now meets the lane within 2.5 deg at the 0 deg codes at both corners, but not at the ends. The lane leads at its +60 deg codes by 104 to 107 deg in the 8.5 GHz range and by more at ss_cold in the 10.5 GHz range, where the model, fitted 0.15 fL either side of f0, puts 60 deg. With Iinj/Iosc near 1, equation 2.15 gives that much phase only at a detuning the model does not see there, and the transistors' phase is not symmetric about zero detuning: the errors at -60 deg are a fifth of those at +60 deg. The common-gate devices' drains are the tank nodes, so a device whose tank node swings low near its current peak leaves saturation and injects less, which depends on the tank's phase against the injection. The next attempts are to fit the model from locked runs near 0.6 fL either side, where the +-60 deg codes lie, and to give the model's injected current a dependence on its receiving tank node's voltage. The row model_error stays on the pending list, with apart_pm60, which follows it.
+
+Model fault stopped its bench instead of failing a row
+------------------------------------------------------
+
+The first planted coil fault gave each coil half the whole differential 2.4 nH. In the clean-clone run at 2271dbd the model bench then stopped at every corner, because the core_tune bench's free-running f0 fell to about 5.6 GHz at its lowest tune, below what its 6 ns runs can count 40 cycles of, so no span was measured and the fault was not caught. The fault now gives each half 1.35 nH, f0 about 6% lower, which the benches still measure; the locked bench's free runs went from 7 to 8 ns for margin at the lowest f0. On a patched copy the model bench at ff_hot gave a span of 70.7 deg in the 10.5 GHz range, against 120.

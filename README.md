@@ -188,6 +188,8 @@ The flow bench runs OpenROAD-flow-scripts (platform ihp-sg13g2) on rtl/segloc_ca
 
 The calibration bench's lane model (benches/calbench/segloc_lane_model.sv) gives the latch sample as a function of time. A lane draws its range (8.5 or 10.5 GHz), an f0 curve over the 64 codes of 12 to 16% of fref end to end with a steepest over mean step of up to 1.5, the code of zero detuning 31.5 +- 4, fL/f0 of 2.5 to 10%, Iinj/Iosc of 0.6 to 0.95, a latch phase of 0 to 360 deg and an aperture of 2 to 8 deg. A code within the lock edge of equation 2.15 holds the locked phase, which the latch turns into a steady level, or a random one within the aperture. An unlocked code slips by Adler's beat, sqrt(d^2 - e^2) for a detuning d and lock edge e, with the phase lingering where the injection pulls hardest. The model is evaluated just before each clock edge, so aliasing comes from the sampling itself, and every code change draws a settling time of up to 26 ns with a random sample. Draws whose locked run reaches code 0, 1, 62 or 63 are drawn again, so the lanes kept have fL/f0 of 2.5 to 5.3% and Iinj/Iosc up to 0.92 (about one draw in seven is kept), with locked runs of 22 to 60 codes. The transistor lane, with fL/f0 of 5.2 to 10.2% and Iinj/Iosc of 0.81 to 1.16, locks past code 0 or 63 wherever a coverage row misses, and there the search raises fail. A lane passes when the search ends with fail low within one code of the centre of its true locked run plus the offset, saturated. The named cases are a sample stuck low and stuck high, a dead oscillator, no lock, no lock with one code aliased to DC, a late reference with a restart, a restart in the middle of a search, offsets of -32 and +31 that saturate, and locked runs that reach code 0 and code 63.
 
+Four planted faults, each a patch that `signoff run` applies to a copy of the tree, check that the rows catch a designer's slip: the output buffer's loads drawn twice as wide (tests/faults/outbuf_loads_wide.patch, row outbuf_swing_10g5), each coil half given 1.35 nH instead of 1.2 nH (tests/faults/coil_halves_long.patch, the model bench's row span_10g5), holes of one code bridged instead of two in the calibration search (tests/faults/cal_bridge_one.patch, row cal_centred), and the pair's top row left uncrossed in the drawn core (tests/faults/pair_gates_uncrossed.patch, the core's LVS). The coil fault first gave each half the whole 2.4 nH, which moved f0 out of the core_tune bench's measurement window, so the bench stopped instead of measuring a span; at 1.35 nH a run of the model bench at ff_hot on a patched copy gave a span of 70.7 deg in the 10.5 GHz range against 120.
+
 Every bench that measures a frequency or a phase integrates trapezoidally. `make halving` runs the lane's 10.5 GHz transient at 1 and 0.5 ps, and the core_tune bench at 1 and 0.5 ps, at tt on the extracted core. Its run on this tree's cells (lane codes in the order -60, 0, +30 and +60 deg with the tank started from an initial condition, the lane bench's order before its last change) moved the lane's phase at the +30, +60 and -60 deg codes relative to the 0 deg code by 0.05, 0.35 and 0.01 deg, against 0.5 deg, and the core's free-running f0 by at most 0.0032 fL (8.5 GHz range) and 0.0041 fL (10.5 GHz range), against 0.02 fL, so the 1 ps step stands. The offset bench runs at 3 ps, because only differences between samples enter its sigma; the integration error (about 0.33% of f0 at 10.5 GHz) moves every sample alike and is taken up by the typical codes of its nominal runs.
 
 ### Run time
