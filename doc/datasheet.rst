@@ -53,7 +53,7 @@ Three views of the lane are reported, and every figure below names its view and 
 Model view
 ----------
 
-The model bench fits the model at each corner to that corner's block benches and runs all 64 codes of both ranges through it, reference at the range centre. The figures below come from the clean-clone run of ``.ci/run`` at commit 2271dbd (``signoff run signoff/segloc.toml``, model bench, extracted core). Span is taken across the run of locked codes around zero detuning, and step is the largest between adjacent codes either of which lies within 45 deg of zero detuning.
+The model bench fits the model at each corner to that corner's block benches and runs all 64 codes of both ranges through it, reference at the range centre. The figures below come from the clean-clone run of ``.ci/run`` at commit 2271dbd (``signoff run signoff/segloc.toml``, model bench, extracted core). Span is taken across the run of locked codes around zero detuning, and step is the largest between adjacent codes either of which lies within 45 deg of zero detuning. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
 
 =========================================  ===========  ========  ========  ========  ========
 Figure                                     Limit        tt        ss_cold   ss_hot    ff_hot
@@ -108,7 +108,7 @@ ss_hot    3.1, 1.9, 8.2             2.4, 3.6, 13.9
 ff_hot    4.5, 0.0, 1.0             3.8, 1.6, 0.9
 ========  ========================  ========================
 
-The model meets the lane within 3.6 deg at every 0 deg code and within 4.6 deg everywhere at ff_hot, but misses at the +60 deg codes where Iinj/Iosc is near or above 1 (tt and ss_cold). There the lane leads by far more than equation 2.15 gives for the model's detuning (107 deg at code 63 of the 8.5 GHz range at tt, where the model puts 57 deg), and its phase is not symmetric about zero detuning. The model, fitted from locked runs 0.15 fL either side of f0, does not carry that. The attempts are recorded in the design failures.
+The model meets the lane within 3.7 deg at every 0 deg code and within 4.8 deg everywhere at ff_hot, but misses at the +60 deg codes where Iinj/Iosc is near or above 1 (tt and ss_cold). There the lane leads by far more than equation 2.15 gives for the model's detuning (107 deg at code 63 of the 8.5 GHz range at tt, where the model puts 57 deg), and its phase is not symmetric about zero detuning. The model, fitted from locked runs 0.15 fL either side of f0, does not carry that. The attempts are recorded in the design failures.
 
 .. image:: relock.png
 

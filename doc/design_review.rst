@@ -116,7 +116,7 @@ The lane plan was reviewed against the specification before design work, and aga
      - gear2 shifts an oscillator's f0 by about (w h)^2 / 3. The 2 ps gear block benches read f0 0.55% low and the stand-in's codes landed 10 to 25 deg off in the lane.
      - serious
      - Every bench that measures a frequency or phase integrates trapezoidally: the lane and the block benches at 1 ps, the offset bench at 3 ps because it uses only differences between samples. ``make halving`` reruns the lane and the core's f0 at half the step.
-     - make halving at tt on the extracted core: the lane's phase at each code relative to the 0 deg code moved at most 0.35 deg and the core's f0 at most 0.0041 fL (README).
+     - make halving at tt on the extracted core at commit 7a7afc7: the lane's phase at the pins at the model's 0 and +30 deg codes moved by 0.33 and 0.48 deg and the core's f0 by at most 0.0037 fL (README).
    * - L3
      - Six transmission gates in series at taps of 0.43 to 1.03 V gave a time constant near 1 ns, 4.3 ns up and 6.7 ns down at tt, and the DAC netlist came from a generator.
      - serious

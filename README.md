@@ -19,7 +19,7 @@ Every block is transistors, the core and injector are drawn (DRC clean, LVS matc
 
 ## Results
 
-Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. Unless stated, figures come from the clean-clone run of `.ci/run` at commit 2271dbd, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on the one row that was not yet on the pending list (span_8g5), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic.
+Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. Unless stated, figures come from the clean-clone run of `.ci/run` at commit 2271dbd, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on the one row that was not yet on the pending list (span_8g5), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
 
 | Row (specification) | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The offset row is specified on the schematic. Its bench simulates the extracted 
 | DAC settling to 0.2 LSB, worst step | at most 3 ns | 4.96 ns | 15.99 ns | 8.51 ns | 2.83 ns | extracted (dac) |
 | Output buffer swing, 8.5 / 10.5 GHz | at least 600 mV | 816 / 755 mV | 845 / 776 mV | 746 / 680 mV | 748 / 697 mV | schematic (outbuf) |
 
-The model puts the 8.5 GHz range's zero detuning at code 30.8 at tt, 11.6 at ss_cold, 46.5 at ss_hot and 49.5 at ff_hot, so at three corners its locked run is cut by code 0 or 63 short of 60 deg on one side. The model meets the lane within 3.6 deg at every 0 deg code and within 4.6 deg at every code at ff_hot, but where Iinj/Iosc is 1 or more (tt and ss_cold) the lane leads at its +60 deg codes by far more (107 deg at code 63 of the 8.5 GHz range at tt, where the model puts 57 deg). In the 8.5 GHz range at tt the lane's phase runs from -67 deg at code 0 to +107 deg at code 63 against its 0 deg code, both locked; the codes between were not run on transistors.
+The model puts the 8.5 GHz range's zero detuning at code 30.8 at tt, 11.6 at ss_cold, 46.5 at ss_hot and 49.5 at ff_hot, so at three corners its locked run is cut by code 0 or 63 short of 60 deg on one side. The model meets the lane within 3.7 deg at every 0 deg code and within 4.8 deg at every code at ff_hot, but where Iinj/Iosc is 1 or more (tt and ss_cold) the lane leads at its +60 deg codes by far more (107 deg at code 63 of the 8.5 GHz range at tt, where the model puts 57 deg). In the 8.5 GHz range at tt the lane's phase runs from -67 deg at code 0 to +107 deg at code 63 against its 0 deg code, both locked; the codes between were not run on transistors.
 
 Of the offset sigma in the 10.5 GHz range, tune (bias chain, DAC and follower) gives 0.38 to 0.39 deg, the core's own f0 1.15 to 1.25 deg and the injection strength 0.04 to 0.11 deg over -20, 27 and 85 C. `make shares` splits the core's share by device group from the f0 sensitivities at tt, 27 C (run on commit 91775a6, before the DAC's output stage became a cell of its own, and not run since). Its method and checks are in the note "Offset shares of the core's device groups".
 
@@ -190,21 +190,19 @@ The calibration bench's lane model (benches/calbench/segloc_lane_model.sv) gives
 
 Four planted faults, each a patch that `signoff run` applies to a copy of the tree, check that the rows catch a designer's slip: the output buffer's loads drawn twice as wide (tests/faults/outbuf_loads_wide.patch, row outbuf_swing_10g5), each coil half given 1.35 nH instead of 1.2 nH (tests/faults/coil_halves_long.patch, the model bench's row span_10g5), holes of one code bridged instead of two in the calibration search (tests/faults/cal_bridge_one.patch, row cal_centred), and the pair's top row left uncrossed in the drawn core (tests/faults/pair_gates_uncrossed.patch, the core's LVS). The coil fault first gave each half the whole 2.4 nH, which moved f0 out of the core_tune bench's measurement window, so the bench stopped instead of measuring a span; at 1.35 nH a run of the model bench at ff_hot on a patched copy gave a span of 70.7 deg in the 10.5 GHz range against 120.
 
-Every bench that measures a frequency or a phase integrates trapezoidally. `make halving` runs the lane's 10.5 GHz transient at 1 and 0.5 ps, and the core_tune bench at 1 and 0.5 ps, at tt on the extracted core. Its run on this tree's cells (lane codes in the order -60, 0, +30 and +60 deg with the tank started from an initial condition, the lane bench's order before its last change) moved the lane's phase at the +30, +60 and -60 deg codes relative to the 0 deg code by 0.05, 0.35 and 0.01 deg, against 0.5 deg, and the core's free-running f0 by at most 0.0032 fL (8.5 GHz range) and 0.0041 fL (10.5 GHz range), against 0.02 fL, so the 1 ps step stands. The offset bench runs at 3 ps, because only differences between samples enter its sigma; the integration error (about 0.33% of f0 at 10.5 GHz) moves every sample alike and is taken up by the typical codes of its nominal runs.
+Every bench that measures a frequency or a phase integrates trapezoidally. `make halving` runs the lane's stepped 10.5 GHz transient (the 0 and +30 deg codes of the model) at 1 and 0.5 ps, and the core_tune bench at 1 and 0.5 ps, at tt on the extracted core. Its run at commit 7a7afc7 (48 minutes of wall time on a machine shared with a clean-clone run) moved the lane's phase at the pins by 0.33 deg at the 0 deg code and 0.48 deg at the +30 deg code, against 0.5 deg, and the core's free-running f0 by at most 0.0029 fL (8.5 GHz range) and 0.0037 fL (10.5 GHz range), against 0.02 fL, so the 1 ps step stands, with little margin on the lane's phase. The offset bench runs at 3 ps, because only differences between samples enter its sigma; the integration error (about 0.33% of f0 at 10.5 GHz) moves every sample alike and is taken up by the typical codes of its nominal runs.
 
 ### Run time
 
-The clean-clone run above took 1771 s of wall time for `make test` on an 8-core machine with an empty HOME, and 229.5 CPU minutes (user and system time of every process that `.ci/run` waited for). The command benches print the CPU minutes of their own simulator runs. The deck benches print none, so the table gives the wall time of each of their single-threaded ngspice runs in that loaded run, which is more than their CPU time, and their CPU time together is the total less the two command benches.
+The clean-clone run at 2271dbd took 3716 s of wall time for `make test` on an 8-core machine with an empty HOME, and 441.8 CPU minutes (user and system time of every process that `.ci/run` waited for); for its first 17 minutes a `make halving` run shared the machine. The command benches print the CPU minutes of their own simulator runs:
 
-| Bench | Time in that run |
+| Bench | CPU minutes in that run |
 |---|---|
-| lane, four corners | 99.5 CPU minutes (24.2 to 25.8 a corner) |
-| offset, 90 samples and 3 nominal runs | 94.4 CPU minutes (about 1 a sample) |
-| startup, dac, inbuf, outbuf, the drawn core's configuration, layout, extraction and pytest | 35.6 CPU minutes together |
-| startup, each corner | 8.2 to 8.7 minutes of wall time |
-| dac, each corner | 4.5 to 5.3 minutes of wall time |
-| inbuf and outbuf, each corner | under 0.4 minutes of wall time |
+| lane, four corners | 169.3 (42.1 to 42.8 a corner) |
+| model, four corners | 72.5 (18.0 to 18.5 a corner) |
+| offset, 90 samples and 3 nominal runs | 96.0 |
+| flow | 4.4 |
+| calbench | 0.9 |
+| startup, dac, buffers, the faults, the drawn core's configuration, layout, extraction and pytest | 98.7 together |
 
-A second clean-clone run, on commit 8368cb7 after the dac bench's code pins were rewritten to one code parameter and two bench time limits were raised, printed the same figures and took 1957 s of wall time and 254 CPU minutes (lane 27.4 to 28.9 CPU minutes a corner, offset 101.6), on a machine that was busier during the run. The plan's 200 CPU minutes for CI are not met, and a 2-core machine would need about two hours (pending item ci-time). The lane bench alone at tt on a quiet machine took 22.6 CPU minutes and 11 minutes of wall time (`make lane`). The DAC, with 226 MOS devices and 67 string resistors in the lane's netlist, costs about 83% of a lane transient (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source). `make shares` is not part of CI, and it took 9.7 CPU minutes and 5.0 minutes of wall time on a shared machine.
-
-The calibration bench, which is not yet part of a clean-clone run, took 35 s of wall time and 0.58 CPU minutes of Icarus in its own `signoff sim` run, with its search and its reset test side by side.
+In that run the coil fault stopped its bench early. In the second run, at 7a7afc7, it runs the model bench at all four corners, which adds about 70 CPU minutes. SECOND_RUN_TIME The plan's 200 CPU minutes for CI are far from met (pending item ci-time): the lane and model benches each run the DAC, core_tune and locked block benches, the locked bench now runs five tune levels a range, and a lane transient spends about 83% of its time in the DAC's 226 MOS devices and 67 string resistors (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source). On a 2-core machine the run would take well over three hours. `make lane` alone at tt on a quiet machine took 10.5 to 11.5 minutes of wall time and about 35 CPU minutes, within the 15 minutes that the main command is allowed. `make shares` is not part of CI, and it took 9.7 CPU minutes and 5.0 minutes of wall time on a shared machine.
