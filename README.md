@@ -205,4 +205,4 @@ The clean-clone run at 2271dbd took 3716 s of wall time for `make test` on an 8-
 | calbench | 0.9 |
 | startup, dac, buffers, the faults, the drawn core's configuration, layout, extraction and pytest | 98.7 together |
 
-In that run the coil fault stopped its bench early. In the second run, at 7a7afc7, it runs the model bench at all four corners, which adds about 70 CPU minutes. SECOND_RUN_TIME The plan's 200 CPU minutes for CI are far from met (pending item ci-time): the lane and model benches each run the DAC, core_tune and locked block benches, the locked bench now runs five tune levels a range, and a lane transient spends about 83% of its time in the DAC's 226 MOS devices and 67 string resistors (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source). On a 2-core machine the run would take well over three hours. `make lane` alone at tt on a quiet machine took 10.5 to 11.5 minutes of wall time and about 35 CPU minutes, within the 15 minutes that the main command is allowed. `make shares` is not part of CI, and it took 9.7 CPU minutes and 5.0 minutes of wall time on a shared machine.
+In that run the coil fault stopped its bench early. The second clean-clone run, at 7a7afc7, ended green (segloc.toml SIGNOFF OPEN with every failing row on the pending list, segloc_core.toml SIGNOFF PASS, all four faults caught) in 3474 s of wall time and 383.1 CPU minutes, on a machine that a `make halving` run shared for most of it: lane 141.2 CPU minutes (35.1 to 35.7 a corner), model 58.3, offset 85.1, flow 4.3, calbench 0.7, and the coil fault's four model runs 56.7 (its span in the 10.5 GHz range 66.7 to 87.3 deg, against 120). The plan's 200 CPU minutes for CI are far from met (pending item ci-time): the lane and model benches each run the DAC, core_tune and locked block benches, the locked bench now runs five tune levels a range, and a lane transient spends about 83% of its time in the DAC's 226 MOS devices and 67 string resistors (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source). On a 2-core machine the run would take well over three hours. `make lane` alone at tt on a quiet machine took 10.5 to 11.5 minutes of wall time and about 35 CPU minutes, within the 15 minutes that the main command is allowed. `make shares` is not part of CI, and it took 9.7 CPU minutes and 5.0 minutes of wall time on a shared machine.
