@@ -19,7 +19,7 @@ Every block is transistors, the core and injector are drawn (DRC clean, LVS matc
 
 ## Results
 
-Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. Unless stated, figures come from the clean-clone run of `.ci/run` at commit 2271dbd, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on the one row that was not yet on the pending list (span_8g5), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
+Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. Unless stated, figures come from the clean-clone run of `.ci/run` at commit 2271dbd, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on span_8g5, which was not yet on the pending list, and on the coil fault's first version (design failures), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
 
 | Row (specification) | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
