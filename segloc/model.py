@@ -202,8 +202,10 @@ def fit(tag, target):
         shift = found.f0 * 2 * np.pi * np.sqrt(COIL * c_total)
         errors = (abs(found.f0 - target.f0) / target.fl, abs(found.fl / target.fl - 1),
                   abs(found.k / target.k - 1), abs(phase.wrap_deg(found.offset - target.offset)))
-        if (errors[0] < F0_TOLERANCE and errors[1] < FL_TOLERANCE and errors[2] < K_TOLERANCE
-                and errors[3] < OFFSET_TOLERANCE):
+        converged = (errors[0] < F0_TOLERANCE and errors[1] < FL_TOLERANCE and errors[2] < K_TOLERANCE
+                     and errors[3] < OFFSET_TOLERANCE)
+        # the last run's parameters are returned with the figures they gave, converged or not
+        if converged or iteration == ITERATIONS:
             return Fit(parameters, shift, target, found, iteration)
 
         # fL goes as 1 / R at a given K, K as Iinj / Itail, the swing as R Itail
@@ -214,7 +216,6 @@ def fit(tag, target):
         polarity, fbuffer = buffer_for(lag, target.f0)
         parameters = replace(parameters, c=parameters.capacitance(target.f0, shift), r=r, itail=itail,
                              iinj=iinj, fbuffer=fbuffer, polarity=polarity)
-    return Fit(parameters, shift, target, found, ITERATIONS)
 
 
 def sweep_deck(fit_result, f0, fref, data):
