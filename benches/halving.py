@@ -27,9 +27,7 @@ def main():
         figures = blocks.measure()
         range_figures = figures[TAG]
         _, sweep = model.fit_and_sweep(range_figures)
-        codes = {target: sweep.codes.get(target) for target in lane.TARGETS}
-        if None in codes.values():
-            raise sim.SimulationError("the model locks no code, so it places no code")
+        codes = lane.model_codes(TAG, sweep)
         coarse, fine = sim.run_all([
             lambda: lane.LaneRun(f"lane_{TAG}_stepped", range_figures, codes, lane.STEPPED, lane.STEP),
             lambda: lane.LaneRun(f"lane_{TAG}_stepped_half", range_figures, codes, lane.STEPPED, lane.STEP / 2)])

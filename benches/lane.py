@@ -101,11 +101,17 @@ class LaneRun:
         return (self.time >= stop - phase.LOCK_WINDOW) & (self.time <= stop)
 
 
-def run_range(tag, figures, sweep, step):
-    """The stepped, settled and low runs of one range at the model's codes."""
+def model_codes(tag, sweep):
+    """{target: the model's code} of one range."""
     codes = {target: sweep.codes.get(target) for target in TARGETS}
     if None in codes.values():
         raise sim.SimulationError(f"{tag}: the model locks no code, so it places no code")
+    return codes
+
+
+def run_range(tag, figures, sweep, step):
+    """The stepped, settled and low runs of one range at the model's codes."""
+    codes = model_codes(tag, sweep)
     return sim.run_all([lambda: LaneRun(f"lane_{tag}_stepped", figures, codes, STEPPED, step),
                         lambda: LaneRun(f"lane_{tag}_settled", figures, codes, SETTLED, step),
                         lambda: LaneRun(f"lane_{tag}_low", figures, codes, LOW, step)], workers=3)

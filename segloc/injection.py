@@ -171,9 +171,8 @@ def range_result(free, low, high, centre=None, tunes=()):
 
     Each run is (time, waves) as read_wrdata returns them. centre is a locked run at the
     free-running f0, and tunes holds (level, free run, locked run at its free-running f0) of
-    further tune levels; the first level is that of the other runs, with free and centre, so
-    that shifts holds the locked tank's f0 against the free-running one at the mean tune of
-    each level's locked run.
+    further tune levels, so that shifts holds the locked tank's f0 against the free-running
+    one at the mean tune of each locked run, centre's first.
     """
     time, waves = free
     f0 = free_running_f0(time, waves["tank_p"] - waves["tank_n"])
@@ -189,17 +188,17 @@ def range_result(free, low, high, centre=None, tunes=()):
         raise phase.MeasurementError(f"equation 2.15 gives fL {fl:.4g} Hz")
     offset = float(phase.wrap_deg(phases[0] - psi_low))
 
-    shifts = []
-    for index, (level, tune_free, tune_locked) in enumerate(tunes):
-        free_f0 = f0
-        if index:
-            time, waves = tune_free
-            free_f0 = free_running_f0(time, waves["tank_p"] - waves["tank_n"])
-        run = centre if index == 0 else tune_locked
+    def shift(where, free_f0, run):
         point = locked_point(*run)
         if not point.locked:
-            raise phase.MeasurementError(f"the locked run at level {level} and its free-running f0 did not lock")
-        shifts.append((mean_tune(*run), free_f0 - locked_f0(point, fl, offset)))
+            raise phase.MeasurementError(f"the locked run {where} did not lock at its free-running f0")
+        return mean_tune(*run), free_f0 - locked_f0(point, fl, offset)
+
+    shifts = []
+    if centre is not None:
+        shifts.append(shift("at the first level", f0, centre))
+    for level, (time, waves), run in tunes:
+        shifts.append(shift(f"at level {level}", free_running_f0(time, waves["tank_p"] - waves["tank_n"]), run))
     f0_locked = f0 - shifts[0][1] if shifts else f0
     return RangeResult(f0, fl, k, amplitude, phases, True, offset, delay, f0_locked, tuple(shifts))
 
@@ -223,9 +222,8 @@ def read_runs(folder, range_pin):
 
     main = [read(f"free{range_pin}0"), read(f"lock{range_pin}00"), read(f"lock{range_pin}01"),
             read(f"lock{range_pin}02")]
-    tunes = [(GATES[0], None, None)]
-    tunes += [(level, read(f"free{range_pin}{index}"), read(f"lock{range_pin}{index}2"))
-              for index, level in enumerate(GATES) if index]
+    tunes = [(level, read(f"free{range_pin}{index}"), read(f"lock{range_pin}{index}2"))
+             for index, level in enumerate(GATES) if index]
     return main, tunes
 
 
