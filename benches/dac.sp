@@ -35,7 +35,8 @@ rrange range_src range 1k
 * The core's tail is held off (ibias at ground) so that the tank rests at vdd. The varactors
 * keep their bias, and a core that started from numerical noise part way through would add
 * its second-harmonic ripple on tune to the settling tail.
-xdac vdd 0 code5 code4 code3 code2 code1 code0 range tune ib_dac segloc_dac
+xdac vdd 0 code5 code4 code3 code2 code1 code0 range gate ib_dac segloc_dac
+xdacout vdd 0 gate tune ib_dac segloc_dac_output
 xcore vdd 0 tank_p tank_n tune range 0 segloc_core
 xcoil tank_p tank_n vdd segloc_coil
 xcw_tune tune 0 cparasitic c=15f

@@ -27,7 +27,8 @@ rc0 code0_src code0 1k
 rrange range_src range 1k
 
 * DAC onto the core's varactors
-xdac vdd_dac 0 code5 code4 code3 code2 code1 code0 range tune ib_dac segloc_dac
+xdac vdd_dac 0 code5 code4 code3 code2 code1 code0 range gate ib_dac segloc_dac
+xdacout vdd_dac 0 gate tune ib_dac segloc_dac_output
 xcore vdd 0 tank_p tank_n tune range ib_core segloc_core
 xcoil tank_p tank_n vdd segloc_coil
 

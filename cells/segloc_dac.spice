@@ -1,4 +1,4 @@
-* Segloc tuning DAC: rppd string, row and column selection, NMOS follower onto tune
+* Segloc tuning DAC: rppd string and row and column selection onto the follower's gate
 
 * The 64 taps form eight rows of eight (tap = 8 row + column). The three lower bits
 * select one tap switch in every row onto its row bus, and the three upper bits select
@@ -185,10 +185,7 @@ xr62 t62 t61 vss rppd w=6u l=0.6u b=0 m=1
 xr63 t63 t62 vss rppd w=6u l=0.6u b=0 m=1
 .ends segloc_dac_string
 
-.subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range tune ibias
-
-* follower and its sink
-xout vdd vss gate tune ibias segloc_dac_output
+.subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range gate ibias
 
 * range set points
 * The string's ends sit at ratios of vdd set by four parts, one a window edge. At tt

@@ -7,7 +7,8 @@ xinbuf vdd vss refp refn inj_p inj_n ib_inbuf segloc_inbuf
 xinj vdd vss inj_p inj_n tank_p tank_n ib_inj segloc_inj
 xcoil tank_p tank_n vdd segloc_coil
 xcore vdd vss tank_p tank_n tune range ib_core segloc_core
-xdac vdd vss code5 code4 code3 code2 code1 code0 range tune ib_dac segloc_dac
+xdac vdd vss code5 code4 code3 code2 code1 code0 range dac_gate ib_dac segloc_dac
+xdacout vdd vss dac_gate tune ib_dac segloc_dac_output
 xoutbuf vdd vss tank_p tank_n outp outn ib_outbuf segloc_outbuf
 
 * wire loads between blocks
