@@ -27,6 +27,9 @@ clatn outn 0 30f
 xcw_out_p outp 0 cparasitic c=6f
 xcw_out_n outn 0 cparasitic c=6f
 
+* trapezoidal, as every bench that measures a phase
+.option method=trap
+
 .control
 set void = 0
 foreach f 8.5e9 10.5e9

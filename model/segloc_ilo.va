@@ -25,9 +25,9 @@ module segloc_ilo(tank_p, tank_n, ref_p, ref_n, inj_mon, osc_mon);
     parameter real iinj = 1e-3 from (0:inf);       // common-source current steered, differential peak
     parameter real vsteer = 0.05 from (0:inf);     // tanh scale of the steering, V at the buffered input
     parameter real fbuffer = 20e9 from (0:inf);    // each of the two input poles
-    parameter real gcg = 40e-3 from (0:inf);       // common-gate transconductance at the fold node
-    parameter real cfold = 0.25e-12 from (0:inf);  // fold-node capacitance
-    parameter real cp = 4e-15 from [0:inf);        // injector capacitance on the tank, differential
+    parameter real gcg = 60e-3 from (0:inf);       // common-gate transconductance at the fold node
+    parameter real cfold = 0.35e-12 from (0:inf);  // fold-node capacitance
+    parameter real cp = 6e-15 from [0:inf);        // injector capacitance on the tank, differential
     parameter integer polarity = 1 from [-1:1] exclude 0;
 
     real vtank, tau, icore, itank;

@@ -4,6 +4,7 @@
 // The longest run of locked codes, with holes of up to two codes bridged, sets the final code to
 // its centre plus the signed offset, saturated to 0..63. Fail is raised when that run is missing,
 // too short to be a lock or touches code 0 or 63, as it does when the sample never toggles.
+`default_nettype none
 module segloc_cal #(
   parameter int SETTLE_CYCLES = 16,    // 64 ns against 26 ns of DAC settling and re-lock, plus the synchroniser
   parameter int COUNT_CYCLES  = 512,   // a beat aliased to within about 0.5 MHz of DC reads as locked
@@ -171,3 +172,5 @@ module segloc_cal #(
   end
 
 endmodule
+
+`default_nettype wire

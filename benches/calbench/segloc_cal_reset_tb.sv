@@ -1,4 +1,5 @@
 // Outputs of the calibration search after reset, with unknown and random inputs during reset
+`default_nettype none
 `timescale 1ns/1ps
 
 module segloc_cal_reset_tb;
@@ -118,3 +119,5 @@ module segloc_cal_reset_tb;
   end
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 // Calibration search against random lanes of the lane model and named cases
+`default_nettype none
 `timescale 1ns/1ps
 
 module segloc_cal_tb;
@@ -314,3 +315,5 @@ module segloc_cal_tb;
   end
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 // Latch sample of one Segloc lane against its code, from the locking equation of its oscillator
+`default_nettype none
 `timescale 1ns/1ps
 
 module segloc_lane_model #(
@@ -201,3 +202,5 @@ module segloc_lane_model #(
   end
 
 endmodule
+
+`default_nettype wire
