@@ -4,9 +4,8 @@
 
 * reference diode and fold to PMOS
 * tt DC: iref 0.49 V, pref 0.54 V
-* The NMOS devices have four times their first-cut area at the same W/L. The PMOS devices
-* run at three times the first-cut W/L, because at that W/L the diode took 0.93 V of Vsg at
-* ss_hot and left xmn1 in triode. This also gives every output more headroom.
+* The PMOS devices run at W/L 12, which keeps the diode's Vsg low enough at ss_hot for xmn1
+* to stay saturated and gives every output its headroom. The NMOS devices are large for matching.
 xmn0 iref iref vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 100 uA at 0.15 V overdrive, 32 um2
 xmn1 pref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ half of the diode, 50 uA, 16 um2
 xmp0 pref pref vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 48 um2, 0.3 mV Vt sigma

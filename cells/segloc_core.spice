@@ -24,7 +24,7 @@ xv2 tune tank_n tune tune sg13_lv_pmos w=22u l=0.5u ng=12 as=4.73p ad=4.18p ps=3
 * range bank, on when range is high
 xcb1 tank_p bank_p cap_cmim w=9.3u l=9.3u $ 130 fF, holds the 8.5 GHz range centre with the 2.4 nH coil
 xcb2 tank_n bank_n cap_cmim w=9.3u l=9.3u
-xms bank_p range bank_n vss sg13_lv_nmos w=70u l=0.13u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 6 ohm on, half the first cut with the bank's own capacitance halved
+xms bank_p range bank_n vss sg13_lv_nmos w=70u l=0.13u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 6 ohm on, a series Q near 48 at 8.5 GHz with the two 130 fF capacitors
 * The on bank's nodes are held at ground by a switch each. Through the bias resistors
 * alone (27 kohm) the switch's junctions pumped them to 0.6 V at the start, and they crept
 * back over 15 ns, moving f0 and the locked phase by 4 deg after 10 ns (tt, 8.5 GHz).
@@ -34,7 +34,7 @@ xpd2 bank_n range vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 * tank's swing through the bank and would put 1.85 V across the off switch's gate oxide.
 xrb1 bank_p range_b vss rppd w=0.5u l=77u b=0 m=1 $ 40 kohm, with xrb3 two thirds of vdd when the bank is off; drawn as four 19.25 um bars in series
 xrb2 bank_n range_b vss rppd w=0.5u l=77u b=0 m=1
-xrb3 bank_p vss vss rppd w=0.5u l=154u b=0 m=1 $ 80 kohm, 27 kohm in all to AC ground, less tank loss than the first cut's 20 kohm; drawn as eight 19.25 um bars in series
+xrb3 bank_p vss vss rppd w=0.5u l=154u b=0 m=1 $ 80 kohm, 27 kohm in all to AC ground for low tank loss; drawn as eight 19.25 um bars in series
 xrb4 bank_n vss vss rppd w=0.5u l=154u b=0 m=1
 xip range_b range vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin range_b range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

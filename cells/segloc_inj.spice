@@ -24,7 +24,7 @@ xrb1 inp gbias vss rppd w=0.5u l=20u b=0 m=1 $ 10 kohm, far below the coupling c
 xrb2 inn gbias vss rppd w=0.5u l=20u b=0 m=1
 
 * fold sinks
-xms1 fold_a ibias vss vss sg13_lv_nmos w=45u l=0.3u ng=15 as=9.3p ad=8.6p ps=57.5u pd=52.2u $ 45x, 2.25 mA, 1.25 times the PMOS tail; 45 um instead of 70 um for less fold capacitance
+xms1 fold_a ibias vss vss sg13_lv_nmos w=45u l=0.3u ng=15 as=9.3p ad=8.6p ps=57.5u pd=52.2u $ 45x, 2.25 mA, 1.25 times the PMOS tail; 0.3 um long so that 45 um carries it with little fold capacitance
 xms2 fold_b ibias vss vss sg13_lv_nmos w=45u l=0.3u ng=15 as=9.3p ad=8.6p ps=57.5u pd=52.2u
 
 * common-gate devices into the tank
