@@ -216,26 +216,28 @@ def window_phase(record, start, stop):
 def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG, min_swing=LOCK_SWING):
     """Lock test over the window that ends at stop (the end of the run by default).
 
-    A run is locked when both signals have the same number of cycles in the
-    window, the unwrapped phase moves by less than tolerance from its lowest
-    to its highest value over the window's cycles and the cycle just before
-    it, and the output swings at least min_swing (peak-to-peak) in every
-    cycle of the window. min_swing=None leaves the swing out, for records
-    made from edges alone.
+    The window's cycles are its reference edges. A run is locked when each of them has exactly
+    one output edge within half a period of where the window's mean phase puts it, the
+    unwrapped phase of exactly those cycles moves by less than tolerance from its lowest to its
+    highest value, and the output swings at least min_swing (peak-to-peak) in every cycle of the
+    window. min_swing=None leaves the swing out, for records made from edges alone. A window
+    that starts before the run or ends after it raises.
     """
     stop = record.stop if stop is None else float(stop)
+    if not np.isfinite(stop):
+        raise MeasurementError(f"lock window ends at {stop}")
     start = stop - window
     if start < record.start - TIME_TOLERANCE:
         raise MeasurementError(
             f"run from {record.start:.4g} s to {stop:.4g} s is shorter than the "
             f"{window:.4g} s lock window")
+    if stop > record.stop + TIME_TOLERANCE:
+        raise MeasurementError(f"lock window ends at {stop:.6g} s, past the run's end at {record.stop:.6g} s")
 
     edges = record.reference_edges
     inside = np.flatnonzero((edges >= start) & (edges <= stop))
     if inside.size < 2:
         raise MeasurementError(f"reference has {inside.size} rising edges in the lock window")
-    first = edges[inside[0]]
-    last = edges[inside[-1]]
 
     swing = np.nan
     if min_swing is not None:
@@ -243,35 +245,49 @@ def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG, m
             raise MeasurementError("the record holds no output swing to test")
         swing = float(np.min(record.swing[inside[:-1]]))
 
-    paired = np.flatnonzero((record.time >= first) & (record.time <= last))
-    if paired.size < 2:
-        return LockResult(False, np.nan, np.nan, int(inside.size - 1), 0, start, stop, swing)
+    # Each reference edge gets the half-period bin around where the window's mean phase puts
+    # its output edge. The bins come from the wrapped mean, not from the record's pairing,
+    # because an output edge lost or gained before the window moves the pairing by a whole
+    # cycle, which the window's own phases cannot show.
+    paired = np.flatnonzero((record.time >= edges[inside[0]]) & (record.time <= edges[inside[-1]]))
+    centre = 0.0
+    if paired.size:
+        centre = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(record.phase[paired]))))))
+    period = np.gradient(edges)[inside]
+    expected = edges[inside] - centre / 360.0 * period
+    bounds = np.concatenate(([expected[0] - period[0] / 2], (expected[1:] + expected[:-1]) / 2,
+                             [expected[-1] + period[-1] / 2]))
 
-    # Each reference edge in the window must have exactly one output edge
-    # within half a period of where the first pair puts it. Edges whose output
-    # would fall past the end of the run are left out, since a lagging output's
-    # last edge can lie beyond the data.
-    mean = float(np.mean(record.phase[paired]))
-    period = float(np.median(record.period[paired]))
-    expected = record.output_time[paired[0]] + edges[inside] - first
-    kept = inside[expected + period / 2 <= record.stop + TIME_TOLERANCE]
+    # A lagging output's edge for the last reference edge can lie past the data (and a leading
+    # one's for the first before it), so an edge whose bin leaves the data is left out.
+    within = (bounds[:-1] >= record.start - TIME_TOLERANCE) & (bounds[1:] <= record.stop + TIME_TOLERANCE)
+    kept = np.flatnonzero(within)
     if kept.size < 2:
         raise MeasurementError("the lock window holds fewer than two whole output cycles")
-    reference_cycles = int(kept.size - 1)
+    low, high = kept[0], kept[-1]
     output = record.output_edges
-    origin = expected[0] - period / 2
-    found = np.count_nonzero((output >= origin) & (output < expected[kept.size - 1] + period / 2))
-    output_cycles = int(found - 1)
+    counts = np.diff(np.searchsorted(output, bounds[low:high + 2]))
+    reference_cycles = int(kept.size - 1)
+    output_cycles = int(max(np.sum(counts) - 1, 0))
 
-    # The cycle before the window shows an output edge lost or gained at its start,
-    # which moves the pairing, and so the phase, by a whole cycle.
-    cycles = np.arange(max(paired[0] - 1, 0), paired[-1] + 1)
-    phase = record.phase[cycles]
-    drift = float(np.max(phase) - np.min(phase))
-    locked = output_cycles == reference_cycles and paired.size >= kept.size and drift < tolerance
+    if np.all(counts == 1):
+        found = output[np.searchsorted(output, bounds[low:high + 1])]
+        cycles = inside[low:high + 1]
+        phase = 360.0 * (edges[cycles] - found) / period[low:high + 1]
+        # in the record's own turns, where it pairs these cycles
+        _, mine, theirs = np.intersect1d(edges[cycles], record.time, return_indices=True)
+        if mine.size:
+            phase = phase + 360.0 * np.round(np.mean(record.phase[theirs] - phase[mine]) / 360.0)
+        drift = float(np.max(phase) - np.min(phase))
+        mean = float(np.mean(phase))
+        locked = drift < tolerance
+    else:
+        drift = float(np.ptp(record.phase[paired])) if paired.size else np.nan
+        mean = float(np.mean(record.phase[paired])) if paired.size else np.nan
+        locked = False
     if min_swing is not None:
         locked = locked and bool(np.isfinite(swing)) and swing >= min_swing
-    return LockResult(locked, drift, mean, reference_cycles, output_cycles, start, stop, swing)
+    return LockResult(bool(locked), drift, mean, reference_cycles, output_cycles, start, stop, swing)
 
 
 def _locked_run(locked, zero_code):

@@ -276,6 +276,95 @@ def test_output_cycle_missing_at_window_end(end):
     assert not result.locked
 
 
+def test_late_lock_after_leak_through_is_unlocked():
+    # flat with 0.25 V of the reference leaking through, then locked from 9.5 ns of 12 ns
+    time = uneven_time(12e-9)
+    angle = 2 * np.pi * 10.5e9 * time
+    output = np.where(time < 9.5e-9, 0.3 + 0.125 * np.sin(angle + 0.5), 0.4 * np.sin(angle + 0.5))
+    record = cycle_phase(time, np.sin(angle), output)
+    window = np.count_nonzero(record.reference_edges >= record.stop - 5e-9)
+    assert window == 52
+    result = lock_test(record)
+
+    assert not result.locked
+    assert result.swing >= 0.2
+    assert result.reference_cycles == window - 1
+    assert result.output_cycles < window // 2
+
+
+def test_late_lock_is_locked_once_the_window_holds_it():
+    time = uneven_time(16e-9)
+    angle = 2 * np.pi * 10.5e9 * time
+    output = np.where(time < 9.5e-9, 0.3 + 0.125 * np.sin(angle + 0.5), 0.4 * np.sin(angle + 0.5))
+    result = lock_test(cycle_phase(time, np.sin(angle), output))
+    assert result.locked
+    assert result.phase == pytest.approx(np.degrees(0.5), abs=0.2)
+
+
+@pytest.mark.parametrize("stop", [12.001e-9, 16e-9])
+def test_window_past_the_record_raises(stop):
+    reference, output = edges_with_phase(10.5e9, 12e-9, lambda t: 40.0 + 0 * t)
+    record = cycle_phase_from_edges(reference, output, 0.0, 12e-9)
+    assert lock_test(record, stop=12e-9, min_swing=None).locked
+    with pytest.raises(MeasurementError, match="past"):
+        lock_test(record, stop=stop, min_swing=None)
+
+
+def test_output_edge_gained_at_window_start_is_unlocked():
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + 0 * t, offset=0.25)
+    first = np.flatnonzero(reference >= stop - 5e-9)[0]
+    # a glitch 0.3 of a period after the window's first reference edge
+    output = np.sort(np.append(output, reference[first] + 0.3e-10))
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    assert not result.locked
+    assert result.output_cycles == result.reference_cycles + 1
+
+
+def test_output_edge_lost_before_the_window_stays_locked():
+    # a cycle slip 2 ns before the window moves the pairing, not the window's own edges
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + 0 * t, offset=0.25)
+    output = np.delete(output, np.argmin(np.abs(output - 5e-9)))
+    record = cycle_phase_from_edges(reference, output, 0.0, stop)
+    result = lock_test(record, min_swing=None)
+    assert result.locked
+    # in the record's turns: the lagging pairing after the slip reads 40 - 360 deg
+    assert record.phase[-1] == pytest.approx(-320.0, abs=1e-6)
+    assert result.phase == pytest.approx(-320.0, abs=1e-6)
+
+
+# drift over exactly the window's cycles
+
+def test_drift_leaves_out_the_cycle_before_the_window():
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + 1.5 * (t < stop - 5e-9), offset=0.25)
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    assert result.locked
+    assert result.drift == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rate", [0.15e9, -0.15e9])
+def test_drift_of_a_ramp_spans_the_window_edges(rate):
+    # 0.15 deg/ns; the cycle before the window would add 0.015 deg
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + rate * t, offset=0.25)
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    inside = reference[reference >= stop - 5e-9]
+    assert result.drift == pytest.approx(abs(rate) * (inside[-1] - inside[0]), rel=1e-6)
+    assert result.reference_cycles == inside.size - 1
+
+
+def test_jump_at_the_window_second_cycle_counts():
+    stop = 12e-9
+    reference = (np.arange(120) + 0.25) * 1e-10
+    second = reference[reference >= stop - 5e-9][1]
+    output = reference - np.where(reference >= second, 41.5, 40.0) / 360 * 1e-10
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    assert not result.locked
+    assert result.drift == pytest.approx(1.5, abs=1e-6)
+
+
 def test_window_phase_is_mean():
     reference, output = edges_with_phase(10e9, 10e-9, lambda t: np.where(t < 5e-9, 10.0, 20.0))
     record = cycle_phase_from_edges(reference, output)
