@@ -118,11 +118,18 @@ def run_range(tag, figures, sweep, step):
 
 
 def relock(tag, stepped, settled):
-    """Re-lock time of the 0 to +30 deg step against the settled run's +30 deg phase, NaN when the
-    stepped run does not end within 2 deg of it."""
+    """Re-lock time of the 0 to +30 deg step against the settled run's +30 deg phase, NaN when
+    either run is not locked at the end of its +30 deg segment or the stepped run does not end
+    within 2 deg of the final phase."""
     final = settled.results[30.0]
     if not final.locked:
-        print(f"{tag}: the settled run is not locked at the +30 deg code")
+        print(f"{tag}: no re-lock time: the settled run is not locked at the +30 deg code")
+        return np.nan
+    end = stepped.results[30.0]
+    if not end.locked:
+        print(f"{tag}: no re-lock time: the stepped run is not locked at the end of its +30 deg segment "
+              f"({end.drift:.3g} deg drift, {end.reference_cycles} reference and {end.output_cycles} "
+              f"output cycles, {end.swing * 1e3:.0f} mV swing)")
         return np.nan
     try:
         return phase.relock_time(stepped.record, stepped.edges[1], stop=stepped.edges[2], final=final.phase) * 1e9

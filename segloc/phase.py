@@ -362,24 +362,30 @@ def relock_time(record, edge, stop=None, final=None, settle=SETTLE_DELAY, window
                 band=SETTLE_BAND_DEG, min_swing=LOCK_SWING):
     """Time from the code edge to the last cycle outside band degrees of the final phase.
 
-    Only cycles from edge to stop count (stop is the next code edge, or the
-    end of the run by default). Without final, the final phase is the mean
-    over the window that ends at stop, which must start at least settle
-    after the edge and pass the lock test. With final (from a settled run),
-    the last cycle must lie within band of it. Either failure raises
-    MeasurementError.
+    Only cycles from edge to stop count (stop is the next code edge, or the end of the run by
+    default), and the run must pass the lock test over the window that ends at stop. Without
+    final, the final phase is that window's mean, so the window must start at least settle
+    after the edge. With final (from a settled run), the last cycle must also lie within band
+    of it. Any failure raises MeasurementError.
     """
     stop = record.stop if stop is None else float(stop)
+    if not (np.isfinite(edge) and np.isfinite(stop)):
+        raise MeasurementError(f"code edge {edge} or segment end {stop} is not a time")
+    if final is not None and not np.isfinite(final):
+        raise MeasurementError(f"final phase {final} is not a number")
+    needed = window if final is not None else settle + window
+    if stop - edge < needed - TIME_TOLERANCE:
+        raise MeasurementError(
+            f"segment ends {stop - edge:.4g} s after the edge, needs "
+            f"{needed:.4g} s for {'a settled' if final is None else 'its'} lock window")
+
+    result = lock_test(record, stop=stop, window=window, min_swing=min_swing)
+    if not result.locked:
+        raise MeasurementError(
+            f"no lock at the segment's end ({result.drift:.3g} deg drift, "
+            f"{result.reference_cycles} reference and {result.output_cycles} output cycles, "
+            f"{result.swing:.3g} V swing)")
     if final is None:
-        if stop - window < edge + settle - TIME_TOLERANCE:
-            raise MeasurementError(
-                f"segment ends {stop - edge:.4g} s after the edge, needs "
-                f"{settle + window:.4g} s for a settled lock window")
-        result = lock_test(record, stop=stop, window=window, min_swing=min_swing)
-        if not result.locked:
-            raise MeasurementError(
-                f"no lock after the step ({result.drift:.3g} deg drift, "
-                f"{result.reference_cycles} reference and {result.output_cycles} output cycles)")
         final = result.phase
 
     segment = (record.time >= edge) & (record.time <= stop)

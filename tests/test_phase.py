@@ -1,3 +1,7 @@
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -519,10 +523,10 @@ def test_relock_needs_lock_after_step():
 
 
 def test_relock_against_settled_run():
-    record = relock_record(stop=12e-9)
-    assert relock_time(record, EDGE, final=30.0 + 360.0) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
+    record = relock_record()
+    assert relock_time(record, EDGE, final=30.0 + 360.0, min_swing=None) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
     with pytest.raises(MeasurementError, match="final phase"):
-        relock_time(record, EDGE, final=35.0)
+        relock_time(record, EDGE, final=35.0, min_swing=None)
 
 
 def test_relock_segment_ends_at_next_edge():
@@ -542,6 +546,89 @@ def test_relock_window_exactly_settle_after_edge():
     reference, output = edges_with_phase(FREQUENCY, stop + 1e-9, lambda t: 0 * t + 30.0, offset=0.5)
     record = cycle_phase_from_edges(reference, output, 0.0, stop + 1e-9)
     assert relock_time(record, edge, stop=stop, min_swing=None) == 0.0
+
+
+def stepped_edges(stop=25e-9, edge=10e-9):
+    # the lane's stepped run: 0 deg code for 10 ns, then the +30 deg code for 15 ns
+    def phase(t):
+        return np.where(t >= edge, 30 - 30 * np.exp(-(t - edge) / 1e-9), 0.0)
+    return edges_with_phase(FREQUENCY, stop, phase, offset=0.5)
+
+
+def test_relock_of_the_stepped_run_with_a_final_phase():
+    reference, output = stepped_edges()
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    found = relock_time(record, 10e-9, stop=25e-9, final=30.0 - 360.0, min_swing=None)
+    assert found == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("final", [None, 30.0])
+def test_relock_of_an_output_that_dies_raises(final):
+    reference, output = stepped_edges()
+    output = output[output < 16e-9]
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    with pytest.raises(MeasurementError, match="lock"):
+        relock_time(record, 10e-9, stop=25e-9, final=final, min_swing=None)
+
+
+@pytest.mark.parametrize("final", [None, 30.0])
+def test_relock_with_an_output_cycle_missing_raises(final):
+    reference, output = stepped_edges()
+    output = np.delete(output, np.argmin(np.abs(output - 22e-9)))
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    with pytest.raises(MeasurementError, match="lock"):
+        relock_time(record, 10e-9, stop=25e-9, final=final, min_swing=None)
+
+
+def test_relock_of_a_dead_output_waveform_raises():
+    # the output stops swinging at 16 ns and only a 0.05 V copy of the reference remains
+    time = np.append(uneven_time(24.99e-9, 2e-12, 8e-12), 25e-9)
+    angle = 2 * np.pi * FREQUENCY * time
+    settle = np.radians(np.where(time >= 10e-9, 30 - 30 * np.exp(-(time - 10e-9) / 1e-9), 0.0))
+    output = np.where(time < 16e-9, 0.4 * np.sin(angle + settle), 0.025 * np.sin(angle + np.radians(30)))
+    record = cycle_phase(time, np.sin(angle), output)
+    with pytest.raises(MeasurementError, match="lock"):
+        relock_time(record, 10e-9, stop=25e-9, final=30.0)
+    alive = cycle_phase(time, np.sin(angle), 0.4 * np.sin(angle + settle))
+    assert relock_time(alive, 10e-9, stop=25e-9, final=30.0) == pytest.approx(np.log(15) * 1e-9, abs=0.15e-9)
+
+
+@pytest.mark.parametrize("final", [None, 30.0])
+def test_relock_segment_past_the_record_raises(final):
+    reference, output = stepped_edges()
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    with pytest.raises(MeasurementError, match="past"):
+        relock_time(record, 10e-9, stop=26e-9, final=final, min_swing=None)
+
+
+def lane_bench():
+    spec = importlib.util.spec_from_file_location("lane_bench", Path(__file__).parent.parent / "benches/lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("dies", [None, 16e-9])
+def test_lane_relock_needs_the_stepped_run_locked(dies, capsys):
+    lane = lane_bench()
+    reference, output = stepped_edges()
+    if dies:
+        output = output[output < dies]
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    # the lane's records carry the output's swing, 0.8 V in every cycle here
+    record.swing = np.full(record.reference_edges.size, 0.8)
+    edges = np.array([0.0, 10e-9, 25e-9])
+    stepped = SimpleNamespace(record=record, edges=edges,
+                              results={30.0: lock_test(record, stop=25e-9)})
+    settled = SimpleNamespace(results={30.0: lock_test(
+        cycle_phase_from_edges(*edges_with_phase(FREQUENCY, 10e-9, lambda t: 30.0 + 0 * t), 0.0, 10e-9),
+        min_swing=None)})
+    found = lane.relock("10g5", stepped, settled)
+    if dies:
+        assert np.isnan(found)
+        assert "not locked" in capsys.readouterr().out
+    else:
+        assert found == pytest.approx(np.log(15), abs=0.1)
 
 
 # fundamentals
