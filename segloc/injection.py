@@ -27,6 +27,7 @@ OUTPUTS = ("outp", "outn")
 TUNE = "tune"
 FREE_WINDOW = 5e-9
 MIN_FREE_CYCLES = 20
+PERIOD_SPREAD = 0.25       # of the median period, for any one free-running cycle
 
 # A locked tank must swing at least this much (peak differential) over the lock
 # window, so that a dead tank that only carries the reference's leak-through
@@ -69,9 +70,19 @@ class RangeResult:
 
 
 def free_running_f0(time, tank, window=FREE_WINDOW, min_swing=MIN_LOCKED_SWING):
-    """Frequency of the differential tank voltage over the last window of the run."""
+    """Frequency of the differential tank voltage over the last window of the run, from its rising
+    crossings there, every one of which must lie about a period after the one before."""
     time = np.asarray(time, dtype=float)
     tank = np.asarray(tank, dtype=float)
+    if time.ndim != 1 or time.shape != tank.shape or time.size < 2:
+        raise phase.MeasurementError("tank and time differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(tank))):
+        raise phase.MeasurementError("NaN or infinite value in the free-running run")
+    if np.any(np.diff(time) <= 0):
+        raise phase.MeasurementError("time does not increase in the free-running run")
+    if time[-1] - time[0] < window - phase.TIME_TOLERANCE:
+        raise phase.MeasurementError(
+            f"free-running run of {time[-1] - time[0]:.4g} s is shorter than its {window:.4g} s window")
     start = time[-1] - window
     late = time >= start
     swing = (np.max(tank[late]) - np.min(tank[late])) / 2
@@ -81,6 +92,15 @@ def free_running_f0(time, tank, window=FREE_WINDOW, min_swing=MIN_LOCKED_SWING):
     edges = edges[edges >= start]
     if edges.size < MIN_FREE_CYCLES + 1:
         raise phase.MeasurementError(f"{edges.size} tank cycles in the last {window:.3g} s")
+
+    # A lost crossing would lengthen one period and lower f0 by a cycle in the count.
+    periods = np.diff(edges)
+    typical = float(np.median(periods))
+    odd = np.flatnonzero(np.abs(periods / typical - 1) > PERIOD_SPREAD)
+    if odd.size:
+        raise phase.MeasurementError(
+            f"tank cycle at {edges[odd[0]]:.4g} s lasts {periods[odd[0]] / typical:.2f} periods: "
+            "a gap or an extra crossing")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 

@@ -290,6 +290,24 @@ def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG, m
     return LockResult(bool(locked), drift, mean, reference_cycles, output_cycles, start, stop, swing)
 
 
+def _per_code(phase, locked=None):
+    """Phase and lock flag of every code, checked: one finite phase and one flag a code."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size == 0:
+        raise MeasurementError(f"phases of shape {phase.shape}, expected one a code")
+    bad = np.flatnonzero(~np.isfinite(phase))
+    if bad.size:
+        raise MeasurementError(f"phase of code {bad[0]} is {phase[bad[0]]}")
+    if locked is None:
+        return phase, np.ones(phase.size, dtype=bool)
+    flags = np.asarray(locked)
+    if flags.shape != phase.shape:
+        raise MeasurementError(f"{phase.size} phases against {flags.size} lock flags")
+    if flags.dtype != bool and not np.all(np.isin(flags, (0, 1))):
+        raise MeasurementError("lock flags other than 0 and 1")
+    return phase, flags.astype(bool)
+
+
 def _locked_run(locked, zero_code):
     locked = np.asarray(locked, dtype=bool)
     if not np.isfinite(zero_code) or not 0 <= zero_code <= locked.size - 1:
@@ -313,7 +331,7 @@ def span(phase, locked, zero_code):
     signed, positive when phase rises with code, and 0 when the code nearest
     zero detuning is not locked.
     """
-    phase = np.asarray(phase, dtype=float)
+    phase, locked = _per_code(phase, locked)
     run = _locked_run(locked, zero_code)
     if run is None:
         return 0.0
@@ -329,10 +347,7 @@ def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
     other code is unlocked gives an infinite step. No locked code within the
     window raises, since there is then no step to judge.
     """
-    phase = np.asarray(phase, dtype=float)
-    locked = np.ones(phase.size, dtype=bool) if locked is None else np.asarray(locked, dtype=bool)
-    if locked.size != phase.size:
-        raise MeasurementError(f"{phase.size} phases against {locked.size} lock flags")
+    phase, locked = _per_code(phase, locked)
     central = locked & (np.abs(wrap_deg(phase)) <= window)
     if not np.any(central):
         raise MeasurementError(f"no locked code within {window:g} deg of zero detuning")
@@ -349,10 +364,10 @@ def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
 
 def nearest_code(phase, target, locked=None):
     """Code whose phase is nearest target, among the locked codes if flags are given."""
-    phase = np.asarray(phase, dtype=float)
-    distance = np.abs(wrap_deg(phase - target))
-    if locked is not None:
-        distance = np.where(np.asarray(locked, dtype=bool), distance, np.inf)
+    phase, locked = _per_code(phase, locked)
+    if not np.isfinite(target):
+        raise MeasurementError(f"target phase {target} is not a number")
+    distance = np.where(locked, np.abs(wrap_deg(phase - target)), np.inf)
     if not np.any(np.isfinite(distance)):
         raise MeasurementError("no locked code to choose from")
     return int(np.argmin(distance))
@@ -413,8 +428,14 @@ def fundamental(time, signal, frequency, start, stop):
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape:
+    if time.ndim != 1 or time.shape != signal.shape:
         raise MeasurementError("signal and time differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("NaN or infinite value in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    if not (np.isfinite(start) and np.isfinite(stop)):
+        raise MeasurementError(f"window {start} to {stop} s is not a time span")
     if not frequency > 0:
         raise MeasurementError(f"frequency {frequency} is not positive")
     periods = int(np.floor((stop - start) * frequency + 1e-9))

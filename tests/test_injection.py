@@ -66,6 +66,37 @@ def test_dead_tank_has_no_f0():
         injection.free_running_f0(time, waves["tank_p"] - waves["tank_n"])
 
 
+def test_free_running_f0_needs_the_whole_window():
+    time, waves = run(F0, 0.0)
+    tank = waves["tank_p"] - waves["tank_n"]
+    late = time >= time[-1] - 3e-9
+    with pytest.raises(MeasurementError, match="window"):
+        injection.free_running_f0(time[late], tank[late])
+
+
+@pytest.mark.parametrize("at", [8e-9, 11e-9])
+def test_free_running_f0_with_a_missing_cycle_raises(at):
+    # one cycle held low, so that one rising crossing is missing: 1/50 of f0 lower if counted
+    time, waves = run(F0, 0.0)
+    tank = waves["tank_p"] - waves["tank_n"]
+    tank = np.where((time > at) & (time < at + 1 / F0), -0.8, tank)
+    with pytest.raises(MeasurementError, match="gap|cycle"):
+        injection.free_running_f0(time, tank)
+
+
+def test_free_running_f0_rejects_garbled_time():
+    time, waves = run(F0, 0.0)
+    tank = waves["tank_p"] - waves["tank_n"]
+    with pytest.raises(MeasurementError):
+        injection.free_running_f0(time[::-1], tank[::-1])
+    with pytest.raises(MeasurementError):
+        injection.free_running_f0(time, tank[:-1])
+    broken = tank.copy()
+    broken[-100] = np.nan
+    with pytest.raises(MeasurementError):
+        injection.free_running_f0(time, broken)
+
+
 # locked runs
 
 def test_locked_point_phase_sign_and_ratio():

@@ -471,6 +471,50 @@ def test_nearest_code_skips_unlocked():
         nearest_code(phase, 0, [False] * 5)
 
 
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+@pytest.mark.parametrize("where", [0, 3, 6])
+def test_per_code_figures_reject_non_finite_phase(bad, where):
+    phase = np.array([-70.0, -40.0, -20.0, 0.0, 20.0, 40.0, 70.0])
+    phase[where] = bad
+    locked = np.ones(7, bool)
+    with pytest.raises(MeasurementError):
+        largest_step(phase, locked)
+    with pytest.raises(MeasurementError):
+        nearest_code(phase, 60.0, locked)
+    with pytest.raises(MeasurementError):
+        nearest_code(phase, 60.0)
+    with pytest.raises(MeasurementError):
+        span(phase, locked, 3.0)
+
+
+@pytest.mark.parametrize("flags", [6, 8])
+def test_per_code_figures_reject_unequal_flags(flags):
+    phase = np.array([-70.0, -40.0, -20.0, 0.0, 20.0, 40.0, 70.0])
+    locked = np.ones(flags, bool)
+    with pytest.raises(MeasurementError):
+        span(phase, locked, 3.0)
+    with pytest.raises(MeasurementError):
+        nearest_code(phase, 60.0, locked)
+    with pytest.raises(MeasurementError):
+        largest_step(phase, locked)
+
+
+def test_per_code_figures_reject_garbled_flags():
+    phase = np.array([-40.0, 0.0, 40.0])
+    for flags in ([1, np.nan, 1], [1, 2, 1]):
+        with pytest.raises(MeasurementError):
+            span(phase, flags, 1.0)
+        with pytest.raises(MeasurementError):
+            largest_step(phase, flags)
+    assert span(phase, [1, 1, 0], 1.0) == pytest.approx(40.0)
+    assert span(phase, [0, 1, 1], 1.0) == pytest.approx(40.0)
+
+
+def test_nearest_code_rejects_non_finite_target():
+    with pytest.raises(MeasurementError):
+        nearest_code([-60.0, 0.0, 60.0], np.nan)
+
+
 def test_phase_at_code_across_wrap():
     assert phase_at_code([170, -170, -150], 0.5) == pytest.approx(180.0)
     assert phase_at_code([0, 10, 20], 2.0) == pytest.approx(20.0)
@@ -648,6 +692,27 @@ def test_fundamental_ratio_in_both_orders(first, second):
     ratio = abs(fundamental(time, first * np.sin(angle), 8.5e9, 0.1e-9, 1.9e-9)) / \
         abs(fundamental(time, second * np.sin(angle) + 0.3 * np.sin(3 * angle), 8.5e9, 0.1e-9, 1.9e-9))
     assert ratio == pytest.approx(first / second, rel=3e-3)
+
+
+def test_fundamental_rejects_reversed_time():
+    time = uneven_time(2e-9, 0.5e-12, 2e-12)
+    signal = np.sin(2 * np.pi * 10e9 * time)
+    assert abs(fundamental(time, signal, 10e9, 0.1e-9, 1.9e-9)) == pytest.approx(1.0, rel=3e-3)
+    with pytest.raises(MeasurementError):
+        fundamental(time[::-1], signal[::-1], 10e9, 0.1e-9, 1.9e-9)
+    swapped = time.copy()
+    swapped[[500, 501]] = swapped[[501, 500]]
+    with pytest.raises(MeasurementError):
+        fundamental(swapped, signal, 10e9, 0.1e-9, 1.9e-9)
+
+
+@pytest.mark.parametrize("column", ["time", "signal"])
+def test_fundamental_rejects_non_finite_input(column):
+    time = uneven_time(2e-9, 0.5e-12, 2e-12)
+    signal = np.sin(2 * np.pi * 10e9 * time)
+    (time if column == "time" else signal)[300] = np.nan
+    with pytest.raises(MeasurementError):
+        fundamental(time, signal, 10e9, 0.1e-9, 1.9e-9)
 
 
 @pytest.mark.parametrize("start, stop, frequency", [(0.5e-9, 0.55e-9, 10e9), (1.5e-9, 3e-9, 10e9),
