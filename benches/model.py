@@ -24,25 +24,47 @@ def write_table(path, figures, sweeps):
                                  int(found.locked[code]), f"{found.drift[code]:.3f}"])
 
 
+def print_fit(tag, fit):
+    """The fit's errors against the locked bench and its parameters."""
+    parameters = fit.parameters
+    print(f"fit_iterations_{tag} = {fit.iterations}")
+    print(f"model_f0_error_fl_{tag} = {fit.f0_error_fl:.5f}")
+    print(f"model_fl_error_pct_{tag} = {fit.fl_error_pct:.4f}")
+    print(f"model_k_error_pct_{tag} = {fit.k_error_pct:.4f}")
+    print(f"model_offset_error_deg_{tag} = {fit.offset_error_deg:.3f}")
+    print(f"model_q_{tag} = {parameters.r / (2 * np.pi * fit.target.f0 * model.COIL):.3f}")
+    print(f"model_k_{tag} = {fit.found.k:.4f}")
+    print(f"model_offset_{tag}_deg = {fit.found.offset:.2f}")
+
+
+def fit_and_sweep(figures):
+    """The range's fit and sweep, or the FitError of a fit that ended outside its tolerances."""
+    try:
+        return model.fit_and_sweep(figures)
+    except model.FitError as error:
+        return error
+
+
 def main():
     try:
         figures = blocks.measure()
         tags = list(figures)
-        results = sim.run_all([lambda tag=tag: model.fit_and_sweep(figures[tag]) for tag in tags])
+        results = sim.run_all([lambda tag=tag: fit_and_sweep(figures[tag]) for tag in tags])
     except (sim.SimulationError, phase.MeasurementError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
-    sweeps = {}
-    for tag, (fit, found) in zip(tags, results):
+    sweeps, failed = {}, []
+    for tag, result in zip(tags, results):
+        if isinstance(result, model.FitError):
+            # the figures of a fit that missed, then why no sweep was made from it
+            print_fit(tag, result.fit)
+            print(f"model failed: {result}", file=sys.stderr)
+            failed.append(tag)
+            continue
+        fit, found = result
         sweeps[tag] = found
-        parameters = fit.parameters
-        print(f"fit_iterations_{tag} = {fit.iterations}")
-        print(f"model_f0_error_fl_{tag} = {fit.f0_error_fl:.5f}")
-        print(f"model_fl_error_pct_{tag} = {fit.fl_error_pct:.4f}")
-        print(f"model_q_{tag} = {parameters.r / (2 * np.pi * fit.target.f0 * model.COIL):.3f}")
-        print(f"model_k_{tag} = {fit.found.k:.4f}")
-        print(f"model_offset_{tag}_deg = {fit.found.offset:.2f}")
+        print_fit(tag, fit)
         print(f"buffer_phase_{tag}_deg = {figures[tag].buffer_phase:.2f}")
         for tune, shift in figures[tag].locked.shifts:
             print(f"locked_shift_{tag}_{int(round(tune * 100)):02d}_mhz = {shift / 1e6:.2f}")
@@ -62,8 +84,10 @@ def main():
             print(f"model {tag} code {code:2d} f0 {found.f0[code] / 1e9:.4f} GHz phase {shown} deg "
                   f"drift {found.drift[code]:.3f}")
 
-    write_table(sim.folder() / "model_phases.csv", figures, sweeps)
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
+    if failed:
+        return 1
+    write_table(sim.folder() / "model_phases.csv", figures, sweeps)
     return 0
 
 

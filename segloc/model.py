@@ -39,6 +39,13 @@ K_TOLERANCE = 0.01
 OFFSET_TOLERANCE = 0.5   # deg
 ITERATIONS = 8
 
+# A fit whose last run ends outside the model rows' own bounds raises, so that no sweep is made
+# from it. The tighter tolerances above only stop the iteration early.
+F0_BOUND = 0.01          # of fL
+FL_BOUND = 2.0           # %
+K_BOUND = 5.0            # %
+OFFSET_BOUND = 1.0       # deg
+
 
 @dataclass
 class Parameters:
@@ -92,6 +99,38 @@ class Fit:
     @property
     def fl_error_pct(self):
         return abs(self.found.fl / self.target.fl - 1) * 100
+
+    @property
+    def k_error_pct(self):
+        return abs(self.found.k / self.target.k - 1) * 100
+
+    @property
+    def offset_error_deg(self):
+        """Phase at zero detuning against the transistors', as a wrapped difference."""
+        return abs(float(phase.wrap_deg(self.found.offset - self.target.offset)))
+
+    @property
+    def converged(self):
+        return (self.f0_error_fl < F0_TOLERANCE and self.fl_error_pct < 100 * FL_TOLERANCE
+                and self.k_error_pct < 100 * K_TOLERANCE and self.offset_error_deg < OFFSET_TOLERANCE)
+
+    def outside(self):
+        """The figures that lie outside the rows' bounds, as text, empty when none does."""
+        checks = ((self.f0_error_fl, F0_BOUND, f"f0 {self.f0_error_fl:.4f} fL off (at most {F0_BOUND:g} fL)"),
+                  (self.fl_error_pct, FL_BOUND, f"fL {self.fl_error_pct:.2f}% off (at most {FL_BOUND:g}%)"),
+                  (self.k_error_pct, K_BOUND, f"K {self.k_error_pct:.2f}% off (at most {K_BOUND:g}%)"),
+                  (self.offset_error_deg, OFFSET_BOUND,
+                   f"phase at zero detuning {self.offset_error_deg:.2f} deg off (at most {OFFSET_BOUND:g} deg)"))
+        return [text for error, bound, text in checks if not error <= bound]
+
+
+class FitError(sim.SimulationError):
+    """A fit that ended outside its tolerances, with the fit's last figures."""
+
+    def __init__(self, tag, fitted):
+        super().__init__(f"{tag}: the model's fit ended outside its tolerances after {fitted.iterations} runs: "
+                         + ", ".join(fitted.outside()))
+        self.fit = fitted
 
 
 @dataclass
@@ -191,7 +230,12 @@ def run_locked(name, parameters, f0):
 
 
 def fit(tag, target):
-    """Model parameters whose locked bench gives the target's f0, fL, K, swing and phase."""
+    """Model parameters whose locked bench gives the target's f0, fL, K, swing and phase.
+
+    The fit stops once its run meets the tolerances, or after ITERATIONS runs; the last run's
+    parameters are kept with the figures they gave. A fit that then lies outside the rows'
+    bounds raises FitError, which carries it.
+    """
     parameters = first_guess(target)
     shift = 1.0
     for iteration in range(1, ITERATIONS + 1):
@@ -200,13 +244,11 @@ def fit(tag, target):
             raise sim.SimulationError(f"{tag}: the model does not lock in its fit run {iteration}")
         c_total = parameters.c + CP
         shift = found.f0 * 2 * np.pi * np.sqrt(COIL * c_total)
-        errors = (abs(found.f0 - target.f0) / target.fl, abs(found.fl / target.fl - 1),
-                  abs(found.k / target.k - 1), abs(phase.wrap_deg(found.offset - target.offset)))
-        converged = (errors[0] < F0_TOLERANCE and errors[1] < FL_TOLERANCE and errors[2] < K_TOLERANCE
-                     and errors[3] < OFFSET_TOLERANCE)
-        # the last run's parameters are returned with the figures they gave, converged or not
-        if converged or iteration == ITERATIONS:
-            return Fit(parameters, shift, target, found, iteration)
+        fitted = Fit(parameters, shift, target, found, iteration)
+        if fitted.converged or iteration == ITERATIONS:
+            if fitted.outside():
+                raise FitError(tag, fitted)
+            return fitted
 
         # fL goes as 1 / R at a given K, K as Iinj / Itail, the swing as R Itail
         r = parameters.r * found.fl / target.fl

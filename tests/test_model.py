@@ -30,6 +30,78 @@ def test_unlocked_bench_cannot_be_fitted():
         model.Target.from_result(result)
 
 
+# fit acceptance
+
+TARGET = model.Target(F0, 500e6, 0.8, 1.0, 170.0)
+
+
+def found_with(f0_error=0.0, fl_error=0.0, k_error=0.0, offset_error=0.0):
+    """The model's locked bench figures, off the target by the given fractions and degrees."""
+    return injection.RangeResult(F0 + f0_error * TARGET.fl, TARGET.fl * (1 + fl_error), TARGET.k * (1 + k_error),
+                                 1.0, (0.0, 0.0), True, float(phase.wrap_deg(TARGET.offset + offset_error)),
+                                 f0_locked=F0)
+
+
+def fit_with(monkeypatch, figures):
+    runs = iter(figures)
+    monkeypatch.setattr(model, "run_locked", lambda name, parameters, f0: next(runs))
+    return model.fit("10g5", TARGET)
+
+
+@pytest.mark.parametrize("errors, k_pct, offset_deg", [
+    ({"k_error": 0.03, "offset_error": -0.6}, 3.0, 0.6),
+    ({"k_error": -0.045, "offset_error": 0.9}, 4.5, 0.9),
+])
+def test_fit_errors_of_k_and_offset(errors, k_pct, offset_deg):
+    fitted = model.Fit(model.first_guess(TARGET), 1.0, TARGET, found_with(**errors), 3)
+    assert fitted.k_error_pct == pytest.approx(k_pct, rel=1e-9)
+    assert fitted.offset_error_deg == pytest.approx(offset_deg, abs=1e-9)
+
+
+def test_fit_offset_error_across_the_wrap():
+    # 170 deg against -169.5 deg is 0.5 deg across +-180
+    fitted = model.Fit(model.first_guess(TARGET), 1.0, TARGET, found_with(offset_error=20.5), 3)
+    assert fitted.found.offset == pytest.approx(-169.5)
+    assert fitted.offset_error_deg == pytest.approx(20.5)
+    close = model.Fit(model.first_guess(TARGET), 1.0, TARGET, found_with(offset_error=-359.5), 3)
+    assert close.offset_error_deg == pytest.approx(0.5)
+
+
+def test_fit_stops_once_within_its_targets(monkeypatch):
+    fitted = fit_with(monkeypatch, [found_with(k_error=0.2), found_with(k_error=0.005, offset_error=0.2)])
+    assert fitted.iterations == 2
+    assert fitted.k_error_pct == pytest.approx(0.5)
+
+
+def test_fit_ending_within_the_row_bounds_is_kept(monkeypatch):
+    # never within the iteration's own targets, but within the rows' at its last run
+    last = found_with(f0_error=0.009, fl_error=-0.019, k_error=0.045, offset_error=-0.9)
+    fitted = fit_with(monkeypatch, [found_with(k_error=0.3)] * (model.ITERATIONS - 1) + [last])
+    assert fitted.iterations == model.ITERATIONS
+    assert fitted.found is last
+
+
+@pytest.mark.parametrize("errors, named", [
+    ({"k_error": 0.06}, r"K 6\.00% off"),
+    ({"k_error": -0.06}, r"K 6\.00% off"),
+    ({"offset_error": 1.2}, r"zero detuning 1\.20 deg off"),
+    ({"offset_error": -1.2}, r"zero detuning 1\.20 deg off"),
+    ({"f0_error": 0.011}, r"f0 0\.0110 fL off"),
+    ({"fl_error": -0.021}, r"fL 2\.10% off"),
+    ({"k_error": np.nan}, r"K nan% off"),
+])
+def test_fit_ending_outside_its_tolerances_raises(monkeypatch, errors, named):
+    # the earlier runs were within the rows' bounds: the last run's figures are what the model keeps
+    earlier = [found_with(k_error=0.02, offset_error=0.7)] * (model.ITERATIONS - 1)
+    with pytest.raises(model.FitError, match=named) as caught:
+        fit_with(monkeypatch, earlier + [found_with(**errors)])
+    assert caught.value.fit.iterations == model.ITERATIONS
+    assert caught.value.fit.found.k == pytest.approx(TARGET.k * (1 + errors.get("k_error", 0.0)), nan_ok=True)
+    assert isinstance(caught.value, sim.SimulationError)
+    # only the figure that is out is named
+    assert str(caught.value).count(" off") == 1
+
+
 # sweeps
 
 def sweep_of(absolute, locked, f0, fref=F0, zero_phase=-120.0):
