@@ -216,26 +216,28 @@ def window_phase(record, start, stop):
 def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG, min_swing=LOCK_SWING):
     """Lock test over the window that ends at stop (the end of the run by default).
 
-    A run is locked when both signals have the same number of cycles in the
-    window, the unwrapped phase moves by less than tolerance from its lowest
-    to its highest value over the window's cycles and the cycle just before
-    it, and the output swings at least min_swing (peak-to-peak) in every
-    cycle of the window. min_swing=None leaves the swing out, for records
-    made from edges alone.
+    The window's cycles are its reference edges. A run is locked when each of them has exactly
+    one output edge within half a period of where the window's mean phase puts it, the
+    unwrapped phase of exactly those cycles moves by less than tolerance from its lowest to its
+    highest value, and the output swings at least min_swing (peak-to-peak) in every cycle of the
+    window. min_swing=None leaves the swing out, for records made from edges alone. A window
+    that starts before the run or ends after it raises.
     """
     stop = record.stop if stop is None else float(stop)
+    if not np.isfinite(stop):
+        raise MeasurementError(f"lock window ends at {stop}")
     start = stop - window
     if start < record.start - TIME_TOLERANCE:
         raise MeasurementError(
             f"run from {record.start:.4g} s to {stop:.4g} s is shorter than the "
             f"{window:.4g} s lock window")
+    if stop > record.stop + TIME_TOLERANCE:
+        raise MeasurementError(f"lock window ends at {stop:.6g} s, past the run's end at {record.stop:.6g} s")
 
     edges = record.reference_edges
     inside = np.flatnonzero((edges >= start) & (edges <= stop))
     if inside.size < 2:
         raise MeasurementError(f"reference has {inside.size} rising edges in the lock window")
-    first = edges[inside[0]]
-    last = edges[inside[-1]]
 
     swing = np.nan
     if min_swing is not None:
@@ -243,35 +245,67 @@ def lock_test(record, stop=None, window=LOCK_WINDOW, tolerance=LOCK_DRIFT_DEG, m
             raise MeasurementError("the record holds no output swing to test")
         swing = float(np.min(record.swing[inside[:-1]]))
 
-    paired = np.flatnonzero((record.time >= first) & (record.time <= last))
-    if paired.size < 2:
-        return LockResult(False, np.nan, np.nan, int(inside.size - 1), 0, start, stop, swing)
+    # Each reference edge gets the half-period bin around where the window's mean phase puts
+    # its output edge. The bins come from the wrapped mean, not from the record's pairing,
+    # because an output edge lost or gained before the window moves the pairing by a whole
+    # cycle, which the window's own phases cannot show.
+    paired = np.flatnonzero((record.time >= edges[inside[0]]) & (record.time <= edges[inside[-1]]))
+    centre = 0.0
+    if paired.size:
+        centre = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(record.phase[paired]))))))
+    period = np.gradient(edges)[inside]
+    expected = edges[inside] - centre / 360.0 * period
+    bounds = np.concatenate(([expected[0] - period[0] / 2], (expected[1:] + expected[:-1]) / 2,
+                             [expected[-1] + period[-1] / 2]))
 
-    # Each reference edge in the window must have exactly one output edge
-    # within half a period of where the first pair puts it. Edges whose output
-    # would fall past the end of the run are left out, since a lagging output's
-    # last edge can lie beyond the data.
-    mean = float(np.mean(record.phase[paired]))
-    period = float(np.median(record.period[paired]))
-    expected = record.output_time[paired[0]] + edges[inside] - first
-    kept = inside[expected + period / 2 <= record.stop + TIME_TOLERANCE]
+    # A lagging output's edge for the last reference edge can lie past the data (and a leading
+    # one's for the first before it), so an edge whose bin leaves the data is left out.
+    within = (bounds[:-1] >= record.start - TIME_TOLERANCE) & (bounds[1:] <= record.stop + TIME_TOLERANCE)
+    kept = np.flatnonzero(within)
     if kept.size < 2:
         raise MeasurementError("the lock window holds fewer than two whole output cycles")
-    reference_cycles = int(kept.size - 1)
+    low, high = kept[0], kept[-1]
     output = record.output_edges
-    origin = expected[0] - period / 2
-    found = np.count_nonzero((output >= origin) & (output < expected[kept.size - 1] + period / 2))
-    output_cycles = int(found - 1)
+    counts = np.diff(np.searchsorted(output, bounds[low:high + 2]))
+    reference_cycles = int(kept.size - 1)
+    output_cycles = int(max(np.sum(counts) - 1, 0))
 
-    # The cycle before the window shows an output edge lost or gained at its start,
-    # which moves the pairing, and so the phase, by a whole cycle.
-    cycles = np.arange(max(paired[0] - 1, 0), paired[-1] + 1)
-    phase = record.phase[cycles]
-    drift = float(np.max(phase) - np.min(phase))
-    locked = output_cycles == reference_cycles and paired.size >= kept.size and drift < tolerance
+    if np.all(counts == 1):
+        found = output[np.searchsorted(output, bounds[low:high + 1])]
+        cycles = inside[low:high + 1]
+        phase = 360.0 * (edges[cycles] - found) / period[low:high + 1]
+        # in the record's own turns, where it pairs these cycles
+        _, mine, theirs = np.intersect1d(edges[cycles], record.time, return_indices=True)
+        if mine.size:
+            phase = phase + 360.0 * np.round(np.mean(record.phase[theirs] - phase[mine]) / 360.0)
+        drift = float(np.max(phase) - np.min(phase))
+        mean = float(np.mean(phase))
+        locked = drift < tolerance
+    else:
+        drift = float(np.ptp(record.phase[paired])) if paired.size else np.nan
+        mean = float(np.mean(record.phase[paired])) if paired.size else np.nan
+        locked = False
     if min_swing is not None:
         locked = locked and bool(np.isfinite(swing)) and swing >= min_swing
-    return LockResult(locked, drift, mean, reference_cycles, output_cycles, start, stop, swing)
+    return LockResult(bool(locked), drift, mean, reference_cycles, output_cycles, start, stop, swing)
+
+
+def _per_code(phase, locked=None):
+    """Phase and lock flag of every code, checked: one finite phase and one flag a code."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size == 0:
+        raise MeasurementError(f"phases of shape {phase.shape}, expected one a code")
+    bad = np.flatnonzero(~np.isfinite(phase))
+    if bad.size:
+        raise MeasurementError(f"phase of code {bad[0]} is {phase[bad[0]]}")
+    if locked is None:
+        return phase, np.ones(phase.size, dtype=bool)
+    flags = np.asarray(locked)
+    if flags.shape != phase.shape:
+        raise MeasurementError(f"{phase.size} phases against {flags.size} lock flags")
+    if flags.dtype != bool and not np.all(np.isin(flags, (0, 1))):
+        raise MeasurementError("lock flags other than 0 and 1")
+    return phase, flags.astype(bool)
 
 
 def _locked_run(locked, zero_code):
@@ -297,7 +331,7 @@ def span(phase, locked, zero_code):
     signed, positive when phase rises with code, and 0 when the code nearest
     zero detuning is not locked.
     """
-    phase = np.asarray(phase, dtype=float)
+    phase, locked = _per_code(phase, locked)
     run = _locked_run(locked, zero_code)
     if run is None:
         return 0.0
@@ -313,10 +347,7 @@ def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
     other code is unlocked gives an infinite step. No locked code within the
     window raises, since there is then no step to judge.
     """
-    phase = np.asarray(phase, dtype=float)
-    locked = np.ones(phase.size, dtype=bool) if locked is None else np.asarray(locked, dtype=bool)
-    if locked.size != phase.size:
-        raise MeasurementError(f"{phase.size} phases against {locked.size} lock flags")
+    phase, locked = _per_code(phase, locked)
     central = locked & (np.abs(wrap_deg(phase)) <= window)
     if not np.any(central):
         raise MeasurementError(f"no locked code within {window:g} deg of zero detuning")
@@ -333,10 +364,10 @@ def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
 
 def nearest_code(phase, target, locked=None):
     """Code whose phase is nearest target, among the locked codes if flags are given."""
-    phase = np.asarray(phase, dtype=float)
-    distance = np.abs(wrap_deg(phase - target))
-    if locked is not None:
-        distance = np.where(np.asarray(locked, dtype=bool), distance, np.inf)
+    phase, locked = _per_code(phase, locked)
+    if not np.isfinite(target):
+        raise MeasurementError(f"target phase {target} is not a number")
+    distance = np.where(locked, np.abs(wrap_deg(phase - target)), np.inf)
     if not np.any(np.isfinite(distance)):
         raise MeasurementError("no locked code to choose from")
     return int(np.argmin(distance))
@@ -346,24 +377,30 @@ def relock_time(record, edge, stop=None, final=None, settle=SETTLE_DELAY, window
                 band=SETTLE_BAND_DEG, min_swing=LOCK_SWING):
     """Time from the code edge to the last cycle outside band degrees of the final phase.
 
-    Only cycles from edge to stop count (stop is the next code edge, or the
-    end of the run by default). Without final, the final phase is the mean
-    over the window that ends at stop, which must start at least settle
-    after the edge and pass the lock test. With final (from a settled run),
-    the last cycle must lie within band of it. Either failure raises
-    MeasurementError.
+    Only cycles from edge to stop count (stop is the next code edge, or the end of the run by
+    default), and the run must pass the lock test over the window that ends at stop. Without
+    final, the final phase is that window's mean, so the window must start at least settle
+    after the edge. With final (from a settled run), the last cycle must also lie within band
+    of it. Any failure raises MeasurementError.
     """
     stop = record.stop if stop is None else float(stop)
+    if not (np.isfinite(edge) and np.isfinite(stop)):
+        raise MeasurementError(f"code edge {edge} or segment end {stop} is not a time")
+    if final is not None and not np.isfinite(final):
+        raise MeasurementError(f"final phase {final} is not a number")
+    needed = window if final is not None else settle + window
+    if stop - edge < needed - TIME_TOLERANCE:
+        raise MeasurementError(
+            f"segment ends {stop - edge:.4g} s after the edge, needs "
+            f"{needed:.4g} s for {'a settled' if final is None else 'its'} lock window")
+
+    result = lock_test(record, stop=stop, window=window, min_swing=min_swing)
+    if not result.locked:
+        raise MeasurementError(
+            f"no lock at the segment's end ({result.drift:.3g} deg drift, "
+            f"{result.reference_cycles} reference and {result.output_cycles} output cycles, "
+            f"{result.swing:.3g} V swing)")
     if final is None:
-        if stop - window < edge + settle - TIME_TOLERANCE:
-            raise MeasurementError(
-                f"segment ends {stop - edge:.4g} s after the edge, needs "
-                f"{settle + window:.4g} s for a settled lock window")
-        result = lock_test(record, stop=stop, window=window, min_swing=min_swing)
-        if not result.locked:
-            raise MeasurementError(
-                f"no lock after the step ({result.drift:.3g} deg drift, "
-                f"{result.reference_cycles} reference and {result.output_cycles} output cycles)")
         final = result.phase
 
     segment = (record.time >= edge) & (record.time <= stop)
@@ -391,8 +428,14 @@ def fundamental(time, signal, frequency, start, stop):
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape:
+    if time.ndim != 1 or time.shape != signal.shape:
         raise MeasurementError("signal and time differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("NaN or infinite value in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    if not (np.isfinite(start) and np.isfinite(stop)):
+        raise MeasurementError(f"window {start} to {stop} s is not a time span")
     if not frequency > 0:
         raise MeasurementError(f"frequency {frequency} is not positive")
     periods = int(np.floor((stop - start) * frequency + 1e-9))

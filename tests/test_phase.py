@@ -1,3 +1,7 @@
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -276,6 +280,95 @@ def test_output_cycle_missing_at_window_end(end):
     assert not result.locked
 
 
+def test_late_lock_after_leak_through_is_unlocked():
+    # flat with 0.25 V of the reference leaking through, then locked from 9.5 ns of 12 ns
+    time = uneven_time(12e-9)
+    angle = 2 * np.pi * 10.5e9 * time
+    output = np.where(time < 9.5e-9, 0.3 + 0.125 * np.sin(angle + 0.5), 0.4 * np.sin(angle + 0.5))
+    record = cycle_phase(time, np.sin(angle), output)
+    window = np.count_nonzero(record.reference_edges >= record.stop - 5e-9)
+    assert window == 52
+    result = lock_test(record)
+
+    assert not result.locked
+    assert result.swing >= 0.2
+    assert result.reference_cycles == window - 1
+    assert result.output_cycles < window // 2
+
+
+def test_late_lock_is_locked_once_the_window_holds_it():
+    time = uneven_time(16e-9)
+    angle = 2 * np.pi * 10.5e9 * time
+    output = np.where(time < 9.5e-9, 0.3 + 0.125 * np.sin(angle + 0.5), 0.4 * np.sin(angle + 0.5))
+    result = lock_test(cycle_phase(time, np.sin(angle), output))
+    assert result.locked
+    assert result.phase == pytest.approx(np.degrees(0.5), abs=0.2)
+
+
+@pytest.mark.parametrize("stop", [12.001e-9, 16e-9])
+def test_window_past_the_record_raises(stop):
+    reference, output = edges_with_phase(10.5e9, 12e-9, lambda t: 40.0 + 0 * t)
+    record = cycle_phase_from_edges(reference, output, 0.0, 12e-9)
+    assert lock_test(record, stop=12e-9, min_swing=None).locked
+    with pytest.raises(MeasurementError, match="past"):
+        lock_test(record, stop=stop, min_swing=None)
+
+
+def test_output_edge_gained_at_window_start_is_unlocked():
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + 0 * t, offset=0.25)
+    first = np.flatnonzero(reference >= stop - 5e-9)[0]
+    # a glitch 0.3 of a period after the window's first reference edge
+    output = np.sort(np.append(output, reference[first] + 0.3e-10))
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    assert not result.locked
+    assert result.output_cycles == result.reference_cycles + 1
+
+
+def test_output_edge_lost_before_the_window_stays_locked():
+    # a cycle slip 2 ns before the window moves the pairing, not the window's own edges
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + 0 * t, offset=0.25)
+    output = np.delete(output, np.argmin(np.abs(output - 5e-9)))
+    record = cycle_phase_from_edges(reference, output, 0.0, stop)
+    result = lock_test(record, min_swing=None)
+    assert result.locked
+    # in the record's turns: the lagging pairing after the slip reads 40 - 360 deg
+    assert record.phase[-1] == pytest.approx(-320.0, abs=1e-6)
+    assert result.phase == pytest.approx(-320.0, abs=1e-6)
+
+
+# drift over exactly the window's cycles
+
+def test_drift_leaves_out_the_cycle_before_the_window():
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + 1.5 * (t < stop - 5e-9), offset=0.25)
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    assert result.locked
+    assert result.drift == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rate", [0.15e9, -0.15e9])
+def test_drift_of_a_ramp_spans_the_window_edges(rate):
+    # 0.15 deg/ns; the cycle before the window would add 0.015 deg
+    stop = 12e-9
+    reference, output = edges_with_phase(10e9, stop, lambda t: 40.0 + rate * t, offset=0.25)
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    inside = reference[reference >= stop - 5e-9]
+    assert result.drift == pytest.approx(abs(rate) * (inside[-1] - inside[0]), rel=1e-6)
+    assert result.reference_cycles == inside.size - 1
+
+
+def test_jump_at_the_window_second_cycle_counts():
+    stop = 12e-9
+    reference = (np.arange(120) + 0.25) * 1e-10
+    second = reference[reference >= stop - 5e-9][1]
+    output = reference - np.where(reference >= second, 41.5, 40.0) / 360 * 1e-10
+    result = lock_test(cycle_phase_from_edges(reference, output, 0.0, stop), min_swing=None)
+    assert not result.locked
+    assert result.drift == pytest.approx(1.5, abs=1e-6)
+
+
 def test_window_phase_is_mean():
     reference, output = edges_with_phase(10e9, 10e-9, lambda t: np.where(t < 5e-9, 10.0, 20.0))
     record = cycle_phase_from_edges(reference, output)
@@ -378,6 +471,50 @@ def test_nearest_code_skips_unlocked():
         nearest_code(phase, 0, [False] * 5)
 
 
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+@pytest.mark.parametrize("where", [0, 3, 6])
+def test_per_code_figures_reject_non_finite_phase(bad, where):
+    phase = np.array([-70.0, -40.0, -20.0, 0.0, 20.0, 40.0, 70.0])
+    phase[where] = bad
+    locked = np.ones(7, bool)
+    with pytest.raises(MeasurementError):
+        largest_step(phase, locked)
+    with pytest.raises(MeasurementError):
+        nearest_code(phase, 60.0, locked)
+    with pytest.raises(MeasurementError):
+        nearest_code(phase, 60.0)
+    with pytest.raises(MeasurementError):
+        span(phase, locked, 3.0)
+
+
+@pytest.mark.parametrize("flags", [6, 8])
+def test_per_code_figures_reject_unequal_flags(flags):
+    phase = np.array([-70.0, -40.0, -20.0, 0.0, 20.0, 40.0, 70.0])
+    locked = np.ones(flags, bool)
+    with pytest.raises(MeasurementError):
+        span(phase, locked, 3.0)
+    with pytest.raises(MeasurementError):
+        nearest_code(phase, 60.0, locked)
+    with pytest.raises(MeasurementError):
+        largest_step(phase, locked)
+
+
+def test_per_code_figures_reject_garbled_flags():
+    phase = np.array([-40.0, 0.0, 40.0])
+    for flags in ([1, np.nan, 1], [1, 2, 1]):
+        with pytest.raises(MeasurementError):
+            span(phase, flags, 1.0)
+        with pytest.raises(MeasurementError):
+            largest_step(phase, flags)
+    assert span(phase, [1, 1, 0], 1.0) == pytest.approx(40.0)
+    assert span(phase, [0, 1, 1], 1.0) == pytest.approx(40.0)
+
+
+def test_nearest_code_rejects_non_finite_target():
+    with pytest.raises(MeasurementError):
+        nearest_code([-60.0, 0.0, 60.0], np.nan)
+
+
 def test_phase_at_code_across_wrap():
     assert phase_at_code([170, -170, -150], 0.5) == pytest.approx(180.0)
     assert phase_at_code([0, 10, 20], 2.0) == pytest.approx(20.0)
@@ -430,10 +567,10 @@ def test_relock_needs_lock_after_step():
 
 
 def test_relock_against_settled_run():
-    record = relock_record(stop=12e-9)
-    assert relock_time(record, EDGE, final=30.0 + 360.0) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
+    record = relock_record()
+    assert relock_time(record, EDGE, final=30.0 + 360.0, min_swing=None) == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
     with pytest.raises(MeasurementError, match="final phase"):
-        relock_time(record, EDGE, final=35.0)
+        relock_time(record, EDGE, final=35.0, min_swing=None)
 
 
 def test_relock_segment_ends_at_next_edge():
@@ -455,6 +592,89 @@ def test_relock_window_exactly_settle_after_edge():
     assert relock_time(record, edge, stop=stop, min_swing=None) == 0.0
 
 
+def stepped_edges(stop=25e-9, edge=10e-9):
+    # the lane's stepped run: 0 deg code for 10 ns, then the +30 deg code for 15 ns
+    def phase(t):
+        return np.where(t >= edge, 30 - 30 * np.exp(-(t - edge) / 1e-9), 0.0)
+    return edges_with_phase(FREQUENCY, stop, phase, offset=0.5)
+
+
+def test_relock_of_the_stepped_run_with_a_final_phase():
+    reference, output = stepped_edges()
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    found = relock_time(record, 10e-9, stop=25e-9, final=30.0 - 360.0, min_swing=None)
+    assert found == pytest.approx(np.log(15) * 1e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("final", [None, 30.0])
+def test_relock_of_an_output_that_dies_raises(final):
+    reference, output = stepped_edges()
+    output = output[output < 16e-9]
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    with pytest.raises(MeasurementError, match="lock"):
+        relock_time(record, 10e-9, stop=25e-9, final=final, min_swing=None)
+
+
+@pytest.mark.parametrize("final", [None, 30.0])
+def test_relock_with_an_output_cycle_missing_raises(final):
+    reference, output = stepped_edges()
+    output = np.delete(output, np.argmin(np.abs(output - 22e-9)))
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    with pytest.raises(MeasurementError, match="lock"):
+        relock_time(record, 10e-9, stop=25e-9, final=final, min_swing=None)
+
+
+def test_relock_of_a_dead_output_waveform_raises():
+    # the output stops swinging at 16 ns and only a 0.05 V copy of the reference remains
+    time = np.append(uneven_time(24.99e-9, 2e-12, 8e-12), 25e-9)
+    angle = 2 * np.pi * FREQUENCY * time
+    settle = np.radians(np.where(time >= 10e-9, 30 - 30 * np.exp(-(time - 10e-9) / 1e-9), 0.0))
+    output = np.where(time < 16e-9, 0.4 * np.sin(angle + settle), 0.025 * np.sin(angle + np.radians(30)))
+    record = cycle_phase(time, np.sin(angle), output)
+    with pytest.raises(MeasurementError, match="lock"):
+        relock_time(record, 10e-9, stop=25e-9, final=30.0)
+    alive = cycle_phase(time, np.sin(angle), 0.4 * np.sin(angle + settle))
+    assert relock_time(alive, 10e-9, stop=25e-9, final=30.0) == pytest.approx(np.log(15) * 1e-9, abs=0.15e-9)
+
+
+@pytest.mark.parametrize("final", [None, 30.0])
+def test_relock_segment_past_the_record_raises(final):
+    reference, output = stepped_edges()
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    with pytest.raises(MeasurementError, match="past"):
+        relock_time(record, 10e-9, stop=26e-9, final=final, min_swing=None)
+
+
+def lane_bench():
+    spec = importlib.util.spec_from_file_location("lane_bench", Path(__file__).parent.parent / "benches/lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("dies", [None, 16e-9])
+def test_lane_relock_needs_the_stepped_run_locked(dies, capsys):
+    lane = lane_bench()
+    reference, output = stepped_edges()
+    if dies:
+        output = output[output < dies]
+    record = cycle_phase_from_edges(reference, output, 0.0, 25e-9)
+    # the lane's records carry the output's swing, 0.8 V in every cycle here
+    record.swing = np.full(record.reference_edges.size, 0.8)
+    edges = np.array([0.0, 10e-9, 25e-9])
+    stepped = SimpleNamespace(record=record, edges=edges,
+                              results={30.0: lock_test(record, stop=25e-9)})
+    settled = SimpleNamespace(results={30.0: lock_test(
+        cycle_phase_from_edges(*edges_with_phase(FREQUENCY, 10e-9, lambda t: 30.0 + 0 * t), 0.0, 10e-9),
+        min_swing=None)})
+    found = lane.relock("10g5", stepped, settled)
+    if dies:
+        assert np.isnan(found)
+        assert "not locked" in capsys.readouterr().out
+    else:
+        assert found == pytest.approx(np.log(15), abs=0.1)
+
+
 # fundamentals
 
 def test_fundamental_of_shifted_sine():
@@ -472,6 +692,27 @@ def test_fundamental_ratio_in_both_orders(first, second):
     ratio = abs(fundamental(time, first * np.sin(angle), 8.5e9, 0.1e-9, 1.9e-9)) / \
         abs(fundamental(time, second * np.sin(angle) + 0.3 * np.sin(3 * angle), 8.5e9, 0.1e-9, 1.9e-9))
     assert ratio == pytest.approx(first / second, rel=3e-3)
+
+
+def test_fundamental_rejects_reversed_time():
+    time = uneven_time(2e-9, 0.5e-12, 2e-12)
+    signal = np.sin(2 * np.pi * 10e9 * time)
+    assert abs(fundamental(time, signal, 10e9, 0.1e-9, 1.9e-9)) == pytest.approx(1.0, rel=3e-3)
+    with pytest.raises(MeasurementError):
+        fundamental(time[::-1], signal[::-1], 10e9, 0.1e-9, 1.9e-9)
+    swapped = time.copy()
+    swapped[[500, 501]] = swapped[[501, 500]]
+    with pytest.raises(MeasurementError):
+        fundamental(swapped, signal, 10e9, 0.1e-9, 1.9e-9)
+
+
+@pytest.mark.parametrize("column", ["time", "signal"])
+def test_fundamental_rejects_non_finite_input(column):
+    time = uneven_time(2e-9, 0.5e-12, 2e-12)
+    signal = np.sin(2 * np.pi * 10e9 * time)
+    (time if column == "time" else signal)[300] = np.nan
+    with pytest.raises(MeasurementError):
+        fundamental(time, signal, 10e9, 0.1e-9, 1.9e-9)
 
 
 @pytest.mark.parametrize("start, stop, frequency", [(0.5e-9, 0.55e-9, 10e9), (1.5e-9, 3e-9, 10e9),
