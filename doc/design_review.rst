@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed against the specification before design work, and again later from the specification and the plan alone. Each finding below holds a failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R14 come from the first review, rows S1 to S5 from the second, rows L1 to L7 from the review of the first cut, row X1 from the runs at crossed corners, and rows C1 and C2 from the calibration bench.
+The lane plan was reviewed against the specification before design work, and again later from the specification and the plan alone. Each finding below holds a failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows R1 to R14 come from the first review, rows S1 to S5 from the second, rows L1 to L7 from the review of the first cut, row X1 from the runs at crossed corners, rows C1 and C2 from the calibration bench, rows ML1 to ML5 from the model's landing and row F1 from the flow. Rows D1 to D5 (the tuning DAC and the configuration) and M1 to M5 (the measurement code) come from a review of the landed lane, model and logic, which also probed the measurement functions with synthetic inputs.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The lane plan was reviewed against the specification before design work, and aga
      - A model fitted to a free-running tank misses the locked swing, and 0.5% of f0 error is 10 deg at 0 deg.
      - serious
      - The model is fitted from the locked core-and-injector bench and runs in transient through equation 2.15.
-     - Row model_error and rows model_f0_fit_* and model_fl_fit_* at every corner (see also M2).
+     - Row model_error and rows model_f0_fit_* and model_fl_fit_* at every corner (see also ML2).
    * - R7
      - Lane rows met at stand-in codes would count as met, and fail CI when the model moves the codes by two.
      - serious
@@ -140,7 +140,7 @@ The lane plan was reviewed against the specification before design work, and aga
    * - L7
      - largest_step read 0 for an empty window, the DAC bench read 0% overshoot for a DAC that did not move, the start-up bench took t90 from the kick of a core that never started, dac_codes printed its points before its failed-operating-point check, and the lock test passed a dead output carrying the reference's leak-through.
      - serious
-     - largest_step raises on an empty window; segloc/settling.py raises on a step the wrong way or too small; a core that ends below 100 times its kick reads 1 us; dac_codes prints no point after a failed operating point; the lock test needs 0.2 V peak-to-peak of output in every cycle of its window, an output edge for every reference edge at both ends of the window, and relock_time accepts a window that starts exactly 10 ns after the step.
+     - largest_step raises on an empty window; segloc/settling.py raises on a step the wrong way or too small; a core that ends below 100 times its kick reads 1 us; dac_codes prints no point after a failed operating point; the lock test needs 0.2 V peak-to-peak of output in every cycle of its window, an output edge for every reference edge at both ends of the window, and relock_time accepts a window that starts exactly 10 ns after the step. Rows M2 and M3 replace the lock test's edge rule.
      - tests/test_phase.py, tests/test_settling.py, tests/test_injection.py, tests/test_probes.py, tests/test_sim.py.
    * - X1
      - The crossed corners (ss at -20 C and 1.26 V, ff at 85 C and 1.14 V, ff at -20 C, and ss, ff and tt with the passive corners swapped) were not run.
@@ -157,27 +157,27 @@ The lane plan was reviewed against the specification before design work, and aga
      - minor
      - None in the logic, because any sampling rate taken from clk aliases the same beats. The 512-cycle window narrows the band that reads as locked to about 0.5 MHz. Over 1000 random lanes 7 missed this way, and a 1024-cycle window, at twice the search time, left 2.
      - Row cal_centred. Every miss of the calibration bench is printed with its aperture codes and aliased codes.
-   * - M1
+   * - ML1
      - A linear Cp on the tank of a transient model takes nothing off the locking range. With the model's Cp at 5.7% of C, its locked runs gave fL within 10% of equation 2.17 without the Cp/C term, where equation 2.24 would take off two thirds of it. Equation 2.24 counts the injected current at the device, before Cp takes its share.
      - minor
      - The model keeps Cp as a capacitance of the tank beside the injection transconductor, and its fit matches fL measured from two locked runs by the same code as the transistors', so whatever Cp takes is carried in the fitted loss.
      - tests/test_model.py (fL of a known model against equation 2.17); rows model_fl_fit_* at every corner.
-   * - M2
+   * - ML2
      - The model's f0 per code came from the free-running core, but the locked tank swings more and its varactors follow the swing. At tt the lane's -60 deg codes landed at -41 and -37 deg, and the model missed the lane by up to 13 deg at the pins.
      - serious
      - The locked bench adds a locked run at the free-running f0 at four more tune levels, whose phases give the locked tank's shift of f0 against the 0.35 V level, and the model's f0 per code is the free-running f0 less that shift. Near zero detuning a shift of f0 and a change of the injection path's phase look the same, so only shifts against one level can be told.
      - Row model_error at every corner; tests/test_injection.py (shifts recovered from known runs); doc/failures.rst holds the attempts.
-   * - M3
+   * - ML3
      - The core_tune and locked benches drove tune from a source through 1 kohm, an ideal stand-in for the DAC. The lane's free-running f0 at code 37 read 35 MHz under core_tune's at the same tune, and the output buffer's bench, driven from a source, read 46.8 deg where the buffer on the locked tank gave 41 deg.
      - serious
      - Both benches drive tune from the DAC's own output stage (cells/segloc_dac_output.spice, the follower and its sink), with the follower's gate behind the selection switches' resistance, and the buffer's phase comes from the locked bench's outputs with their latch loads.
      - Row model_error; the block benches themselves.
-   * - M4
+   * - ML4
      - With Iinj/Iosc at or above 1 (tt and ss_cold), equation 2.15 locks every detuning, so all 64 codes lock, the span is set by the ends of the code range, and the calibration search, which fails a run that touches code 0 or 63, fails the lane.
      - serious
      - None in the model or the logic. Both follow the transistors, and the coverage rows, which are open, hold the tuning that would put both ends outside lock.
      - Rows cover_* (pending); the calibration bench's named cases with runs at code 0 and 63.
-   * - M5
+   * - ML5
      - The lane bench stepped through its codes with steps down, which the follower's sink settles with a 2 ns time constant at ss_hot, and the -60 deg code of the 10.5 GHz range had not locked 10 ns after a step down from +60 deg at tt.
      - minor
      - Each lane transient starts at its first code from the operating point and steps only up: 0 to +30 deg (the re-lock), +30 to +60 deg, and -60 deg in a run of its own. The re-lock's final phase comes from the run that starts settled at the +30 deg code.
@@ -187,4 +187,28 @@ The lane plan was reviewed against the specification before design work, and aga
      - minor
      - flow/config.mk sets the slow and fast corners with their Liberty, hold and setup margins, the clock tree's cluster size and buffer distance, the track pitches and a core margin of 20 um. The SDC derates cells and nets by 5% early and late.
      - Rows flow_setup, flow_hold and flow_clean.
-
+   * - M1
+     - With a final phase given, the re-lock time checked only the last paired cycle and skipped the lock test, and the lane bench never asked whether its stepped run was locked at its end. A 25 ns stepped run whose output dies at 16 ns read 2.65 ns, and so did one with an output edge missing at 22 ns.
+     - serious
+     - The re-lock time always runs the lock test over the window that ends at the segment's stop and raises when it fails, and the lane bench prints why and reports no re-lock time.
+     - tests/test_phase.py: test_relock_of_an_output_that_dies_raises, test_relock_with_an_output_cycle_missing_raises, test_relock_of_a_dead_output_waveform_raises, test_lane_relock_needs_the_stepped_run_locked, each failing before the mend; row relock at every corner.
+   * - M2
+     - The lock test placed its expected output edges from the first paired output edge, so an output that sits flat with 0.25 V of leak-through and locks only from 9.5 ns of a 12 ns run read locked, and a window or re-lock segment that ran past the record was accepted.
+     - serious
+     - Each reference edge of the window gets a half-period bin around where the window's mean phase puts its output edge, and every bin must hold exactly one output edge. A window that ends past the record raises.
+     - tests/test_phase.py: test_late_lock_after_leak_through_is_unlocked, test_window_past_the_record_raises, test_relock_segment_past_the_record_raises, each failing before the mend.
+   * - M3
+     - The drift was taken over the window's cycles and the cycle before it, about 5.05 ns at 10.5 GHz instead of the 5 ns of the lock rule.
+     - minor
+     - The drift covers exactly the window's cycles. An edge lost or gained at the window's start is caught by the bins of M2.
+     - tests/test_phase.py: test_drift_leaves_out_the_cycle_before_the_window, test_drift_of_a_ramp_spans_the_window_edges, failing before the mend.
+   * - M4
+     - largest_step, nearest_code and span returned numbers for phases that hold NaN, span took phase and flag arrays of unequal length, the fundamental took reversed time, and the free-running f0 took a 3 ns record against its 5 ns window and read a missing cycle as a lower f0.
+     - serious
+     - Each raises on such input. The free-running f0 also raises when any period lies more than 25% from the median.
+     - tests/test_phase.py: test_per_code_figures_reject_non_finite_phase, test_per_code_figures_reject_unequal_flags, test_fundamental_rejects_reversed_time; tests/test_injection.py: test_free_running_f0_needs_the_whole_window, test_free_running_f0_with_a_missing_cycle_raises; each failing before the mend.
+   * - M5
+     - The model's fit returned its eighth run whatever its errors, and only its f0 and fL had rows, so span, step and the chosen codes could come from a model whose K or phase at zero detuning was off.
+     - serious
+     - A fit that ends outside the rows' bounds (f0 within 0.01 fL, fL within 2%, K within 5%, phase at zero detuning within 1 deg) raises after the bench prints its figures. The tighter targets only stop the iteration early. The model bench prints the K and zero-detuning phase errors.
+     - tests/test_model.py: test_fit_ending_outside_its_tolerances_raises, test_fit_errors_of_k_and_offset, failing before the mend; rows model_k_fit_* and model_offset_fit_* at every corner.
