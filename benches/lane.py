@@ -217,6 +217,7 @@ def main():
     print(f"apart_pm60_deg = {phase.wrap_deg(settled.results[60.0].phase - low.results[-60.0].phase):.3f}")
     print(f"relock_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
     print(f"model_error_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
+    sim.report_runs()
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
     return 0
 

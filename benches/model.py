@@ -63,6 +63,7 @@ def main():
                   f"drift {found.drift[code]:.3f}")
 
     write_table(sim.folder() / "model_phases.csv", figures, sweeps)
+    sim.report_runs()
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
     return 0
 

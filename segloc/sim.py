@@ -1,10 +1,15 @@
 """ngspice runs for the lane's command benches."""
 
+import contextlib
 import os
 import re
 import resource
 import subprocess
+import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,21 +51,75 @@ def deck_body(path):
     return "\n".join(line for line in body if line.strip().lower() != ".end")
 
 
+@dataclass
+class RunTime:
+    name: str
+    cpu: float    # user and system seconds of the ngspice process
+    wall: float   # seconds
+
+
+# Every ngspice run of this process, in the order they ended
+RUNS = []
+_RUNS_LOCK = threading.Lock()
+
+
+def _slots():
+    """The most ngspice runs at once, from SEGLOC_JOBS (default: no limit)."""
+    text = os.environ.get("SEGLOC_JOBS", "").strip()
+    if not text:
+        return None
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"SEGLOC_JOBS must be a positive whole number, not {text!r}")
+    return threading.BoundedSemaphore(int(text))
+
+
+_SLOTS = _slots()
+
+
+def ngspice(deck, log, seconds):
+    """Run ngspice on deck in its folder with its output in log, and return (exit code, RunTime).
+
+    The process is reaped with wait4, so that its own CPU time is known even while other runs
+    go on side by side. Past seconds it is killed and SimulationError raises."""
+    killed = threading.Event()
+    with _SLOTS or contextlib.nullcontext():
+        start = time.monotonic()
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                       stderr=subprocess.STDOUT)
+
+        def kill():
+            killed.set()
+            process.kill()
+
+        timer = threading.Timer(seconds, kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - start
+    spent = RunTime(deck.stem, usage.ru_utime + usage.ru_stime, wall)
+    with _RUNS_LOCK:
+        RUNS.append(spent)
+    if killed.is_set():
+        raise SimulationError(f"{deck.stem} ran past {seconds / 60:g} minutes")
+    return process.returncode, spent
+
+
 def run(name, body, minutes=30):
     """Run one deck in a folder of its own, with the corner's header and the cells, and return its log.
-    Any error raises."""
+    Any error raises. A line with the run's CPU and wall time is printed as it ends."""
     where = folder(name)
     deck = where / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {setting('SIGNOFF_HEADER')}\n.include {setting('SIGNOFF_NETLIST')}\n{body}\n.end\n")
     log = where / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name} ran past {minutes} minutes") from error
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or (found := ERRORS.search(text)):
-        what = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+    code, spent = ngspice(deck, log, minutes * 60)
+    print(f"run {name} ended: {spent.cpu / 60:.2f} CPU minutes, {spent.wall / 60:.2f} minutes of wall time", flush=True)
+    text = log.read_text(errors="replace")
+    if code != 0 or (found := ERRORS.search(text)):
+        what = found[0].strip() if code == 0 else f"exit code {code}"
         raise SimulationError(f"{name}: ngspice reports '{what}'; see {log}")
     return text
 
@@ -150,3 +209,15 @@ def cpu_minutes():
     """CPU minutes of every simulator run that this process has waited for."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def report_runs(stream=None):
+    """A table of every ngspice run's CPU and wall minutes, and their total CPU minutes."""
+    stream = stream or sys.stdout
+    with _RUNS_LOCK:
+        runs = list(RUNS)
+    for spent in runs:
+        print(f"run {spent.name:32s} {spent.cpu / 60:7.2f} CPU minutes {spent.wall / 60:7.2f} wall", file=stream)
+    total = sum(spent.cpu for spent in runs) / 60
+    print(f"ngspice runs: {len(runs)}, {total:.2f} CPU minutes in all", file=stream, flush=True)
+    return total
