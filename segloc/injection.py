@@ -12,6 +12,7 @@ solved from the two locked phases. The buffers' delay adds the same offset to
 both phases, so it is solved for together with fL and drops out.
 """
 
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -209,7 +210,9 @@ def mean_tune(time, waves):
     return float(np.trapezoid(waves[TUNE][window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-# follower gate levels of the locked bench as fractions of vdd, the first that of the runs around f0
+# Follower gate levels of the locked bench as fractions of vdd, the first that of the runs
+# around f0. Each is a level of the core_tune bench, whose free-running run at that level the
+# locked bench takes as its own.
 GATES = (0.525, 0.27, 0.4, 0.68, 1.0)
 
 
@@ -256,17 +259,28 @@ def with_probes(body, netlist):
     return "\n".join(lines)
 
 
-def measure():
-    """Run the locked block bench at the bench's corner, one range a run side by side, and measure both."""
+def measure(free=None):
+    """Run the locked block bench at the bench's corner, one range a run side by side, and measure both.
+
+    free holds the core_tune bench's free-running runs of each range ({range pin: [blocks.FreeRun]}),
+    which give each gate level's free-running run and f0; the core_tune bench is run first when
+    it is not given."""
+    from segloc import blocks
+
+    if free is None:
+        free = dict(zip(RANGES.values(), sim.run_all([lambda pin=pin: blocks.free_runs(pin)
+                                                      for pin in RANGES.values()])))
     netlist = Path(sim.setting("SIGNOFF_NETLIST")).read_text()
-    body = with_probes(sim.deck_body("benches/locked.sp"), netlist)
-    if body.count("foreach r 1 0") != 1:
-        raise sim.SimulationError("the locked bench's range loop is not 'foreach r 1 0'")
+    circuit = sim.deck_body("benches/locked.sp")
 
     def one(tag, pin):
         name = f"locked_{tag}"
-        sim.run(name, body.replace("foreach r 1 0", f"foreach r {pin}"))
-        main, tunes = read_runs(sim.folder(name), pin)
+        folder = sim.folder(name)
+        levels = blocks.levels_of(free[pin], GATES)
+        for index, run in enumerate(levels):
+            shutil.copyfile(run.path, folder / f"free{pin}{index}")
+        sim.run(name, with_probes(circuit + blocks.locked_control(pin, levels), netlist))
+        main, tunes = read_runs(folder, pin)
         return range_result(*main, tunes=tunes)
 
     results = sim.run_all([lambda tag=tag, pin=pin: one(tag, pin) for tag, pin in RANGES.items()])
