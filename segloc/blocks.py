@@ -1,12 +1,17 @@
 """Block figures of one corner: tune and f0 per code, and the locked core and injector with the output buffer."""
 
+from __future__ import annotations
+
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
-from segloc import injection, phase, sim
+from segloc import phase, sim
+
+# scipy and the locked bench's measurements (segloc.injection) are imported where they are
+# used, because the offset bench runs one process a sample and needs only the decks below;
+# importing scipy took about 1 s of CPU a process.
 
 RANGES = {"8g5": (1, 8.5e9), "10g5": (0, 10.5e9)}
 TAGS = {pin: tag for tag, (pin, _) in RANGES.items()}
@@ -59,6 +64,8 @@ class RangeFigures:
     def f0_locked(self):
         """Where each code's locked tank puts its f0, Hz: the free-running f0 less the locked
         bench's shift at that tune, through the bench's tune levels."""
+        from scipy.interpolate import PchipInterpolator
+
         tunes, shifts = zip(*sorted(self.locked.shifts))
         return self.f0 - PchipInterpolator(tunes, shifts)(self.tune)
 
@@ -105,6 +112,8 @@ class FreeRun:
 def free_runs(range_pin, step_scale=1.0):
     """[FreeRun] of one range from the core's free-running bench, with its time steps scaled
     by step_scale for a halving check."""
+    from segloc import injection
+
     body = sim.deck_body("benches/core_tune.sp")
     if body.count("foreach r 0 1") != 1:
         raise sim.SimulationError("the core_tune bench's range loop is not 'foreach r 0 1'")
@@ -176,6 +185,8 @@ def locked_control(range_pin, levels):
 
 def locked_figures(free):
     """{range tag: RangeResult} from the locked core-and-injector bench."""
+    from segloc import injection
+
     found = injection.measure(free)
     for tag, result in found.items():
         if not result.locked or not np.isfinite(result.fl):

@@ -305,59 +305,26 @@ def perturbations(grouped, kit, sigmas=SIGMAS):
     return runs
 
 
-def _instance(line):
-    """(name, nets, model) of a subcircuit instance line."""
-    words = line.split()
-    at = next((i for i, word in enumerate(words) if "=" in word), len(words))
-    if at < 3:
-        raise SimulationError(f"unreadable instance {line!r}")
-    return words[0], words[1:at - 1], words[at - 1]
+def free_running_deck(core, bias, swing, runs, transient, data):
+    """The core's free-running deck with a run for nominal and for each perturbation.
 
+    core is the core with its loads and the DAC's output stage behind the selection's
+    resistance (blocks.point_deck), which must hold no DAC selection. The DAC's bias input
+    (ib_dac) is held at its operating point bias, so that only the output stage's own devices
+    set tune, and the tank starts swing (V) either side of vdd."""
+    names = [line.split()[0].lower() for line in core.split("\n") if line[:1] in ("x", "X")]
+    if "xdac" in names or "xdacout" not in names:
+        raise SimulationError("the shares deck must hold the DAC's output stage (xdacout) and not its selection (xdac)")
+    lines = control(runs, transient, "v(tank_p) - v(tank_n)", data)
+    return core + f"""
+vdac_bias ib_dac 0 {bias:.6f}
+.option method=trap
+.ic v(tank_p)={{vdd+{swing:.4f}}} v(tank_n)={{vdd-{swing:.4f}}}
 
-def lane_without_dac(lane, dac, gate, resistance, bias):
-    """The lane's subcircuit as segloc_lane_free, with its DAC cut down to the output stage.
-
-    lane holds segloc_lane and dac holds segloc_dac. What the DAC drives onto tune (the
-    follower, its sink and the wire loads) stays as drawn, the follower's gate sits at its
-    operating point gate behind the selection's resistance, and the DAC's bias input is held
-    at its operating point bias, so that nothing outside the DAC moves tune's DC level.
-    """
-    lines = probes.subckt_lines(lane, "segloc_lane")
-    found = [line for line in lines if _instance(line)[2].lower() == "segloc_dac"]
-    if len(found) != 1:
-        raise SimulationError(f"the lane holds {len(found)} DAC instances, not one")
-    ports = subckt_ports(dac, "segloc_dac")
-    outer = [net.lower() for net in _instance(found[0])[1]]
-    if len(outer) != len(ports):
-        raise SimulationError("the lane's DAC instance does not match segloc_dac's ports")
-    rename = dict(zip(ports, outer))
-
-    def net(name):
-        return rename.get(name.lower(), f"dac_{name.lower()}")
-
-    stage = []
-    for line in probes.subckt_lines(dac, "segloc_dac"):
-        name, nets, model = _instance(line)
-        if "tune" in (n.lower() for n in nets):
-            stage.append((name, nets, model, line))
-    internal = {n.lower() for _, nets, _, _ in stage for n in nets} - set(ports)
-    if internal != {"gate"} or "ibias" not in ports:
-        raise SimulationError(f"the DAC's output stage reaches {sorted(internal)}, not its gate alone")
-    for line in probes.subckt_lines(dac, "segloc_dac"):
-        name, nets, model = _instance(line)
-        if model.lower() == "cparasitic" and "gate" in (n.lower() for n in nets):
-            stage.append((name, nets, model, line))
-
-    body = [line for line in lines if line is not found[0]]
-    for name, nets, model, line in stage:
-        words = line.split()
-        body.append(" ".join([f"xdac_{name[1:]}", *(net(n) for n in nets), *words[1 + len(nets):]]))
-    ground = net("vss")
-    body += [f"vdac_gate dac_gate_src {ground} {gate:.6f}",
-             f"rdac_gate dac_gate_src dac_gate {resistance:.1f}",
-             f"vdac_bias {net('ibias')} {ground} {bias:.6f}"]
-    return "\n".join([f".subckt segloc_lane_free {' '.join(subckt_ports(lane, 'segloc_lane'))}", *body,
-                      ".ends segloc_lane_free"])
+.control
+save v(tank_p) v(tank_n)
+set wr_singlescale
+""" + "\n".join(lines) + "\n.endc\n"
 
 
 def control(runs, transient, tank, data):

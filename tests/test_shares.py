@@ -193,47 +193,34 @@ def test_frequency_of_a_sine():
         shares.frequency(time, np.full_like(time, 0.1), (1e-9, 2.5e-9))
 
 
-LANE = """* lane
-.subckt segloc_lane vdd vss refp refn code0 range iref
-xbias vdd vss iref ib_core ib_dac segloc_bias
-xcore vdd vss tank_p tank_n tune range ib_core segloc_core
-xdac vdd vss code0 range tune ib_dac segloc_dac
-xcw_tune tune vss cparasitic c=15f
-.ends segloc_lane
-"""
-
-DAC = """.subckt segloc_dac vdd vss code0 range tune ibias
-xmd ibias ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2
-xmk1 tune ibias vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2 $ sink
-xmf vdd gate tune vss sg13_lv_nmos w=200u l=0.4u ng=20
-xsw gate code0 tap vss sg13_lv_nmos w=3u l=0.13u ng=1
-xcw1 tune vss cparasitic c=20f
-xcw2 gate vss cparasitic c=5f
-.ends segloc_dac
+CORE_DECK = """
+xbias vdd 0 iref ib_inbuf ib_inj ib_core ib_dac ib_outbuf segloc_bias
+xdacout vdd 0 gate tune ib_dac segloc_dac_output
+vgate gate_src 0 0.831140
+rgate gate_src gate 3304.4
+xcore vdd 0 tank_p tank_n tune range ib_core segloc_core
 """
 
 
-def test_lane_keeps_the_dac_output_stage():
-    text = shares.lane_without_dac(LANE, DAC, 0.83114, 3286.0, 0.38334)
-    lines = text.split("\n")
-    assert lines[0] == ".subckt segloc_lane_free vdd vss refp refn code0 range iref"
-    assert lines[-1] == ".ends segloc_lane_free"
-    assert not any(line.startswith("xdac ") for line in lines)
-    assert "xdac_mk1 tune ib_dac vss vss sg13_lv_nmos w=14.4u l=1.4u ng=2" in lines
-    assert "xdac_mf vdd dac_gate tune vss sg13_lv_nmos w=200u l=0.4u ng=20" in lines
-    assert "xdac_cw2 dac_gate vss cparasitic c=5f" in lines
-    assert not any(line.startswith(("xdac_md", "xdac_sw")) for line in lines)
-    assert "vdac_gate dac_gate_src vss 0.831140" in lines
-    assert "rdac_gate dac_gate_src dac_gate 3286.0" in lines
-    assert "vdac_bias ib_dac vss 0.383340" in lines
+def test_free_running_deck_holds_the_output_stage_alone():
+    lump = (shares.Device("xcore", "x1", "sg13_lv_nmos", ("a", "b", "c", "d"), 1e-6, 1e-6),)
+    runs = [shares.Perturbation("pair", lump, "delvto", (0.0,), (0.002,))]
+    deck = shares.free_running_deck(CORE_DECK, 0.38334, 0.3, runs, "tran 3p 2.5n 0 3p", "/tmp/f0")
+    lines = deck.split("\n")
+    assert "vdac_bias ib_dac 0 0.383340" in lines
+    assert ".ic v(tank_p)={vdd+0.3000} v(tank_n)={vdd-0.3000}" in lines
+    assert lines.count("tran 3p 2.5n 0 3p") == 2
+    assert "wrdata /tmp/f0_1.txt tank" in lines
+    assert "alter @n.xcore.x1.nsg13_lv_nmos[delvto] = 0.002" in lines
 
 
-def test_lane_with_another_dac_fails():
+def test_free_running_deck_with_the_selection_or_without_the_output_stage_fails():
     with pytest.raises(SimulationError):
-        shares.lane_without_dac(LANE.replace("xcw_tune", "xdac2 vdd vss code0 range tune ib_dac segloc_dac\nxcw_tune"),
-                                DAC, 0.8, 3e3, 0.4)
+        shares.free_running_deck(CORE_DECK + "xdac vdd 0 c5 c4 c3 c2 c1 c0 range gate ib_dac segloc_dac\n",
+                                 0.38, 0.3, [], "tran 3p 2.5n 0 3p", "/tmp/f0")
     with pytest.raises(SimulationError):
-        shares.lane_without_dac(LANE, DAC.replace("xmk1 tune ibias", "xmk1 tune sink_gate"), 0.8, 3e3, 0.4)
+        shares.free_running_deck(CORE_DECK.replace("xdacout", "xfollower"), 0.38, 0.3, [], "tran 3p 2.5n 0 3p",
+                                 "/tmp/f0")
 
 
 def test_models_folder():
