@@ -52,7 +52,7 @@ def deck(range_pin, fref, codes, segments, data, step):
     stop = sum(segments)
     return f"""
 .include {sim.ROOT / 'cells/segloc_lane.spice'}
-.option method=trap
+.option method=trap klu
 vdd vdd 0 {{vdd}}
 iref vdd iref 100u
 
