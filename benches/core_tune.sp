@@ -57,7 +57,7 @@ set supply = "$&supplyv"
 * last 5 ns are its f0 window.
 foreach r 0 1
   set point = 0
-  foreach g 0.2 0.27 0.34 0.4 0.46 0.525 0.6 0.68 0.76 0.86 1.0
+  foreach g 0.2 0.27 0.4 0.525 0.68 0.76 0.86 1.0
     let level = $g*$supply
     set gatevalue = "$&level"
     alterparam rangev=$r

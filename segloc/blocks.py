@@ -199,6 +199,8 @@ def locked_figures(free):
 def measure():
     """RangeFigures for both ranges at the bench's corner: the DAC bench beside the core's
     free-running bench (one range a run), then the locked bench, which takes its free runs."""
+    from scipy.interpolate import PchipInterpolator
+
     tune, runs_8g5, runs_10g5 = sim.run_all([dac_tune, lambda: free_runs(1), lambda: free_runs(0)], workers=3)
     free = {1: runs_8g5, 0: runs_10g5}
     locked = locked_figures(free)

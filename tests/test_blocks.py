@@ -93,3 +93,30 @@ def test_core_tune_writes_what_the_locked_bench_reads(supply):
                  if line.startswith("wrdata")}
     assert core_tune == list(locked)
     assert len(core_tune) == len(injection.VECTORS + injection.OUTPUTS + (injection.TUNE,))
+
+
+def test_measure_puts_each_code_on_the_free_running_curve(monkeypatch):
+    tunes = np.linspace(0.03, 0.83, 8)
+    codes = np.linspace(0.08, 0.78, blocks.CODES)
+    monkeypatch.setattr(blocks, "dac_tune", lambda: {0: codes, 1: codes})
+    monkeypatch.setattr(blocks, "free_runs", lambda pin: [free_run(pin, 0.1 * i, 9e9 + 2e9 * tune, tune)
+                                                          for i, tune in enumerate(tunes)])
+    monkeypatch.setattr(blocks, "locked_figures", lambda free: {tag: None for tag in blocks.RANGES})
+    figures = blocks.measure()
+    assert set(figures) == {"8g5", "10g5"}
+    # a straight curve stays straight through the interpolation
+    assert figures["10g5"].f0 == pytest.approx(9e9 + 2e9 * codes, rel=1e-9)
+    assert figures["8g5"].range_pin == 1 and figures["8g5"].fref == 8.5e9
+
+    monkeypatch.setattr(blocks, "dac_tune", lambda: {0: codes + 0.1, 1: codes})
+    with pytest.raises(SimulationError):
+        blocks.measure()
+
+
+def test_locked_f0_takes_off_the_shift_at_each_tune():
+    from types import SimpleNamespace
+
+    tune = np.array([0.1, 0.3, 0.5])
+    locked = SimpleNamespace(shifts=((0.3, 10e6), (0.1, -20e6), (0.5, 30e6)))
+    figures = blocks.RangeFigures("10g5", 0, 10.5e9, tune, np.array([10.0e9, 10.5e9, 11.0e9]), locked)
+    assert figures.f0_locked == pytest.approx([10.02e9, 10.49e9, 10.97e9])
