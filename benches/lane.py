@@ -170,6 +170,8 @@ def main():
         models = dict(zip(tags, sim.run_all([lambda tag=tag: model.fit_and_sweep(figures[tag]) for tag in tags])))
         for tag, (fit, sweep) in models.items():
             print_model(tag, fit, sweep)
+        print(f"block benches, fits and sweeps: {sim.run_minutes():.2f} CPU minutes; the lane transients follow",
+              flush=True)
         runs = sim.run_all([lambda tag=tag: run_range(tag, figures[tag], models[tag][1], step) for tag in tags])
         outcome = dict(zip(tags, runs))
     except (sim.SimulationError, phase.MeasurementError) as error:

@@ -211,6 +211,12 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def run_minutes():
+    """CPU minutes of the ngspice runs that have ended so far."""
+    with _RUNS_LOCK:
+        return sum(spent.cpu for spent in RUNS) / 60
+
+
 def report_runs(stream=None):
     """A table of every ngspice run's CPU and wall minutes, and their total CPU minutes."""
     stream = stream or sys.stdout

@@ -91,6 +91,7 @@ def test_report_runs_totals(capsys):
     sim.RUNS[:] = [sim.RunTime("a", 30.0, 40.0), sim.RunTime("b", 90.0, 100.0)]
     try:
         assert sim.report_runs() == pytest.approx(2.0)
+        assert sim.run_minutes() == pytest.approx(2.0)
     finally:
         sim.RUNS[:] = saved
     assert "ngspice runs: 2, 2.00 CPU minutes in all" in capsys.readouterr().out
