@@ -760,3 +760,35 @@ Model fault stopped its bench instead of failing a row
 ------------------------------------------------------
 
 The first planted coil fault gave each coil half the whole differential 2.4 nH. In the clean-clone run at 2271dbd the model bench then stopped at every corner, because the core_tune bench's free-running f0 fell to about 5.6 GHz at its lowest tune, below what its 6 ns runs can count 40 cycles of, so no span was measured and the fault was not caught. The fault now gives each half 1.35 nH, f0 about 6% lower, which the benches still measure; the locked bench's free runs went from 7 to 8 ns for margin at the lowest f0. On a patched copy the model bench at ff_hot gave a span of 70.7 deg in the 10.5 GHz range, against 120.
+
+Locked bench runs crept after a start near the swing
+----------------------------------------------------
+
+The locked bench started every run with the tank at 0.4 V a side from an initial condition, and with the reference at one of its levels at the operating point. In the model bench at tt (commit b301dd6, extracted core) the 10.5 GHz range's locked runs still crept by 0.32 to 0.54 deg over the last 5 ns of their 14 ns, the run at zero detuning came within 0.1 deg of its final phase only at 12.3 ns, and the free-running f0 fell by about 1.5 MHz a ns from 4 to 8 ns. A deck of the same blocks at tt (10.5 GHz range, follower gate at 0.63 V behind 4 kohm) showed two causes. The initial condition put the tank's step across the bank capacitors, so the off bank's node bank_p went from 0.80 V at the operating point to 1.10 V at 2 ns and came back through the bank's 27 kohm with a time constant of about 6 ns (0.75 V at 16 ns), moving f0 with it. The reference starting from one of its levels left the injector gates' mean differential voltage at 287 mV at 2 ns and 14 mV at 10 ns, the input buffer's coupling capacitors leaking back through the injector's gate bias. With the reference balanced at the operating point and the tank started by the reference alone, the same locked run came within 0.1 deg of its final phase by 4 ns, and bank_p stayed near 0.72 V. A free-running run started from 0.1 V a side held f0 within 0.2 MHz from 2 to 12 ns.
+
+The core_tune bench now starts the tank from 0.1 V a side and measures f0 over the last 5 ns of 7 ns runs, the locked bench takes its free-running runs from core_tune at its own gate levels, and its locked runs start from the reference alone, balanced at the operating point. Every locked run of the model bench at tt (commit d48c95e with the runs still 14 ns long) then came within 0.1 deg of its final phase by 5 ns, and its phase over a window ending at 10 ns lay within 0.03 deg of that at 14 ns, with at most 0.10 deg of drift, so the locked runs are 10 ns. Run so, the model bench moved its spans by 0.04 and 0.05 deg and kept every code. The lock time grows as fL falls (fL/f0 is 7.2 and 9.1% here), so a design with a smaller locking range needs these runs checked again.
+
+The model's figures at tt moved as follows from commit b301dd6 to d48c95e: the zero-detuning code from 30.85 to 30.63 (8.5 GHz range) and from 43.54 to 43.64 (10.5 GHz range), the span from 116.55 to 116.53 deg and from 123.17 to 123.54 deg, the step from 2.53 to 2.52 deg and from 2.84 to 2.85 deg, and the fit's errors by less than 0.0003 fL and 0.01%. Three of the model's codes moved by one: the 8.5 GHz range's +30 deg code from 44 to 43 and the 10.5 GHz range's -60 and +30 deg codes from 18 to 19 and 57 to 58. Each target lay within 0.5 deg of the midpoint of its two codes before, and the old core_tune, which read f0 during the bank's creep, put f0 up to 13 MHz higher at the ends of the 10.5 GHz range. At ss_cold, run beside the old tree under the same load, every code stayed, the spans moved by -0.11 and +0.39 deg and the steps by at most 0.03 deg. In the lane bench at tt (commit bc6a90f against the run of commit ce4f261) the transistors' phases at the codes that stayed agreed within 0.005 deg, but the 10.5 GHz range's -60 deg code, now 19, took apart_pm60 from 113.0 to 110.0 deg against 110, and the model's error at the 0 deg codes went from 0.98 and 2.51 deg to 0.71 and 3.00 deg.
+
+Offset bench: a sample's draws follow the deck's order
+------------------------------------------------------
+
+The offset bench's runs of one sample must draw each shared device alike, because it simulates the DAC's selection and the core in separate decks. ngspice draws a sample's mismatch in the order of the deck's instances, not by name. In a first pair of decks at tt with seed 5, the bias block came first in both and drew alike, but the DAC's follower, placed after the selection in one deck and after the core in the other, drew a threshold shift of +0.077 mV in one and -0.363 mV in the other. With the bias block and the DAC's output stage first in both decks, both drew +0.630 mV for the follower and +2.057 mV for the first sink device. Every deck of the offset bench now starts with those two blocks, and each core run checks that its tune at the operating point is within 30 uV of the DAC's operating point's (7 nV apart at tt, nominal).
+
+Model bench over its CPU budget (open)
+--------------------------------------
+
+The plan gives the model bench 6 CPU minutes a corner. Run beside the old tree under the same load at ss_cold, it took 15.2 CPU minutes at commit b301dd6 (DAC bench 1.5, core_tune 4.0, locked bench 9.1, fit 0.1, sweeps 0.5) and 11.0 at commit bc6a90f (DAC bench 1.6, core_tune 3.8, locked bench 5.0, fit 0.1, sweeps 0.5), and 10.4 at tt. The cuts were the locked bench's free-running runs, which core_tune now gives, its locked runs from 14 to 10 ns (section above), and core_tune from ten levels of 6 ns to eight of 7 ns. Three further cuts were weighed on the tt run and not made:
+
+- Fewer tune levels for the locked tank's shift of f0. Leaving out any one of the four levels beside the fit's own moved the interpolated shift by 13 to 38 MHz (0.02 to 0.04 fL) somewhere in the codes' window, against the fit's 0.004 fL, because at Iinj/Iosc near 1 the shift runs from -230 to +166 MHz over the window (10.5 GHz range). The shift is smaller at weaker injection, so this is worth weighing again after the re-balance.
+- A shorter sweep. Every code of both ranges was locked with no drift by 35 ns of the 60 ns sweep at tt, but the sweep costs 0.5 CPU minutes a corner and the codes at the lock edges, which set the span, settle most slowly, so it stays at 60 ns.
+- Fewer fit iterations. The fit took three or four model runs of 0.02 CPU minutes each.
+
+The DAC bench's 128 operating points (1.5 to 2.7 CPU minutes, each going through gmin stepping) move with the DAC's netlist. What remains is 140 ns of locked runs and 112 ns of free-running runs of the core with its loads at 1 ps, about 1.5 to 2 s of CPU a ns.
+
+Offset bench run time with runs of the lane's blocks (open)
+-----------------------------------------------------------
+
+The offset bench now runs the DAC's operating point and the core with its loads in place of the whole lane. Its 93 runs at tt (commit 061655c, one sample at a time) took 23.1 CPU minutes, 21.6 of them in ngspice, against 20: 2.3 s a sample for the DAC's operating points, which go through gmin stepping once a range, and 5.6 and 6.1 s for the two ranges' core runs of 4.6 ns at 3 ps, of whose 3300 time points 72% lie after the reference starts, at 0.88 ps a point between the reference's edges. Their figures were 1.11 to 1.20 deg of offset sigma over the temperatures and ranges.
+
+The free-running window (1.0 to 2.5 ns after a 0.3 V start a side) lies in the tank's start transient: at nominal, f0 over 1.5 to 2.5 ns was 6 to 14 MHz above f0 over the window, and that difference moved by up to 1.5 MHz over two codes either side of the typical code. Only differences between samples enter the sigma, and the start's part of them was not measured.
