@@ -1,4 +1,5 @@
-"""Block figures of one corner: tune and f0 per code, and the locked core and injector with the output buffer."""
+"""Block benches of one corner (tune and f0 per code, the locked core and injector with the output buffer),
+and the decks of the core with its loads that the offset, start-up and shares benches run."""
 
 from __future__ import annotations
 
