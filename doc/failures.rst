@@ -792,3 +792,8 @@ Offset bench run time with runs of the lane's blocks (open)
 The offset bench now runs the DAC's operating point and the core with its loads in place of the whole lane. Its 93 runs at tt (commit 061655c, one sample at a time) took 23.1 CPU minutes, 21.6 of them in ngspice, against 20: 2.3 s a sample for the DAC's operating points, which go through gmin stepping once a range, and 5.6 and 6.1 s for the two ranges' core runs of 4.6 ns at 3 ps, of whose 3300 time points 72% lie after the reference starts, at 0.88 ps a point between the reference's edges. Their figures were 1.11 to 1.20 deg of offset sigma over the temperatures and ranges.
 
 The free-running window (1.0 to 2.5 ns after a 0.3 V start a side) lies in the tank's start transient: at nominal, f0 over 1.5 to 2.5 ns was 6 to 14 MHz above f0 over the window, and that difference moved by up to 1.5 MHz over two codes either side of the typical code. Only differences between samples enter the sigma, and the start's part of them was not measured.
+
+Lane bench run time against the plan (open)
+-------------------------------------------
+
+The plan gives the lane bench 25 CPU minutes a corner. Run at tt beside the old tree under the same load, one ngspice run at a time each, it took 35.9 CPU minutes at commit b301dd6 (block benches, fits and sweeps 16.5, the six transients 19.4) and 27.9 at commit a5f309c (10.6 and 17.2), and 23.5 in an earlier run at commit bc6a90f on a less busy machine. The transients now run with KLU, which gave the same phases at the pins to 1e-4 deg and 11% less CPU time on the 10.5 GHz range's stepped run at tt, run side by side with and without it. What remains is the block benches' share (section on the model bench) and the DAC's share of each transient. With the coil fault (tests/faults/coil_halves_long.patch) on a copy of commit a5f309c, the model bench at ff_hot ran through in 11.3 CPU minutes and gave a span of 70.2 deg in the 10.5 GHz range against 120.
