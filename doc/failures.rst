@@ -796,4 +796,4 @@ The free-running window (1.0 to 2.5 ns after a 0.3 V start a side) lies in the t
 Lane bench run time against the plan (open)
 -------------------------------------------
 
-The plan gives the lane bench 25 CPU minutes a corner. Run at tt beside the old tree under the same load, one ngspice run at a time each, it took 35.9 CPU minutes at commit b301dd6 (block benches, fits and sweeps 16.5, the six transients 19.4) and 27.9 at commit a5f309c (10.6 and 17.2), and 23.5 in an earlier run at commit bc6a90f on a less busy machine. The transients now run with KLU, which gave the same phases at the pins to 1e-4 deg and 11% less CPU time on the 10.5 GHz range's stepped run at tt, run side by side with and without it. What remains is the block benches' share (section on the model bench) and the DAC's share of each transient. With the coil fault (tests/faults/coil_halves_long.patch) on a copy of commit a5f309c, the model bench at ff_hot ran through in 11.3 CPU minutes and gave a span of 70.2 deg in the 10.5 GHz range against 120.
+The plan gives the lane bench 25 CPU minutes a corner. Run at tt beside the old tree under the same load, one ngspice run at a time each, it took 35.9 CPU minutes at commit b301dd6 (block benches, fits and sweeps 16.5, the six transients 19.4) and 27.9 at commit a5f309c (10.6 and 17.2), and 23.5 in an earlier run at commit bc6a90f on a less busy machine. The transients now run with KLU, which gave the same phases at the pins to 1e-4 deg and 11% less CPU time on the 10.5 GHz range's stepped run at tt, run side by side with and without it. What remains is the block benches' share (section on the model bench) and the DAC's share of each transient. With the coil fault (tests/faults/coil_halves_long.patch) on a copy of commit 050e3b9, the model bench at ff_hot ran through in 11.3 CPU minutes and gave a span of 70.2 deg in the 10.5 GHz range against 120.
