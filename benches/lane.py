@@ -52,7 +52,7 @@ def deck(range_pin, fref, codes, segments, data, step):
     stop = sum(segments)
     return f"""
 .include {sim.ROOT / 'cells/segloc_lane.spice'}
-.option method=trap
+.option method=trap klu
 vdd vdd 0 {{vdd}}
 iref vdd iref 100u
 
@@ -177,6 +177,8 @@ def main():
         models = dict(zip(tags, sim.run_all([lambda tag=tag: model.fit_and_sweep(figures[tag]) for tag in tags])))
         for tag, (fit, sweep) in models.items():
             print_model(tag, fit, sweep)
+        print(f"block benches, fits and sweeps: {sim.run_minutes():.2f} CPU minutes; the lane transients follow",
+              flush=True)
         runs = sim.run_all([lambda tag=tag: run_range(tag, figures[tag], models[tag][1], step) for tag in tags])
         outcome = dict(zip(tags, runs))
     except (sim.SimulationError, phase.MeasurementError) as error:
@@ -224,6 +226,7 @@ def main():
     print(f"apart_pm60_deg = {phase.wrap_deg(settled.results[60.0].phase - low.results[-60.0].phase):.3f}")
     print(f"relock_ns = {max(relocks) if all(np.isfinite(relocks)) else float('nan'):.3f}")
     print(f"model_error_deg = {max(errors) if all(np.isfinite(errors)) else float('nan'):.3f}")
+    sim.report_runs()
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
     return 0
 

@@ -84,6 +84,7 @@ def main():
             print(f"model {tag} code {code:2d} f0 {found.f0[code] / 1e9:.4f} GHz phase {shown} deg "
                   f"drift {found.drift[code]:.3f}")
 
+    sim.report_runs()
     print(f"cpu_minutes = {sim.cpu_minutes():.3f}")
     if failed:
         return 1
