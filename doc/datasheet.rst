@@ -48,7 +48,7 @@ Three views of the lane are reported, and every figure below names its view and 
 
 - Model: model/segloc_ilo.va, a Verilog-A model of the locked tank (tank with the code's capacitance and its loss, a tanh core, and an injection transconductor with two buffer poles, the fold node's pole and the tank-side Cp), compiled by OpenVAF and fitted at each corner to that corner's block benches by the model bench.
 - Schematic: the hand-written SPICE netlists of every block, with estimated wire loads.
-- Extracted: the drawn core and injector (layout/segloc_core.py) from Magic's extraction, capacitance only, with each finger merged into its device, and every other block from its schematic. The lane, offset, start-up, DAC and model benches all simulate this view, since the drawn cells' configuration names their extractions.
+- Extracted: the drawn core and injector (layout/segloc_core.py) from Magic's extraction, capacitance only, and every other block from its schematic. The MOS fingers are merged into their devices, except the varactors' fingers and the resistor bars, which stay devices of their own. Every extracted figure holds for this netlist only. Because the kit's model gives each device its own outer fringe capacitance, Magic's netlist simulated finger by finger runs lower in f0, and on it the lane fails the span and +-60 deg rows. The lane, offset, start-up, DAC and model benches all simulate this view, since the drawn cells' configuration names their extractions.
 
 Model view
 ----------
@@ -171,7 +171,7 @@ Worst hold slack (ns)                                        at least 0      0.0
 Routing DRC and antenna violations                           0               0
 ===========================================================  ==============  ========
 
-The routed block (flow bench, OpenROAD-flow-scripts on the kit's stock platform) holds 659 cells in 8359 um2. The bench's lane model draws lanes with fL/f0 of 2.5 to 5.3% and Iinj/Iosc up to 0.92, so that both ends of the code range lie outside lock. The transistor lane locks at every code at tt and ss_cold (Iinj/Iosc near 1), where the search raises fail, until the coverage rows are met.
+The routed block (flow bench, OpenROAD-flow-scripts on the kit's stock platform) holds 659 cells in 8359 um2. The bench's lane model draws lanes with fL/f0 of 2.5 to 5.3% and Iinj/Iosc up to 0.92, so that both ends of the code range lie outside lock. The transistor lane's locked run reaches code 0 or 63 at every corner in both ranges (rows cover_*), so the search raises fail there until the coverage rows are met.
 
 Layout
 ------

@@ -130,7 +130,7 @@ The lane plan was reviewed against the specification before design work, and aga
    * - L5
      - The input buffer's tail was in triode at both slow corners, the injector's PMOS tail had no margin at ss_hot, gbias sat at 0.11 to 0.15 V, and the tank peaked at 1.6 to 1.7 V across lv gate oxides.
      - serious
-     - Off bank nodes held at two thirds of vdd (switch oxide margin +0.39 V at ff_hot), fold nodes at 0.32 to 0.34 V so the sinks keep +36 to +75 mV. The oxide margins against the kit's 1.65 V rating are +0.25 V (varactors) to +0.88 V at ff_hot. The input and output buffer tails, the injector's PMOS tail, the cascode bias source and the bias block's NMOS output still miss the 50 mV headroom budget at a slow corner.
+     - Off bank nodes held at two thirds of vdd (switch oxide margin +0.39 V at ff_hot), fold nodes at 0.32 to 0.34 V so the sinks keep +36 to +75 mV. The oxide margins against the kit's 1.65 V rating run from +0.25 V to +0.88 V at ff_hot. At tune 0.35 V the smallest margin is +0.25 V, across the varactors; at code 0, where tune is lowest, their margin is much smaller. The input and output buffer tails, the injector's PMOS tail, the cascode bias source and the bias block's NMOS output still miss the 50 mV headroom budget at a slow corner.
      - Operating-point table in doc/failures.rst; the headroom budget is listed on signoff/pending.
    * - L6
      - The locked bench loaded the tank with an ideal 20 fF and drove a sine; the output buffer bench drove 0.35 V a side where ss_hot gives 0.24 V; the input buffer bench was loaded by an ideal 380 fF.

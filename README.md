@@ -125,7 +125,7 @@ The reference minimum was 300 mV. With the input buffer bound by its gain-bandwi
 
 ### Injection and core
 
-The coil is 2 x 1.2 nH with Q 12 at both ranges. At a fixed swing fL/f0 is about w0 L Iinj / (2 V), so the larger coil is the main lever on the locking range. The core pair is 12 um on a 0.65 mA tail (10.5 GHz range) and 0.9 mA (8.5 GHz range, where the bank costs Q), just above what start-up needs at ss_hot. The injector's PMOS pair runs on a 1.8 mA tail, its fold sinks carry 2.25 mA each, and 28 um by 0.2 um common-gate devices keep the fold nodes at 0.32 to 0.34 V at the slow corners. The off bank nodes are held at two thirds of vdd so that the bank switch's gate oxide stays within the kit's 1.65 V rating (SG13G2 Process Specification, sections 2.1 and 2.2) with the tank peaking at 1.82 to 1.87 V at ff_hot. The smallest margin is +0.25 V, across the varactors at tune 0.35 V.
+The coil is 2 x 1.2 nH with Q 12 at both ranges. At a fixed swing fL/f0 is about w0 L Iinj / (2 V), so the larger coil is the main lever on the locking range. The core pair is 12 um on a 0.65 mA tail (10.5 GHz range) and 0.9 mA (8.5 GHz range, where the bank costs Q), just above what start-up needs at ss_hot. The injector's PMOS pair runs on a 1.8 mA tail, its fold sinks carry 2.25 mA each, and 28 um by 0.2 um common-gate devices keep the fold nodes at 0.32 to 0.34 V at the slow corners. The off bank nodes are held at two thirds of vdd so that the bank switch's gate oxide stays within the kit's 1.65 V rating (SG13G2 Process Specification, sections 2.1 and 2.2) with the tank peaking at 1.82 to 1.87 V at ff_hot. At tune 0.35 V the smallest margin is +0.25 V, across the varactors; at code 0, where tune is lowest, their margin is much smaller.
 
 When the bank is on, a 2 um switch holds each of its nodes at ground. Through its bias resistors alone, the bank switch's junctions rectified the start's swing, and the nodes crept back over 15 ns, moving the 8.5 GHz range's locked phase by several degrees after the lock seemed done (doc/failures.rst).
 
@@ -143,7 +143,7 @@ segloc/model.py fits it at each corner to that corner's block benches. The locke
 
 ### Drawn core
 
-layout/segloc_core.py places the kit's PCells one at a time: the pair and the varactors as cross-quads in common centroid, the bank mirrored about the tank's axis, and the tank and fold nets on symmetric spines. The Makefile builds the GDS, Magic's extraction through signoff, and a netlist with each finger merged into its device (segloc/fingers.py), which the lane's benches simulate. signoff/segloc_core.toml holds the drawn cells' DRC, LVS and their own row (free-running amplitude of the core with its coil). The extracted core runs 0.9% (8.5 GHz range) and 2.6% (10.5 GHz range) below its schematic in free-running f0 at tt.
+layout/segloc_core.py places the kit's PCells one at a time: the pair and the varactors as cross-quads in common centroid, the bank mirrored about the tank's axis, and the tank and fold nets on symmetric spines. The Makefile builds the GDS, Magic's extraction through signoff, and a netlist with the fingers merged (segloc/fingers.py), which the lane's benches simulate. The MOS fingers are merged into their devices, except the varactors' fingers and the resistor bars, which stay devices of their own. Every extracted figure holds for this netlist only. Because the kit's model gives each device its own outer fringe capacitance, Magic's netlist simulated finger by finger runs lower in f0, and on it the lane fails the span and +-60 deg rows. signoff/segloc_core.toml holds the drawn cells' DRC, LVS and their own row (free-running amplitude of the core with its coil). The extracted core runs 0.9% (8.5 GHz range) and 2.6% (10.5 GHz range) below its schematic in free-running f0 at tt.
 
 ![Drawn core](doc/layout_core.png)
 
