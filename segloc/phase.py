@@ -339,6 +339,36 @@ def span(phase, locked, zero_code):
     return float(phase[high] - phase[low])
 
 
+def longest_locked_run(locked):
+    """(lowest, highest) code of the longest run of locked codes, the lower run of two of the
+    same length, or None when no code is locked."""
+    locked = np.asarray(locked, dtype=bool)
+    best, start = None, None
+    for code, flag in enumerate(np.append(locked, False)):
+        if flag and start is None:
+            start = code
+        elif not flag and start is not None:
+            if best is None or code - 1 - start > best[1] - best[0]:
+                best = (start, code - 1)
+            start = None
+    return best
+
+
+def run_span(phase, locked):
+    """Phase from the lowest to the highest code of the longest locked run, deg, and that run.
+
+    phase is per code against any common reference and may wrap, since it is unwrapped along
+    the run; the span is positive when phase rises with code. No locked code gives 0 and None.
+    """
+    phase, locked = _per_code(np.where(locked, phase, 0.0), locked)
+    run = longest_locked_run(locked)
+    if run is None:
+        return 0.0, None
+    low, high = run
+    steps = wrap_deg(np.diff(phase[low:high + 1]))
+    return float(np.sum(steps)), run
+
+
 def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
     """Largest phase step between adjacent codes of which either is locked
     and within window degrees of zero detuning.

@@ -84,8 +84,10 @@ def ngspice(deck, log, seconds):
     killed = threading.Event()
     with _SLOTS or contextlib.nullcontext():
         start = time.monotonic()
+        # Line-buffered, because ngspice's notes go to stderr unbuffered and otherwise land in
+        # the middle of a printed value once the output passes a buffer's length.
         with open(log, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
                                        stderr=subprocess.STDOUT)
 
         def kill():

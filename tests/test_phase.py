@@ -13,11 +13,13 @@ from segloc.phase import (
     fundamental,
     largest_step,
     lock_test,
+    longest_locked_run,
     nearest_code,
     phase_at_code,
     read_wrdata,
     relative_phase,
     relock_time,
+    run_span,
     rising_crossings,
     span,
     window_phase,
@@ -721,3 +723,25 @@ def test_fundamental_bad_window_raises(start, stop, frequency):
     time = uneven_time(2e-9)
     with pytest.raises(MeasurementError):
         fundamental(time, np.sin(time), frequency, start, stop)
+
+
+def test_longest_locked_run():
+    assert longest_locked_run([0, 1, 1, 0, 1, 1, 1, 0]) == (4, 6)
+    assert longest_locked_run([1, 1, 0, 1, 1]) == (0, 1)
+    assert longest_locked_run([1, 1, 1]) == (0, 2)
+    assert longest_locked_run([0, 0]) is None
+
+
+def test_run_span_unwraps_along_the_run():
+    phases = np.array([0.0, 170.0, -170.0, -150.0, 10.0])
+    locked = np.array([False, True, True, True, False])
+    span, run = run_span(phases, locked)
+    assert run == (1, 3)
+    assert span == pytest.approx(40.0)
+
+
+def test_run_span_ignores_unlocked_phases():
+    phases = np.array([np.nan, -50.0, 0.0, 60.0, np.nan])
+    span, run = run_span(phases, [0, 1, 1, 1, 0])
+    assert (span, run) == (pytest.approx(110.0), (1, 3))
+    assert run_span(phases, [0, 0, 0, 0, 0]) == (0.0, None)
