@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Whole lane on transistors at the model's -60, 0, +30 and +60 deg codes, with the tuning and
-locking budgets of its own block benches."""
+"""Whole lane on transistors at the model's -60, 0, +30 and +60 deg codes, its locked span over
+every code, and the tuning and locking budgets of its own block benches."""
 
 import argparse
 import sys
@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from segloc import blocks, model, phase, sim  # noqa: E402
+from segloc import blocks, model, phase, sim, span  # noqa: E402
 
 # Three transients a range, each started at its first code from its operating point, the
 # reference alone starting the tank. An initial condition on the tank kicked tune and the
@@ -171,19 +171,33 @@ def main():
     step = parser.parse_args().step
 
     try:
-        figures = blocks.measure()
+        figures, points = sim.run_all([blocks.measure, span.dac_points])
         print_budgets(figures)
         tags = list(figures)
         models = dict(zip(tags, sim.run_all([lambda tag=tag: model.fit_and_sweep(figures[tag]) for tag in tags])))
         for tag, (fit, sweep) in models.items():
             print_model(tag, fit, sweep)
-        print(f"block benches, fits and sweeps: {sim.run_minutes():.2f} CPU minutes; the lane transients follow",
-              flush=True)
-        runs = sim.run_all([lambda tag=tag: run_range(tag, figures[tag], models[tag][1], step) for tag in tags])
+        print(f"block benches, fits and sweeps: {sim.run_minutes():.2f} CPU minutes; the lane transients and the "
+              "span runs follow", flush=True)
+        runs, spans = sim.run_all([
+            lambda: sim.run_all([lambda tag=tag: run_range(tag, figures[tag], models[tag][1], step) for tag in tags]),
+            lambda: span.measure(points)])
         outcome = dict(zip(tags, runs))
     except (sim.SimulationError, phase.MeasurementError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
+
+    # How far the model's locked run reaches past the lane's. Where it does, the model's span can
+    # pass a lane that misses.
+    for tag, found in spans.items():
+        for line in found.report():
+            print(line)
+        sweep = models[tag][1]
+        model_run = phase.locked_run(sweep.locked, sweep.zero_nearest)
+        lane_run = found.figures()[2]
+        print(f"model_low_code_{tag} = {model_run[0] if model_run else -1}")
+        print(f"model_high_code_{tag} = {model_run[1] if model_run else -1}")
+        print(f"model_beyond_lane_{tag}_codes = {phase.run_beyond(model_run, lane_run)}")
 
     locked_zero, errors, relocks, swings, powers = 0, [], [], [], []
     for tag, (stepped, settled, low) in outcome.items():

@@ -142,6 +142,11 @@ The lane plan was reviewed against the specification before design work, and aga
      - serious
      - largest_step raises on an empty window; segloc/settling.py raises on a step the wrong way or too small; a core that ends below 100 times its kick reads 1 us; dac_codes prints no point after a failed operating point; the lock test needs 0.2 V peak-to-peak of output in every cycle of its window, an output edge for every reference edge at both ends of the window, and relock_time accepts a window that starts exactly 10 ns after the step. Rows M2 and M3 replace the lock test's edge rule.
      - tests/test_phase.py, tests/test_settling.py, tests/test_injection.py, tests/test_probes.py, tests/test_sim.py.
+   * - L8
+     - Span was judged on the model alone, which locked where the lane did not; the lane's 10.5 GHz range spanned 102 deg at ff_hot.
+     - serious
+     - Bank switch narrowed, 10.5 GHz window raised 2%.
+     - Rows lane_span_*, every code, every corner.
    * - X1
      - The crossed corners (ss at -20 C and 1.26 V, ff at 85 C and 1.14 V, ff at -20 C, and ss, ff and tt with the passive corners swapped) were not run.
      - minor

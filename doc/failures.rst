@@ -797,3 +797,19 @@ Lane bench run time against the plan (open)
 -------------------------------------------
 
 The plan gives the lane bench 25 CPU minutes a corner. Run at tt beside the old tree under the same load, one ngspice run at a time each, it took 35.9 CPU minutes at commit b301dd6 (block benches, fits and sweeps 16.5, the six transients 19.4) and 27.9 at commit a5f309c (10.6 and 17.2), and 23.5 in an earlier run at commit bc6a90f on a less busy machine. The transients now run with KLU, which gave the same phases at the pins to 1e-4 deg and 11% less CPU time on the 10.5 GHz range's stepped run at tt, run side by side with and without it. What remains is the block benches' share (section on the model bench) and the DAC's share of each transient. With the coil fault (tests/faults/coil_halves_long.patch) on a copy of commit 050e3b9, the model bench at ff_hot ran through in 11.3 CPU minutes and gave a span of 70.2 deg in the 10.5 GHz range against 120.
+
+The 10.5 GHz range's locked span on the transistor lane
+-------------------------------------------------------
+
+The span rows are judged on the model, and the lane bench held the model against the lane only at its -60, 0 and +60 deg codes, which all locked on transistors. A run of every code of the 10.5 GHz range on the lane at ff_hot (extracted core, commit f0af1eb) locked only codes 18 to 63, 102.0 deg against 120, while the model locked every code and gave 129.1 deg; the 8.5 GHz range locked codes 9 to 63, 102.8 deg. The range's window ended at code 63 only 3.6% above the reference at ff_hot, where the lane's phase was about 39 deg past zero detuning, and below code 18 the lane slipped cycles, about 64 deg before zero detuning, where the model still locked. The lane bench now runs every code of both ranges at every corner and judges the span of the longest locked run (rows lane_span_*, section on the span runs below).
+
+Two runs at code 15 of the 10.5 GHz range at ff_hot (fresh start, 30 ns) looked for a cause of the early unlock in tune. With 2 pF from tune to ground the code still slipped (106 deg of drift over the last 5 ns, against 119 without it), and with tune held at its operating point by an ideal source, as a measurement only, it slipped by 96 deg, so the tune node's ripple does not set the lower lock edge.
+
+The mend raises the 10.5 GHz range's window. The bank switch went from 70 to 50 um, so that its off junctions and overlap, in series with the bank capacitors, load the tank less. core_tune at ff_hot then gave 1.8 to 2.0% more f0 over the 10.5 GHz range's window and the same f0 in the 8.5 GHz range, and the switch's on resistance rose from 6 to 8.4 ohm. The drawn bank keeps its ties and holds where they were, because with them moved in beside the narrower switch their ground drops crossed tune and LVS found vss and tune shorted. On the lane at ff_hot (commit f48c963) the 10.5 GHz range then locked codes 13 to 63 for 189.3 deg, code 63 lying 115 deg past code 40, because the lane's phase runs far past 60 deg above zero detuning where Iinj/Iosc is near 1. The DAC's set point for the top of the 10.5 GHz range (xrtx) was left as it was.
+
+The model still locks every code of both ranges at ff_hot, so its locked run reaches past the lane's at the low end, and the lane bench prints by how many codes (model_beyond_lane_*). A model whose injected current falls as its receiving tank node swings low, which would narrow its lock on the side where the lane unlocks, was not built.
+
+Span runs of every code
+-----------------------
+
+A first cut stepped each range's codes with 1 ns of settling before each 5 ns lock window. The phase of a stepped code matched that of a fresh start at the same code within 0.05 deg (ff_hot, 10.5 GHz range, codes 20 to 23), but after each one-code step it settled with a time constant near 1 ns, so codes far from zero detuning drifted 1 to 3 deg in their windows and failed the lock test while they locked from a fresh start with no drift. Mid-range runs that started from a fresh start at a code far from zero detuning (code 48 at tt after the mend) did not lock in their first 10 ns, and each of their codes then had to be run fresh. The runs now settle each code for 2 ns, the middle runs start next to the middle of the code range and step outward, and the outer runs step inward from codes 0 and 63. Codes beyond the ends of the longest locked run that did not slip a cycle are then run from fresh starts of 30 ns, round by round from the new ends. At 2 ps the fresh starts at codes 20 and 23 (ff_hot, 10.5 GHz range) gave phases 0.7 and 1.0 deg from those at 1 ps and code 17 slipped at both, for 30% less CPU time, so the span runs use 2 ps. At ff_hot the span runs took 48.9 CPU minutes, 14 of their runs fresh starts.

@@ -369,6 +369,43 @@ def run_span(phase, locked):
     return float(np.sum(steps)), run
 
 
+def run_beyond(run, other):
+    """Codes by which a run of codes (lowest, highest) reaches past another at either end, 0 when
+    it lies within it or is None. other must be a run."""
+    if other is None:
+        raise MeasurementError("no run to hold the other against")
+    if run is None:
+        return 0
+    return max(other[0] - run[0], run[1] - other[1], 0)
+
+
+def locked_run(locked, zero_code):
+    """(lowest, highest) code of the locked run around zero detuning, None when the code nearest
+    it is not locked."""
+    locked = np.asarray(locked)
+    return _locked_run(_per_code(np.zeros(locked.size), locked)[1], zero_code)
+
+
+def untried_codes(stepped, fresh, end, outward, slip_deg):
+    """Codes to run from fresh starts beyond one end of a locked run: the first code past end
+    (going by outward, +1 or -1), and after it the codes that stepped in without slipping a
+    cycle but drifted slip_deg or less, up to the first code already run fresh.
+
+    stepped holds a LockResult for every code of a stepped pass, fresh those of fresh starts,
+    which stand in for the stepped ones.
+    """
+    found = []
+    code = end + outward
+    while 0 <= code < len(stepped) and code not in fresh and not stepped[code].locked:
+        result = stepped[code]
+        settling = result.output_cycles == result.reference_cycles and result.drift <= slip_deg
+        if found and not settling:
+            break
+        found.append(code)
+        code += outward
+    return found
+
+
 def largest_step(phase, locked=None, window=STEP_WINDOW_DEG):
     """Largest phase step between adjacent codes of which either is locked
     and within window degrees of zero detuning.

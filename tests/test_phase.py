@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from segloc.phase import (
+    LockResult,
     MeasurementError,
     WaveformError,
     cycle_phase,
@@ -13,13 +14,16 @@ from segloc.phase import (
     fundamental,
     largest_step,
     lock_test,
+    locked_run,
     longest_locked_run,
     nearest_code,
     phase_at_code,
     read_wrdata,
     relative_phase,
     relock_time,
+    run_beyond,
     run_span,
+    untried_codes,
     rising_crossings,
     span,
     window_phase,
@@ -745,3 +749,36 @@ def test_run_span_ignores_unlocked_phases():
     span, run = run_span(phases, [0, 1, 1, 1, 0])
     assert (span, run) == (pytest.approx(110.0), (1, 3))
     assert run_span(phases, [0, 0, 0, 0, 0]) == (0.0, None)
+
+
+def lock_result(locked, drift=0.0, slips=0):
+    return LockResult(locked, drift, 0.0, 50, 50 + slips, 0.0, 5e-9)
+
+
+def test_untried_codes_beyond_a_run_end():
+    stepped = [lock_result(False, 300.0, slips=3), lock_result(False, 20.0), lock_result(False, 2.0),
+               lock_result(True, 0.2), lock_result(True, 0.1), lock_result(False, 1.5), lock_result(False, 90.0)]
+    # the first code past the end, then settling codes until one slips
+    assert untried_codes(stepped, {}, 3, -1, 45.0) == [2, 1]
+    assert untried_codes(stepped, {}, 4, 1, 45.0) == [5]
+    # the first code past the end is tried even when it slipped
+    assert untried_codes(stepped, {}, 1, -1, 45.0) == [0]
+    # codes already run fresh are not tried again
+    assert untried_codes(stepped, {2: lock_result(False, 30.0)}, 3, -1, 45.0) == []
+    assert untried_codes(stepped, {}, 6, 1, 45.0) == []
+
+
+def test_run_beyond():
+    assert run_beyond((0, 63), (13, 63)) == 13
+    assert run_beyond((10, 60), (13, 58)) == 3
+    assert run_beyond((15, 50), (13, 58)) == 0
+    assert run_beyond(None, (13, 58)) == 0
+    with pytest.raises(MeasurementError):
+        run_beyond((0, 63), None)
+
+
+def test_locked_run_around_zero_detuning():
+    flags = [0, 1, 1, 1, 0, 1, 1, 1, 1, 1]
+    assert locked_run(flags, 2.4) == (1, 3)
+    assert locked_run(flags, 6.6) == (5, 9)
+    assert locked_run(flags, 4.2) is None

@@ -96,7 +96,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make lane` | draws and extracts the core, compiles the model, then runs the lane bench at the typical corner: its block benches, the model's phase at every code of both ranges, and the whole lane's phase at the model's -60, 0, +30 and +60 deg codes, with the tuning and locking budgets of its block benches |
+| `make lane` | draws and extracts the core, compiles the model, then runs the lane bench at the typical corner: its block benches, the model's phase at every code of both ranges, the whole lane's phase at the model's -60, 0, +30 and +60 deg codes, and the lane's locked span over every code of both ranges, with the tuning and locking budgets of its block benches |
 | `make test` | runs the measurement tests (pytest), builds the layout and its extraction, then `signoff run` on signoff/segloc.toml and signoff/segloc_core.toml, then prints signoff/pending |
 | `make bench BENCH=startup CORNER=ss_hot` | any one bench at one corner |
 | `make halving` | the lane's stepped run and the core's f0 at the lane's time step and at half of it (tt, 10.5 GHz range) |
@@ -169,11 +169,11 @@ In reset the outputs are code 0, busy high, done and fail low. The parameters ar
 
 ## Verification
 
-`make test` is what CI runs. The measurement code (segloc/phase.py, segloc/locking.py, segloc/injection.py, segloc/model.py, segloc/blocks.py, segloc/settling.py, segloc/probes.py, segloc/fingers.py, segloc/shares.py, segloc/flowreports.py, segloc/icarus.py and segloc/sim.py) has its own pytest suite of signals with known answers. `signoff run signoff/segloc.toml` then runs every bench at the corners of the specification (tt, ss_cold, ss_hot and ff_hot), and 30 fixed-seed mismatch samples at -20, 27 and 85 C for the offset rows.
+`make test` is what CI runs. The measurement code (segloc/phase.py, segloc/locking.py, segloc/injection.py, segloc/model.py, segloc/blocks.py, segloc/settling.py, segloc/probes.py, segloc/fingers.py, segloc/shares.py, segloc/flowreports.py, segloc/icarus.py, segloc/span.py and segloc/sim.py) has its own pytest suite of signals with known answers. `signoff run signoff/segloc.toml` then runs every bench at the corners of the specification (tt, ss_cold, ss_hot and ff_hot), and 30 fixed-seed mismatch samples at -20, 27 and 85 C for the offset rows.
 
 | Bench | Kind | What it runs | Corners |
 |---|---|---|---|
-| lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the model fitted to them and run at every code of both ranges, then the whole lane in three transients a range at the model's codes, each started from its operating point by the reference alone: 0 then +30 deg (10 and 15 ns, the re-lock), +30 then +60 deg (10 and 11 ns, the re-lock's final phase), and -60 deg (10 ns), at a 1 ps step | all four |
+| lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the model fitted to them and run at every code of both ranges, then the whole lane in three transients a range at the model's codes, each started from its operating point by the reference alone: 0 then +30 deg (10 and 15 ns, the re-lock), +30 then +60 deg (10 and 11 ns, the re-lock's final phase), and -60 deg (10 ns), at a 1 ps step. Beside them, the span runs: every code of both ranges on the core with its real loads and tune from the DAC's output stage, its gate at each code's voltage from the DAC's operating point behind the selection's median resistance, in four stepped runs a range (2 ns to settle and the 5 ns lock window a code, the middle runs stepping outward from codes 31 and 32, the outer ones inward from codes 0 and 63), then fresh starts of 30 ns at the codes beyond the ends of the longest locked run that did not slip a cycle, round by round, at a 2 ps step | all four |
 | model | command, benches/model.py | the same block benches, the model's fit to them, and all 64 codes of both ranges through the model, 60 ns a code, reference at the range centre | all four |
 | startup | deck | the whole lane free-running with the reference at DC, codes 0 and 63, both ranges, from a 1 mV kick, 15 ns | all four |
 | dac | deck and post script | code steps both ways onto the core's varactors, 0 to 63 and across three row boundaries (12 to 20, 20 to 28, 28 to 36) | all four |
