@@ -50,9 +50,9 @@ calbench: deps
 shares: deps extracted
 	signoff sim $(CONFIG) shares --corner tt
 
-# the shortest bench of each block at the crossed corners (crossings/segloc_crossings.toml)
+# the shortest bench of each block and the lane's span runs at the crossed corners (crossings/segloc_crossings.toml)
 crossings: deps model
-	signoff sim crossings/segloc_crossings.toml startup dac locked inbuf outbuf -j 3
+	signoff sim crossings/segloc_crossings.toml startup dac locked inbuf outbuf span -j 3
 
 # Tables and plots of the datasheet from the last sign-off run (make test or make signoff):
 # the model bench's phase against code at every corner, a re-lock of the lane at tt and the

@@ -145,7 +145,7 @@ The lane plan was reviewed against the specification before design work, and aga
    * - L8
      - Span was judged on the model alone, which locked where the lane did not; the lane's 10.5 GHz range spanned 102 deg at ff_hot.
      - serious
-     - Bank switch narrowed, 10.5 GHz window raised 2%.
+     - Narrower bank switch, one DAC window for both ranges.
      - Rows lane_span_*, every code, every corner.
    * - X1
      - The crossed corners (ss at -20 C and 1.26 V, ff at 85 C and 1.14 V, ff at -20 C, and ss, ff and tt with the passive corners swapped) were not run.

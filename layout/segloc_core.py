@@ -12,7 +12,7 @@ TAIL = dict(w=52, l=1, ng=26)                # xmt
 TAIL_ADDED = dict(w=20, l=1, ng=10)          # xmt2
 TAIL_REFERENCE = dict(w=4, l=1, ng=2)        # xmd
 TAIL_SWITCH = dict(w=20, l=0.13, ng=10)      # xsw
-BANK_SWITCH = dict(w=50, l=0.13, ng=25)      # xms
+BANK_SWITCH = dict(w=62, l=0.13, ng=31)      # xms
 BANK_ROW = 18.15                             # um between the bank's ties, which keep their ground drops clear of tune
 BANK_HOLD = dict(w=2, l=0.13, ng=1)          # xpd1, xpd2
 BANK_CAP = dict(w=9.3, l=9.3)                # xcb1, xcb2

@@ -102,7 +102,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make halving` | the lane's stepped run and the core's f0 at the lane's time step and at half of it (tt, 10.5 GHz range) |
 | `make datasheet` | the phase-versus-code tables and plots of doc/datasheet.rst from the last sign-off run, and the layout picture |
 | `make shares` | the split of the offset's core share by device group, from f0 sensitivities at tt (outside CI) |
-| `make crossings` | the shortest bench of each block at the crossed corners |
+| `make crossings` | the shortest bench of each block, and the lane's span runs, at the crossed corners (schematic) |
 | `make flow` | routes the calibration logic through the stock OpenROAD flow and prints its worst setup and hold slack and its routing and antenna violations |
 | `make calbench` | the calibration search against 200 random lanes and the named cases, and its reset test, in Icarus |
 
