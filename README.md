@@ -127,13 +127,15 @@ The reference minimum was 300 mV. With the input buffer bound by its gain-bandwi
 
 The coil is 2 x 1.2 nH with Q 12 at both ranges. At a fixed swing fL/f0 is about w0 L Iinj / (2 V), so the larger coil is the main lever on the locking range. The core pair is 12 um on a 0.65 mA tail (10.5 GHz range) and 0.9 mA (8.5 GHz range, where the bank costs Q), just above what start-up needs at ss_hot. The injector's PMOS pair runs on a 1.8 mA tail, its fold sinks carry 2.25 mA each, and 28 um by 0.2 um common-gate devices keep the fold nodes at 0.32 to 0.34 V at the slow corners. The off bank nodes are held at two thirds of vdd so that the bank switch's gate oxide stays within the kit's 1.65 V rating (SG13G2 Process Specification, sections 2.1 and 2.2) with the tank peaking at 1.82 to 1.87 V at ff_hot. At tune 0.35 V the smallest margin is +0.25 V, across the varactors; at code 0, where tune is lowest, their margin is much smaller.
 
+The bank switch is 62 um (6.8 ohm on). When it is off, its junctions and overlap sit in series with the bank capacitors on the tank, so its width also sets where the 10.5 GHz range's window lies. A narrower switch lifts that window, which the range needs at ff_hot to lock far enough above zero detuning, and 62 um keeps code 0 below the lock edge at tt.
+
 When the bank is on, a 2 um switch holds each of its nodes at ground. Through its bias resistors alone, the bank switch's junctions rectified the start's swing, and the nodes crept back over 15 ns, moving the 8.5 GHz range's locked phase by several degrees after the lock seemed done (doc/failures.rst).
 
 The locking range spreads about 1.8 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail while the core's current is held by its mirror. That spread, with the corners' f0 spread of about 4.8% that the follower does not cancel, is more than the tank's tuning span can cover, so the coverage rows are open.
 
 ### Tuning DAC
 
-The DAC is a uniform rppd string whose range set points are resistor ratios of vdd, a row and column selection of its 64 taps with two switches in series (one-hot decodes of the lower and upper three bits), and an 80 um2 NMOS follower onto tune with a 200 uA mirror sink. At tt the windows are 0.08 to 0.80 V (8.5 GHz range) and 0.08 to 0.75 V (10.5 GHz range).
+The DAC is a uniform rppd string whose set points are resistor ratios of vdd, the same in both ranges, a row and column selection of its 64 taps with two switches in series (one-hot decodes of the lower and upper three bits), and an 80 um2 NMOS follower onto tune with a 200 uA mirror sink. At tt the window is 0.078 to 0.822 V (block benches of the lane bench at tt, commit 5c94f8b's cells). Both ranges use the whole window, because the 10.5 GHz range needs its top to lock far enough above zero detuning at ff_hot.
 
 ### Model
 
