@@ -281,7 +281,8 @@ vnc4 ib_outbuf 0 0.6
 
 def dac_points(name, points):
     """[DacPoint] of each (code, range pin) in points, from one operating-point run."""
-    found = sim.values(sim.run(name, dac_deck(points), minutes=5))
+    # each point goes through gmin stepping, about 1 s of CPU, and a busy machine runs several at once
+    found = sim.values(sim.run(name, dac_deck(points), minutes=5 + len(points) / 2))
     result = []
     for index, (code, range_pin) in enumerate(points):
         keys = [f"{what}_{index}" for what in ("gate", "tune", "bias", "gate_test")]
