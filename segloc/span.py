@@ -61,7 +61,7 @@ wrdata {data} reference output
 def run_codes(name, points, lengths, range_pin, fref, resistance):
     """{code: LockResult} of one run through points, each held for its length."""
     data = sim.folder(name) / f"{name}.txt"
-    sim.run(name, deck(points, lengths, range_pin, fref, resistance, data), minutes=60)
+    sim.run(name, deck(points, lengths, range_pin, fref, resistance, data), minutes=150)
     time, waves = phase.read_wrdata(data, ["reference", "output"])
     record = phase.cycle_phase(time, waves["reference"], waves["output"])
     stops = np.cumsum(lengths)

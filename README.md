@@ -23,9 +23,9 @@ Every figure below names its run and its view. "Model" is the Verilog-A model fi
 
 | Row (specification) | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
-| Locked span, 8.5 GHz range | at least 120 deg | 100.2 deg (ss_cold), 116.6 at tt: missed | not run | not run |
-| Locked span, 10.5 GHz range | at least 120 deg | 122.7 deg (ss_cold), 123.2 at tt | not run | not run |
-| Largest step within +-45 deg, 8.5 / 10.5 GHz | at most 15 deg | 2.78 / 3.33 deg (ss_hot) | not run | not run |
+| Locked span, 8.5 GHz range | at least 120 deg | 101.3 deg (ss_cold), 119.0 at tt: missed | not run | LANE8 |
+| Locked span, 10.5 GHz range | at least 120 deg | 130.6 deg (ss_cold), 133.3 at tt | not run | LANE10 |
+| Largest step within +-45 deg, 8.5 / 10.5 GHz | at most 15 deg | 2.91 / 3.89 deg (ss_hot) | not run | not run |
 | Model's -60 and +60 deg codes locked, 10.5 GHz | both | | not run | both, every corner |
 | Phase between them, 10.5 GHz | at least 110 deg | | not run | -177 deg (ss_cold), 113.0 at tt: missed |
 | Re-lock, 0 to +30 deg code, worst range | at most 10 ns | | not run | no re-lock within 2 deg (ss_cold, 8.5 GHz range), 3.19 ns at tt: missed |
@@ -71,7 +71,7 @@ Of the offset sigma in the 10.5 GHz range, tune (bias chain, DAC and follower) g
 
 ### Crossed corners (schematic)
 
-`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow (crossings/segloc_crossings.toml), outside CI. The run below was made at commit a748bc8 on the schematic with estimated wire loads, with the core's bank holds and the dac bench's steps across the row boundaries, before the model and the locked bench's tune levels; it was not repeated on this tree.
+`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow (crossings/segloc_crossings.toml), outside CI. The run below was made at commit a748bc8 on the schematic with estimated wire loads, with the core's bank holds and the dac bench's steps across the row boundaries, before the model and the locked bench's tune levels; it was not repeated on this tree. The configuration now also holds the lane's span runs (rows lane_span_*, on the schematic there), which have not been run at the crossings.
 
 | Crossing | Process, vdd, temp, res, cap | Start-up (ns, mV) | DAC settling, worst step | fL/f0 8.5 / 10.5 GHz | Iinj/Iosc 8.5 / 10.5 GHz | Outbuf swing 8.5 / 10.5 GHz |
 |---|---|---|---|---|---|---|
