@@ -53,7 +53,7 @@ Three views of the lane are reported, and every figure below names its view and 
 Model view
 ----------
 
-The model bench fits the model at each corner to that corner's block benches and runs all 64 codes of both ranges through it, reference at the range centre. The figures below come from the clean-clone run of ``.ci/run`` at commit 4064a17 (``signoff run signoff/segloc.toml``, model bench, extracted core). Span is taken across the run of locked codes around zero detuning, and step is the largest between adjacent codes either of which lies within 45 deg of zero detuning.
+The model bench fits the model at each corner to that corner's block benches and runs all 64 codes of both ranges through it, reference at the range centre. The figures below come from the model bench of the clean-clone run of ``.ci/run`` at commit 4064a17 (``signoff run signoff/segloc.toml``, extracted core), which finished at every corner, while that run's lane bench ran past its runs' limits and ended it red (design failures). Span is taken across the run of locked codes around zero detuning, and step is the largest between adjacent codes either of which lies within 45 deg of zero detuning.
 
 =========================================  ===========  ========  ========  ========  ========
 Figure                                     Limit        tt        ss_cold   ss_hot    ff_hot

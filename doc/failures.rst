@@ -816,3 +816,8 @@ Span runs of every code
 -----------------------
 
 A first cut stepped each range's codes with 1 ns of settling before each 5 ns lock window. The phase of a stepped code matched that of a fresh start at the same code within 0.05 deg (ff_hot, 10.5 GHz range, codes 20 to 23), but after each one-code step it settled with a time constant near 1 ns, so codes far from zero detuning drifted 1 to 3 deg in their windows and failed the lock test while they locked from a fresh start with no drift. Mid-range runs that started from a fresh start at a code far from zero detuning (code 48 at tt after the mend) did not lock in their first 10 ns, and each of their codes then had to be run fresh. The runs now settle each code for 2 ns, the middle runs start next to the middle of the code range and step outward, and the outer runs step inward from codes 0 and 63. Codes beyond the ends of the longest locked run that did not slip a cycle are then run from fresh starts of 30 ns, round by round from the new ends. At 2 ps the fresh starts at codes 20 and 23 (ff_hot, 10.5 GHz range) gave phases 0.7 and 1.0 deg from those at 1 ps and code 17 slipped at both, for 30% less CPU time, so the span runs use 2 ps. At ff_hot the span runs took 48.9 CPU minutes, 14 of their runs fresh starts.
+
+Lane bench past its runs' limits in a sign-off run
+--------------------------------------------------
+
+In a clean-clone run of ``.ci/run`` at commit 4064a17 the four corners' lane benches, each with its span runs beside its transients, ran together with the other benches on an 8-core machine, at a load of 40 to 60. Every run then took about seven times its CPU time in wall time (the DAC operating points 1.2 CPU minutes in more than 5 minutes, core_tune 3.2 in 13.6), and the 10.5 GHz range's stepped transient stopped at its 40-minute limit at every corner, so the lane bench failed and the run ended red. The model bench of that run finished at every corner. The limits are wall time and only stop a hung run, so the lane's transients and span runs now stand at 150 minutes and the DAC's operating points at 5 minutes plus half a minute a point.
