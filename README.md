@@ -15,16 +15,16 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The lane locks at its 0 deg code and at the model's -60 and +60 deg codes in both ranges at every corner, its step is under 3.4 deg, its offset sigma 1.0 to 1.3 deg and its power 11.9 mW. The specification's rows that are not met are the span of the 8.5 GHz range (100 to 118 deg at tt, ss_cold and ff_hot, model), the model against the transistors at the range ends, the phase between the +-60 deg codes and the re-lock at ss_cold. Each is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). The tuning window does not cover fL and the corners' f0 spread, which cuts the 8.5 GHz range's locked run at code 0 or 63, and where Iinj/Iosc is 1 or more the lane's phase at the range ends runs far past what the model gives. doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
+Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The 10.5 GHz range's span is met on the model at every corner (130.6 to 164.9 deg) and on the transistor lane at ff_hot, its hardest corner (129.6 deg, every code under the lock test), since the bank switch was narrowed and both ranges share the DAC's whole window. The specification's rows that are not met are the span of the 8.5 GHz range (119.0 deg at tt and 101.3 at ss_cold on the model, 105.1 at ff_hot on the transistor lane), the model against the transistors at the range ends, and the rows that follow it. The model locks codes that the lane does not, so its locked run reaches past the lane's; a model that follows the lane's lock range is not built. Each open item is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
 
 ## Results
 
-Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. Unless stated, figures come from the clean-clone run of `.ci/run` at commit 2271dbd, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on span_8g5, which was not yet on the pending list, and on the coil fault's first version (design failures), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
+Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. The model column's span and step rows come from the model bench of the clean-clone run of `.ci/run` at commit 4064a17 (its lane bench stopped at its then limits, design failures), and the lane's own span from its span runs at ff_hot on the same cells. Unless stated, the other figures come from the clean-clone run of `.ci/run` at commit 2271dbd, before the bank switch was narrowed and the DAC's set points were shared, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on span_8g5, which was not yet on the pending list, and on the coil fault's first version (design failures), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
 
 | Row (specification) | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
-| Locked span, 8.5 GHz range | at least 120 deg | 101.3 deg (ss_cold), 119.0 at tt: missed | not run | LANE8 |
-| Locked span, 10.5 GHz range | at least 120 deg | 130.6 deg (ss_cold), 133.3 at tt | not run | LANE10 |
+| Locked span, 8.5 GHz range | at least 120 deg | 101.3 deg (ss_cold), 119.0 at tt: missed | not run | lane's own span: 105.1 deg at ff_hot, the other corners not yet run (project row lane_span_8g5): missed |
+| Locked span, 10.5 GHz range | at least 120 deg | 130.6 deg (ss_cold), 133.3 at tt | not run | lane's own span: 129.6 deg at ff_hot, the other corners not yet run (project row lane_span_10g5) |
 | Largest step within +-45 deg, 8.5 / 10.5 GHz | at most 15 deg | 2.91 / 3.89 deg (ss_hot) | not run | not run |
 | Model's -60 and +60 deg codes locked, 10.5 GHz | both | | not run | both, every corner |
 | Phase between them, 10.5 GHz | at least 110 deg | | not run | -177 deg (ss_cold), 113.0 at tt: missed |
