@@ -59,13 +59,13 @@ class Nominal:
 
 
 # The codes, the code step and the tune slope come from nominal runs of this bench's own protocol
-# at tt, at codes 29 and 30 (8.5 GHz range) and 32 to 34 (10.5 GHz range) at each temperature,
-# the step and slope being those at 27 C with the DAC bench's 12.0 mV a code; the locking range
-# (taken at fref) and the injection ratio from the locked bench at tt, 27 C, on the extracted
-# core. All were run on the cells of commit d006806.
+# at tt, at codes 28 to 32 (8.5 GHz range) and 38 to 43 (10.5 GHz range) at each temperature,
+# the step and slope being those at 27 C; the locking range (taken at fref) and the injection
+# ratio from the locked bench at tt, 27 C, on the extracted core. All were run on commit d48c95e
+# with this bench.
 NOMINAL = {
-    "8g5": Nominal(1, 8.5e9, {-20: 29, 27: 29, 85: 29}, 18.5e6, 614.5e6, 0.980, 1.54e9),
-    "10g5": Nominal(0, 10.5e9, {-20: 34, 27: 34, 85: 34}, 32.2e6, 951.8e6, 1.055, 2.68e9),
+    "8g5": Nominal(1, 8.5e9, {-20: 30, 27: 30, 85: 30}, 18.0e6, 612.9e6, 0.976, 1.55e9),
+    "10g5": Nominal(0, 10.5e9, {-20: 40, 27: 40, 85: 41}, 26.9e6, 949.8e6, 1.061, 2.49e9),
 }
 # Only differences between samples matter here, so the step is three times the lane's. The
 # integration error, (w h)^2 / 12 or 0.33% of f0 at 10.5 GHz, moves every sample's f0 alike

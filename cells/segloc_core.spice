@@ -24,7 +24,7 @@ xv2 tune tank_n tune tune sg13_lv_pmos w=22u l=0.5u ng=12 as=4.73p ad=4.18p ps=3
 * range bank, on when range is high
 xcb1 tank_p bank_p cap_cmim w=9.3u l=9.3u $ 130 fF, holds the 8.5 GHz range centre with the 2.4 nH coil
 xcb2 tank_n bank_n cap_cmim w=9.3u l=9.3u
-xms bank_p range bank_n vss sg13_lv_nmos w=62u l=0.13u ng=31 as=12.1p ad=12.1p ps=76.1u pd=76.1u $ 6.8 ohm on, a series Q near 42 at 8.5 GHz; off, its junctions in series with the bank capacitors load the 10.5 GHz tank, so narrower lifts that range and moves code 0 above its lock edge at tt
+xms bank_p range bank_n vss sg13_lv_nmos w=70u l=0.13u ng=35 as=13.6p ad=13.6p ps=85.6u pd=85.6u $ 6 ohm on, a series Q near 48 at 8.5 GHz with the two 130 fF capacitors
 * The on bank's nodes are held at ground by a switch each. Through the bias resistors
 * alone (27 kohm) the switch's junctions pumped them to 0.6 V at the start, and they crept
 * back over 15 ns, moving f0 and the locked phase by 4 deg after 10 ns (tt, 8.5 GHz).

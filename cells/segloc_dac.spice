@@ -186,17 +186,24 @@ xr63 t63 t62 vss rppd w=6u l=0.6u b=0 m=1
 .ends segloc_dac_string
 
 .subckt segloc_dac vdd vss code5 code4 code3 code2 code1 code0 range gate ibias
-* range is not used inside, since both ranges share the string's set points
 
-* set points
-* The string's ends sit at ratios of vdd, the same in both ranges, because the 10.5 GHz
-* range needs the whole window to reach its upper lock edge at ff_hot. At tt one
-* micrometre of part (43 ohm) moves its edge by about 10 mV. Lengthen xrb1 to raise the
-* bottom and xrt1 to lower the top; the other edge moves by up to half as much, so run the
-* code bench again after each change. xrt1 is near its shortest, because tap 63 sits only
-* about 40 mV under vdd at tt, so a higher top needs a follower with less Vgs.
-xrt1 vdd t63 vss rppd w=6u l=0.57u b=0 m=1 $ top
-xrb1 bot vss vss rppd w=6u l=19.1u b=0 m=1 $ bottom
+* range set points
+* The string's ends sit at ratios of vdd set by four parts, one a window edge. At tt
+* one micrometre of part (43 ohm) moves its edge by about 10 mV. Lengthen xrb1 to raise
+* the bottom of both ranges and xrbx to raise the bottom of the 10.5 GHz range alone.
+* Lengthen xrt1 to lower the top of both ranges and xrtx to lower the top of the
+* 10.5 GHz range alone. xrt1 is near its shortest, because tap 63 of the 8.5 GHz range
+* sits only 39 mV under vdd at tt, so a higher top needs a follower with less Vgs. The
+* other edge of the same range moves by up to half as much, so run the code bench again
+* after each change.
+* tt DC: t63 1.161 V and t0 0.323 V in the 8.5 GHz range, 1.104 and 0.323 V in the 10.5 GHz range
+xrt1 top_mid t63 vss rppd w=6u l=0.57u b=0 m=1 $ top of the 8.5 GHz range
+xrtx vdd top_mid vss rppd w=6u l=5.66u b=0 m=1 $ top of the 10.5 GHz range
+xrb1 bot bot_mid vss rppd w=6u l=19.1u b=0 m=1 $ bottom of the 8.5 GHz range
+xrbx bot_mid vss vss rppd w=6u l=2.2u b=0 m=1 $ bottom of the 10.5 GHz range
+xmpr top_mid range_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u $ shorts xrtx in the 8.5 GHz range, about 15 ohm
+xmnr bot_mid range vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ shorts xrbx in the 8.5 GHz range, about 15 ohm
+xir range_b range vdd vss segloc_dac_inv
 
 * string
 xstring

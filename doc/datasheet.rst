@@ -53,24 +53,22 @@ Three views of the lane are reported, and every figure below names its view and 
 Model view
 ----------
 
-The model bench fits the model at each corner to that corner's block benches and runs all 64 codes of both ranges through it, reference at the range centre. The figures below come from the model bench of the clean-clone run of ``.ci/run`` at commit 4064a17 (``signoff run signoff/segloc.toml``, extracted core), which finished at every corner, while that run's lane bench ran past its runs' limits and ended it red (design failures). Span is taken across the run of locked codes around zero detuning, and step is the largest between adjacent codes either of which lies within 45 deg of zero detuning.
+The model bench fits the model at each corner to that corner's block benches and runs all 64 codes of both ranges through it, reference at the range centre. The figures below come from the clean-clone run of ``.ci/run`` at commit 2271dbd (``signoff run signoff/segloc.toml``, model bench, extracted core). Span is taken across the run of locked codes around zero detuning, and step is the largest between adjacent codes either of which lies within 45 deg of zero detuning. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
 
 =========================================  ===========  ========  ========  ========  ========
 Figure                                     Limit        tt        ss_cold   ss_hot    ff_hot
 =========================================  ===========  ========  ========  ========  ========
-Span, 8.5 GHz range (deg)                  at least 120 119.0     101.3     134.1     120.6
-Span, 10.5 GHz range (deg)                 at least 120 133.3     130.6     164.9     141.7
-Largest step, 8.5 GHz range (deg)          at most 15   2.66      2.31      2.91      2.57
-Largest step, 10.5 GHz range (deg)         at most 15   3.11      3.21      3.89      3.25
-Code of zero detuning, 8.5 GHz range                    29.9      11.5      44.7      47.5
-Code of zero detuning, 10.5 GHz range                   36.7      33.1      39.4      41.0
-Model f0 against the locked bench (fL)     at most 0.01 0.0024    0.0023    0.0013    0.0021
-Model fL against the locked bench (%)      at most 2    0.77      0.79      0.58      0.70
-Model K against the locked bench (%)       at most 5    0.07      0.07      0.02      0.06
-Model phase at zero detuning (deg)         at most 1    0.07      0.06      0.10      0.09
+Span, 8.5 GHz range (deg)                  at least 120 116.6     100.2     131.3     117.6
+Span, 10.5 GHz range (deg)                 at least 120 123.2     122.7     148.2     129.1
+Largest step, 8.5 GHz range (deg)          at most 15   2.53      2.26      2.78      2.43
+Largest step, 10.5 GHz range (deg)         at most 15   2.83      2.88      3.33      2.79
+Code of zero detuning, 8.5 GHz range                    30.8      11.6      46.5      49.5
+Code of zero detuning, 10.5 GHz range                   43.5      39.6      47.0      48.7
+Model f0 against the locked bench (fL)     at most 0.01 0.0025    0.0003    0.0014    0.0023
+Model fL against the locked bench (%)      at most 2    0.79      0.13      0.61      0.72
 =========================================  ===========  ========  ========  ========  ========
 
-The fit rows give the worse range. Every code of both ranges locks in the model at every corner, so its spans are set by the ends of the code range. The 8.5 GHz range's zero-detuning code moves from 11.5 at ss_cold to 47.5 at ff_hot with the corners' f0 spread, and its locked run is cut at code 0 or 63 short of 60 deg on one side, which leaves its span under 120 deg at tt and ss_cold. That is the open coverage of the tuning window (rows cover_*). The transistor lane does not lock every code (below), so the model's locked run reaches past the lane's.
+The fit rows give the worse range. Every code of both ranges locks in the model at every corner, so the span of the 8.5 GHz range is set by the ends of the code range. Its zero-detuning code moves from 11.6 at ss_cold to 49.5 at ff_hot with the corners' f0 spread, and the locked run is cut at code 0 or 63 at -17 or +18 deg from zero detuning, which leaves the span under 120 deg at tt, ss_cold and ff_hot. That is the open coverage of the tuning window (rows cover_*), and the lane itself reaches further at the ends than the model (below).
 
 .. image:: phase_code.png
 

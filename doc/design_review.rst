@@ -30,7 +30,7 @@ The lane plan was reviewed against the specification before design work, and aga
    * - R4
      - A string predistorted to the typical C-V curve fails at the far corners, where the curve moves about 0.25 V against fixed taps and k returns to about 2.
      - serious
-     - Uniform string, set points as ratios of vdd, one pair for both ranges, k at most 1.5.
+     - Uniform string, set points as ratios of vdd, one pair a range, k at most 1.5.
      - Rows steepness_* at every corner; the model's step rows once the model lands.
    * - R5
      - Follower and mirror Vt mismatch give about 2.3 mV on tune, which is 4.7 to 6.6 deg of two-lane sigma at a low fL.
@@ -145,7 +145,7 @@ The lane plan was reviewed against the specification before design work, and aga
    * - L8
      - Span was judged on the model alone, which locked where the lane did not; the lane's 10.5 GHz range spanned 102 deg at ff_hot.
      - serious
-     - Narrower bank switch, one DAC window for both ranges.
+     - None yet; raising that window broke other rows (design failures).
      - Rows lane_span_*, every code, every corner.
    * - X1
      - The crossed corners (ss at -20 C and 1.26 V, ff at 85 C and 1.14 V, ff at -20 C, and ss, ff and tt with the passive corners swapped) were not run.

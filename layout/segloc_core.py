@@ -12,8 +12,7 @@ TAIL = dict(w=52, l=1, ng=26)                # xmt
 TAIL_ADDED = dict(w=20, l=1, ng=10)          # xmt2
 TAIL_REFERENCE = dict(w=4, l=1, ng=2)        # xmd
 TAIL_SWITCH = dict(w=20, l=0.13, ng=10)      # xsw
-BANK_SWITCH = dict(w=62, l=0.13, ng=31)      # xms
-BANK_ROW = 18.15                             # um between the bank's ties, which keep their ground drops clear of tune
+BANK_SWITCH = dict(w=70, l=0.13, ng=35)      # xms
 BANK_HOLD = dict(w=2, l=0.13, ng=1)          # xpd1, xpd2
 BANK_CAP = dict(w=9.3, l=9.3)                # xcb1, xcb2
 BANK_RESISTOR = dict(w=0.5, l=77)            # xrb1, xrb2
@@ -315,13 +314,13 @@ def draw_core(layout):
     xms.bar("d", bank_p, left=-first)
     bank_gate = xms.strap("top")
     ties = []
-    for x in (-BANK_ROW / 2 - 1.28, BANK_ROW / 2 + 0.5):
+    for x in (xms.left - 1.28, xms.right + 0.5):
         ties.append(tap(d, "ptap1", x, bank, 2.0, width=0.78))
     # bank holds, one finger each beyond the ties, mirrored: the outer stripe on the bank
     # node's bar, the inner one to the tie, the gate on the switch's gate strap
     hold = Mos.width_of(BANK_HOLD)
-    xpd1 = Mos(d, "nmos", **BANK_HOLD, x=-BANK_ROW / 2 - 1.78 - hold, y=bank)
-    xpd2 = Mos(d, "nmos", **BANK_HOLD, x=BANK_ROW / 2 + 1.78, y=bank)
+    xpd1 = Mos(d, "nmos", **BANK_HOLD, x=xms.left - 1.78 - hold, y=bank)
+    xpd2 = Mos(d, "nmos", **BANK_HOLD, x=xms.right + 1.78, y=bank)
     xpd1.bar("s", bank_p)
     xpd2.bar("d", bank_n)
     for stripe, box in ((xpd1.stripes[1], ties[0]), (xpd2.stripes[0], ties[1])):

@@ -15,17 +15,17 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The 10.5 GHz range's span is met on the model at every corner (130.6 to 164.9 deg) and on the transistor lane at ff_hot, its hardest corner (129.6 deg, every code under the lock test), since the bank switch was narrowed and both ranges share the DAC's whole window. The specification's rows that are not met are the span of the 8.5 GHz range (119.0 deg at tt and 101.3 at ss_cold on the model, 105.1 at ff_hot on the transistor lane), the model against the transistors at the range ends, and the rows that follow it. The model locks codes that the lane does not, so its locked run reaches past the lane's; a model that follows the lane's lock range is not built. Each open item is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
+Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The lane locks at its 0 deg code and at the model's -60 and +60 deg codes in both ranges at every corner, its step is under 3.4 deg, its offset sigma 1.0 to 1.3 deg and its power 11.9 mW. The lane's own span over every code, on transistors, is 102.0 deg in the 10.5 GHz range and 102.8 deg in the 8.5 GHz range at ff_hot (rows lane_span_*), while the model locks every code there and gives 129.1 deg in the 10.5 GHz range, so the model's locked run reaches past the lane's. The specification's rows that are not met are the span of the 8.5 GHz range (100 to 118 deg at tt, ss_cold and ff_hot, model), the model against the transistors at the range ends, the phase between the +-60 deg codes and the re-lock at ss_cold. Each is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). The tuning window does not cover fL and the corners' f0 spread, which cuts the 8.5 GHz range's locked run at code 0 or 63, and where Iinj/Iosc is 1 or more the lane's phase at the range ends runs far past what the model gives. doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
 
 ## Results
 
-Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. The model column's span and step rows come from the model bench of the clean-clone run of `.ci/run` at commit 4064a17 (its lane bench stopped at its then limits, design failures), and the lane's own span from its span runs at ff_hot on the same cells. Unless stated, the other figures come from the clean-clone run of `.ci/run` at commit 2271dbd, before the bank switch was narrowed and the DAC's set points were shared, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on span_8g5, which was not yet on the pending list, and on the coil fault's first version (design failures), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
+Every figure below names its run and its view. "Model" is the Verilog-A model fitted at the corner, "schematic" the SPICE netlists with estimated wire loads, and "extracted" the drawn core and injector from their extractions (capacitance only, fingers merged) with every other block on its schematic. Unless stated, figures come from the clean-clone run of `.ci/run` at commit 2271dbd, whose `signoff run signoff/segloc.toml` ended SIGNOFF FAIL on span_8g5, which was not yet on the pending list, and on the coil fault's first version (design failures), and they give the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) with its corner. The schematic column holds the crossed-corner run of `make crossings` (commit a748bc8), the only schematic run of this tree's lane blocks; the other rows were not run on the schematic. A second clean-clone run at commit 7a7afc7, with the locked bench's free-running runs 1 ns longer and the coil fault reworked, gave every figure that the lane and model benches print within 0.23 deg (phases and spans) of the first, and the same verdict on every row.
 
 | Row (specification) | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
-| Locked span, 8.5 GHz range | at least 120 deg | 101.3 deg (ss_cold), 119.0 at tt: missed | not run | lane's own span: 105.1 deg at ff_hot, the other corners not yet run (project row lane_span_8g5): missed |
-| Locked span, 10.5 GHz range | at least 120 deg | 130.6 deg (ss_cold), 133.3 at tt | not run | lane's own span: 129.6 deg at ff_hot, the other corners not yet run (project row lane_span_10g5) |
-| Largest step within +-45 deg, 8.5 / 10.5 GHz | at most 15 deg | 2.91 / 3.89 deg (ss_hot) | not run | not run |
+| Locked span, 8.5 GHz range | at least 120 deg | 100.2 deg (ss_cold), 116.6 at tt: missed | not run | not run |
+| Locked span, 10.5 GHz range | at least 120 deg | 122.7 deg (ss_cold), 123.2 at tt | not run | not run |
+| Largest step within +-45 deg, 8.5 / 10.5 GHz | at most 15 deg | 2.78 / 3.33 deg (ss_hot) | not run | not run |
 | Model's -60 and +60 deg codes locked, 10.5 GHz | both | | not run | both, every corner |
 | Phase between them, 10.5 GHz | at least 110 deg | | not run | -177 deg (ss_cold), 113.0 at tt: missed |
 | Re-lock, 0 to +30 deg code, worst range | at most 10 ns | | not run | no re-lock within 2 deg (ss_cold, 8.5 GHz range), 3.19 ns at tt: missed |
@@ -127,15 +127,13 @@ The reference minimum was 300 mV. With the input buffer bound by its gain-bandwi
 
 The coil is 2 x 1.2 nH with Q 12 at both ranges. At a fixed swing fL/f0 is about w0 L Iinj / (2 V), so the larger coil is the main lever on the locking range. The core pair is 12 um on a 0.65 mA tail (10.5 GHz range) and 0.9 mA (8.5 GHz range, where the bank costs Q), just above what start-up needs at ss_hot. The injector's PMOS pair runs on a 1.8 mA tail, its fold sinks carry 2.25 mA each, and 28 um by 0.2 um common-gate devices keep the fold nodes at 0.32 to 0.34 V at the slow corners. The off bank nodes are held at two thirds of vdd so that the bank switch's gate oxide stays within the kit's 1.65 V rating (SG13G2 Process Specification, sections 2.1 and 2.2) with the tank peaking at 1.82 to 1.87 V at ff_hot. At tune 0.35 V the smallest margin is +0.25 V, across the varactors; at code 0, where tune is lowest, their margin is much smaller.
 
-The bank switch is 62 um (6.8 ohm on). When it is off, its junctions and overlap sit in series with the bank capacitors on the tank, so its width also sets where the 10.5 GHz range's window lies. A narrower switch lifts that window, which the range needs at ff_hot to lock far enough above zero detuning, and 62 um keeps code 0 below the lock edge at tt.
-
 When the bank is on, a 2 um switch holds each of its nodes at ground. Through its bias resistors alone, the bank switch's junctions rectified the start's swing, and the nodes crept back over 15 ns, moving the 8.5 GHz range's locked phase by several degrees after the lock seemed done (doc/failures.rst).
 
 The locking range spreads about 1.8 times over the corners, because the injected current follows the input buffer's gain and the PMOS tail while the core's current is held by its mirror. That spread, with the corners' f0 spread of about 4.8% that the follower does not cancel, is more than the tank's tuning span can cover, so the coverage rows are open.
 
 ### Tuning DAC
 
-The DAC is a uniform rppd string whose set points are resistor ratios of vdd, the same in both ranges, a row and column selection of its 64 taps with two switches in series (one-hot decodes of the lower and upper three bits), and an 80 um2 NMOS follower onto tune with a 200 uA mirror sink. At tt the window is 0.078 to 0.822 V (block benches of the lane bench at tt, commit 5c94f8b's cells). Both ranges use the whole window, because the 10.5 GHz range needs its top to lock far enough above zero detuning at ff_hot.
+The DAC is a uniform rppd string whose range set points are resistor ratios of vdd, a row and column selection of its 64 taps with two switches in series (one-hot decodes of the lower and upper three bits), and an 80 um2 NMOS follower onto tune with a 200 uA mirror sink. At tt the windows are 0.08 to 0.80 V (8.5 GHz range) and 0.08 to 0.75 V (10.5 GHz range).
 
 ### Model
 
