@@ -110,6 +110,8 @@ ff_hot    4.5, 0.0, 1.0             3.8, 1.6, 0.9
 
 The model meets the lane within 3.7 deg at every 0 deg code and within 4.8 deg everywhere at ff_hot, but misses at the +60 deg codes where Iinj/Iosc is near or above 1 (tt and ss_cold). There the lane leads by far more than equation 2.15 gives for the model's detuning (107 deg at code 63 of the 8.5 GHz range at tt, where the model puts 57 deg), and its phase is not symmetric about zero detuning. The model, fitted from locked runs 0.15 fL either side of f0, does not carry that. The attempts are recorded in the design failures.
 
+The lane bench also runs every code of both ranges under the lock test (span runs: the core with its real loads and tune from the DAC's output stage at each code's gate voltage, stepped, then fresh starts of 30 ns at the ends of the locked run). In its run at ff_hot at commit ec03789 (extracted core) the 10.5 GHz range locked codes 19 to 63 for 99.6 deg and the 8.5 GHz range codes 9 to 63 for 101.9 deg, against 120 (rows lane_span_*, pending), while the model locked every code of both ranges. The other corners were not read on these cells.
+
 .. image:: relock.png
 
 Start-up with injection off (codes 0 and 63, both ranges, from a 1 mV imbalance, same run):

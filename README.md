@@ -15,7 +15,7 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The lane locks at its 0 deg code and at the model's -60 and +60 deg codes in both ranges at every corner, its step is under 3.4 deg, its offset sigma 1.0 to 1.3 deg and its power 11.9 mW. The lane's own span over every code, on transistors, is 102.0 deg in the 10.5 GHz range and 102.8 deg in the 8.5 GHz range at ff_hot (rows lane_span_*), while the model locks every code there and gives 129.1 deg in the 10.5 GHz range, so the model's locked run reaches past the lane's. The specification's rows that are not met are the span of the 8.5 GHz range (100 to 118 deg at tt, ss_cold and ff_hot, model), the model against the transistors at the range ends, the phase between the +-60 deg codes and the re-lock at ss_cold. Each is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). The tuning window does not cover fL and the corners' f0 spread, which cuts the 8.5 GHz range's locked run at code 0 or 63, and where Iinj/Iosc is 1 or more the lane's phase at the range ends runs far past what the model gives. doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
+Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The lane locks at its 0 deg code and at the model's -60 and +60 deg codes in both ranges at every corner, its step is under 3.4 deg, its offset sigma 1.0 to 1.3 deg and its power 11.9 mW. The lane's own span over every code, on transistors, is 99.6 deg in the 10.5 GHz range and 101.9 deg in the 8.5 GHz range at ff_hot (rows lane_span_*, lane bench at commit ec03789), while the model locks every code there and gives 129.1 deg in the 10.5 GHz range, so the model's locked run reaches past the lane's. The specification's rows that are not met are the span of the 8.5 GHz range (100 to 118 deg at tt, ss_cold and ff_hot, model), the model against the transistors at the range ends, the phase between the +-60 deg codes and the re-lock at ss_cold. Each is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). The tuning window does not cover fL and the corners' f0 spread, which cuts the 8.5 GHz range's locked run at code 0 or 63, and where Iinj/Iosc is 1 or more the lane's phase at the range ends runs far past what the model gives. doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
 
 ## Results
 
