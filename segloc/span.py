@@ -127,9 +127,10 @@ class RangeSpan:
         """Lines of every code's phase against the run's middle code, and the range's figures."""
         phases, locked, run, span = self.figures()
         centre = phases[(run[0] + run[1]) // 2] if run else 0.0
+        results = self.final()
         lines = []
         for code in range(blocks.CODES):
-            result = self.final()[code]
+            result = results[code]
             how = "fresh" if code in self.fresh else "stepped"
             shown = f"{phase.wrap_deg(result.phase - centre):8.2f}" if result.locked else "     off"
             lines.append(f"lane {self.tag} code {code:2d} phase {shown} deg drift {result.drift:8.3f} deg {how}")
