@@ -26,7 +26,6 @@ TARGETS = (-60.0, 0.0, 30.0, 60.0)
 NAMES = {-60.0: "m60", 0.0: "0", 30.0: "p30", 60.0: "p60"}
 EDGE = 50e-12
 STEP = 1e-12
-REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
 
 
 def code_sources(codes, segments):
@@ -57,7 +56,7 @@ vdd vdd 0 {{vdd}}
 iref vdd iref 100u
 
 * forwarded clock, 100 ohm differential source, 20 ps edges
-{sim.reference(fref, REFERENCE_AMPLITUDE)}
+{sim.reference(fref, sim.REFERENCE_AMPLITUDE)}
 
 {code_sources(codes, segments)}
 vrange range_src 0 {{vdd*{range_pin}}}

@@ -74,7 +74,6 @@ STEP = 3e-12
 START_SWING = 0.3       # V a side on the tank at the start
 FREE_RUN = (1.0e-9, 2.5e-9)  # window of the free-running f0; the reference starts at its end
 LOCKED = (4.0e-9, 4.6e-9)    # window of the injected and core currents, locked
-REFERENCE_AMPLITUDE = 0.3    # per side, open circuit, as the lane bench
 # The core run's tune before its transient against the operating point's, with the same gate
 # voltage and the same draws of the follower, sink and bias block. A follower drawn anew moves
 # tune by about 0.5 mV.
@@ -87,7 +86,7 @@ def core_deck(nominal, point, data):
     netlist = Path(sim.setting("SIGNOFF_NETLIST")).read_text()
     injected, core = probes.tank_currents(netlist, "xinj", "xcore")
     currents = " ".join(probes.probes_of(injected) + probes.probes_of(core))
-    reference = sim.reference(nominal.fref, REFERENCE_AMPLITUDE, FREE_RUN[1])
+    reference = sim.reference(nominal.fref, sim.REFERENCE_AMPLITUDE, FREE_RUN[1])
     return blocks.point_deck(point, reference) + f"""
 .option method=trap
 .ic v(tank_p)={vdd + START_SWING:.4f} v(tank_n)={vdd - START_SWING:.4f}

@@ -23,7 +23,6 @@ FIT_RUN = 16e-9
 DETUNE = 0.012           # as the locked block bench
 SWEEP_RUN = 60e-9
 SAVED = 6e-9             # the lock window and a cycle before it
-REFERENCE_AMPLITUDE = 0.3  # per side, open circuit, as the lane bench
 
 # Fixed parts of the model, from the schematic
 COIL = 2.4e-9            # segloc_coil, two 1.2 nH halves
@@ -206,8 +205,8 @@ def locked_deck(parameters, f0, folder):
     """The locked block bench's protocol on the model: free-running, then below and above f0."""
     parts = [parameters.card("ilo_fit"), ".option method=trap"]
     writes = []
-    for suffix, fref, amplitude in (("free", 10e9, 0.0), ("low", f0 * (1 - DETUNE), REFERENCE_AMPLITUDE),
-                                    ("high", f0 * (1 + DETUNE), REFERENCE_AMPLITUDE)):
+    for suffix, fref, amplitude in (("free", 10e9, 0.0), ("low", f0 * (1 - DETUNE), sim.REFERENCE_AMPLITUDE),
+                                    ("high", f0 * (1 + DETUNE), sim.REFERENCE_AMPLITUDE)):
         parts.append(sim.reference(fref, amplitude, suffix=suffix))
         parts.append(instance(f"ilo{suffix}", "ilo_fit", 0.02, suffix))
         writes.append(f"wrdata {folder / suffix} v(refp{suffix}) v(refn{suffix}) v(tp{suffix}) v(tn{suffix}) "
@@ -263,7 +262,7 @@ def fit(tag, target):
 def sweep_deck(fit_result, f0, fref, data):
     parameters = fit_result.parameters
     tank_ic = fit_result.target.amplitude
-    parts = [".option method=trap", sim.reference(fref, REFERENCE_AMPLITUDE)]
+    parts = [".option method=trap", sim.reference(fref, sim.REFERENCE_AMPLITUDE)]
     names = ["reference", "zero"] + [f"code{code}" for code in range(len(f0))]
     vectors = ["v(refp)-v(refn)"]
     for name, frequency in zip(names[1:], [fref] + list(f0)):

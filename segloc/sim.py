@@ -157,6 +157,10 @@ def run_all(calls, workers=2):
         return [future.result() for future in futures]
 
 
+# The forwarded clock at every bench: volts a side, open circuit, so 600 mV peak-to-peak
+# differential at the pins from the 100 ohm source into the lane's termination
+REFERENCE_AMPLITUDE = 0.3
+
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 

@@ -29,7 +29,6 @@ EDGE_ROUNDS = 4
 # At 2 ps the phases of fresh starts at codes 20 and 23 (ff_hot, 10.5 GHz range) lay 0.7 and
 # 1.0 deg from those at 1 ps, and code 17 slipped at both, for 30% less CPU time.
 STEP = 2e-12
-REFERENCE_AMPLITUDE = 0.3  # per side, open circuit: 600 mV peak-to-peak differential at the pins
 
 
 def gate_source(levels, lengths):
@@ -43,7 +42,7 @@ def gate_source(levels, lengths):
 
 def deck(points, lengths, range_pin, fref, resistance, data):
     gate = gate_source([point.gate for point in points], lengths)
-    reference = sim.reference(fref, REFERENCE_AMPLITUDE)
+    reference = sim.reference(fref, sim.REFERENCE_AMPLITUDE)
     return f"""
 {blocks.core_deck(reference, gate, f"{resistance:.1f}", f"{{vdd*{range_pin}}}")}
 .option method=trap klu
