@@ -1,9 +1,12 @@
 """ngspice runs for the lane's command benches."""
 
 import contextlib
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import threading
@@ -110,10 +113,39 @@ def ngspice(deck, log, seconds):
     return process.returncode, spent
 
 
-def run(name, body, minutes=30):
-    """Run one deck in a folder of its own, with the corner's header and the cells, and return its log.
-    Any error raises. A line with the run's CPU and wall time is printed as it ends."""
-    where = folder(name)
+def shared_store():
+    """The folder where the benches of one sign-off run keep their finished runs for each other,
+    or None outside one. signoff gives each bench and corner the folder spec/BENCH/CORNER and
+    empties the run's folder first, so nothing outlives the run."""
+    path = Path(setting("SIGNOFF_DIR")).resolve()
+    for parent in path.parents:
+        if parent.name == "spec":
+            return parent / "shared_runs"
+    return None
+
+
+def _text(path):
+    """A file's text without its comment lines, which differ between benches (signoff titles
+    each bench's copy of the cells with the bench's name) and change nothing simulated."""
+    return "\n".join(line for line in Path(path).read_text(errors="replace").split("\n")
+                     if not line.lstrip().startswith("*"))
+
+
+def run_key(name, body):
+    """A digest of everything the run simulates: its name and body, the corner's header, the
+    cells, and every file that the body includes or loads."""
+    digest = hashlib.sha256()
+    for part in (name, body, _text(setting("SIGNOFF_HEADER")), _text(setting("SIGNOFF_NETLIST"))):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    for match in re.finditer(r"""(?im)^\s*\.(?:include|lib)\s+['"]?([^'"\s]+)""", body):
+        path = Path(match[1])
+        digest.update(_text(path).encode() if path.is_file() else f"missing {path}".encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
+def _ngspice_run(name, body, minutes, where):
     deck = where / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {setting('SIGNOFF_HEADER')}\n.include {setting('SIGNOFF_NETLIST')}\n{body}\n.end\n")
     log = where / f"{name}.log"
@@ -124,6 +156,42 @@ def run(name, body, minutes=30):
         what = found[0].strip() if code == 0 else f"exit code {code}"
         raise SimulationError(f"{name}: ngspice reports '{what}'; see {log}")
     return text
+
+
+def run(name, body, minutes=30):
+    """Run one deck in a folder of its own, with the corner's header and the cells, and return its log.
+    Any error raises. A line with the run's CPU and wall time is printed as it ends.
+
+    Within a sign-off run, a run that another bench has made of the same deck on the same
+    cells and corner is not made again: its folder (log and written data) is copied into this
+    run's folder, and a line says so. The lane and model benches both start from the same
+    block benches. A run that failed is not kept, so the next bench makes it again."""
+    where = folder(name)
+    store = shared_store()
+    if store is None:
+        return _ngspice_run(name, body, minutes, where)
+    store.mkdir(parents=True, exist_ok=True)
+    key = run_key(name, body)
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "finished").is_file():
+            source = (kept / "finished").read_text().strip()
+            for item in kept.iterdir():
+                if item.name != "finished":
+                    shutil.copy2(item, where / item.name)
+            print(f"run {name}: the same run's results from {source}, made earlier in this sign-off run", flush=True)
+            return (where / f"{name}.log").read_text(errors="replace")
+        text = _ngspice_run(name, body, minutes, where)
+        staging = store / f"{key}.partial"
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir()
+        for item in where.iterdir():
+            if item.is_file():
+                shutil.copy2(item, staging / item.name)
+        (staging / "finished").write_text(f"{where}\n")
+        staging.rename(kept)
+        return text
 
 
 def values(text):

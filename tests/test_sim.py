@@ -103,3 +103,92 @@ def test_jobs_setting_garbled_fails(monkeypatch):
         sim._slots()
     monkeypatch.setenv("SEGLOC_JOBS", "2")
     assert sim._slots() is not None
+
+
+COUNTING_NGSPICE = """#!/usr/bin/env python3
+import os, sys
+deck = open(sys.argv[-1]).read()
+with open(os.environ["NGSPICE_COUNT"], "a") as count:
+    count.write("run\\n")
+open("written.txt", "w").write("data")
+print("x = 2.5")
+if "fail" in deck:
+    sys.exit(3)
+"""
+
+
+@pytest.fixture
+def shared_runs(tmp_path, monkeypatch):
+    """Two benches' folders of one sign-off run, with an ngspice that counts its runs."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(COUNTING_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{sim.os.environ['PATH']}")
+    monkeypatch.setenv("NGSPICE_COUNT", str(tmp_path / "count"))
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench lane\n.subckt a 1 2\n.ends\n")
+    (tmp_path / "block.sp").write_text("r1 1 0 1k\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+    def bench(name):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / name / "tt"))
+
+    def runs():
+        path = tmp_path / "count"
+        return len(path.read_text().split()) if path.exists() else 0
+    return tmp_path, bench, runs
+
+
+def test_second_bench_takes_the_same_run_from_the_first(shared_runs, capsys):
+    tmp_path, bench, runs = shared_runs
+    body = f".include {tmp_path / 'block.sp'}\n* plain"
+    bench("lane")
+    assert sim.values(sim.run("block", body)) == {"x": 2.5}
+    bench("model")
+    # signoff titles each bench's copy of the cells with its name; that alone changes nothing
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\n.subckt a 1 2\n.ends\n")
+    assert sim.values(sim.run("block", body)) == {"x": 2.5}
+    assert runs() == 1
+    copied = tmp_path / "spec" / "model" / "tt" / "block"
+    assert (copied / "written.txt").read_text() == "data"
+    assert "made earlier in this sign-off run" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", ["cells", "header", "included", "body"])
+def test_a_changed_input_runs_again(shared_runs, change):
+    tmp_path, bench, runs = shared_runs
+    body = f".include {tmp_path / 'block.sp'}\n* plain"
+    bench("lane")
+    sim.run("block", body)
+    edited = {"cells": "cells.spice", "header": "header.spice", "included": "block.sp"}.get(change)
+    if edited:
+        path = tmp_path / edited
+        path.write_text(path.read_text() + "r2 2 0 2k\n")
+    else:
+        body += "\nr3 3 0 1k"
+    bench("model")
+    sim.run("block", body)
+    assert runs() == 2
+
+
+def test_failed_run_is_not_kept(shared_runs):
+    tmp_path, bench, runs = shared_runs
+    bench("lane")
+    with pytest.raises(SimulationError, match="exit code 3"):
+        sim.run("block", "* fail")
+    bench("model")
+    with pytest.raises(SimulationError, match="exit code 3"):
+        sim.run("block", "* fail")
+    assert runs() == 2
+
+
+def test_outside_a_signoff_run_nothing_is_shared(shared_runs, monkeypatch):
+    tmp_path, bench, runs = shared_runs
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "alone" / "one"))
+    sim.run("block", "* plain")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "alone" / "two"))
+    sim.run("block", "* plain")
+    assert runs() == 2
