@@ -87,10 +87,10 @@ class LaneRun:
         data = sim.folder(name) / f"{name}.txt"
         segments = [length for _, length in plan]
         body = deck(figures.range_pin, figures.fref, [codes[target] for target, _ in plan], segments, data, step)
-        # A finer step takes proportionally longer, so its limit grows with it. The limit is wall
-        # time, and in a sign-off run the four corners' lane benches share the machine with the
-        # other benches, so it stands at several times a run's CPU time.
-        sim.run(name, body, minutes=150 * STEP / step)
+        # A limit of CPU time, about five times the longest run's (6.3 CPU minutes, the 10.5 GHz
+        # range's stepped run at ff_hot); a finer step takes proportionally longer, so the limit
+        # grows with it.
+        sim.run(name, body, minutes=30 * STEP / step)
         self.time, self.waves = phase.read_wrdata(data, ["reference", "output", "supply"])
         self.record = phase.cycle_phase(self.time, self.waves["reference"], self.waves["output"])
         self.results = {target: phase.lock_test(self.record, stop=stop)

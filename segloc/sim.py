@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -79,12 +80,12 @@ def _slots():
 _SLOTS = _slots()
 
 
-def ngspice(deck, log, seconds):
+def ngspice(deck, log, cpu_seconds):
     """Run ngspice on deck in its folder with its output in log, and return (exit code, RunTime).
 
     The process is reaped with wait4, so that its own CPU time is known even while other runs
-    go on side by side. Past seconds it is killed and SimulationError raises."""
-    killed = threading.Event()
+    go on side by side. Its limit is CPU time, which a busy machine does not stretch as it does
+    wall time: past cpu_seconds the kernel stops it and SimulationError raises."""
     with _SLOTS or contextlib.nullcontext():
         start = time.monotonic()
         # Line-buffered, because ngspice's notes go to stderr unbuffered and otherwise land in
@@ -92,24 +93,19 @@ def ngspice(deck, log, seconds):
         with open(log, "w") as output:
             process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
                                        stderr=subprocess.STDOUT)
-
-        def kill():
-            killed.set()
-            process.kill()
-
-        timer = threading.Timer(seconds, kill)
-        timer.start()
+        limit = max(1, int(cpu_seconds))
         try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+            resource.prlimit(process.pid, resource.RLIMIT_CPU, (limit, limit + 5))
+        except ProcessLookupError:
+            pass  # ended already, within any limit
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         wall = time.monotonic() - start
     spent = RunTime(deck.stem, usage.ru_utime + usage.ru_stime, wall)
     with _RUNS_LOCK:
         RUNS.append(spent)
-    if killed.is_set():
-        raise SimulationError(f"{deck.stem} ran past {seconds / 60:g} minutes")
+    if os.WIFSIGNALED(status) and os.WTERMSIG(status) in (signal.SIGXCPU, signal.SIGKILL) and spent.cpu >= limit - 1:
+        raise SimulationError(f"{deck.stem} ran past {cpu_seconds / 60:g} CPU minutes")
     return process.returncode, spent
 
 
@@ -160,7 +156,7 @@ def _ngspice_run(name, body, minutes, where):
 
 def run(name, body, minutes=30):
     """Run one deck in a folder of its own, with the corner's header and the cells, and return its log.
-    Any error raises. A line with the run's CPU and wall time is printed as it ends.
+    minutes is the run's limit of CPU time. Any error raises. A line with the run's CPU and wall time is printed as it ends.
 
     Within a sign-off run, a run that another bench has made of the same deck on the same
     cells and corner is not made again: its folder (log and written data) is copied into this

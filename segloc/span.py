@@ -60,7 +60,8 @@ wrdata {data} reference output
 def run_codes(name, points, lengths, range_pin, fref, resistance):
     """{code: LockResult} of one run through points, each held for its length."""
     data = sim.folder(name) / f"{name}.txt"
-    sim.run(name, deck(points, lengths, range_pin, fref, resistance, data), minutes=150)
+    # CPU time, about five times the longest stepped run's (5.2 CPU minutes at ff_hot)
+    sim.run(name, deck(points, lengths, range_pin, fref, resistance, data), minutes=30)
     time, waves = phase.read_wrdata(data, ["reference", "output"])
     record = phase.cycle_phase(time, waves["reference"], waves["output"])
     stops = np.cumsum(lengths)

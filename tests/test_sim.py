@@ -43,8 +43,9 @@ import sys, time
 deck = open(sys.argv[-1]).read()
 if "burn" in deck:
     sum(range(4000000))
-if "sleep" in deck:
-    time.sleep(30)
+if "spin" in deck:
+    while True:
+        pass
 print("x = 1.5")
 if "fail" in deck:
     sys.exit(3)
@@ -81,9 +82,9 @@ def test_run_keeps_its_own_cpu_time(fake_ngspice, capsys):
 def test_run_that_fails_or_runs_too_long_raises(fake_ngspice):
     with pytest.raises(SimulationError, match="exit code 3"):
         sim.run("broken", "* fail")
-    with pytest.raises(SimulationError, match="ran past"):
-        sim.run("stuck", "* sleep", minutes=0.02)
-    assert sim.RUNS[-1].name == "stuck" and sim.RUNS[-1].wall < 10
+    with pytest.raises(SimulationError, match="ran past 0.02 CPU minutes"):
+        sim.run("stuck", "* spin", minutes=0.02)
+    assert sim.RUNS[-1].name == "stuck" and sim.RUNS[-1].cpu < 10
 
 
 def test_report_runs_totals(capsys):
@@ -192,3 +193,4 @@ def test_outside_a_signoff_run_nothing_is_shared(shared_runs, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "alone" / "two"))
     sim.run("block", "* plain")
     assert runs() == 2
+

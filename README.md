@@ -174,7 +174,7 @@ In reset the outputs are code 0, busy high, done and fail low. The parameters ar
 | Bench | Kind | What it runs | Corners |
 |---|---|---|---|
 | lane | command, benches/lane.py | the DAC, core-tune and locked block benches side by side, the model fitted to them and run at every code of both ranges, then the whole lane in three transients a range at the model's codes, each started from its operating point by the reference alone: 0 then +30 deg (10 and 15 ns, the re-lock), +30 then +60 deg (10 and 11 ns, the re-lock's final phase), and -60 deg (10 ns), at a 1 ps step. Beside them, the span runs: every code of both ranges on the core with its real loads and tune from the DAC's output stage, its gate at each code's voltage from the DAC's operating point behind the selection's median resistance, in four stepped runs a range (2 ns to settle and the 5 ns lock window a code, the middle runs stepping outward from codes 31 and 32, the outer ones inward from codes 0 and 63), then fresh starts of 30 ns at the codes beyond the ends of the longest locked run that did not slip a cycle, round by round, at a 2 ps step | all four |
-| model | command, benches/model.py | the same block benches, the model's fit to them, and all 64 codes of both ranges through the model, 60 ns a code, reference at the range centre | all four |
+| model | command, benches/model.py | the same block benches (within one sign-off run, a block bench's run that the lane bench has made at the same corner on the same cells is taken from it, or the other way round, rather than made twice; segloc/sim.py), the model's fit to them, and all 64 codes of both ranges through the model, 60 ns a code, reference at the range centre | all four |
 | startup | deck | the whole lane free-running with the reference at DC, codes 0 and 63, both ranges, from a 1 mV kick, 15 ns | all four |
 | dac | deck and post script | code steps both ways onto the core's varactors, 0 to 63 and across three row boundaries (12 to 20, 20 to 28, 28 to 36) | all four |
 | offset | command, benches/offset.py | one whole lane a sample: free-running f0 with its own DAC and follower, then the injection strength at the tank once the reference starts, through equation 2.15 at the typical code nearest zero phase | tt, 30 samples at three temperatures, and a nominal run at each |
