@@ -79,38 +79,39 @@ The phase of every code at every corner is tabled below. The plots and tables ar
 Extracted view
 --------------
 
-The lane bench runs the whole lane (drawn core and injector extracted, every other block from its schematic) at the model's codes, three transients a range, each from its operating point with the reference alone starting the tank. The figures come from the same clean-clone run at commit 2271dbd. Phases are at the pins, output against reference, and the model's phase adds the output buffer's phase measured on the locked tank.
+The lane bench runs the whole lane (drawn core and injector extracted, every other block from its schematic) at the model's codes, three transients a range, each from its operating point with the reference alone starting the tank. The figures come from a clean-clone sign-off run at commit a438708 (``signoff run signoff/segloc.toml`` on a fresh clone, extracted core); its lane bench runs the same transients as at commit 2271dbd. Phases are at the pins, output against reference, and the model's phase adds the output buffer's phase measured on the locked tank.
 
 ==================================================  ============  ==========  ==========  ==========  ==========
 Figure                                              Limit         tt          ss_cold     ss_hot      ff_hot
 ==================================================  ============  ==========  ==========  ==========  ==========
 Ranges locked at the 0 deg code                     2             2           2           2           2
-Swing at the latch, worst range (mV pp diff)        at least 400  1014        1018        968         984
+Swing at the latch, worst range (mV pp diff)        at least 400  1014        1018        970         984
 Power (mW)                                          at most 14    11.88       10.56       10.40       13.15
 Codes locked of the model's -60 and +60 deg         2             2           2           2           2
-Phase between them, 10.5 GHz range (deg)            at least 110  113.0       -177.0      109.9       82.1
-Re-lock, 0 to +30 deg code, worst range (ns)        at most 10    3.19        (none)      3.31        1.42
-Model against lane, worst of -60, 0, +60 (deg)      at most 5     49.1        64.4        13.9        4.53
-fL/f0, 8.5 / 10.5 GHz range (%)                     at least 2.5  7.19 / 9.06 7.29 / 8.91 5.33 / 6.29 6.42 / 8.20
-Iinj/Iosc, 8.5 / 10.5 GHz range                     at least 0.65 0.98 / 1.06 1.02 / 1.11 0.82 / 0.92 0.88 / 0.97
+Phase between them, 10.5 GHz range (deg)            at least 110  110.0       -177.0      106.7       82.1
+Re-lock, 0 to +30 deg code, worst range (ns)        at most 10    3.07        (none)      3.31        1.42
+Model against lane, worst of -60, 0, +60 (deg)      at most 5     49.3        64.3        14.5        4.34
+fL/f0, 8.5 / 10.5 GHz range (%)                     at least 2.5  7.21 / 9.05 7.33 / 8.94 5.35 / 6.25 6.44 / 8.16
+Iinj/Iosc, 8.5 / 10.5 GHz range                     at least 0.65 0.98 / 1.06 1.02 / 1.11 0.82 / 0.93 0.88 / 0.97
+Lane's locked span, 8.5 / 10.5 GHz range (deg)      at least 120  176 / 121   142 / 190   132 / 134   102 / 100
 ==================================================  ============  ==========  ==========  ==========  ==========
 
-Power is held to its limit at tt alone and printed at the other corners. At ss_cold the 8.5 GHz range's stepped run ended 2.44 deg from the phase of the run that starts settled at the +30 deg code, against 2 deg, so it has no re-lock time; the 10.5 GHz range re-locked in 2.77 ns there.
+Power is held to its limit at tt alone and printed at the other corners. At ss_cold the 8.5 GHz range's stepped run is not locked at the end of its +30 deg segment (3.25 deg of drift over its last 5 ns), so it has no re-lock time; the 10.5 GHz range re-locked in 2.77 ns there.
 
 The model against the lane, in degrees, at each of its -60, 0 and +60 deg codes:
 
 ========  ========================  ========================
 Corner    8.5 GHz range             10.5 GHz range
 ========  ========================  ========================
-tt        10.5, 0.8, 49.1           3.7, 2.6, 11.1
-ss_cold   5.6, 2.0, 43.6            9.6, 1.7, 64.4
-ss_hot    3.1, 1.9, 8.2             2.4, 3.6, 13.9
-ff_hot    4.5, 0.0, 1.0             3.8, 1.6, 0.9
+tt        10.4, 0.7, 49.3           2.3, 3.0, 11.0
+ss_cold   5.5, 1.8, 43.8            9.5, 2.4, 64.3
+ss_hot    3.1, 1.8, 8.4             4.2, 3.1, 14.5
+ff_hot    4.3, 0.4, 0.9             4.1, 1.7, 1.0
 ========  ========================  ========================
 
 The model meets the lane within 3.7 deg at every 0 deg code and within 4.8 deg everywhere at ff_hot, but misses at the +60 deg codes where Iinj/Iosc is near or above 1 (tt and ss_cold). There the lane leads by far more than equation 2.15 gives for the model's detuning (107 deg at code 63 of the 8.5 GHz range at tt, where the model puts 57 deg), and its phase is not symmetric about zero detuning. The model, fitted from locked runs 0.15 fL either side of f0, does not carry that. The attempts are recorded in the design failures.
 
-The lane bench also runs every code of both ranges under the lock test (span runs: the core with its real loads and tune from the DAC's output stage at each code's gate voltage, stepped, then fresh starts of 30 ns at the ends of the locked run). In its run at ff_hot at commit ec03789 (extracted core) the 10.5 GHz range locked codes 19 to 63 for 99.6 deg and the 8.5 GHz range codes 9 to 63 for 101.9 deg, against 120 (rows lane_span_*, pending), while the model locked every code of both ranges. The other corners were not read on these cells.
+The lane bench also runs every code of both ranges under the lock test (span runs: the core with its real loads and tune from the DAC's output stage at each code's gate voltage, stepped, then fresh starts of 30 ns at the ends of the locked run). In the run at commit a438708 (extracted core; table above) the 10.5 GHz range locked codes 13 to 63 at tt (121.2 deg), 8 to 63 at ss_cold, 18 to 63 at ss_hot and 19 to 63 at ff_hot (99.6 deg), and the 8.5 GHz range codes 0 to 63 at tt and ss_cold, 3 to 63 at ss_hot and 9 to 63 at ff_hot (101.9 deg), so both ranges miss 120 deg at ff_hot (rows lane_span_*, pending), while the model locked every code of both ranges at every corner.
 
 .. image:: relock.png
 

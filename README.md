@@ -15,7 +15,7 @@ The whole lane is hand-written SPICE on sg13_lv devices at 1.2 V, with every ana
 
 ## Status
 
-Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The lane locks at its 0 deg code and at the model's -60 and +60 deg codes in both ranges at every corner, its step is under 3.4 deg, its offset sigma 1.0 to 1.3 deg and its power 11.9 mW. The lane's own span over every code, on transistors, is 99.6 deg in the 10.5 GHz range and 101.9 deg in the 8.5 GHz range at ff_hot (rows lane_span_*, lane bench at commit ec03789), while the model locks every code there and gives 129.1 deg in the 10.5 GHz range, so the model's locked run reaches past the lane's. The specification's rows that are not met are the span of the 8.5 GHz range (100 to 118 deg at tt, ss_cold and ff_hot, model), the model against the transistors at the range ends, the phase between the +-60 deg codes and the re-lock at ss_cold. Each is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). The tuning window does not cover fL and the corners' f0 spread, which cuts the 8.5 GHz range's locked run at code 0 or 63, and where Iinj/Iosc is 1 or more the lane's phase at the range ends runs far past what the model gives. doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
+Every block is transistors, the core and injector are drawn (DRC clean, LVS match) and simulated from their extracted netlists, the Verilog-A model is fitted at every corner to that corner's block benches, and the calibration logic passes its bench, its reset test and the stock flow. The lane locks at its 0 deg code and at the model's -60 and +60 deg codes in both ranges at every corner, its step is under 3.4 deg, its offset sigma 1.0 to 1.3 deg and its power 11.9 mW. The lane's own span over every code, on transistors, is 99.6 deg in the 10.5 GHz range and 101.9 deg in the 8.5 GHz range at ff_hot, and 121 to 190 deg at the other corners (rows lane_span_*, clean-clone sign-off run at commit a438708), while the model locks every code at every corner and gives 129.1 deg in the 10.5 GHz range at ff_hot, so the model's locked run reaches past the lane's. The specification's rows that are not met are the span of the 8.5 GHz range (100 to 118 deg at tt, ss_cold and ff_hot, model), the model against the transistors at the range ends, the phase between the +-60 deg codes and the re-lock at ss_cold. Each is on signoff/pending with its figures, beside the project's own open rows (tuning coverage, DAC settling) and budgets (mirror headroom, tune and core mismatch, CI time). The tuning window does not cover fL and the corners' f0 spread, which cuts the 8.5 GHz range's locked run at code 0 or 63, and where Iinj/Iosc is 1 or more the lane's phase at the range ends runs far past what the model gives. doc/failures.rst holds what was tried, and doc/datasheet.rst the full results.
 
 ## Results
 
@@ -23,17 +23,17 @@ Every figure below names its run and its view. "Model" is the Verilog-A model fi
 
 | Row (specification) | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
-| Locked span, 8.5 GHz range | at least 120 deg | 100.2 deg (ss_cold), 116.6 at tt: missed | not run | not run |
-| Locked span, 10.5 GHz range | at least 120 deg | 122.7 deg (ss_cold), 123.2 at tt | not run | not run |
+| Locked span, 8.5 GHz range | at least 120 deg | 99.9 deg (ss_cold), 116.5 at tt: missed (run a438708) | not run | lane's own span 101.9 deg (ff_hot): missed (run a438708) |
+| Locked span, 10.5 GHz range | at least 120 deg | 122.9 deg (ss_cold), 123.5 at tt (run a438708) | not run | lane's own span 99.6 deg (ff_hot): missed (run a438708) |
 | Largest step within +-45 deg, 8.5 / 10.5 GHz | at most 15 deg | 2.78 / 3.33 deg (ss_hot) | not run | not run |
 | Model's -60 and +60 deg codes locked, 10.5 GHz | both | | not run | both, every corner |
-| Phase between them, 10.5 GHz | at least 110 deg | | not run | -177 deg (ss_cold), 113.0 at tt: missed |
-| Re-lock, 0 to +30 deg code, worst range | at most 10 ns | | not run | no re-lock within 2 deg (ss_cold, 8.5 GHz range), 3.19 ns at tt: missed |
-| Model against transistors at -60, 0, +60 deg | at most 5 deg | | not run | 64.4 deg (ss_cold), 4.53 at ff_hot: missed |
+| Phase between them, 10.5 GHz | at least 110 deg | | not run | -177 deg (ss_cold), 110.0 at tt: missed (run a438708) |
+| Re-lock, 0 to +30 deg code, worst range | at most 10 ns | | not run | not locked at the end of the +30 deg segment (ss_cold, 8.5 GHz range), 3.07 ns at tt: missed (run a438708) |
+| Model against transistors at -60, 0, +60 deg | at most 5 deg | | not run | 64.3 deg (ss_cold), 4.34 at ff_hot: missed (run a438708) |
 | Lane-to-lane offset, sigma, untrimmed | at most 4 deg (2 stretch) | | not run | 1.31 deg (tt, -20 C, 10.5 GHz range) |
 | Power | at most 14 mW at tt | | not run | 11.88 mW |
 | Locked at the 0 deg code, both ranges | both | | | both, every corner |
-| Swing at the latch | at least 400 mV | | | 968 mV (ss_hot) |
+| Swing at the latch | at least 400 mV | | | 970 mV (ss_hot, run a438708) |
 | Start-up, injection off | at most 20 ns, at least 400 mV | | 4.58 ns, 554 mV (ss_swapped) | 4.57 ns, 570 mV (ss_hot) |
 | DAC overshoot | at most 10% | | | 0.01% |
 | Calibration: lanes centred, unknown outputs after reset | at least 95%, 0 | 99% and 0 (Icarus, lane model) | | |
