@@ -156,7 +156,8 @@ def _ngspice_run(name, body, minutes, where):
 
 def run(name, body, minutes=30):
     """Run one deck in a folder of its own, with the corner's header and the cells, and return its log.
-    minutes is the run's limit of CPU time. Any error raises. A line with the run's CPU and wall time is printed as it ends.
+    minutes is the run's limit of CPU time. Any error raises. A line with the run's CPU and wall
+    time is printed as it ends.
 
     Within a sign-off run, a run that another bench has made of the same deck on the same
     cells and corner is not made again: its folder (log and written data) is copied into this
