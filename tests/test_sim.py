@@ -52,14 +52,19 @@ if "fail" in deck:
 """
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def install_ngspice(tmp_path, monkeypatch, text):
+    """A script named ngspice, first on PATH."""
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
-    script.write_text(FAKE_NGSPICE)
+    script.write_text(text)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{sim.os.environ['PATH']}")
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -121,12 +126,7 @@ if "fail" in deck:
 @pytest.fixture
 def shared_runs(tmp_path, monkeypatch):
     """Two benches' folders of one sign-off run, with an ngspice that counts its runs."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(COUNTING_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{sim.os.environ['PATH']}")
+    install_ngspice(tmp_path, monkeypatch, COUNTING_NGSPICE)
     monkeypatch.setenv("NGSPICE_COUNT", str(tmp_path / "count"))
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
     (tmp_path / "cells.spice").write_text("* The cells of bench lane\n.subckt a 1 2\n.ends\n")
