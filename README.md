@@ -194,15 +194,16 @@ Every bench that measures a frequency or a phase integrates trapezoidally. `make
 
 ### Run time
 
-The clean-clone run at 2271dbd took 3716 s of wall time for `make test` on an 8-core machine with an empty HOME, and 441.8 CPU minutes (user and system time of every process that `.ci/run` waited for); for its first 17 minutes a `make halving` run shared the machine. The command benches print the CPU minutes of their own simulator runs:
+The clean-clone run of `.ci/run` at commit 88d2715, with an empty HOME on an 8-core machine, took 5077 s of wall time for `make test` and 514.1 CPU minutes (user and system time of every process that `.ci/run` waited for); segloc.toml ended SIGNOFF OPEN (every failing row on the pending list, all three of its faults caught) and segloc_core.toml SIGNOFF PASS. For its last 30 minutes a lane bench of another tree at tt shared the machine. The command benches print the CPU minutes of their own simulator runs; where the lane and model benches of a corner share a block bench's run, the bench that made it counts it:
 
 | Bench | CPU minutes in that run |
 |---|---|
-| lane, four corners | 169.3 (42.1 to 42.8 a corner) |
-| model, four corners | 72.5 (18.0 to 18.5 a corner) |
-| offset, 90 samples and 3 nominal runs | 96.0 |
-| flow | 4.4 |
-| calbench | 0.9 |
-| startup, dac, buffers, the faults, the drawn core's configuration, layout, extraction and pytest | 98.7 together |
+| lane, four corners | 330.4 (75.0 to 87.5 a corner, 44.9 to 51.6 of it the span runs of every code) |
+| model, four corners | 46.4 (8.1 to 17.1 a corner) |
+| startup, four corners | 7.9 |
+| offset, 90 samples and 3 nominal runs | 23.7 |
+| flow | 6.2 |
+| calbench | 0.8 |
+| the coil fault's four model runs | 68.5 (its span in the 10.5 GHz range 64.5 to 87.2 deg, against 120) |
 
-In that run the coil fault stopped its bench early. The second clean-clone run, at 7a7afc7, ended green (segloc.toml SIGNOFF OPEN with every failing row on the pending list, segloc_core.toml SIGNOFF PASS, all four faults caught) in 3474 s of wall time and 383.1 CPU minutes, on a machine that a `make halving` run shared for most of it: lane 141.2 CPU minutes (35.1 to 35.7 a corner), model 58.3, offset 85.1, flow 4.3, calbench 0.7, and the coil fault's four model runs 56.7 (its span in the 10.5 GHz range 66.7 to 87.3 deg, against 120). The plan's 200 CPU minutes for CI are far from met (pending item ci-time): the lane and model benches each run the DAC, core_tune and locked block benches, the locked bench now runs five tune levels a range, and a lane transient spends about 83% of its time in the DAC's 226 MOS devices and 67 string resistors (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source). On a 2-core machine the run would take well over three hours. `make lane` alone at tt on a quiet machine took 10.5 to 11.5 minutes of wall time and about 35 CPU minutes, within the 15 minutes that the main command is allowed. `make shares` is not part of CI, and it took 9.7 CPU minutes and 5.0 minutes of wall time on a shared machine.
+The plan's 200 CPU minutes and 30 minutes for CI are far from met (pending item ci-time), and on a 2-core machine the run would take over four hours. The lane bench's span runs take 45 to 52 CPU minutes a corner, and a lane transient spends about 83% of its time in the DAC's 226 MOS devices and 67 string resistors (a 2 ns run at tt took 25.7 s with the DAC and 4.3 s with tune from a source). When the benches of all four corners run side by side, a run takes several times its CPU time in wall time, so the ngspice runs of the command benches stop at a limit of CPU time, and the benches' time-outs stand at twice their wall time on such a machine (signoff/segloc.toml). `make shares` is not part of CI, and it took 9.7 CPU minutes and 5.0 minutes of wall time on a shared machine.
