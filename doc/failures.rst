@@ -829,4 +829,4 @@ Sign-off benches past their time-outs on a loaded machine
 
 The clean-clone sign-off run at commit a438708 ended red (a landing run of the same commit had also failed in its spec check; only that run's last lines were read): the startup bench was stopped at its 10-minute time-out and the dac deck at signoff's default of 30 minutes, at every corner, so rows startup_time, startup_amplitude and dac_overshoot, met before, had no value. For the first 85 minutes the lane and model benches of all four corners ran side by side, each lane bench with up to 16 ngspice runs at once, at a load of 55 to 63 on 8 cores. A run then took about eight times its CPU time in wall time (core_tune 3.7 CPU minutes in 13.9, the 10.5 GHz range's stepped lane transient 8.0 in 55) and about half as much CPU time again as on a quiet machine (core_tune at ff_hot 2.4 CPU minutes alone). The startup bench's transient (1 CPU minute) and the dac deck (5.6 CPU minutes at tt alone) could not end within their limits. The segloc.toml part of that run took 92 minutes; its lane benches took 111 to 124 CPU minutes a corner.
 
-Three changes followed. The ngspice runs of the command benches stop at a limit of CPU time, which load does not stretch, instead of wall time. Within one sign-off run, a bench takes a run that another bench has made of the same deck on the same cells and corner (segloc/sim.py), so the model bench no longer repeats the lane bench's DAC, core_tune and locked runs at each corner (about 18 CPU minutes a corner in that run). The time-outs of the startup, dac and model benches stand at twice their wall time there, or, where a bench was stopped, at twice what the factors above give for its CPU time on a quiet machine (signoff/segloc.toml). A whole run with these changes was not made before this note.
+Three changes followed. The ngspice runs of the command benches stop at a limit of CPU time, which load does not stretch, instead of wall time. Within one sign-off run, a bench takes a run that another bench has made of the same deck on the same cells and corner (segloc/sim.py), so the model bench no longer repeats the lane bench's DAC, core_tune and locked runs at each corner (about 18 CPU minutes a corner in that run). The time-outs of the startup, dac and model benches stand at twice their wall time there, or, where a bench was stopped, at twice what the factors above give for its CPU time on a quiet machine (signoff/segloc.toml). The clean-clone run of ``.ci/run`` at commit 88d2715, with these changes, ended SIGNOFF OPEN with every row measured: the segloc.toml spec check took 3562 s against 5526, make test 5077 s and 514 CPU minutes, and the lane benches 75 to 88 CPU minutes a corner.
