@@ -805,12 +805,12 @@ The span rows are judged on the model, and the lane bench held the model against
 
 Two runs at code 15 of the 10.5 GHz range at ff_hot (fresh start, 30 ns) looked for a cause of the early unlock in tune. With 2 pF from tune to ground the code still slipped (106 deg of drift over the last 5 ns, against 119 without it), and with tune held at its operating point by an ideal source, as a measurement only, it slipped by 96 deg, so the tune node's ripple does not set the lower lock edge.
 
-Two attempts raised the top of the 10.5 GHz range's window, and neither was kept.
+Three attempts raised the top of the 10.5 GHz range's window, and none was kept.
 
 1. The bank switch went from 70 to 50 um, so that its off junctions and overlap, in series with the bank capacitors, load the 10.5 GHz tank less. core_tune at ff_hot gave 1.8 to 2.0% more f0 over that range's window and the same f0 in the 8.5 GHz range, and the switch's on resistance rose from 6 to 8.4 ohm. The drawn bank keeps its ties and holds where they were, because with them moved in beside the narrower switch their ground drops crossed tune and LVS found vss and tune shorted. On the lane at ff_hot (span runs on the cells of commit f48c963) the range then locked codes 13 to 63 for 189.3 deg, code 63 lying 115 deg past code 40, because the lane's phase runs far past 60 deg above zero detuning where Iinj/Iosc is near 1, and the lane bench at ff_hot met every row it met before. But the whole window moved, code 0 with it, and at tt cover_low_10g5 went from +0.77% to -0.69% (block benches of the lane bench at tt), a row that held before.
 2. The switch went to 62 um (6.8 ohm on) and the DAC's set points to those of the 8.5 GHz range in both ranges, which dropped the two parts (and their switches) that held the 10.5 GHz range's top 57 mV lower. At tt, tune ran from 0.078 to 0.822 V in both ranges, cover_low_10g5 was +0.23% and cover_high_10g5 -2.78% (from -4.38%), and the steepness rows gave 1.29 and 1.26. On the lane at ff_hot the 10.5 GHz range locked codes 15 to 63 for 129.6 deg, and the 8.5 GHz range codes 9 to 63 for 105.1 deg (span runs alone).
 3. The whole lane bench on the cells of attempt 2, at all four corners side by side (commit d006806), found the model's -60 deg code of the 10.5 GHz range at ss_cold drifting 3.10 deg over the last 5 ns of its 10 ns run, so row locked_pm60, met before, missed there. The bank switch and the DAC's range set points went back to 70 um and their own values (the offset bench's typical codes with them), and lane_span_10g5 stays on the pending list. The -60 deg code's run was not tried longer, and the model's lock range, which reaches past the lane's (below), places that code.
-4. A third attempt keeps the cells of attempt 2 and runs the lane's -60 deg code for 30 ns from its start, as the span runs' fresh starts, since that code lies near the lower lock edge, where the lane pulls in slowly (branch att3, commit cbcc590). At ss_cold the model placed the 10.5 GHz range's -60 deg code at code 8, and the lane's run there drifted 3.10 deg over the 5 ns ending at 10 ns, 0.18 deg over the 5 ns ending at 15 ns and 0.001 deg over the last 5 ns, so it locks. The block benches at ss_cold gave cover_low_10g5 -1.19% (-0.64% on the present cells; the row misses there on both) and cover_high_10g5 -1.40% (from -3.06%). The whole lane bench at tt on attempt 3 (its layout, that of attempt 2, passed the drawn core's checks there) gave a span of 194.1 deg in the 10.5 GHz range (codes 10 to 63, from 121.2) and 176.4 in the 8.5 GHz range, both ranges locked at the 0 deg code and at the model's -60 and +60 deg codes (drift 0.000 and 0.110 deg in the 10.5 GHz range), swing 1014 mV, power 11.90 mW, re-lock 3.07 ns and cover_low_10g5 +0.23%, each row it met before still met; the phase between the +-60 deg codes went from 110.0 to -174.6 deg, because the +60 deg code's phase now runs far past +60 deg as it does at ss_cold (rows apart_pm60 and model_error, both missed before at other corners). The lane bench at ss_hot and ff_hot and the model, offset, start-up and DAC benches were not run on attempt 3, so it is not on the main line and lane_span_10g5 stays pending. On the present cells the same code drifted 0.81 deg over its 10 ns run at ss_cold, within the lock test by 0.19 deg.
+4. A third attempt keeps the cells of attempt 2 and runs the lane's -60 deg code for 30 ns from its start, as the span runs' fresh starts, since that code lies near the lower lock edge, where the lane pulls in slowly (branch att3, commit c2f32ca). At ss_cold the model placed the 10.5 GHz range's -60 deg code at code 8, and the lane's run there drifted 3.10 deg over the 5 ns ending at 10 ns, 0.18 deg over the 5 ns ending at 15 ns and 0.001 deg over the last 5 ns, so it locks. The block benches at ss_cold gave cover_low_10g5 -1.19% (-0.64% on the present cells; the row misses there on both) and cover_high_10g5 -1.40% (from -3.06%). The whole lane bench at tt gave a span of 194.1 deg in the 10.5 GHz range (codes 10 to 63, from 121.2) and 176.4 in the 8.5 GHz range, every row of that bench met before still met there, but the phase between the +-60 deg codes went from 110.0 to -174.6 deg: the span runs put code 63 185.8 deg past code 14 (the model's -60 deg code), and the bench reads only the wrapped difference of the two codes' own runs. The whole lane bench at ff_hot gave 129.6 deg in the 10.5 GHz range (codes 15 to 63) and 105.1 in the 8.5 GHz range (codes 9 to 63), with cover_low_10g5 +2.34% and cover_high_10g5 -3.31%, but two rows met there on the present cells missed. locked_pm60 gave 1: the model's +60 deg code, code 63, drifted 1.65 deg over the last 5 ns of its 11 ns segment after the step from the +30 deg code (0.005 deg from a fresh start of 30 ns in the span runs). model_error had no value, as that code was not locked; the span runs put code 63 56.3 deg past the model's 0 deg code (code 41), where the model puts it 41.1 deg past, so the model misses the lane there by about 15 deg against 5 even once the code is given time. The window that gives the span at ff_hot reaches the codes where the lane's phase runs far past the model's, so attempt 3 is not on the main line either, and the model's phase and lock range (below) must follow the lane's before the window can be raised. The start-up, DAC, offset and model benches and ss_hot were not run on attempt 3. On the present cells the -60 deg code drifted 0.81 deg over its 10 ns run at ss_cold, within the lock test by 0.19 deg.
 
 The model locks every code of both ranges at ff_hot, so its locked run reaches past the lane's at the low end, and the lane bench prints by how many codes (model_beyond_lane_*). A model whose injected current falls as its receiving tank node swings low, which would narrow its lock on the side where the lane unlocks, was not built.
 
