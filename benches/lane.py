@@ -87,9 +87,10 @@ class LaneRun:
         data = sim.folder(name) / f"{name}.txt"
         segments = [length for _, length in plan]
         body = deck(figures.range_pin, figures.fref, [codes[target] for target, _ in plan], segments, data, step)
-        # A limit of CPU time, about five times the longest run's (6.3 CPU minutes, the 10.5 GHz
-        # range's stepped run at ff_hot); a finer step takes proportionally longer, so the limit
-        # grows with it.
+        # A limit of CPU time, about five times the longest run's on a quiet machine (6.3 CPU
+        # minutes, the 10.5 GHz range's stepped run at ff_hot) and under four times its 8.0 on a
+        # loaded sign-off machine; a finer step takes proportionally longer, so the limit grows
+        # with it.
         sim.run(name, body, minutes=30 * STEP / step)
         self.time, self.waves = phase.read_wrdata(data, ["reference", "output", "supply"])
         self.record = phase.cycle_phase(self.time, self.waves["reference"], self.waves["output"])

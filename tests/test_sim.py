@@ -39,7 +39,7 @@ def test_cpu_minutes_counts_a_finished_child():
 
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import sys, time
+import sys
 deck = open(sys.argv[-1]).read()
 if "burn" in deck:
     sum(range(4000000))
@@ -193,4 +193,3 @@ def test_outside_a_signoff_run_nothing_is_shared(shared_runs, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "alone" / "two"))
     sim.run("block", "* plain")
     assert runs() == 2
-
