@@ -812,7 +812,13 @@ Three attempts raised the top of the 10.5 GHz range's window, and none was kept.
 3. The whole lane bench on the cells of attempt 2, at all four corners side by side (commit d006806), found the model's -60 deg code of the 10.5 GHz range at ss_cold drifting 3.10 deg over the last 5 ns of its 10 ns run, so row locked_pm60, met before, missed there. The bank switch and the DAC's range set points went back to 70 um and their own values (the offset bench's typical codes with them), and lane_span_10g5 stays on the pending list. The -60 deg code's run was not tried longer, and the model's lock range, which reaches past the lane's (below), places that code.
 4. A third attempt keeps the cells of attempt 2 and runs the lane's -60 deg code for 30 ns from its start, as the span runs' fresh starts, since that code lies near the lower lock edge, where the lane pulls in slowly (branch att3, commit c2f32ca). At ss_cold the model placed the 10.5 GHz range's -60 deg code at code 8, and the lane's run there drifted 3.10 deg over the 5 ns ending at 10 ns, 0.18 deg over the 5 ns ending at 15 ns and 0.001 deg over the last 5 ns, so it locks. The block benches at ss_cold gave cover_low_10g5 -1.19% (-0.64% on the present cells; the row misses there on both) and cover_high_10g5 -1.40% (from -3.06%). The whole lane bench at tt gave a span of 194.1 deg in the 10.5 GHz range (codes 10 to 63, from 121.2) and 176.4 in the 8.5 GHz range, every row of that bench met before still met there, but the phase between the +-60 deg codes went from 110.0 to -174.6 deg: the span runs put code 63 185.8 deg past code 14 (the model's -60 deg code), and the bench reads only the wrapped difference of the two codes' own runs. The whole lane bench at ff_hot gave 129.6 deg in the 10.5 GHz range (codes 15 to 63) and 105.1 in the 8.5 GHz range (codes 9 to 63), with cover_low_10g5 +2.34% and cover_high_10g5 -3.31%, but two rows met there on the present cells missed. locked_pm60 gave 1: the model's +60 deg code, code 63, drifted 1.65 deg over the last 5 ns of its 11 ns segment after the step from the +30 deg code (0.005 deg from a fresh start of 30 ns in the span runs). model_error had no value, as that code was not locked; the span runs put code 63 56.3 deg past the model's 0 deg code (code 41), where the model puts it 41.1 deg past, so the model misses the lane there by about 15 deg against 5 even once the code is given time. The window that gives the span at ff_hot reaches the codes where the lane's phase runs far past the model's, so attempt 3 is not on the main line either, and the model's phase and lock range (below) must follow the lane's before the window can be raised. The start-up, DAC, offset and model benches and ss_hot were not run on attempt 3. On the present cells the -60 deg code drifted 0.81 deg over its 10 ns run at ss_cold, within the lock test by 0.19 deg.
 
-The model locks every code of both ranges at ff_hot, so its locked run reaches past the lane's at the low end, and the lane bench prints by how many codes (model_beyond_lane_*). A model whose injected current falls as its receiving tank node swings low, which would narrow its lock on the side where the lane unlocks, was not built.
+The model locks every code of both ranges at ff_hot, so its locked run reaches past the lane's at the low end, and the lane bench prints by how many codes (model_beyond_lane_*). Three looks at the cause, on the runs of the clean-clone sign-off run at commit a438708 (present cells, extracted core):
+
+- In units of fL, with each code's locked f0 from the lane bench's block benches, the lane's lowest locked code of the 10.5 GHz range lies 0.67 fL below the reference at tt, 0.77 at ff_hot, 0.89 at ss_hot and 0.64 at ss_cold, nearer as Iinj/Iosc rises (1.06, 0.97, 0.93 and 1.11); in the 8.5 GHz range 0.92 fL at ff_hot and 1.08 at ss_hot. The model, refitted from the same block runs, locks every code, down to 1.31 fL below at ss_hot.
+- Below the edge the lane does not slip cycles at first: at ff_hot in the 10.5 GHz range, codes 16 and 17 (fresh starts of 30 ns) hold their phase within a band of 89 and 44 deg peak-to-peak, swinging at about 740 MHz, and code 18 rings at 670 MHz with 6 deg left over 15 to 30 ns; codes 14 and below slip. The locked state loses its stability before the locked solution ends, at a rate near the tank's own (2Q / w0 is 0.36 ns), which the model, with a linear tank capacitance, does not do.
+- The common-gate devices leaving saturation where their tank node swings low does not account for it: a DC sweep of the injector with its bias block (the tank nodes forced, the inputs at their bias and at full steering, ff_hot and tt; not among the project's benches) gives 94 to 96% of the saturated drain current at 0.6 V, the lowest the tank nodes reach in the locked block bench at ff_hot (0.59 to 0.68 V).
+
+The locked block bench's shift of f0 changes sign along tune (-197 MHz at 0.16 V to +168 MHz at 0.96 V at ff_hot, 10.5 GHz range), as a varactor's conversion of amplitude into frequency does on either side of the bend of its C-V curve; that conversion, with the tank's amplitude swinging against the injection, is the next candidate for the early unlock, and the model does not have it. The model's lock range is as before.
 
 Span runs of every code
 -----------------------
