@@ -815,13 +815,13 @@ Three attempts raised the top of the 10.5 GHz range's window, and none was kept.
 The model locks every code of both ranges at ff_hot, so its locked run reaches past the lane's at the low end, and the lane bench prints by how many codes (model_beyond_lane_*). Three looks at the cause, on the runs of the clean-clone sign-off run at commit a438708 (present cells, extracted core):
 
 - In units of fL, with each code's locked f0 from the lane bench's block benches, the lane's lowest locked code of the 10.5 GHz range lies 0.67 fL below the reference at tt, 0.77 at ff_hot, 0.89 at ss_hot and 0.64 at ss_cold, nearer as Iinj/Iosc rises (1.06, 0.97, 0.93 and 1.11); in the 8.5 GHz range 0.92 fL at ff_hot and 1.08 at ss_hot. The model, refitted from the same block runs, locks every code, down to 1.31 fL below at ss_hot.
-- Below the edge the lane does not slip cycles at first: at ff_hot in the 10.5 GHz range, codes 16 and 17 (fresh starts of 30 ns) hold their phase within a band of 89 and 44 deg peak-to-peak, swinging at about 740 MHz, and code 18 rings at 670 MHz with 6 deg left over 15 to 30 ns; codes 14 and below slip. The locked state loses its stability before the locked solution ends, at a rate near the tank's own (2Q / w0 is 0.36 ns), which the model, with a linear tank capacitance, does not do.
+- Below the edge the lane does not slip cycles at first: at ff_hot in the 10.5 GHz range, codes 16 and 17 (fresh starts of 30 ns) hold their phase within a band of 89 and 44 deg peak-to-peak, swinging at about 740 MHz, and code 18 rings at 670 MHz with 6 deg left over 15 to 30 ns; codes 14 and below slip. The locked state loses its stability before the locked solution ends, which the model does not do.
 - The common-gate devices leaving saturation where their tank node swings low does not account for it: a DC sweep of the injector with its bias block (the tank nodes forced, the inputs at their bias and at full steering, ff_hot and tt; not among the project's benches) gives 94 to 96% of the saturated drain current at 0.6 V, the lowest the tank nodes reach in the locked block bench at ff_hot (0.59 to 0.68 V).
 
 The locked block bench's shift of f0 changes sign along tune (-197 MHz at 0.16 V to +168 MHz at 0.96 V at ff_hot, 10.5 GHz range), as a varactor's conversion of amplitude into frequency does on either side of the bend of its C-V curve. Two sets of runs followed, neither of them among the project's benches:
 
 - The locked block bench alone reproduces the edge (ff_hot, 10.5 GHz range, reference at 10.5 GHz, 30 ns). With the follower's gate at 0.444 vdd, about code 17's tune, the tank's phase swings 47 deg peak-to-peak over 5 to 10 ns and still 18 deg over 25 to 30 ns; at 0.464 vdd, about code 19's, it locks (0.2 deg over 15 to 20 ns). Holding the bias block's five outputs with 100 pF each changed neither. As measurements only, 1 pF more on the core's tail node left 0.464 swinging 63 deg and 0.444 110 deg with no decay, and the tail mirror behind 5 nH (no tail capacitance at twice f0) locked 0.444 within 15 ns while 0.400 swung 113 deg. The edge is the locked tank's own swing-and-phase dynamics, in which the tail node's capacitance takes part, not a bias loop. Run for 100 ns, 0.444 vdd still swung 2.3 deg over its last 5 ns, its swing falling with a time constant of about 35 ns, while 0.420 vdd (about code 15) held 123 deg peak-to-peak to the end: the steady-state edge lies near code 16, two to three codes below where the span runs' 30 ns fresh starts put it, about 6 deg of span at ff_hot.
-- A cubic varactor charge in the model (C = c + c3 v^2, c3 at each tune level from that level's shift and its free and locked swings, 0 at the first level, each code's free-running f0 for its tank; a trial, not in the model), refitted and swept from the same block runs, was held against the lane's span runs with both phases taken against the zero-detuning code. At the trial's -60 deg codes it lay 0.9 to 5.1 deg from the lane (0.1 to 11.6 for the model as it stands), and at its +60 deg codes 0.1 to 6.6 deg at ff_hot, ss_hot and tt's 10.5 GHz range (1.4 to 14.0), but 34 to 56 deg at ss_cold and tt's 8.5 GHz range (45 to 66), where the lane's phase jumps near the top codes. It still locked code 4 and up in the 10.5 GHz range at ff_hot and every code elsewhere, so it does not make the model's lock range follow the lane's. With that charge and a core of two square-law devices (16 mA/V^2 each, turn-on smoothed over 20 mV) on a tail node of 80 fF fed by twice the fitted tail current, in place of the tanh core (also a trial), the model lay within 3.6 deg of the lane at its -60 deg codes, 2.5 deg at its 0 deg codes and 0.8 to 5.9 deg at its +60 deg codes everywhere but ss_cold and tt's 8.5 GHz range (29 to 54 deg there), and within 2.6 deg of the lane at every code the lane locks in the 10.5 GHz range at ff_hot (-72.8 against -72.3 deg at code 19). It locked every code of both ranges at every corner, with a tail node of 200 or 500 fF as well, so neither the swing of the lane's phase below its lower edge nor its jump near code 60 at ss_cold (fresh starts at ss_cold: code 60 moved 16 deg between 10 and 20 ns and then held 41 deg past code 59) comes out of it.
+- A cubic varactor charge in the model (C = c + c3 v^2, c3 at each tune level from that level's shift and its free and locked swings, 0 at the first level, each code's free-running f0 for its tank; a trial, not in the model), refitted and swept from the same block runs, was held against the lane's span runs with both phases taken against the zero-detuning code. At the trial's -60 deg codes it lay 0.9 to 5.1 deg from the lane (0.1 to 11.6 for the model as it stands), and at its +60 deg codes 0.1 to 6.6 deg at ff_hot, ss_hot and tt's 10.5 GHz range (1.4 to 14.0), but 34 to 56 deg at ss_cold and tt's 8.5 GHz range (45 to 66), where the lane's phase jumps near the top codes. It still locked code 4 and up in the 10.5 GHz range at ff_hot, code 7 and up there at ss_hot and every code elsewhere, so it does not make the model's lock range follow the lane's. With that charge and a core of two square-law devices (16 mA/V^2 each, turn-on smoothed over 20 mV) on a tail node of 80 fF fed by twice the fitted tail current, in place of the tanh core (also a trial), the model lay within 3.6 deg of the lane at its -60 deg codes, 2.5 deg at its 0 deg codes and 0.8 to 5.9 deg at its +60 deg codes everywhere but ss_cold and tt's 8.5 GHz range (29 to 54 deg there), and within 2.6 deg of the lane at every code the lane locks in the 10.5 GHz range at ff_hot (-72.8 against -72.3 deg at code 19). It locked every code of both ranges at every corner, and at ff_hot in the 10.5 GHz range every code with a tail node of 200 fF and code 1 and up with 500 fF, so neither the swing of the lane's phase below its lower edge nor its jump near code 60 at ss_cold (fresh starts at ss_cold: code 60 moved 16 deg between 10 and 20 ns and then held 41 deg past code 59) comes out of it.
 
 The model's lock range is as before.
 
